@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+# Header pair schematic
+
+import sys
+from pathlib import Path
+
+from xschem_cells import Mosfet, schematic
+
+SCRIPT = f"scripts/{Path(__file__).name}"
+TITLE = "SIBRA header pair"
+NOTES = ["each gate falls only after the NAND senses the other gate high, so the headers never conduct together"]
+PINS = ["VDD", "VRET", "VDDA", "RET", "VSS"]
+
+# name, type, total width in um, fingers, drain, gate, source, bulk, note
+DEVICES = [
+    # input buffer
+    ("MN1", "n", 0.30, 1, "retb", "RET", "VSS", "VSS", "one small gate on RET, so the controller sees a single load"),
+    ("MP1", "p", 0.45, 1, "retb", "RET", "VDD", "VDD", ""),
+    ("MN2", "n", 0.30, 1, "retd", "retb", "VSS", "VSS", ""),
+    ("MP2", "p", 0.45, 1, "retd", "retb", "VDD", "VDD", ""),
+
+    # VDD header driver
+    ("MNV1", "n", 0.30, 1, "nv", "gr", "sv", "VSS",
+     "narrow stack against wide pull-ups keeps the sense threshold of gr just above VDD/2"),
+    ("MNV2", "n", 0.30, 1, "sv", "retb", "VSS", "VSS", ""),
+    ("MPV1", "p", 0.90, 1, "nv", "gr", "VDD", "VDD", ""),
+    ("MPV2", "p", 0.90, 1, "nv", "retb", "VDD", "VDD", ""),
+    ("MNV3", "n", 0.30, 1, "nvb", "nv", "VSS", "VSS", "two stages after the NAND add the break to the sense margin"),
+    ("MPV3", "p", 0.90, 1, "nvb", "nv", "VDD", "VDD", ""),
+    ("MNV4", "n", 1.50, 1, "gv", "nvb", "VSS", "VSS", "gives the 40 um header gate edges of about 0.2 ns at ss, -40 C"),
+    ("MPV4", "p", 3.00, 2, "gv", "nvb", "VDD", "VDD", ""),
+
+    # retention header driver
+    ("MNR1", "n", 0.30, 1, "nr", "gv", "sr", "VSS",
+     "narrow stack against wide pull-ups keeps the sense threshold of gv just above VDD/2"),
+    ("MNR2", "n", 0.30, 1, "sr", "retd", "VSS", "VSS", ""),
+    ("MPR1", "p", 0.90, 1, "nr", "gv", "VDD", "VDD", ""),
+    ("MPR2", "p", 0.90, 1, "nr", "retd", "VDD", "VDD", ""),
+    ("MNR3", "n", 0.30, 1, "nrb", "nr", "VSS", "VSS", "two stages after the NAND add the break to the sense margin"),
+    ("MPR3", "p", 0.90, 1, "nrb", "nr", "VDD", "VDD", ""),
+    ("MNR4", "n", 0.50, 1, "gr", "nrb", "VSS", "VSS", "the retention header gate is a tenth of the VDD one"),
+    ("MPR4", "p", 1.00, 1, "gr", "nrb", "VDD", "VDD", ""),
+
+    # headers, n-wells on VDD
+    ("MPH1", "p", 40.0, 20, "VDDA", "gv", "VDD", "VDD",
+     "61 ohm at ss, -40 C, 1.08 V, so a write of 8 cells drops under 20 mV"),
+    ("MPH2", "p", 4.0, 2, "VDDA", "gr", "VRET", "VDD",
+     "carries only the array leakage in retention, under 0.5 uA at ff, 85 C"),
+]
+
+
+def devices():
+    return [Mosfet(name, kind, f"{width:g}u", drain, gate, source, note, fingers=fingers, bulk=bulk)
+            for name, kind, width, fingers, drain, gate, source, bulk, note in DEVICES]
+
+
+if __name__ == "__main__":
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "cells/sibra_header.sch")
+    print(f"writing {target}, {len(DEVICES)} devices")
+    target.write_text(schematic(TITLE, SCRIPT, PINS, devices(), NOTES))
