@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+# Gate netlist to SPICE
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+SUPPLIES = ("VDD", "VSS")
+TOKEN = re.compile(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*|\d+'[bBoOdDhH][0-9a-fA-FxXzZ_]+|\d+|[()\[\]{},;:.=]|\S")
+DECLARATIONS = ("input", "output", "inout", "wire")
+
+
+class NetlistError(Exception):
+    pass
+
+
+def kit_cells():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise NetlistError("PDK_ROOT is not set, so the kit's cell netlist cannot be found")
+    return Path(root, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+
+
+def read_cells(path):
+    """Port order of every .subckt in a SPICE library."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read the cell library {path}: {error.strerror}")
+    text = re.sub(r"\n\+", " ", text)
+    cells = {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt":
+            cells[words[1]] = [word for word in words[2:] if "=" not in word]
+    if not cells:
+        raise NetlistError(f"the cell library {path} holds no .subckt")
+    return cells
+
+
+def tokens(text):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    if "/*" in text:
+        raise NetlistError("unterminated comment")
+    return [match.group(0) for match in TOKEN.finditer(text)]
+
+
+class Reader:
+    def __init__(self, words):
+        self.words = words
+        self.place = 0
+
+    def peek(self):
+        return self.words[self.place] if self.place < len(self.words) else None
+
+    def take(self, expected=None):
+        word = self.peek()
+        if word is None:
+            raise NetlistError(f"netlist ends early, expected '{expected or 'more'}'")
+        if expected is not None and word != expected:
+            raise NetlistError(f"expected '{expected}' but found '{word}' (token {self.place})")
+        self.place += 1
+        return word
+
+    def name(self):
+        word = self.peek()
+        if word is None:
+            raise NetlistError("netlist ends early, expected a name")
+        if not re.fullmatch(r"\\\S+|[A-Za-z_][A-Za-z0-9_$]*", word):
+            raise NetlistError(f"expected a name but found '{word}' (token {self.place})")
+        self.place += 1
+        return word[1:] if word.startswith("\\") else word
+
+    def number(self):
+        word = self.take()
+        if not word.isdigit():
+            raise NetlistError(f"expected a number but found '{word}' (token {self.place - 1})")
+        return int(word)
+
+
+def parse(text):
+    """One flat module: its ports, declared nets and cell instances."""
+    reader = Reader(tokens(text))
+    modules = []
+    while reader.peek() is not None:
+        reader.take("module")
+        modules.append(parse_module(reader))
+    if len(modules) != 1:
+        raise NetlistError(f"expected exactly one flat module, found {len(modules)}")
+    return modules[0]
+
+
+def parse_module(reader):
+    module = {"name": reader.name(), "ports": [], "nets": {}, "directions": {}, "instances": []}
+    reader.take("(")
+    if reader.peek() != ")":
+        module["ports"].append(reader.name())
+        while reader.peek() == ",":
+            reader.take(",")
+            module["ports"].append(reader.name())
+    reader.take(")")
+    reader.take(";")
+
+    while True:
+        word = reader.peek()
+        if word is None:
+            raise NetlistError("netlist ends inside the module, endmodule is missing")
+        if word == "endmodule":
+            reader.take()
+            break
+        if word == "assign":
+            raise NetlistError("an assign statement is left in the netlist; map it to a buffer")
+        if word in DECLARATIONS:
+            parse_declaration(reader, module)
+        else:
+            module["instances"].append(parse_instance(reader))
+
+    for port in module["ports"]:
+        if port not in module["directions"]:
+            raise NetlistError(f"module port {port} has no direction")
+    return module
+
+
+def parse_declaration(reader, module):
+    kind = reader.take()
+    bits = None
+    if reader.peek() == "[":
+        reader.take("[")
+        first = reader.number()
+        reader.take(":")
+        last = reader.number()
+        reader.take("]")
+        bits = (first, last)
+    while True:
+        name = reader.name()
+        if module["nets"].get(name, bits) != bits:
+            raise NetlistError(f"net {name} is declared with two widths")
+        module["nets"][name] = bits
+        if kind != "wire":
+            module["directions"][name] = kind
+        if reader.peek() != ",":
+            break
+        reader.take(",")
+    reader.take(";")
+
+
+def parse_instance(reader):
+    cell = reader.name()
+    name = reader.name()
+    pins = {}
+    reader.take("(")
+    while reader.peek() != ")":
+        if reader.peek() != ".":
+            raise NetlistError(f"instance {name} of {cell}: only named pin connections are read, found '{reader.peek()}'")
+        reader.take(".")
+        pin = reader.name()
+        reader.take("(")
+        net = None
+        if reader.peek() != ")":
+            if reader.peek() == "{" or re.fullmatch(r"\d+'.*|\d+", reader.peek()):
+                raise NetlistError(f"instance {name} pin {pin}: a constant or concatenation is not a net; tie it with a tie cell")
+            net = reader.name()
+            if reader.peek() == "[":
+                reader.take("[")
+                net = (net, reader.number())
+                reader.take("]")
+        reader.take(")")
+        if pin in pins:
+            raise NetlistError(f"instance {name} connects pin {pin} twice")
+        pins[pin] = net
+        if reader.peek() == ",":
+            reader.take(",")
+        elif reader.peek() != ")":
+            raise NetlistError(f"instance {name}: expected ',' or ')' after pin {pin}, found '{reader.peek()}'")
+    reader.take(")")
+    reader.take(";")
+    return {"cell": cell, "name": name, "pins": pins}
+
+
+def bit_range(bits):
+    low, high = sorted(bits)
+    return range(low, high + 1)
+
+
+def spice_name(text):
+    return re.sub(r"[^A-Za-z0-9_]", "_", text)
+
+
+def net_name(module, net, is_port):
+    """SPICE node of a net or net bit. Port bits are NAME<index>, A[0] -> A0."""
+    base, index = net if isinstance(net, tuple) else (net, None)
+    if base not in module["nets"]:
+        raise NetlistError(f"net {base} is not declared")
+    bits = module["nets"][base]
+    if bits is None and index is not None:
+        raise NetlistError(f"net {base} is a single bit but is indexed [{index}]")
+    if bits is not None and index is None:
+        raise NetlistError(f"bus {base} is connected whole; only single bits are read")
+    if index is not None and index not in bit_range(bits):
+        raise NetlistError(f"net {base}[{index}] is outside [{bits[0]}:{bits[1]}]")
+    if index is None:
+        return spice_name(base)
+    return spice_name(base) + (str(index) if is_port else f"_{index}")
+
+
+def convert(verilog_text, cells, source="the gate netlist"):
+    module = parse(verilog_text)
+    ports = []
+    for port in module["ports"]:
+        bits = module["nets"][port]
+        ports += [port] if bits is None else [(port, index) for index in bit_range(bits)]
+    port_nodes = [net_name(module, port, True) for port in ports]
+    clash = {node for node in port_nodes if port_nodes.count(node) > 1} | set(port_nodes) & set(SUPPLIES)
+    if clash:
+        raise NetlistError(f"port nodes clash: {', '.join(sorted(clash))}")
+
+    lines = []
+    reached = set()
+    names = set()
+    for instance in module["instances"]:
+        cell, name, pins = instance["cell"], instance["name"], instance["pins"]
+        if cell not in cells:
+            raise NetlistError(f"instance {name}: cell {cell} is not in the cell library")
+        order = cells[cell]
+        extra = [pin for pin in pins if pin not in order or pin in SUPPLIES]
+        if extra:
+            raise NetlistError(f"instance {name}: cell {cell} has no signal pin {', '.join(extra)}")
+        nodes = []
+        for pin in order:
+            if pin in SUPPLIES:
+                nodes.append(pin)
+                continue
+            if pins.get(pin) is None:
+                raise NetlistError(f"instance {name}: pin {pin} of {cell} is unconnected")
+            base = pins[pin][0] if isinstance(pins[pin], tuple) else pins[pin]
+            node = net_name(module, pins[pin], base in module["directions"])
+            reached.add(node)
+            nodes.append(node)
+        element = "X" + spice_name(name)
+        if element.lower() in names:
+            raise NetlistError(f"two instances become {element}")
+        names.add(element.lower())
+        lines.append(" ".join([element, *nodes, cell]))
+
+    unreached = [node for node in port_nodes if node not in reached]
+    if unreached:
+        raise NetlistError(f"no cell reaches module port {', '.join(unreached)}")
+    if not lines:
+        raise NetlistError("the module holds no cell")
+
+    title = f"* {module['name']} transistor view of {source}, generated by scripts/gates_to_spice.py"
+    header = f".subckt {module['name']} {' '.join(port_nodes)} {' '.join(SUPPLIES)}"
+    return "\n".join([title, header, *lines, f".ends {module['name']}", ""]), len(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Convert a flat Yosys gate netlist to a SPICE subcircuit of standard cells.")
+    parser.add_argument("verilog", help="gate netlist from Yosys write_verilog")
+    parser.add_argument("output", help="SPICE file to write")
+    parser.add_argument("--cells", help="SPICE cell library (default: the kit's sg13g2_stdcell.spice)")
+    options = parser.parse_args(argv)
+
+    try:
+        library = Path(options.cells) if options.cells else kit_cells()
+        print(f"gates_to_spice: reading cells from {library}")
+        cells = read_cells(library)
+        print(f"gates_to_spice: reading {options.verilog}")
+        try:
+            text = Path(options.verilog).read_text()
+        except OSError as error:
+            raise NetlistError(f"cannot read {options.verilog}: {error.strerror}")
+        spice, count = convert(text, cells, options.verilog)
+    except NetlistError as error:
+        print(f"gates_to_spice: error: {error}", file=sys.stderr)
+        return 1
+
+    Path(options.output).parent.mkdir(parents=True, exist_ok=True)
+    Path(options.output).write_text(spice)
+    print(f"gates_to_spice: wrote {count} cells to {options.output}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
