@@ -1,0 +1,93 @@
+* SIBRA macro
+
+.subckt sibra_macro CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS
+
+* controller, kit standard cells
+xctrl CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP AR1 AR2 AR3 AR4 EN COL0 COL1
++ DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 WEN ISO RET READY VDD VSS sibra_ctrl
+
+* wordline enable, precharge timing and sense enable
+xwlen CLK EN ISO WLEN PRE_N VDD VSS sibra_wlen
+xsadly WLEN WEN ISO SAE VDD VSS sibra_sadly
+
+* row decoder
+xdec AR1 AR2 AR3 AR4 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++ VDD VSS sibra_rowdec
+
+* array on its own rail
+xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VSS sibra_array
+xheader VDD VRET VDDA RET VSS sibra_header
+
+* bit slices, bit k on columns 2k and 2k+1
+xslice0 BL0 BLB0 BL1 BLB1 PRE_N COL0 COL1 DW0 WEN WLEN SAE Q0 VDD VSS sibra_colio
+xslice1 BL2 BLB2 BL3 BLB3 PRE_N COL0 COL1 DW1 WEN WLEN SAE Q1 VDD VSS sibra_colio
+xslice2 BL4 BLB4 BL5 BLB5 PRE_N COL0 COL1 DW2 WEN WLEN SAE Q2 VDD VSS sibra_colio
+xslice3 BL6 BLB6 BL7 BLB7 PRE_N COL0 COL1 DW3 WEN WLEN SAE Q3 VDD VSS sibra_colio
+xslice4 BL8 BLB8 BL9 BLB9 PRE_N COL0 COL1 DW4 WEN WLEN SAE Q4 VDD VSS sibra_colio
+xslice5 BL10 BLB10 BL11 BLB11 PRE_N COL0 COL1 DW5 WEN WLEN SAE Q5 VDD VSS sibra_colio
+xslice6 BL12 BLB12 BL13 BLB13 PRE_N COL0 COL1 DW6 WEN WLEN SAE Q6 VDD VSS sibra_colio
+xslice7 BL14 BLB14 BL15 BLB15 PRE_N COL0 COL1 DW7 WEN WLEN SAE Q7 VDD VSS sibra_colio
+
+* Estimated wire loads, until the array is drawn. The tile is 6.9 um along the
+* wordline and 3.4 um along the bitline at about 0.2 fF/um: a wordline spans
+* 110 um, a bitline 55 um, and the lines that run across all columns 110 um.
+cwl0 WL0 VSS 22f
+cwl1 WL1 VSS 22f
+cwl2 WL2 VSS 22f
+cwl3 WL3 VSS 22f
+cwl4 WL4 VSS 22f
+cwl5 WL5 VSS 22f
+cwl6 WL6 VSS 22f
+cwl7 WL7 VSS 22f
+cwl8 WL8 VSS 22f
+cwl9 WL9 VSS 22f
+cwl10 WL10 VSS 22f
+cwl11 WL11 VSS 22f
+cwl12 WL12 VSS 22f
+cwl13 WL13 VSS 22f
+cwl14 WL14 VSS 22f
+cwl15 WL15 VSS 22f
+cbl0 BL0 VSS 11f
+cblb0 BLB0 VSS 11f
+cbl1 BL1 VSS 11f
+cblb1 BLB1 VSS 11f
+cbl2 BL2 VSS 11f
+cblb2 BLB2 VSS 11f
+cbl3 BL3 VSS 11f
+cblb3 BLB3 VSS 11f
+cbl4 BL4 VSS 11f
+cblb4 BLB4 VSS 11f
+cbl5 BL5 VSS 11f
+cblb5 BLB5 VSS 11f
+cbl6 BL6 VSS 11f
+cblb6 BLB6 VSS 11f
+cbl7 BL7 VSS 11f
+cblb7 BLB7 VSS 11f
+cbl8 BL8 VSS 11f
+cblb8 BLB8 VSS 11f
+cbl9 BL9 VSS 11f
+cblb9 BLB9 VSS 11f
+cbl10 BL10 VSS 11f
+cblb10 BLB10 VSS 11f
+cbl11 BL11 VSS 11f
+cblb11 BLB11 VSS 11f
+cbl12 BL12 VSS 11f
+cblb12 BLB12 VSS 11f
+cbl13 BL13 VSS 11f
+cblb13 BLB13 VSS 11f
+cbl14 BL14 VSS 11f
+cblb14 BLB14 VSS 11f
+cbl15 BL15 VSS 11f
+cblb15 BLB15 VSS 11f
+cpre PRE_N VSS 22f
+csae SAE VSS 22f
+cwlen WLEN VSS 15f
+ccol0 COL0 VSS 22f
+ccol1 COL1 VSS 22f
+cwen WEN VSS 22f
+* n-well of the array on VDDA, 256 tiles of about 8 um2 of well with their edges
+cvdda VDDA VSS 0.5p
+.ends sibra_macro
