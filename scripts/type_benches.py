@@ -1,0 +1,381 @@
+#!/usr/bin/env python3
+# Macro bench typist
+
+import argparse
+from pathlib import Path
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 10.0
+LAUNCH_NS = 0.2
+EDGE_NS = 0.1
+SOURCE_OHM = 100
+LOAD_FF = 10
+ROWS = 16
+WORDS = 32
+BITS = 8
+
+INPUTS = ["RST_N", "CS", "WE"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(BITS)] + ["SLEEP"]
+OUTPUTS = [f"Q{i}" for i in range(BITS)]
+# Read the CPU time of this ngspice from /proc. The shell command sees ngspice as its parent
+# or grandparent, and a "$" would be taken by ngspice, so the walk is spelled without one.
+CPU_TIME = ("set cpu = `python3 -c \"import os; d = '/proc/' + str(os.getppid()); "
+            "d = d if open(d + '/comm').read().startswith('ngspice') else "
+            "'/proc/' + open(d + '/stat').read().split(')')[-1].split()[1]; "
+            "print(round(int(open(d + '/schedstat').read().split()[0]) / 1e9, 2))\"`")
+
+INCLUDES = [
+    "../build/ctrl/sibra_ctrl.spice",
+    "../build/cells/sibra_inv.spice",
+    "../build/cells/sibra_nand2.spice",
+    "../build/cells/sibra_wldrv.spice",
+    "../build/cells/sibra_wlen.spice",
+    "../build/cells/sibra_precharge.spice",
+    "../build/cells/sibra_wdrv_mux.spice",
+    "../build/cells/sibra_sa.spice",
+    "../build/cells/sibra_sadly.spice",
+    "../build/cells/sibra_header.spice",
+    "../build/cells/sibra_bitcell.spice",
+    "../spice/sibra_rowdec.sp",
+    "../spice/sibra_colio.sp",
+    "../spice/sibra_array.sp",
+    "../spice/sibra_macro.sp",
+]
+
+
+def checkerboard(word, inverse=False):
+    """Word data that puts a checkerboard on the array: bit k of word w sits at row w//2, column 2k + w%2."""
+    row, column = divmod(word, 2)
+    ones = (row + column) % 2 == 1
+    return 0xFF if ones != inverse else 0x00
+
+
+def cell_state(row, column, inverse=False):
+    return ((row + column) % 2 == 1) != inverse
+
+
+def edge_ns(edge):
+    return FIRST_EDGE_NS + edge * PERIOD_NS
+
+
+class Stimulus:
+    """Input levels cycle by cycle: each access is launched just after the edge before the one that takes it."""
+
+    def __init__(self):
+        self.levels = {name: [(0.0, 0)] for name in INPUTS}
+        self.levels["RST_N"] = [(0.0, 0), (5.0, 1)]
+        self.edges = 0
+        self.reads = []
+
+    def set(self, name, level, at_ns):
+        if self.levels[name][-1][1] != level:
+            self.levels[name].append((at_ns, level))
+
+    def cycle(self, cs=0, we=0, word=0, data=0, sleep=0, expect=None, launch_edge=None):
+        """Inputs for the next edge; expect is the word that a read must return."""
+        launch = edge_ns(self.edges - 1) + LAUNCH_NS if launch_edge is None else launch_edge
+        launch = max(launch, 6.0)
+        self.set("CS", cs, launch)
+        self.set("WE", we, launch)
+        self.set("SLEEP", sleep, launch)
+        for bit in range(5):
+            self.set(f"A{bit}", (word >> bit) & 1, launch)
+        for bit in range(BITS):
+            self.set(f"D{bit}", (data >> bit) & 1, launch)
+        edge = self.edges
+        if expect is not None:
+            self.reads.append((edge, word, expect))
+        self.edges += 1
+        return edge
+
+    def write(self, word, data):
+        return self.cycle(cs=1, we=1, word=word, data=data)
+
+    def read(self, word, expect):
+        return self.cycle(cs=1, we=0, word=word, expect=expect)
+
+    def idle(self, **levels):
+        return self.cycle(**levels)
+
+    def sources(self):
+        lines = []
+        for name in INPUTS:
+            points = ["0 0"]
+            for at_ns, level in self.levels[name][1:]:
+                before = "0" if level else "{vdd}"
+                after = "{vdd}" if level else "0"
+                points.append(f"{at_ns:g}n {before} {at_ns + EDGE_NS:g}n {after}")
+            if self.levels[name][0][1]:
+                points[0] = "0 {vdd}"
+            lines.append(f"v{name.lower()} {name.lower()}_src 0 pwl({' '.join(points)})")
+            lines.append(f"r{name.lower()} {name.lower()}_src {name} {SOURCE_OHM}")
+        return lines
+
+
+def clock_source(edges, stop=None):
+    """A 50 MHz clock, or a piecewise one that stops low over the span stop = (first edge, edges skipped)."""
+    if stop is None:
+        return [f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
+                f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)", f"rclk clk_src CLK {SOURCE_OHM}"]
+    first, skipped = stop
+    points = ["0 0"]
+    for edge in range(edges):
+        if first <= edge < first + skipped:
+            continue
+        rise = edge_ns(edge)
+        fall = rise + PERIOD_NS / 2
+        points.append(f"{rise:g}n 0 {rise + EDGE_NS:g}n {{vdd}} {fall:g}n {{vdd}} {fall + EDGE_NS:g}n 0")
+    return [f"vclk clk_src 0 pwl({' '.join(points)})", f"rclk clk_src CLK {SOURCE_OHM}"]
+
+
+def preload(inverse=False):
+    """.ic lines that put a checkerboard (or its inverse) on every storage node.
+
+    Without them the operating point leaves all 256 cells balanced at mid-rail, and the
+    transient stops with a time step too small when they resolve together.
+    """
+    lines = []
+    for row in range(ROWS):
+        for column in range(16):
+            one = cell_state(row, column, inverse)
+            q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
+            lines.append(f".ic v(xdut.xarray.xr{row}c{column}.q)={q} v(xdut.xarray.xr{row}c{column}.qb)={qb}")
+    return lines
+
+
+def deck_head(title, stimulus, clock_lines):
+    # No .param for vdd or vret: signoff writes the corner's (or the row's) supply before and
+    # after the deck, so a value here would never be the one simulated.
+    lines = [title, "* typed out by scripts/type_benches.py; edit that script, not this deck", "",
+             "* vdd and vret come from the corner that runs this deck"]
+    lines += [f".include {path}" for path in INCLUDES]
+    lines += ["", "* supplies", "vdd VDD 0 {vdd}", "vret VRET 0 {vret}", "vss VSS 0 0", "",
+              "* macro with its output loads",
+              "xdut CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP",
+              "+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS sibra_macro"]
+    lines += [f"cq{bit} Q{bit} VSS {LOAD_FF}f" for bit in range(BITS)]
+    lines += ["cready READY VSS 10f", "", "* clock and inputs through their source resistance"]
+    lines += clock_lines + stimulus.sources()
+
+    # Start the header on its VDD side. Without a guess the operating point of the header
+    # feeding 256 cells does not converge at ss, -40 C.
+    lines += ["", "* operating point guess",
+              ".nodeset v(xdut.VDDA)={vdd} v(xdut.xheader.gv)=0 v(xdut.xheader.gr)={vdd}"]
+    return lines
+
+
+def read_checks(stimulus, strobe_ns):
+    """Control lines that count wrong Q bits of every read, strobed strobe_ns after its edge."""
+    times = " ".join(f"{edge_ns(edge) + strobe_ns:g}n" for edge, _, _ in stimulus.reads)
+    words = " ".join(str(expect) for _, _, expect in stimulus.reads)
+    lines = [f"compose strobe values {times}", f"compose expect values {words}",
+             "let i = 0", "while i < length(strobe)", "  let ts = strobe[i]", "  let word = expect[i]"]
+    for bit in range(BITS):
+        lines += [f"  let bit = floor(word / {2 ** bit}) - 2 * floor(word / {2 ** (bit + 1)})",
+                  "  let qv = -1", f"  meas tran qv find v(Q{bit}) at=$&ts",
+                  "  if qv eq -1", "    let fails = fails + 1", "  end",
+                  "  let errors = errors + (abs(qv - vd * bit) gt vd / 2)"]
+    lines += ["  let i = i + 1", "end"]
+    return lines
+
+
+def cell_checks(at_ns, inverse=False):
+    """Control lines that count storage nodes off the checkerboard at at_ns."""
+    lines = []
+    for row in range(ROWS):
+        for column in range(16):
+            one = 1 if cell_state(row, column, inverse) else 0
+            lines += ["let qv = -1",
+                      f"meas tran qv find v(xdut.xarray.xr{row}c{column}.q) at={at_ns:g}n",
+                      "if qv eq -1", "  let fails = fails + 1", "end",
+                      f"let errors = errors + (abs(qv - vd * {one}) gt vd / 2)"]
+    return lines
+
+
+def measure(name, command):
+    """Control lines for one measure, counted in fails when it finds nothing."""
+    return [f"let {name} = -1", f"meas tran {name} {command}", f"if {name} eq -1",
+            f"  echo measure {name} found nothing", "  let fails = fails + 1", "end"]
+
+
+def latest(names, result):
+    """Control lines that set result to the largest of names."""
+    lines = [f"let {result} = {names[0]}"]
+    for name in names[1:]:
+        lines += [f"if {name} gt {result}", f"  let {result} = {name}", "end"]
+    return lines
+
+
+def access_times(edges, bits=range(BITS)):
+    """Control lines for clock to output of each bit at each listed edge, and their maximum."""
+    lines, names = [], []
+    for edge, rising in edges:
+        t_clk = edge_ns(edge)
+        lines += measure(f"tclk{edge}", f"when v(CLK)=$&vh rise=1 from={t_clk - 1:g}n")
+        for bit in bits:
+            kind = "rise" if rising else "fall"
+            name = f"tq{edge}_{bit}"
+            lines += measure(name, f"when v(Q{bit})=$&vh {kind}=1 from={t_clk:g}n to={t_clk + 12:g}n")
+            lines.append(f"let d{name} = {name} - tclk{edge}")
+            names.append(f"d{name}")
+    return lines, names
+
+
+def control(save, stop_ns, body, step_ns=1.0):
+    return ["", ".control", "set num_threads=1", f"save {' '.join(save)}",
+            f"tran 0.1n {stop_ns:g}n 0 {step_ns:g}n", "let vd = v(VDD)[0]", "let vh = vd / 2",
+            "let errors = 0", "let fails = 0"] + \
+        body + ["echo figure source: schematic (periphery and array both schematic, estimated wire loads)",
+                CPU_TIME, "echo cpu_s = $cpu", ".endc", ".end"]
+
+
+def pattern():
+    stimulus = Stimulus()
+    stimulus.idle()
+
+    # Q set opposite to the first read of the pattern, from the preloaded inverse
+    stimulus.cycle(cs=1, word=1, expect=checkerboard(1, inverse=True))
+    last = checkerboard(1, inverse=True)
+    for inverse in (False, True):
+
+        # write every word, both words of a row back to back with opposite data
+        for word in range(WORDS):
+            stimulus.write(word, checkerboard(word, inverse))
+
+        # read every word with Q holding the opposite data
+        left = list(range(WORDS))
+        while left:
+            word = next(w for w in left if checkerboard(w, inverse) != last)
+            left.remove(word)
+            last = checkerboard(word, inverse)
+            stimulus.read(word, last)
+    stimulus.idle()
+
+    stop_ns = edge_ns(stimulus.edges) + 2
+    body = read_checks(stimulus, 15.0) + [
+        f"echo reads checked: {len(stimulus.reads)} of {BITS} bits",
+        "print errors fails"]
+    lines = deck_head("SIBRA pattern bench", stimulus, clock_source(stimulus.edges))
+    lines += ["", "* inverse checkerboard preloaded"] + preload(inverse=True)
+    lines += control(["CLK", "VDD"] + OUTPUTS, stop_ns, body)
+    return lines
+
+
+def access():
+    stimulus = Stimulus()
+    stimulus.idle()
+    critical = 31
+
+    # reads of the critical word after a read of the opposite data, falling and rising
+    stimulus.write(critical, 0x00)
+    stimulus.write(critical - 1, 0xFF)
+    stimulus.read(critical - 1, 0xFF)
+    fall = stimulus.read(critical, 0x00)
+    stimulus.write(critical, 0xFF)
+    stimulus.write(critical - 1, 0x00)
+    stimulus.read(critical - 1, 0x00)
+    rise = stimulus.read(critical, 0xFF)
+    stimulus.idle()
+
+    measures, names = access_times([(fall, False), (rise, True)])
+    stop_ns = edge_ns(stimulus.edges) + 2
+    body = measures + latest(names, "t_access") + read_checks(stimulus, 15.0) + [
+        "let t_access_ns = t_access * 1e9",
+        "print t_access_ns errors fails"]
+    lines = deck_head("SIBRA read access bench", stimulus, clock_source(stimulus.edges))
+    lines += ["", "* checkerboard preloaded"] + preload()
+
+    # Tighten the tolerance for the timing figure. At the default the access time reads
+    # 4% longer (1.772 against 1.706 ns at typ, 1.08 V).
+    lines += ["", ".options reltol=1e-4"]
+    lines += control(["CLK", "VDD"] + OUTPUTS, stop_ns, body, step_ns=0.5)
+    return lines
+
+
+def wake():
+    stimulus = Stimulus()
+    stimulus.idle()
+    critical = 31
+    before = checkerboard(critical - 1)
+
+    # Q opposite to the critical word
+    stimulus.read(critical - 1, before)
+
+    # sleep entry with a write of opposite data at the entry edge
+    entry = stimulus.cycle(cs=1, we=1, word=critical, data=0xFF ^ checkerboard(critical), sleep=1)
+    stimulus.idle(sleep=1)
+    stopped = stimulus.edges
+    skipped = 15
+    for _ in range(skipped):
+        stimulus.idle(sleep=1)
+
+    # wake: edge 0 samples SLEEP low, edge 1 carries a write that must not happen, edge 2 reads
+    edge0 = stimulus.idle(sleep=0, launch_edge=edge_ns(stopped - 1) + LAUNCH_NS)
+    stimulus.cycle(cs=1, we=1, word=5, data=0xFF ^ checkerboard(5))
+    edge2 = stimulus.read(critical, checkerboard(critical))
+    stimulus.idle()
+    stimulus.idle()
+
+    kind = "fall" if before else "rise"
+    measures = measure("tclk0", f"when v(CLK)=$&vh rise=1 from={edge_ns(edge0) - 1:g}n")
+    measures += measure("twlen", f"when v(xdut.WLEN)=$&vh rise=1 from={edge_ns(edge0) - 1:g}n")
+    names = []
+    for bit in range(BITS):
+        measures += measure(f"tq{bit}", f"when v(Q{bit})=$&vh {kind}=1 from={edge_ns(edge2):g}n "
+                                        f"to={edge_ns(edge2) + 12:g}n")
+        names.append(f"tq{bit}")
+    measures += latest(names, "tq_last")
+    measures += measure("vdda_ret", f"find v(xdut.VDDA) at={edge_ns(stopped + skipped // 2):g}n")
+    measures += measure("vdda_min", f"min v(xdut.VDDA) from={edge_ns(entry):g}n to={edge_ns(edge0):g}n")
+    stop_ns = edge_ns(stimulus.edges) + 2
+    body = measures + read_checks(stimulus, 15.0) + cell_checks(edge_ns(edge2) + 15.0) + [
+        "let t_wake_ns = (tq_last - tclk0) * 1e9", "let t_first_wlen_ns = (twlen - tclk0) * 1e9",
+        "let edge_first_wlen = floor(t_first_wlen_ns / 20 + 0.5)",
+        f"echo wake: retain from {edge_ns(entry):g} ns, clock stopped {skipped} cycles, edge 0 at {edge_ns(edge0):g} ns",
+        "print t_wake_ns t_first_wlen_ns edge_first_wlen vdda_ret vdda_min errors fails"]
+    lines = deck_head("SIBRA wake bench", stimulus, clock_source(stimulus.edges, (stopped, skipped)))
+    lines += ["", "* checkerboard preloaded"] + preload()
+    save = ["CLK", "VDD", "xdut.WLEN", "xdut.VDDA"] + OUTPUTS + \
+        [f"xdut.xarray.xr{row}c{column}.q" for row in range(ROWS) for column in range(16)]
+    lines += control(save, stop_ns, body)
+    return lines
+
+
+def power():
+    stimulus = Stimulus()
+    stimulus.idle()
+    stimulus.write(0, 0x00)
+    stimulus.write(1, 0xFF)
+    start = stimulus.edges
+
+    # alternate reads and writes of changing words and data
+    for step in range(4):
+        stimulus.read(step % 2, 0xFF if step % 2 else 0x00)
+        stimulus.write(2 + step, 0x55 if step % 2 else 0xAA)
+    stimulus.idle()
+    end = start + 8
+    stop_ns = edge_ns(stimulus.edges) + 2
+    measures = measure("i_vdd", f"avg i(vdd) from={edge_ns(start):g}n to={edge_ns(end):g}n")
+    measures += measure("i_vret", f"avg i(vret) from={edge_ns(start):g}n to={edge_ns(end):g}n")
+    measures += measure("v_ret", f"avg v(VRET) from={edge_ns(start):g}n to={edge_ns(end):g}n")
+    body = measures + read_checks(stimulus, 15.0) + [
+        "let p_uW = -(i_vdd * vd + i_vret * v_ret) * 1e6",
+        f"echo power: average over edges {start} to {end - 1}, 8 cycles at 50 MHz",
+        "print p_uW errors fails"]
+    lines = deck_head("SIBRA power bench", stimulus, clock_source(stimulus.edges))
+    lines += ["", "* checkerboard preloaded"] + preload()
+    lines += control(["CLK", "VDD", "VRET", "vdd#branch", "vret#branch"] + OUTPUTS, stop_ns, body, step_ns=0.5)
+    return lines
+
+
+BENCHES = {"pattern": pattern, "access": access, "wake": wake, "power": power}
+
+if __name__ == "__main__":
+    parser = argparse.ArgumentParser()
+    parser.add_argument("names", nargs="*", default=list(BENCHES))
+    parser.add_argument("--out", default="benches")
+    args = parser.parse_args()
+    for name in args.names:
+        path = Path(args.out) / f"{name}.sp"
+        lines = BENCHES[name]()
+        print(f"writing {path}: {len(lines)} lines")
+        path.write_text("\n".join(lines) + "\n")
