@@ -1,0 +1,1 @@
+# SIBRA measurement code
