@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan of SIBRA was reviewed before design work began, and reviewed again
+for three further cases. Each finding is kept below with the failing case,
+its severity, the fix in the design and the test or run that covers it.
+Figures quoted here come from the schematic netlists; the array and the bit
+cell are not drawn yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DR1
+     - Inputs held by latches that open when CLK falls reach the write
+       driver while the wordline is still falling, so writing word 4 with
+       0x00 and then word 5 (same row) with 0xFF corrupts word 4.
+     - serious
+     - A, D, WE, CS and SLEEP are taken by flip-flops at the rising edge.
+       WLEN rises a replica delay after CLK and falls with CLK.
+     - pattern bench: inputs launched 0.2 ns after each rising edge, the
+       two words of every row written back to back with opposite data.
+   * - DR2
+     - The model added the wordline delay in series with the SAE delay and
+       gave 27% error.
+     - serious
+     - The model takes the larger of the bitline path and the SAE path,
+       both counted from WLEN.
+     - model_access row, not built yet (listed in signoff/pending).
+   * - DR3
+     - SAE fired in writes, so Q took the written data and a dead read path
+       could pass.
+     - moderate
+     - sibra_sadly fires SAE only when WE and ISO are low, so Q changes only
+       on reads.
+     - pattern bench: every read returns data opposite to the last Q.
+   * - DR4
+     - An access at the edge that samples SLEEP high was executed.
+     - serious
+     - EN is registered as CS AND NOT SLEEP AND READY.
+     - wake bench: CS and WE high with opposite data at the entry edge,
+       every storage node checked after wake. The logic bench is not built
+       yet.
+   * - DR5
+     - The header pair switched on two clock edges, so a stopped clock left
+       VDDA floating.
+     - serious
+     - sibra_header turns each switch on only after it senses the other
+       gate high, from the one level RET.
+     - wake bench stops CLK in retain; header bench rows header_overlap and
+       header_float.
+   * - DR6
+     - Reset in retention switched both header gates at once.
+     - moderate
+     - Reset acts on RET only, through the non-overlapping drivers.
+     - header bench covers the drivers; the logic bench case with RST_N in
+       retain is not built yet.
+   * - DR7
+     - The first access after wake came at edge 3 and missed 60 ns.
+     - serious
+     - READY is registered high at edge 1 and the first access is taken at
+       edge 2.
+     - wake bench prints t_first_wlen_ns and the edge of the first WLEN
+       (edge_first_wlen) beside t_wake_ns.
+   * - DR8
+     - VRET applied before VDD turns both headers on and forward-biases the
+       retention header's source.
+     - moderate
+     - Supply order VDD first with RST_N low, then VRET; VRET removed before
+       VDD.
+     - power-up run not built yet (listed in signoff/pending).
+   * - DR9
+     - Whole-macro runs overran CI.
+     - serious
+     - Long transients take a 1 ns maximum step, one thread and saved probes
+       only; the wake bench preloads the pattern.
+     - every bench prints cpu_s beside its figures.
+   * - DR10
+     - Two 5 fF MIMs did not fit the tile.
+     - moderate
+     - 2 um x 2 um MIMs, about 6 fF, plates side by side along the
+       wordline.
+     - qcrit_retention row and offset sweep; the drawn tile's area is not
+       built yet.
+   * - DR11
+     - Precharged bitlines in retention draw 1.8 nA a cell at fast, 85 C.
+     - moderate
+     - Precharge is off while ISO is high, so the bitlines float in
+       retention.
+     - leak bench at the fast corner (leak_retention_hot).
+
+Second review
+-------------
+
+Three more cases were worked through the plan. Each was checked with the
+shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R2.1
+     - With CS and WE high at edge 1 of wake (or at the first edge after
+       reset), a registered CS would write while READY is still low, and a
+       user who waits for READY may have any address and data on the bus.
+     - serious
+     - EN and WEN are registered from CS AND NOT SLEEP AND the value of
+       READY before the edge, so edge 1 takes no access. This was in the
+       RTL before the case was run.
+     - ``make ctrl-tb`` (Icarus, RTL): CS and WE high with another address
+       and data at edge 1 and at the first edge after reset. Wake bench:
+       a write of word 5 with inverse data at edge 1, every storage node
+       checked after the read at edge 2.
+   * - R2.2
+     - The routed controller will have a clock tree that the WLEN replica
+       does not copy. After an access, a cycle with CS low can still see the
+       old EN for the tree delay plus clock-to-Q, so WLEN can pulse while the
+       address moves.
+     - serious
+     - The flow is not built yet. Its rule is kept in signoff/pending: the
+       macro benches must use the routed netlist with its clock tree, and
+       WLEN must be clocked from a leaf of that tree brought out as a
+       controller port.
+     - not built yet (signoff/pending, flow-clock-tree).
+   * - R2.3
+     - read_mc judged only Q, so a weak cell that refuses a write, flips
+       after SAE while the wordline stays high, or a half-selected neighbour
+       that flips, all gave 0 errors.
+     - serious
+     - read_mc writes data opposite to the read into the cell under test and
+       the other value into its half-selected neighbour, reads with Q
+       holding the opposite data, and counts an error when either cell holds
+       the wrong state after the wordline falls, in every cycle, and when
+       SAE rises in a write.
+     - read_mc, 30 mismatch samples at each of typ, slow, fast, sf and fs.

@@ -1,0 +1,47 @@
+Macro benches over their CPU budget
+===================================
+
+The bench table of the plan gives the pattern bench 20 minutes, the access and
+power benches 2 minutes and the wake bench 4 minutes at one corner on one
+core. The first whole runs took longer (schematic, ``signoff sim`` with five
+runs side by side):
+
+========  ===================  =====================
+bench     plan                 measured cpu_s
+========  ===================  =====================
+pattern   20 min               1952 s at typ, 2068 s at sf,
+                               2390 s at fast, 2688 s at fs
+access    2 min                350 to 940 s
+power     2 min                324 s at typ
+wake      4 min                197 to 425 s
+========  ===================  =====================
+
+Loading the 2,500 PSP devices costs about 24 ms an iteration (59.9 s over
+2,497 transient iterations in the first 110 ns of the pattern deck at typ,
+``rusage all``, schematic), and every cycle needs many time points around its
+edges. Two changes were made. The tight tolerance
+(``reltol=1e-4``) is kept only in the access and read_mc decks, whose timing
+and split figures move by 4% and 16 mV without it, which made the other macro
+benches 1.7 times faster. The pattern bench is allowed 90 minutes a run so that
+the five corners can run side by side in CI.
+
+The pattern bench cannot lose cycles: 128 accesses are the checkerboard and its
+inverse written and read on 32 words. Shortening it further would need a
+cheaper cell model or fewer devices switching, which is left for the drawn
+array.
+
+The slow corner was a further three times slower than typ. The first 110 ns of the pattern
+deck, run alone with ``rusage all`` (schematic, one ngspice thread), took the same number of
+time points and iterations at both corners, 501 accepted points and about 2,750 iterations,
+but the matrix factorisation took 114 s of the 193 s transient at slow (ss, 1.08 V, -40 C)
+against 7 s at typ. The operating point took another 237 s. With ngspice's KLU solver
+(``klu`` in the options of signoff/sibra.toml) the same run at slow took 68 s of transient,
+2.4 s of it factorisation, and 67 s of operating point, with the same 2,753 iterations and
+501 time points. KLU is now the solver of every bench; no bench runs ``.noise``, which KLU
+does not support. The whole pattern run at slow then took 2137 s (0 errors), and at typ
+1938 s against 1952 s with Sparse, where the device models, not the solver, take the time.
+The access run at typ gave the same 1.706 ns with either solver.
+
+In the whole run of ``bash .ci/run`` in a clean clone of commit 9d39785 (KLU, eight runs side
+by side on 8 cores, 65 minutes in all) the pattern runs took 2037 to 2310 s, access 370 to
+455 s, wake 198 to 240 s and power 293 s, all with 0 errors.
