@@ -74,8 +74,8 @@ rd7 d7_src D7 100
 vsleep sleep_src 0 pwl(0 0)
 rsleep sleep_src SLEEP 100
 
-* operating point guess
-.nodeset v(xdut.VDDA)={vdd} v(xdut.xheader.gv)=0 v(xdut.xheader.gr)={vdd}
+* initial conditions of the active state
+.ic v(xdut.VDDA)={vdd} v(xdut.xheader.gv)=0 v(xdut.xheader.gr)={vdd}
 
 * inverse checkerboard preloaded
 .ic v(xdut.xarray.xr0c0.q)={vdd} v(xdut.xarray.xr0c0.qb)=0
@@ -338,7 +338,7 @@ rsleep sleep_src SLEEP 100
 .control
 set num_threads=1
 save CLK VDD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
-tran 0.1n 2632n 0 1n
+tran 0.1n 2632n 0 1n uic
 let vd = v(VDD)[0]
 let vh = vd / 2
 let errors = 0

@@ -130,8 +130,9 @@ def clock_source(edges, stop=None):
 def preload(inverse=False):
     """.ic lines that put a checkerboard (or its inverse) on every storage node.
 
-    Without them the operating point leaves all 256 cells balanced at mid-rail, and the
-    transient stops with a time step too small when they resolve together.
+    The transient starts from them with no operating point (see deck_head). An operating point
+    without them left all 256 cells balanced at mid-rail, and the transient stopped with a time
+    step too small when they resolved together.
     """
     lines = []
     for row in range(ROWS):
@@ -156,10 +157,14 @@ def deck_head(title, stimulus, clock_lines):
     lines += ["cready READY VSS 10f", "", "* clock and inputs through their source resistance"]
     lines += clock_lines + stimulus.sources()
 
-    # Start the header on its VDD side. Without a guess the operating point of the header
-    # feeding 256 cells does not converge at ss, -40 C.
-    lines += ["", "* operating point guess",
-              ".nodeset v(xdut.VDDA)={vdd} v(xdut.xheader.gv)=0 v(xdut.xheader.gr)={vdd}"]
+    # The transient starts from initial conditions (uic), with no operating point: the array
+    # rail and the header gates in the active state here, the storage nodes in preload().
+    # Every other node starts at 0 V and settles while RST_N holds the controller reset
+    # (5 ns); the first clock edge comes at 10 ns. The operating point with the 512 storage
+    # nodes held took 82 s of an 88 s, 20 ns run at typ (dynamic gmin stepping, schematic),
+    # and did not converge at ss, -40 C without a guess for the header.
+    lines += ["", "* initial conditions of the active state",
+              ".ic v(xdut.VDDA)={vdd} v(xdut.xheader.gv)=0 v(xdut.xheader.gr)={vdd}"]
     return lines
 
 
@@ -222,7 +227,7 @@ def access_times(edges, bits=range(BITS)):
 
 def control(save, stop_ns, body, step_ns=1.0):
     return ["", ".control", "set num_threads=1", f"save {' '.join(save)}",
-            f"tran 0.1n {stop_ns:g}n 0 {step_ns:g}n", "let vd = v(VDD)[0]", "let vh = vd / 2",
+            f"tran 0.1n {stop_ns:g}n 0 {step_ns:g}n uic", "let vd = v(VDD)[0]", "let vh = vd / 2",
             "let errors = 0", "let fails = 0"] + \
         body + ["echo figure source: schematic (periphery and array both schematic, estimated wire loads)",
                 CPU_TIME, "echo cpu_s = $cpu", ".endc", ".end"]

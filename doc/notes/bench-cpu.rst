@@ -42,6 +42,21 @@ does not support. The whole pattern run at slow then took 2137 s (0 errors), and
 1938 s against 1952 s with Sparse, where the device models, not the solver, take the time.
 The access run at typ gave the same 1.706 ns with either solver.
 
+The operating point was the next cost. The first 20 ns of the pattern deck at typ, run
+alone by hand with the header that ``signoff sim`` writes (schematic, one thread, ``rusage
+all``), took 88.1 s of analysis, of which the transient was 6.2 s: the operating point with
+the 512 storage nodes held by ``.ic`` went through dynamic gmin stepping. Seven such runs
+side by side took 320 s each for it. The macro decks (access, wake, pattern, power) now start
+the transient from initial conditions (``tran ... uic``) on VDDA, the two header gates and
+every storage node, with no operating point; every other node starts at 0 V and settles
+while RST_N holds the controller reset. The same 20 ns then took 12.9 s at typ and 13.7 to
+16.7 s at slow, fast, sf and fs, and at 20 ns all 256 cells held their preloaded state at
+every corner (printed count of cells off their preload: 0). A ``.nodeset`` in place of the
+``.ic`` lines cost 32.6 s and left 128 cells in the wrong state. At typ the access bench
+gave the same 1.706 ns and power the same 107.01 uW as with the operating point, and the
+pattern bench ran with 0 errors in 1821.5 s against 1938 s (``signoff sim``, schematic,
+four macro benches side by side).
+
 In the whole run of ``bash .ci/run`` in a clean clone of commit 9d39785 (KLU, eight runs side
 by side on 8 cores, 65 minutes in all) the pattern runs took 2037 to 2310 s, access 370 to
 455 s, wake 198 to 240 s and power 293 s, all with 0 errors.
