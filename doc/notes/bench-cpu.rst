@@ -57,6 +57,10 @@ gave the same 1.706 ns and power the same 107.01 uW as with the operating point,
 pattern bench ran with 0 errors in 1821.5 s against 1938 s (``signoff sim``, schematic,
 four macro benches side by side).
 
-In the whole run of ``bash .ci/run`` in a clean clone of commit 9d39785 (KLU, eight runs side
-by side on 8 cores, 65 minutes in all) the pattern runs took 2037 to 2310 s, access 370 to
-455 s, wake 198 to 240 s and power 293 s, all with 0 errors.
+In the whole run of ``bash .ci/run`` in a clean clone of commit 7722bb7 (KLU, macro benches
+from initial conditions, eight runs side by side on 8 cores, 53 minutes in all, schematic)
+the pattern runs took 1653 to 1861 s, access 257 to 309 s, wake 114 to 142 s and power
+187 s, all with 0 errors. In the run before this change, with the operating point, they took
+2037 to 2310 s, 370 to 455 s, 198 to 240 s and 293 s, and the whole run 65 minutes. CI still
+takes longer than the 30 minutes it aims at: the pattern runs start about 13 minutes into
+``signoff run``, after the rows listed before them, and each then takes about 30 minutes.

@@ -31,32 +31,33 @@ capacitors. The macro wakes to full speed within three clock cycles.
 Every figure below is from the schematic: the periphery, the controller's kit cells and the
 bit cell and array, with estimated wire loads in place of the layout that is not drawn yet.
 Each is the worst over the five corners of signoff/sibra.limits.toml (typ, slow, fast, sf, fs),
-from the `signoff run signoff/sibra.toml` of `bash .ci/run` in a clean clone of commit 9d39785
-(2026-12-24, KLU solver, 65 minutes on 8 cores), unless the row names fewer corners. CPU
+from the `signoff run signoff/sibra.toml` of `bash .ci/run` in a clean clone of commit 7722bb7
+(2026-12-24, KLU solver, macro benches started from initial conditions, 53 minutes on 8
+cores), unless the row names fewer corners. CPU
 times are those of that run, one ngspice thread a run. The specification asks for the
 extracted array or cell in several rows, so those rows are met on the schematic only until
 the layout exists.
 
 | row | limit | worst figure | where | bench, CPU a run |
 |---|---|---|---|---|
-| read_access | 4.0 ns at 1.08 V | 2.16 ns | slow | access, 370 to 455 s |
+| read_access | 4.0 ns at 1.08 V | 2.16 ns | slow | access, 257 to 309 s |
 | read_access_stretch | 3.0 ns at 1.08 V | 2.16 ns | slow | access |
-| read_mismatch | 0 errors, 30 samples | 0 errors; smallest split at SAE 122 mV | sf | read_mc, 19 to 36 s |
-| qcrit_active | 6 fC at 1.08 V | 10.16 fC | slow, 85 C (five corners at -40 and 85 C) | qcrit_active, about 5 s |
-| qcrit_retention | 4 fC at 0.8 V | 6.73 fC | slow, 85 C | qcrit_retention, about 15 s |
+| read_mismatch | 0 errors, 30 samples | 0 errors; smallest split at SAE 122 mV | sf | read_mc, 18 to 35 s |
+| qcrit_active | 6 fC at 1.08 V | 10.16 fC | slow, 85 C (five corners at -40 and 85 C) | qcrit_active, 4.7 to 6.2 s |
+| qcrit_retention | 4 fC at 0.8 V | 6.73 fC | slow, 85 C | qcrit_retention, 14 to 17 s |
 | qcrit_retention_gain | 2x | 2.20x | fast, -40 C | qcrit_retention |
-| hold_snm | 80 mV, 50 samples | 287.1 mV | fs, 85 C | snm, 0.35 s a sample |
-| wake | 60 ns | 42.2 ns, first WLEN at edge 2 | slow | wake, 198 to 240 s |
+| hold_snm | 80 mV, 50 samples | 287.1 mV | fs, 85 C | snm, 0.27 to 0.66 s a sample |
+| wake | 60 ns | 42.2 ns, first WLEN at edge 2 | slow | wake, 114 to 142 s |
 | wake_intact | 0 bits | 0 bits | every corner | wake |
-| leak_retention | 50 nA at typ | 1.88 nA | typ, 27 C | leak, 5 s |
+| leak_retention | 50 nA at typ | 1.88 nA | typ, 27 C | leak, 10 s |
 | leak_retention_hot (stretch) | 250 nA | 253.45 nA, unmet | fast, 85 C | leak, 8 s |
-| pattern_typical | 0 bits | 0 bits | typ | pattern, 2127 s |
-| pattern | 0 bits | 0 bits | every corner | pattern, 2037 to 2310 s |
-| power | 250 uW at typ | 107.0 uW | typ, 50 MHz | power, 293 s |
+| pattern_typical | 0 bits | 0 bits | typ | pattern, 1734 s |
+| pattern | 0 bits | 0 bits | every corner | pattern, 1653 to 1861 s |
+| power | 250 uW at typ | 107.0 uW | typ, 50 MHz | power, 187 s |
 | model_access, logic and flow rows | | not built yet | | signoff/pending |
 
 The project's own header rows hold the header pair to its budgets: no overlap of the two
-switches (0 ns at every corner), at most 0.34 ns with both off, VDDA within 1% of VDD 1.39 ns
+switches (0 ns at every corner), at most 0.35 ns with both off, VDDA within 1% of VDD 1.39 ns
 after RET falls at slow (budget 20 ns), and at most 10.4 mV of write IR drop (budget 20 mV).
 The offset sweep at typ (`make offset-sweep CORNER=typ`, schematic cell, active at 1.2 V)
 gives an upset capacitance of 26.2 fF for the hardened cell against 13.1 fF without its MIM
