@@ -70,6 +70,15 @@ module sibra_ctrl_tb;
     endtask
 
     // Launch inputs just after an edge, check 2 ns after the next
+    // Release reset at a falling edge; the next rising edge must take no access
+    task automatic release_reset();
+        @(negedge CLK);
+        RST_N = 1'b1;
+        @(posedge CLK);
+        #2;
+        check("first edge after reset takes no access", 0, 0, 0, 0, 1);
+    endtask
+
     task automatic cycle(input logic cs, input logic we, input logic [4:0] address,
                          input logic [7:0] data, input logic sleep);
         CS = cs;
@@ -95,11 +104,7 @@ module sibra_ctrl_tb;
         WE = 1'b1;
         A = 5'd5;
         D = 8'hA5;
-        @(negedge CLK);
-        RST_N = 1'b1;
-        @(posedge CLK);
-        #2;
-        check("first edge after reset takes no access", 0, 0, 0, 0, 1);
+        release_reset();
 
         $display("sibra_ctrl_tb: write and read");
         cycle(1, 1, 5'd5, 8'hA5, 0);
@@ -142,11 +147,7 @@ module sibra_ctrl_tb;
         check("reset in retain clears RET", 0, 0, 0, 1, 0);
         SLEEP = 1'b0;
         CS = 1'b1;
-        @(negedge CLK);
-        RST_N = 1'b1;
-        @(posedge CLK);
-        #2;
-        check("first edge after reset takes no access", 0, 0, 0, 0, 1);
+        release_reset();
         cycle(1, 1, 5'd1, 8'h81, 0);
         check("write after reset", 1, 1, 0, 0, 1);
         check_access("write after reset", 5'd1, 8'h81);
