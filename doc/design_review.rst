@@ -32,8 +32,8 @@ First review
      - The model added the wordline delay in series with the SAE delay and
        gave 27% error.
      - serious
-     - The model takes the larger of the bitline path and the SAE path,
-       both counted from WLEN.
+     - The model must take the larger of the bitline path and the SAE
+       path, both counted from WLEN. The model is not built yet.
      - model_access row, not built yet (listed in signoff/pending).
    * - DR3
      - SAE fired in writes, so Q took the written data and a dead read path
@@ -61,8 +61,10 @@ First review
      - Reset in retention switched both header gates at once.
      - moderate
      - Reset acts on RET only, through the non-overlapping drivers.
-     - header bench covers the drivers; the logic bench case with RST_N in
-       retain is not built yet.
+     - ``make ctrl-tb`` (Icarus, RTL) asserts RST_N in retain and checks
+       that RET clears and that the write after the release lands. The
+       header bench runs the drivers. The logic bench around the model is
+       not built yet.
    * - DR7
      - The first access after wake came at edge 3 and missed 60 ns.
      - serious
@@ -86,8 +88,8 @@ First review
    * - DR10
      - Two 5 fF MIMs did not fit the tile.
      - moderate
-     - 2 um x 2 um MIMs, about 6 fF, plates side by side along the
-       wordline.
+     - Plates side by side along the wordline. The first cut took 2 um
+       plates (6.3 fF); FC1 below raised them to 2.8 um.
      - qcrit_retention row and offset sweep; the drawn tile's area is not
        built yet.
    * - DR11
@@ -100,8 +102,9 @@ First review
 Second review
 -------------
 
-Three more cases were worked through the plan. Each was checked with the
-shortest run that shows it.
+Three more cases were worked through the plan. R2.1 and R2.3 were run on
+the first cut. R2.2 needs the routed controller, which is not built, so it
+has not been run.
 
 .. list-table::
    :header-rows: 1
