@@ -5,11 +5,12 @@ PYTHON ?= python3
 CORNER ?= typ
 MODE ?= retention
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells ctrl qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check clean
+.PHONY: all cells layout layout-plots leak-array-preload ctrl qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check clean
 
 all: cells ctrl
 
@@ -21,6 +22,28 @@ build/cells/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
 	@test -s $@
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+
+# Draw the bit cell and the array in Magic
+LAYOUTS := build/layout/sibra_bitcell.gds build/layout/sibra_array.gds
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/sibra_tile.tcl
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< $*.gds < /dev/null > $*.log 2>&1
+	@grep '^sibra_' build/layout/$*.log
+	@test -s $@
+
+# Checkerboard preload of the array leakage bench
+leak-array-preload: build/benches/checkerboard_ic.sp
+
+build/benches/checkerboard_ic.sp: scripts/type_checkerboard.py
+	$(PYTHON) scripts/type_checkerboard.py --out $@
+
+# Plot both layouts
+layout-plots: $(LAYOUTS) scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sibra_bitcell.gds doc/plots/sibra_tile.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sibra_array.gds doc/plots/sibra_array.png
 
 # Synthesise the controller and turn its gates into SPICE
 ctrl: build/ctrl/sibra_ctrl.spice
