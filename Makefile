@@ -12,7 +12,7 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
 .PHONY: all cells layout layout-plots leak-array-preload ctrl qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check clean
 
-all: cells ctrl
+all: cells ctrl layout leak-array-preload
 
 # Netlist the leaf cells
 cells: $(CELL_NETLISTS)

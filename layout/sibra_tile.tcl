@@ -1,11 +1,20 @@
 # SIBRA bit cell tile
 #
-# Coordinates are in um in the tile's own frame, 8.68 x 5.38 um. The left half holds
-# the q side and the right half the qb side, drawn as its mirror image about x = 4.34.
+# The tile is 10.08 x 5.38 um. Devices and wiring are drawn in a core frame 8.68 um wide
+# that sits 0.70 um in from the tile's sides, while the MIM plates sit at the tile's
+# sides. The left half holds the q side and the right half the qb side, drawn as its
+# mirror image.
+#
+# Wiring on a storage node stays when the MIM is removed, so it lowers the retention gain.
+# The 1.64 um gap between the plates keeps their coupling low, and TopMetal1 covers only
+# a band over both TopVia1 fields and a neck down to the VSS island, 0.60 um clear of the
+# MIM edges beside it (MIM.e).
 # In the array the tile is mirrored in x on odd columns and in y on odd rows, so that
 # rails, wells, taps and the VSS island are shared along every tile edge.
 
-set tile_width 8.68
+set core_width 8.68
+set core_shift 0.70
+set tile_width [expr {$core_width + 2 * $core_shift}]
 set tile_height 5.38
 
 # Map a tile box to the array frame
@@ -30,17 +39,30 @@ proc tile_box {x0 y0 x1 y1} {
     box values [format %.3fum $nx0] [format %.3fum $ny0] [format %.3fum $nx1] [format %.3fum $ny1]
 }
 
-# Paint one box
-proc tile_paint {layer x0 y0 x1 y1} {
+# Paint one box in the tile's frame
+proc tile_outer {layer x0 y0 x1 y1} {
     tile_box $x0 $y0 $x1 $y1
     paint $layer
 }
 
 # Paint a box and its mirror image about the tile's centre line
-proc tile_pair {layer x0 y0 x1 y1} {
+proc tile_outer_pair {layer x0 y0 x1 y1} {
     global tile_width
+    tile_outer $layer $x0 $y0 $x1 $y1
+    tile_outer $layer [expr {$tile_width - $x1}] $y0 [expr {$tile_width - $x0}] $y1
+}
+
+# Paint one box in the core's frame, which sits in the middle of the tile
+proc tile_paint {layer x0 y0 x1 y1} {
+    global core_shift
+    tile_outer $layer [expr {$x0 + $core_shift}] $y0 [expr {$x1 + $core_shift}] $y1
+}
+
+# Paint a core box and its mirror image
+proc tile_pair {layer x0 y0 x1 y1} {
+    global core_width
     tile_paint $layer $x0 $y0 $x1 $y1
-    tile_paint $layer [expr {$tile_width - $x1}] $y0 [expr {$tile_width - $x0}] $y1
+    tile_paint $layer [expr {$core_width - $x1}] $y0 [expr {$core_width - $x0}] $y1
 }
 
 # Set the frame of the tile whose lower left corner is at (x, y)
@@ -58,7 +80,7 @@ proc draw_tile {x y flip_x flip_y} {
     set h $tile_height
 
     # Draw the N-well and both ties
-    tile_paint nwell 0 2.90 $w $h
+    tile_outer nwell 0 2.90 $w $h
     tile_paint psd 3.80 0 4.88 0.34
     tile_pair psc 3.90 0.11 4.06 0.27
     tile_paint nsd 3.80 4.76 4.88 5.06
@@ -92,8 +114,8 @@ proc draw_tile {x y flip_x flip_y} {
     tile_pair pc 2.27 1.57 2.43 1.73
 
     # Route Metal1: rails, storage nodes, cross-coupling and bitline stubs
-    tile_paint m1 0 0 $w 0.36
-    tile_paint m1 0 4.71 $w $h
+    tile_outer m1 0 0 $w 0.36
+    tile_outer m1 0 4.71 $w $h
     tile_paint m1 4.24 0.30 4.44 1.18
     tile_paint m1 4.24 3.62 4.44 4.75
     tile_pair m1 3.41 0.55 3.61 3.88
@@ -105,21 +127,19 @@ proc draw_tile {x y flip_x flip_y} {
     tile_pair m1 2.20 1.45 2.50 1.85
     tile_pair m1 0.30 4.75 0.60 5.25
 
-    # Route Metal2: bitlines and via landings
+    # Route Metal2: bitlines, VDDA and VSS straps, via landings
     tile_pair m2 0.98 0 1.24 $h
     tile_pair m2 2.20 1.40 2.50 1.90
     tile_pair m2 3.38 0.35 3.64 0.95
-    tile_paint m2 4.14 0 4.54 0.80
-    tile_pair m2 0.30 4.75 0.60 5.25
+    tile_paint m2 4.14 0 4.54 $h
+    tile_pair m2 0.30 0 0.60 $h
 
     # Route Metal3: wordline and via landings
-    tile_paint m3 0 1.45 $w 1.85
+    tile_outer m3 0 1.45 $w 1.85
     tile_pair m3 3.38 0.35 3.64 0.95
     tile_paint m3 4.14 0 4.54 0.80
-    tile_pair m3 0.30 4.75 0.60 5.25
 
-    # Route Metal4: VDDA straps and via landings
-    tile_pair m4 0.30 0 0.60 $h
+    # Route Metal4: via landings
     tile_pair m4 3.38 0.35 3.64 0.95
     tile_paint m4 4.14 0 4.54 0.80
 
@@ -132,25 +152,27 @@ proc draw_tile {x y flip_x flip_y} {
     }
     foreach via {via1 via2 via3} {
         tile_paint $via 4.24 0.12 4.44 0.32
-        tile_pair $via 0.35 4.90 0.55 5.10
     }
+    tile_pair via1 0.35 4.90 0.55 5.10
     tile_paint via4 4.24 0.11 4.44 0.31
 
     # Draw the bottom plates on Metal5 with their via tabs, and the VSS island
-    tile_pair m5 0.22 1.26 4.22 5.26
-    tile_pair m5 3.36 0.55 3.66 1.26
+    tile_outer_pair m5 0.22 1.26 4.22 5.26
+    tile_pair m5 3.26 0.55 3.66 1.26
     tile_paint m5 4.03 0 4.65 0.94
 
-    # Draw the VSS band on TopMetal1, its TopVia1 and both MIM capacitors
-    tile_paint m6 0.92 0 7.76 $h
+    # Draw the VSS band and neck on TopMetal1, its TopVia1 and both MIM capacitors
+    tile_outer m6 1.40 2.44 [expr {$w - 1.40}] 4.08
+    tile_paint m6 3.52 0 5.16 2.44
     tile_paint via5 4.03 0.32 4.65 0.94
-    tile_pair mimcap 0.82 1.86 3.62 4.66
-    tile_pair mimcc 1.02 2.06 3.42 4.46
+    tile_outer_pair mimcap 0.82 1.86 3.62 4.66
+    tile_outer_pair mimcc 1.40 2.44 3.04 4.08
 }
 
 # Label one port on a layer, in the array frame
 proc port_label {name layer x0 y0 x1 y1} {
-    tile_box $x0 $y0 $x1 $y1
+    global core_shift
+    tile_box [expr {$x0 + $core_shift}] $y0 [expr {$x1 + $core_shift}] $y1
     label $name c $layer
     port make
 }
