@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells layout layout-plots leak-array-preload ctrl qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check clean
+.PHONY: all cells layout layout-plots lub-check leak-array-preload ctrl qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check clean
 
 all: cells ctrl layout leak-array-preload
 
@@ -34,6 +34,10 @@ build/layout/%.gds: layout/%.tcl layout/sibra_tile.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< $*.gds < /dev/null > $*.log 2>&1
 	@grep '^sibra_' build/layout/$*.log
 	@test -s $@
+
+# Distance from every N+ area to a substrate tie (LU.b)
+lub-check: $(LAYOUTS) scripts/check_lub.py
+	$(PYTHON_EXE) scripts/check_lub.py $(LAYOUTS)
 
 # Checkerboard preload of the array leakage bench
 leak-array-preload: build/benches/checkerboard_ic.sp
@@ -104,7 +108,7 @@ signoff: all
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: all ctrl-tb test signoff
+check: all ctrl-tb test lub-check signoff
 
 model-check:
 	@echo "model-check: the real-number model of SIBRA is not built yet, so there is nothing to compare"

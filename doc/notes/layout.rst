@@ -77,8 +77,13 @@ Run it, or extract one cell while drawing::
 Both cells have no violation in the kit's KLayout rules and match their schematics
 (8 devices for the tile, 2,048 for the array). Density and antenna rules are not run.
 Magic's own rule check flags MIM.e where the TopMetal1 band crosses a MIM edge, while
-the kit's KLayout deck, which signoff runs, does not. The project's own script for LU.b
-is not written yet.
+the kit's KLayout deck, which signoff runs, does not.
+
+The kit's LU.b flags only an N+ area that lies wholly beyond 20 um of a substrate tie, so
+``make lub-check`` runs the project's own check (scripts/check_lub.py): every part of
+every N+ area outside the N-well must lie within 20 um of a substrate tie. Both cells
+pass it. An N+ strip from 5 to 60 um beside a 1 um tie fails it (the part beyond 21 um),
+while a 1 um island at 15 um passes.
 
 The planted layout fault ``tests/faults/mim_plate_open.patch`` cuts the TopMetal1 band on
 the q side, so the q MIM's top plate floats in every tile. LVS of the array catches it
