@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells ctrl qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check clean
+.PHONY: all cells ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check clean
 
 all: cells ctrl
 
@@ -61,6 +61,13 @@ benches/%.sp: scripts/type_benches.py
 pattern wake access power: all
 	signoff sim signoff/sibra.toml $@ --corner $(CORNER)
 
+# Supply order: VRET ramped before VDD on the whole macro
+build/benches/power_up_cells.sp: scripts/type_power_up.py
+	$(PYTHON) scripts/type_power_up.py $@
+
+power-up: all build/benches/power_up_cells.sp
+	$(PYTHON) -m sibra.power_up --corner $(CORNER)
+
 # Controller sequence testbench on the RTL
 ctrl-tb: rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_tb.sv
 	@mkdir -p build/ctrl
@@ -68,6 +75,23 @@ ctrl-tb: rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_tb.sv
 	vvp -n build/ctrl/sibra_ctrl_tb | tee build/ctrl/sibra_ctrl_tb.log
 	grep -qx 'failures = 0' build/ctrl/sibra_ctrl_tb.log
 	grep -qx 'unknown_outputs = 0' build/ctrl/sibra_ctrl_tb.log
+
+# ngspice logs that the log tests read
+NGSPICE_CASES := $(patsubst %.sp,%.log,$(wildcard tests/cases/ngspice/*.sp)) tests/cases/qcrit/qcrit_step.log
+
+test-cases: $(NGSPICE_CASES)
+
+# Some of these decks fail on purpose, so the exit code of ngspice is not checked here.
+define NGSPICE_LOG
+cd $(@D) && { echo "* ngspice log made by make test-cases: ngspice -b $*.sp in $(@D)"; \
+  ngspice -b $*.sp 2>&1 || true; } > $(@F)
+endef
+
+tests/cases/ngspice/%.log: tests/cases/ngspice/%.sp
+	$(NGSPICE_LOG)
+
+tests/cases/qcrit/%.log: tests/cases/qcrit/%.sp tests/cases/qcrit/rc_header.spice tests/cases/qcrit/rc_threshold_cell.spice
+	$(NGSPICE_LOG)
 
 # Measurement code tests
 test: build/cells/sibra_bitcell.spice

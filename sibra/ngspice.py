@@ -15,7 +15,8 @@ VALUE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 ERROR_LINE = re.compile(
     r"^\s*(?:Error\b|ERROR\b|Fatal\b|error:)|Timestep too small|simulation\(s\) aborted|"
     r"interrupted due to error|IC on non-existent node|Unable to open input file|no such command|"
-    r"^\s*\.?meas\w*\s.*failed!|^\s*\w+\s*=\s*failed\s*$",
+    r"^\s*\.?meas\w*\s.*failed!|^\s*\w+\s*=\s*failed\s*$|"
+    r"singular matrix|stepping failed|Transient op started|could not find a valid modelname|unknown subckt",
     re.IGNORECASE,
 )
 

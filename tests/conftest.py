@@ -6,8 +6,8 @@ import pytest
 
 TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
-FIXTURES = TESTS / "fixtures"
 CASES = TESTS / "cases" / "qcrit"
+NGSPICE_CASES = TESTS / "cases" / "ngspice"
 
 # bit cell as xschem netlists it
 BITCELL = """** sch_path: cells/sibra_bitcell.sch
@@ -23,11 +23,6 @@ XC2 VSS qb cap_cmim w=2u l=2u m=1
 .ends
 .end
 """
-
-
-@pytest.fixture
-def fixtures():
-    return FIXTURES
 
 
 @pytest.fixture

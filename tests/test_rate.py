@@ -7,9 +7,9 @@ import pytest
 
 from sibra import rate
 
-from conftest import FIXTURES
+from conftest import TESTS
 
-with (FIXTURES / "petersen.toml").open("rb") as handle:
+with (TESTS / "cases" / "petersen.toml").open("rb") as handle:
     PAPER = tomllib.load(handle)["case"]
 
 
