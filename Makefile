@@ -38,11 +38,16 @@ qcrit: build/cells/sibra_bitcell.spice
 offset-sweep: build/cells/sibra_bitcell.spice
 	$(PYTHON) -m sibra.offset --corner $(CORNER) --plot doc/plots/offset_sweep.png
 
-build/qcrit/retention-slow/result.json: build/cells/sibra_bitcell.spice sibra/qcrit.py
-	$(PYTHON) -m sibra.qcrit --mode retention --corner slow
+# The rate takes the worse critical charge of the two temperatures of its corner
+RATE_CORNER ?= slow
+RATE_TEMPS := -40 85
+RATE_RESULTS := $(foreach temp,$(RATE_TEMPS),build/qcrit/retention-$(RATE_CORNER)-$(temp)C/result.json)
 
-rate: $(if $(QC_FC),,build/qcrit/retention-slow/result.json)
-	$(PYTHON) -m sibra.rate --area-um2 $(AREA_UM2) --depth-um $(DEPTH_UM) $(if $(QC_FC),--qc-fc $(QC_FC),--from build/qcrit/retention-slow/result.json)
+build/qcrit/retention-$(RATE_CORNER)-%C/result.json: build/cells/sibra_bitcell.spice sibra/qcrit.py
+	$(PYTHON) -m sibra.qcrit --mode retention --corner $(RATE_CORNER) --temp $*
+
+rate: $(if $(QC_FC),,$(RATE_RESULTS))
+	$(PYTHON) -m sibra.rate --area-um2 $(AREA_UM2) --depth-um $(DEPTH_UM) $(if $(QC_FC),--qc-fc $(QC_FC),$(addprefix --from ,$(RATE_RESULTS)))
 
 # Hold noise margin, header and leakage
 snm: build/cells/sibra_bitcell.spice

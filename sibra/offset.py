@@ -40,6 +40,9 @@ def fit_line(points):
 def upset_capacitance(points):
     """Upset capacitance in fF and critical charge at zero offset in fC, from (offset V, charge fC) points."""
     slope, intercept, rms = fit_line(points)
+    if slope >= 0:
+        raise FitError(f"the critical charge does not fall as the offset grows (slope {slope:.4g} fF), "
+                       "so the sweep gives no upset capacitance")
     return -slope, intercept, rms
 
 

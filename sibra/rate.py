@@ -49,19 +49,30 @@ def charge_from(path):
     return positive("critical charge", charge), result
 
 
+def worst_charge(paths):
+    """(charge, result, path) of the smallest critical charge among qcrit results; every one must read."""
+    found = []
+    for path in paths:
+        charge, result = charge_from(path)
+        print(f"{path}: qcrit_min_fC {charge:.4g} ({result.get('where', '?')})")
+        found.append((charge, result, path))
+    return min(found, key=lambda item: item[0])
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sibra.rate", description="Petersen figure-of-merit estimate.")
     parser.add_argument("--area-um2", type=float, required=True, help="sensitive drain area in um2")
     parser.add_argument("--depth-um", type=float, required=True, help="charge collection depth in um")
     source = parser.add_mutually_exclusive_group(required=True)
     source.add_argument("--qc-fc", type=float, help="critical charge in fC")
-    source.add_argument("--from", dest="result", help="result.json of a qcrit run")
+    source.add_argument("--from", dest="results", action="append",
+                        help="result.json of a qcrit run; given more than once, the smallest charge is taken")
     args = parser.parse_args(argv)
 
     try:
-        if args.result:
-            charge, result = charge_from(args.result)
-            print(f"critical charge from {args.result}: {result.get('mode', '?')} mode, {result.get('where', '?')}, "
+        if args.results:
+            charge, result, path = worst_charge(args.results)
+            print(f"critical charge from {path}: {result.get('mode', '?')} mode, {result.get('where', '?')}, "
                   f"worst case {result.get('worst_case', '?')}, {result.get('source', 'unknown')} figure")
         else:
             charge = positive("critical charge", args.qc_fc)

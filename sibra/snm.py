@@ -58,6 +58,17 @@ def rail_from_header(text):
     return float(match[1])
 
 
+def sample_label(text):
+    """'nominal' for a header without mismatch models, otherwise the sample's seed."""
+    mismatch = re.search(r"(?im)^\s*\.lib\s+\S+\s+\w+_mismatch\s*$", text)
+    seed = re.search(r"(?im)^\s*\.options?\b.*\bseed\s*=\s*(\d+)", text)
+    if not mismatch:
+        return "nominal, no mismatch"
+    if not seed:
+        raise SnmError("the model header has mismatch models but sets no seed, so the sample cannot be repeated")
+    return f"mismatch sample, seed {seed[1]}"
+
+
 def deck(header, cell, vret):
     points = round(vret / SWEEP_STEP_V)
     return f"""* SIBRA hold SNM, loop opened at q
@@ -202,11 +213,13 @@ def own_header(corner_name, temp, target):
 
 
 def measure(folder, header, cell_netlist):
-    """Run the opened cell and return (lobe q low, lobe q high) in volts."""
+    """Run the opened cell and return (lobe q low, lobe q high) in volts, the CPU time and the sample's label."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header_text = Path(header).read_text()
     vret = rail_from_header(header_text)
+    label = sample_label(header_text)
+    print(f"snm: {label}")
 
     # open the loop at q
     opened, cut = open_loop(netlist.read_cell(cell_netlist))
@@ -220,7 +233,7 @@ def measure(folder, header, cell_netlist):
     print(f"snm: sweeping {OPEN_PORT} from 0 to {vret:g} V in {folder}")
     runner.run("snm.sp")
     curve_a, curve_b = read_butterfly(folder / DATA_FILE)
-    return lobes(curve_a, curve_b), runner.cpu_s
+    return lobes(curve_a, curve_b), runner.cpu_s, label
 
 
 def main(argv=None):
@@ -247,7 +260,7 @@ def main(argv=None):
             own_header(args.corner, args.temp, header)
             cell_netlist = args.netlist
             print(f"snm: corner {args.corner} from {corners.LIMITS.name}, cell {cell_netlist}")
-        (q_low, q_high), ngspice_cpu = measure(folder, header, cell_netlist)
+        (q_low, q_high), ngspice_cpu, label = measure(folder, header, cell_netlist)
     except (SnmError, SimulationError, netlist.NetlistError, corners.CornerError, OSError) as error:
         print(f"snm: error: {error}", file=sys.stderr)
         return 1
@@ -257,6 +270,7 @@ def main(argv=None):
     print(f"lobe_q1_mV = {1000 * q_high:.2f}")
     print(f"cpu_s = {ngspice_cpu + time.process_time() - started:.2f}")
     print("figure source: schematic")
+    print(f"figure: {label}")
     return 0
 
 

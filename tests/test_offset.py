@@ -1,10 +1,13 @@
 # Offset sweep fit tests
 
+import json
+import re
+
 import pytest
 
-from sibra import netlist, offset
+from sibra import netlist, offset, qcrit
 
-from conftest import BITCELL
+from conftest import BITCELL, CASES
 
 
 def test_fit_recovers_a_typed_line():
@@ -74,3 +77,57 @@ def test_plot_is_a_small_png(tmp_path):
     data = path.read_bytes()
     print(f"{path.name}: {len(data)} bytes")
     assert data.startswith(b"\x89PNG") and len(data) < 100_000
+
+
+@pytest.mark.parametrize("points", [[(0.0, 5.0), (0.1, 5.0), (0.2, 5.0)], [(0.0, 5.0), (0.1, 5.5), (0.2, 6.0)]],
+                         ids=["flat", "rising"])
+def test_fit_refuses_a_slope_of_zero_or_more(points):
+    """A charge that stays or grows with the offset gives no upset capacitance, rather than zero or a negative one."""
+    with pytest.raises(offset.FitError, match="does not fall"):
+        offset.upset_capacitance(points)
+
+
+# pulled-up RC node through ngspice
+
+RC_PLATE_FF = 20.0
+RC_TRIP_V = 0.199
+
+
+def rc_environment(monkeypatch, folder):
+    """signoff's settings pointing at the RC case, which also stands in for the schematic."""
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "rc_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "rc_pullup_cell.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setattr(qcrit, "SCHEMATIC", CASES / "rc_pullup_cell.spice")
+
+
+def figures(output):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
+
+
+def test_sweep_recovers_the_node_capacitance(tmp_path, monkeypatch, capsys):
+    """Q = C (1.2 V - offset - 0.199 V): 40 fF with its plate and 20 fF bare, each within 5%."""
+    rc_environment(monkeypatch, tmp_path)
+    assert offset.main(["--mode", "active", "--step-mv", "100", "--points", "4"]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    found = figures(output)
+    for label, capacitance in (("", 2 * RC_PLATE_FF), ("_bare", RC_PLATE_FF)):
+        assert found[f"c_upset{label}_fF"] == pytest.approx(capacitance, rel=0.05)
+        assert found[f"qcrit{label}_fit0_fC"] == pytest.approx(capacitance * (1.2 - RC_TRIP_V), rel=0.05)
+    result = json.loads((tmp_path / "result.json").read_text())
+    assert result["c_upset_fF"] == pytest.approx(found["c_upset_fF"], rel=1e-3)
+
+
+def test_sweep_refuses_a_cell_whose_charge_does_not_fall(tmp_path, monkeypatch, capsys):
+    """The sweep's charges replaced by a flat line make the command fail rather than print a capacitance."""
+    rc_environment(monkeypatch, tmp_path)
+    original = offset.sweep
+
+    def flat(*arguments):
+        points, bench = original(*arguments)
+        return [(voltage, points[0][1]) for voltage, _ in points], bench
+
+    monkeypatch.setattr(offset, "sweep", flat)
+    assert offset.main(["--mode", "active", "--step-mv", "100", "--points", "2"]) == 1
+    assert "does not fall" in capsys.readouterr().err

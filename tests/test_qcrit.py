@@ -1,5 +1,6 @@
 # Critical charge bench tests
 
+import json
 import math
 import re
 
@@ -250,3 +251,27 @@ def test_bare_netlist_loses_only_its_mims():
     assert removed == ["XC1", "XC2"]
     assert "cap_cmim" not in bare and bare.count("sg13_lv_") == 6
 
+
+
+def test_retention_run_gives_the_known_gain(tmp_path, monkeypatch, capsys):
+    """Retention at 0.8 V on the pulled-up RC case: 40 fF with its plates, 20 fF bare, so a gain of 2.
+
+    That case rests with q high, so only q1 is bisected; the bare cell comes from the same netlist
+    with its cap_cmim instances removed, as in a signoff run.
+    """
+    cell = CASE_DIR / "rc_pullup_cell.spice"
+    monkeypatch.setenv("SIGNOFF_HEADER", str(CASE_DIR / "rc_header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cell))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(qcrit, "SCHEMATIC", cell)
+    monkeypatch.setattr(qcrit, "CASES", {"q1": qcrit.CASES["q1"]})
+    assert qcrit.main(["--mode", "retention"]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
+    assert "bare cell: 2 cap_cmim removed (XC1, XC2)" in output
+    assert figures["qcrit_q1_fC"] == pytest.approx(40.0 * (0.8 - 0.199), rel=0.05)
+    assert figures["qcrit_bare_q1_fC"] == pytest.approx(20.0 * (0.8 - 0.199), rel=0.05)
+    assert figures["gain"] == pytest.approx(2.0, rel=0.05)
+    result = json.loads((tmp_path / "result.json").read_text())
+    assert result["gain"] == pytest.approx(figures["gain"], rel=1e-3) and result["mode"] == "retention"

@@ -1,13 +1,14 @@
 # Petersen rate tests
 
 import json
+import subprocess
 import tomllib
 
 import pytest
 
 from sibra import rate
 
-from conftest import TESTS
+from conftest import ROOT, TESTS
 
 with (TESTS / "cases" / "petersen.toml").open("rb") as handle:
     PAPER = tomllib.load(handle)["case"]
@@ -70,3 +71,41 @@ def test_command_fails_on_missing_or_garbled_result(tmp_path, content, capsys):
         result.write_text(content)
     assert rate.main(["--area-um2", "1", "--depth-um", "1", "--from", str(result)]) == 1
     print(capsys.readouterr().err)
+
+
+def write_result(path, charge, where):
+    path.write_text(json.dumps({"mode": "retention", "where": where, "source": "schematic",
+                                "worst_case": "q1", "qcrit_min_fC": charge}))
+    return str(path)
+
+
+@pytest.mark.parametrize("cold, hot", [(9.0, 7.5), (7.5, 9.0)], ids=["hot worse", "cold worse"])
+def test_command_takes_the_worse_temperature(tmp_path, capsys, cold, hot):
+    """Given both temperatures of a corner, the smaller charge sets the rate, whichever comes first."""
+    files = [write_result(tmp_path / "cold.json", cold, "corner slow, vret 0.8 V, -40 C"),
+             write_result(tmp_path / "hot.json", hot, "corner slow, vret 0.8 V, 85 C")]
+    assert rate.main(["--area-um2", "1", "--depth-um", "1", "--from", files[0], "--from", files[1]]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    worse = min(cold, hot)
+    assert f"qcrit_fC = {worse:g}" in output
+    assert ("85 C" if hot < cold else "-40 C") in output.splitlines()[2]
+
+
+def test_command_fails_when_one_temperature_is_missing(tmp_path, capsys):
+    present = write_result(tmp_path / "cold.json", 9.0, "corner slow, -40 C")
+    assert rate.main(["--area-um2", "1", "--depth-um", "1", "--from", present, "--from", str(tmp_path / "hot.json")]) == 1
+    assert "missing" in capsys.readouterr().err
+
+
+def test_make_rate_reads_both_temperatures():
+    """make rate asks qcrit for -40 C and 85 C at its corner and passes both results to the rate."""
+    done = subprocess.run(["make", "-n", "-B", "rate", "AREA_UM2=1", "DEPTH_UM=1"], cwd=ROOT,
+                          capture_output=True, text=True, check=True)
+    print(done.stdout)
+    lines = done.stdout.splitlines()
+    for temp in ("-40", "85"):
+        assert any(f"sibra.qcrit --mode retention --corner slow --temp {temp}" in line for line in lines)
+    rate_line = next(line for line in lines if "sibra.rate" in line)
+    assert rate_line.count("--from ") == 2
+    assert "retention-slow--40C/result.json" in rate_line and "retention-slow-85C/result.json" in rate_line

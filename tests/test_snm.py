@@ -1,11 +1,14 @@
 # Hold SNM measurement tests
 
+import re
+import subprocess
+
 import pytest
 
 from sibra import snm
 from sibra.netlist import NetlistError
 
-from conftest import BITCELL
+from conftest import BITCELL, ROOT
 
 RAIL = 0.8
 EDGE = 0.002
@@ -158,3 +161,68 @@ def test_missing_cell_netlist_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert snm.main([]) != 0
+
+
+# --- nominal or sampled ---------------------------------------------------------------------
+
+KIT_MODELS = "/kit/libs.tech/ngspice/models"
+
+
+def header_text(section, seed=None):
+    lines = [f".lib {KIT_MODELS}/cornerMOSlv.lib {section}", ".temp 27", ".param vdd=1.2", ".param vret=0.8"]
+    if seed is not None:
+        lines.insert(1, f".option seed={seed} method=gear klu")
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("text, label", [
+    (header_text("mos_tt"), "nominal, no mismatch"),
+    (header_text("mos_tt", seed=4), "nominal, no mismatch"),
+    (header_text("mos_ss_mismatch", seed=17), "mismatch sample, seed 17"),
+], ids=["nominal", "nominal with a seed", "sample"])
+def test_label_follows_the_models(text, label):
+    assert snm.sample_label(text) == label
+
+
+def test_mismatch_without_a_seed_fails():
+    with pytest.raises(snm.SnmError, match="no seed"):
+        snm.sample_label(header_text("mos_tt_mismatch"))
+
+
+@pytest.fixture(scope="module")
+def cell_netlist():
+    if not snm.CELL_NETLIST.is_file():
+        print(f"netlisting {snm.CELL_NETLIST.relative_to(ROOT)}")
+        subprocess.run(["make", str(snm.CELL_NETLIST.relative_to(ROOT))], cwd=ROOT, check=True)
+    return snm.CELL_NETLIST
+
+
+def run_make_snm():
+    done = subprocess.run(["make", "snm", "CORNER=typ"], cwd=ROOT, capture_output=True, text=True, timeout=300)
+    print(done.stdout + done.stderr)
+    assert done.returncode == 0
+    return done.stdout
+
+
+def test_make_snm_says_nominal(cell_netlist):
+    """make snm runs the bit cell at typ with the corner's own models, and says that the figure is nominal."""
+    output = run_make_snm()
+    assert "figure: nominal, no mismatch" in output
+    assert re.search(r"(?m)^hold_snm_mV = \d+\.\d+$", output)
+
+
+def test_sample_names_its_seed(cell_netlist, tmp_path, monkeypatch, capsys):
+    """A mismatch header with seed 3, as signoff writes one, gives a figure labelled with that seed."""
+    from sibra import corners
+    lines = corners.header_lines(corners.find("typ"))
+    lines = [re.sub(r" (mos|res|cap|hbt)_(\w+)$", r" \1_\2_mismatch", line) if "cornerDIO" not in line else line
+             for line in lines]
+    header = tmp_path / "header.spice"
+    header.write_text("* typ sample 3\n" + "\n".join(lines) + "\n.option seed=3\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cell_netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert snm.main([]) == 0
+    output = capsys.readouterr().out
+    print(output)
+    assert "figure: mismatch sample, seed 3" in output
