@@ -73,6 +73,13 @@ build/benches/power_up_cells.sp: scripts/type_power_up.py
 power-up: all build/benches/power_up_cells.sp
 	$(PYTHON) -m sibra.power_up --corner $(CORNER)
 
+# Substrate tie reach of every N+ area on the drawn array
+LUB_GDS ?= build/layout/sibra_array.gds
+
+lub:
+	@test -n "$(PYTHON_EXE)" || { echo "lub: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) scripts/check_lub.py $(LUB_GDS)
+
 # Controller sequence testbench on the RTL
 ctrl-tb: rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_tb.sv
 	@mkdir -p build/ctrl

@@ -75,6 +75,7 @@ meas tran ivret_turn_on_peak_a max ivret from=400n to=700n
 meas tran ivret_both_a avg ivret from=640n to=690n
 
 * rails
+meas tran vdd_300ns_v find v(VDD) at=300n
 meas tran vdd_backpowered_v find v(VDD) at=380n
 meas tran vdd_end_v find v(VDD) at=690n
 meas tran vdda_ret_v find v(xdut.VDDA) at=380n

@@ -25,7 +25,7 @@ RESOLVED_SHARE = 0.5
 OVERSHOOT_V = 0.05
 END_SHARE = 0.01
 
-FIGURES = ("ivret_peak_a", "ivret_settled_a", "ivret_turn_on_peak_a", "ivret_both_a", "vdd_backpowered_v",
+FIGURES = ("ivret_peak_a", "ivret_settled_a", "ivret_turn_on_peak_a", "ivret_both_a", "vdd_300ns_v", "vdd_backpowered_v",
            "vdd_end_v", "vdda_ret_v", "vdda_end_v", "vdda_max_v", "vret_end_v", "header_forward_max_v")
 
 
