@@ -3,7 +3,7 @@
 import os
 import re
 import subprocess
-import sys
+from pathlib import Path
 
 import pytest
 
@@ -11,17 +11,26 @@ from conftest import ROOT, TESTS
 
 LUB_CASES = TESTS / "cases" / "lub"
 SCRIPT = ROOT / "scripts" / "check_lub.py"
-sys.path.insert(0, str(LUB_CASES))
-from make_cases import CASES  # noqa: E402
+EXPECTED = {"strip_far": False, "island_40": False, "strip_near": True, "nwell_far": True, "tie_without_contact": False}
 
 
 @pytest.fixture(scope="module")
-def klayout_python():
+def written_cases():
+    """{path: must pass} of the layouts that make_cases.py writes, run with the Python that has klayout."""
     python = os.environ.get("PYTHON_EXE")
     assert python, "PYTHON_EXE must name a Python with the klayout module"
     print(f"writing the test layouts with {python}")
-    subprocess.run([python, str(LUB_CASES / "make_cases.py"), str(LUB_CASES)], check=True)
-    return python
+    done = subprocess.run([python, str(LUB_CASES / "make_cases.py"), str(LUB_CASES)],
+                          capture_output=True, text=True, check=True)
+    print(done.stdout)
+    cases = {Path(path): verdict == "pass" for path, verdict in re.findall(r"wrote (\S+), must (pass|fail)", done.stdout)}
+    assert {path.stem: verdict for path, verdict in cases.items()} == EXPECTED
+    return python, cases
+
+
+@pytest.fixture(scope="module")
+def klayout_python(written_cases):
+    return written_cases[0]
 
 
 def run_check(python, path):
@@ -30,11 +39,12 @@ def run_check(python, path):
     return done
 
 
-@pytest.mark.parametrize("name", CASES, ids=list(CASES))
-def test_case_passes_or_fails_as_drawn(klayout_python, name):
+@pytest.mark.parametrize("name", EXPECTED, ids=list(EXPECTED))
+def test_case_passes_or_fails_as_drawn(written_cases, name):
     """strip_far is the N+ strip from 5 to 60 um beside a tie at 0, which a rule on whole areas passes."""
-    must_pass = CASES[name][1]
-    done = run_check(klayout_python, LUB_CASES / f"{name}.gds")
+    python, cases = written_cases
+    must_pass = cases[LUB_CASES / f"{name}.gds"]
+    done = run_check(python, LUB_CASES / f"{name}.gds")
     count = int(re.search(r"(?m)^lub_violations = (\d+)$", done.stdout)[1])
     assert done.returncode == (0 if must_pass else 1)
     assert (count == 0) == must_pass

@@ -39,8 +39,8 @@ def write(name, shapes, folder):
 def main():
     folder = Path(sys.argv[1]) if len(sys.argv) > 1 else Path(__file__).resolve().parent
     folder.mkdir(parents=True, exist_ok=True)
-    for name, (shapes, _) in CASES.items():
-        print(f"make_cases: wrote {write(name, shapes, folder)}")
+    for name, (shapes, must_pass) in CASES.items():
+        print(f"make_cases: wrote {write(name, shapes, folder)}, must {'pass' if must_pass else 'fail'}")
 
 
 if __name__ == "__main__":
