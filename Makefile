@@ -9,7 +9,7 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells ctrl qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check clean
+.PHONY: all cells ctrl qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check crossings clean
 
 all: cells ctrl
 
@@ -81,6 +81,18 @@ signoff: all
 	done; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: all ctrl-tb test signoff
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := qcrit_active qcrit_retention snm header leak read_mc wake access
+CROSSING_CORNERS := ff_hot_low ss_high_passives
+
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim -j 2 --out build/crossings/$$bench-$$corner benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench-$$corner.log 2>&1 || status=1; \
+	  tail -n 25 build/crossings/$$bench-$$corner.log; \
+	done; done; exit $$status
 
 model-check:
 	@echo "model-check: the real-number model of SIBRA is not built yet, so there is nothing to compare"

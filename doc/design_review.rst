@@ -96,8 +96,10 @@ First review
      - Precharged bitlines in retention draw 1.8 nA a cell at fast, 85 C.
      - moderate
      - Precharge is off while ISO is high, so the bitlines float in
-       retention.
-     - leak bench at the fast corner (leak_retention_hot).
+       retention. FC2 below showed the premise false: the off precharge
+       devices, the off VDD header and an open column gate still feed the
+       floating bitlines from VDD.
+     - leak bench on the macro's retention state (FC2).
 
 Second review
 -------------
@@ -149,3 +151,97 @@ has not been run.
        the wrong state after the wordline falls, in every cycle, and when
        SAE rises in a write.
      - read_mc, 30 mismatch samples at each of typ, slow, fast, sf and fs.
+
+Review of the first cut
+-----------------------
+
+The first cut (the whole macro at transistor level, schematic) was read as
+netlists and benches, and short runs were made of the bit cell with added
+node capacitance and of the retention state. Its findings are FC1 to FC11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - FC1
+     - The retention gain was 2.20 at fast, -40 C with 2 um plates, and
+       1 to 1.5 fF of wiring on each storage node took it below 2.
+     - serious
+     - Plates of 2.8 um (11.8 fF). The tile grows to fit them.
+     - qcrit_retention_gain on the extracted cell at every corner.
+   * - FC2
+     - The leak bench held VDDA on an ideal 0.8 V source and floated the
+       bitlines, so the VDD paths into the array in retention (off header,
+       off precharge devices, sense amplifier pull-ups through an open
+       column gate) were missed.
+     - serious
+     - Both column gates are off while ISO is high, and the leak bench holds
+       the macro's own retention state.
+     - leak_retention and leak_retention_hot on that state; own rows for
+       the retention current from VDD and from VRET.
+   * - FC3
+     - No row checked that VDDA reaches VRET in retention, so a header that
+       never switches passed every row.
+     - serious
+     - Own rows in the wake bench.
+     - VDDA within 10 mV of VRET in retention and within 1% of VDD before
+       edge 2.
+   * - FC4
+     - Nothing measured the time from the last wordline falling to the
+       precharge turning on, which was tens of picoseconds at fast.
+     - moderate
+     - The precharge chain is lengthened.
+     - Own row, at least 100 ps at every corner.
+   * - FC5
+     - Every checkerboard word is 0x00 or 0xFF, so a swapped bit pair
+       between slices passed every bench.
+     - moderate
+     - Words of distinct bits are written and read back.
+     - 0xA5 and 0x5A in the errors of a macro bench.
+   * - FC6
+     - tests/test_decks.py repeated signoff's rebuilt check for four
+       generated files, and the macro decks ran to 2,000 lines.
+     - moderate
+     - A ``[[rebuilt]]`` entry for every committed generated file; typed
+       preload and checks in include files under build/.
+     - signoff's rebuilt check.
+   * - FC7
+     - The measurement code had no known-answer test through the offset
+       sweep, never simulated the retention path in pytest, took the rate
+       from -40 C only, mislabelled the nominal hold margin, and tested
+       the log reader on made-up lines.
+     - moderate
+     - Known-answer RC cases, the worse temperature, a nominal or seed
+       label, and real ngspice failure logs.
+     - pytest.
+   * - FC8
+     - The records missed rows met on the schematic only, described R2.2,
+       DR2 and DR6 wrongly, kept project files in tests/fixtures, and
+       lumped LU.b with the wide-line rules.
+     - moderate
+     - The records above and signoff/pending are corrected. LU.b has a
+       'tool:' row and the project's own KLayout check; the wide-line
+       rules keep a listed row because signoff's drc runs them.
+     - Reading the records; ``make lub`` on the drawn array.
+   * - FC9
+     - The controller's testbench is judged by two greps in the Makefile.
+     - moderate
+     - Command benches with no_corners for logic_bench and logic_reset.
+     - Not built yet (signoff/pending).
+   * - FC10
+     - CI ran 32 to 65 minutes on 8 cores, set by the pattern bench.
+     - moderate
+     - Shorter benches before new ones; each bench's CPU is recorded.
+     - CI's own time, in the README.
+   * - FC11
+     - No row held the read split at SAE, and a sense chain two stages
+       short still leaves about 80 mV.
+     - moderate
+     - read_mc takes its wire loads from the drawn tile.
+     - Own row: split at SAE at least 100 mV in every read_mc sample at
+       every corner.
