@@ -78,7 +78,9 @@ First review
      - moderate
      - Supply order VDD first with RST_N low, then VRET; VRET removed before
        VDD.
-     - power-up run not built yet (listed in signoff/pending).
+     - ``make power-up`` ramps VRET before VDD on the schematic macro and
+       prints the current drawn from VRET (doc/notes/power-up.rst: peak
+       41 uA at typ and 78 uA at fast, every cell held).
    * - DR9
      - Whole-macro runs overran CI.
      - serious

@@ -1,7 +1,7 @@
 VRET before VDD at power-up
 ===========================
 
-The datasheet asks you to bring up VDD first, with RST_N low, and VRET after it. This note
+The supply order of the README asks you to bring up VDD first, with RST_N low, and VRET after it. This note
 records what the schematic macro does when the order is broken and VRET arrives first.
 
 Bench
