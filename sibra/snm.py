@@ -9,7 +9,7 @@ import sys
 import time
 from pathlib import Path
 
-from sibra import corners, netlist
+from sibra import corners, netlist, qcrit
 from sibra.ngspice import COMPLETE_MARKER, Ngspice, SimulationError
 
 ROOT = corners.ROOT
@@ -261,7 +261,8 @@ def main(argv=None):
             cell_netlist = args.netlist
             print(f"snm: corner {args.corner} from {corners.LIMITS.name}, cell {cell_netlist}")
         (q_low, q_high), ngspice_cpu, label = measure(folder, header, cell_netlist)
-    except (SnmError, SimulationError, netlist.NetlistError, corners.CornerError, OSError) as error:
+        source = qcrit.figure_source(cell_netlist)
+    except (SnmError, SimulationError, netlist.NetlistError, corners.CornerError, qcrit.QcritError, OSError) as error:
         print(f"snm: error: {error}", file=sys.stderr)
         return 1
 
@@ -269,7 +270,7 @@ def main(argv=None):
     print(f"lobe_q0_mV = {1000 * q_low:.2f}")
     print(f"lobe_q1_mV = {1000 * q_high:.2f}")
     print(f"cpu_s = {ngspice_cpu + time.process_time() - started:.2f}")
-    print("figure source: schematic")
+    print(f"figure source: {source}")
     print(f"figure: {label}")
     return 0
 
