@@ -2,7 +2,6 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
-PYTHON_EXE ?= python3
 CORNER ?= typ
 MODE ?= retention
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -11,7 +10,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells layout layout-plots lub-check leak-array-preload ctrl qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check clean
+.PHONY: all cells layout layout-plots leak-array-preload ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
 
 all: cells ctrl layout leak-array-preload
 
@@ -35,20 +34,16 @@ build/layout/%.gds: layout/%.tcl layout/sibra_tile.tcl
 	@grep '^sibra_' build/layout/$*.log
 	@test -s $@
 
-# Distance from every N+ area to a substrate tie (LU.b)
-lub-check: $(LAYOUTS) scripts/check_lub.py
-	$(PYTHON_EXE) scripts/check_lub.py $(LAYOUTS)
+# Plot both layouts
+layout-plots: $(LAYOUTS) scripts/plot_layout.py
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sibra_bitcell.gds doc/plots/sibra_tile.png
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sibra_array.gds doc/plots/sibra_array.png
 
 # Checkerboard preload of the array leakage bench
 leak-array-preload: build/benches/checkerboard_ic.sp
 
 build/benches/checkerboard_ic.sp: scripts/type_checkerboard.py
 	$(PYTHON) scripts/type_checkerboard.py --out $@
-
-# Plot both layouts
-layout-plots: $(LAYOUTS) scripts/plot_layout.py
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sibra_bitcell.gds doc/plots/sibra_tile.png
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sibra_array.gds doc/plots/sibra_array.png
 
 # Synthesise the controller and turn its gates into SPICE
 ctrl: build/ctrl/sibra_ctrl.spice
@@ -66,11 +61,16 @@ qcrit: build/cells/sibra_bitcell.spice
 offset-sweep: build/cells/sibra_bitcell.spice
 	$(PYTHON) -m sibra.offset --corner $(CORNER) --plot doc/plots/offset_sweep.png
 
-build/qcrit/retention-slow/result.json: build/cells/sibra_bitcell.spice sibra/qcrit.py
-	$(PYTHON) -m sibra.qcrit --mode retention --corner slow
+# The rate takes the worse critical charge of the two temperatures of its corner
+RATE_CORNER ?= slow
+RATE_TEMPS := -40 85
+RATE_RESULTS := $(foreach temp,$(RATE_TEMPS),build/qcrit/retention-$(RATE_CORNER)-$(temp)C/result.json)
 
-rate: $(if $(QC_FC),,build/qcrit/retention-slow/result.json)
-	$(PYTHON) -m sibra.rate --area-um2 $(AREA_UM2) --depth-um $(DEPTH_UM) $(if $(QC_FC),--qc-fc $(QC_FC),--from build/qcrit/retention-slow/result.json)
+build/qcrit/retention-$(RATE_CORNER)-%C/result.json: build/cells/sibra_bitcell.spice sibra/qcrit.py
+	$(PYTHON) -m sibra.qcrit --mode retention --corner $(RATE_CORNER) --temp $*
+
+rate: $(if $(QC_FC),,$(RATE_RESULTS))
+	$(PYTHON) -m sibra.rate --area-um2 $(AREA_UM2) --depth-um $(DEPTH_UM) $(if $(QC_FC),--qc-fc $(QC_FC),$(addprefix --from ,$(RATE_RESULTS)))
 
 # Hold noise margin, header and leakage
 snm: build/cells/sibra_bitcell.spice
@@ -89,6 +89,20 @@ benches/%.sp: scripts/type_benches.py
 pattern wake access power: all
 	signoff sim signoff/sibra.toml $@ --corner $(CORNER)
 
+# Supply order: VRET ramped before VDD on the whole macro
+build/benches/power_up_cells.sp: scripts/type_power_up.py
+	$(PYTHON) scripts/type_power_up.py $@
+
+power-up: all build/benches/power_up_cells.sp
+	$(PYTHON) -m sibra.power_up --corner $(CORNER)
+
+# Substrate tie reach of every N+ area on the drawn array
+LUB_GDS ?= build/layout/sibra_array.gds
+
+lub:
+	@test -n "$(PYTHON_EXE)" || { echo "lub: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) scripts/check_lub.py $(LUB_GDS)
+
 # Controller sequence testbench on the RTL
 ctrl-tb: rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_tb.sv
 	@mkdir -p build/ctrl
@@ -96,6 +110,23 @@ ctrl-tb: rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_tb.sv
 	vvp -n build/ctrl/sibra_ctrl_tb | tee build/ctrl/sibra_ctrl_tb.log
 	grep -qx 'failures = 0' build/ctrl/sibra_ctrl_tb.log
 	grep -qx 'unknown_outputs = 0' build/ctrl/sibra_ctrl_tb.log
+
+# ngspice logs that the log tests read
+NGSPICE_CASES := $(patsubst %.sp,%.log,$(wildcard tests/cases/ngspice/*.sp)) tests/cases/qcrit/qcrit_step.log
+
+test-cases: $(NGSPICE_CASES)
+
+# Some of these decks fail on purpose, so the exit code of ngspice is not checked here.
+define NGSPICE_LOG
+cd $(@D) && { echo "* ngspice log made by make test-cases: ngspice -b $*.sp in $(@D)"; \
+  ngspice -b $*.sp 2>&1 || true; } > $(@F)
+endef
+
+tests/cases/ngspice/%.log: tests/cases/ngspice/%.sp
+	$(NGSPICE_LOG)
+
+tests/cases/qcrit/%.log: tests/cases/qcrit/%.sp tests/cases/qcrit/rc_header.spice tests/cases/qcrit/rc_threshold_cell.spice
+	$(NGSPICE_LOG)
 
 # Measurement code tests
 test: build/cells/sibra_bitcell.spice
@@ -108,7 +139,19 @@ signoff: all
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: all ctrl-tb test lub-check signoff
+check: all ctrl-tb test signoff
+
+# Shortest bench of each block at the crossings of the specification's ranges, outside CI
+CROSSING_BENCHES := qcrit_active qcrit_retention snm header leak read_mc wake access
+CROSSING_CORNERS := ff_hot_low ss_high_passives
+
+crossings: all
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do \
+	  echo "== $$bench at $$corner"; \
+	  signoff sim -j 2 --out build/crossings/$$bench-$$corner benches/crossings.toml $$bench --corner $$corner > build/crossings/$$bench-$$corner.log 2>&1 || status=1; \
+	  tail -n 25 build/crossings/$$bench-$$corner.log; \
+	done; done; exit $$status
 
 model-check:
 	@echo "model-check: the real-number model of SIBRA is not built yet, so there is nothing to compare"

@@ -80,10 +80,10 @@ Magic's own rule check flags MIM.e where the TopMetal1 band crosses a MIM edge, 
 the kit's KLayout deck, which signoff runs, does not.
 
 The kit's LU.b flags only an N+ area that lies wholly beyond 20 um of a substrate tie, so
-``make lub-check`` runs the project's own check (scripts/check_lub.py): every part of
-every N+ area outside the N-well must lie within 20 um of a substrate tie. Both cells
-pass it. An N+ strip from 5 to 60 um beside a 1 um tie fails it (the part beyond 21 um),
-while a 1 um island at 15 um passes.
+the project's own check (``make lub``, scripts/check_lub.py) stands in for it: every part
+of every N+ area outside the N-well must lie within 20 um of a contacted substrate tie.
+It finds no violation in the array (256 N+ areas, 144 ties, since mirrored rows share
+their ties) nor in the tile (``make lub LUB_GDS=build/layout/sibra_bitcell.gds``).
 
 The planted layout fault ``tests/faults/mim_plate_open.patch`` cuts the TopMetal1 band on
 the q side, so the q MIM's top plate floats in every tile. LVS of the array catches it
