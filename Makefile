@@ -139,7 +139,7 @@ signoff: all
 	  echo "== signoff run $$config"; signoff run $$config || status=1; \
 	done; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: all ctrl-tb test signoff
+check: all lub ctrl-tb test signoff
 
 # Shortest bench of each block at the crossings of the specification's ranges, outside CI
 CROSSING_BENCHES := qcrit_active qcrit_retention snm header leak read_mc wake access
