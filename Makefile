@@ -9,9 +9,9 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells ctrl qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check clean
+.PHONY: all cells ctrl benches typed qcrit offset-sweep rate snm header leak pattern wake access power ctrl-tb test signoff check model-check clean
 
-all: cells ctrl
+all: cells ctrl benches typed
 
 # Netlist the leaf cells
 cells: $(CELL_NETLISTS)
@@ -51,15 +51,20 @@ snm: build/cells/sibra_bitcell.spice
 header: cells
 	signoff sim signoff/sibra.toml header --corner $(CORNER)
 
-leak: cells
-	signoff sim signoff/sibra.toml leak --corner $(CORNER)
+# Whole-macro benches: the decks and their preload and check lists
+benches:
+	$(PYTHON) scripts/type_benches.py --out build/benches --includes build/benches
 
-# Whole-macro benches
-benches/%.sp: scripts/type_benches.py
-	$(PYTHON) scripts/type_benches.py $*
-
-pattern wake access power: all
+leak pattern wake access power: all
 	signoff sim signoff/sibra.toml $@ --corner $(CORNER)
+
+# Generated sources as committed, built again for comparison
+typed:
+	@mkdir -p build/typed/cells build/typed/spice
+	$(PYTHON) scripts/type_rowcells.py build/typed/cells
+	$(PYTHON) scripts/type_colcells.py build/typed/cells
+	$(PYTHON) scripts/type_header.py build/typed/cells/sibra_header.sch
+	$(PYTHON) scripts/gen_array.py --out build/typed/spice/sibra_array.sp
 
 # Controller sequence testbench on the RTL
 ctrl-tb: rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_tb.sv

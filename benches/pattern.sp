@@ -22,10 +22,11 @@ SIBRA pattern bench
 vdd VDD 0 {vdd}
 vret VRET 0 {vret}
 vss VSS 0 0
+vssa VSSA 0 0
 
 * macro with its output loads
 xdut CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS sibra_macro
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS VSSA sibra_macro
 cq0 Q0 VSS 10f
 cq1 Q1 VSS 10f
 cq2 Q2 VSS 10f
@@ -41,19 +42,19 @@ vclk clk_src 0 pulse(0 {vdd} 10n 0.1n 0.1n 9.9n 20n)
 rclk clk_src CLK 100
 vrst_n rst_n_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rrst_n rst_n_src RST_N 100
-vcs cs_src 0 pwl(0 0 10.2n 0 10.3n {vdd} 2590.2n {vdd} 2590.3n 0)
+vcs cs_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
 rcs cs_src CS 100
 vwe we_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 670.2n {vdd} 670.3n 0 1310.2n 0 1310.3n {vdd} 1950.2n {vdd} 1950.3n 0)
 rwe we_src WE 100
 va0 a0_src 0 pwl(0 0 10.2n 0 10.3n {vdd} 30.2n {vdd} 30.3n 0 50.2n 0 50.3n {vdd} 70.2n {vdd} 70.3n 0 90.2n 0 90.3n {vdd} 110.2n {vdd} 110.3n 0 130.2n 0 130.3n {vdd} 150.2n {vdd} 150.3n 0 170.2n 0 170.3n {vdd} 190.2n {vdd} 190.3n 0 210.2n 0 210.3n {vdd} 230.2n {vdd} 230.3n 0 250.2n 0 250.3n {vdd} 270.2n {vdd} 270.3n 0 290.2n 0 290.3n {vdd} 310.2n {vdd} 310.3n 0 330.2n 0 330.3n {vdd} 350.2n {vdd} 350.3n 0 370.2n 0 370.3n {vdd} 390.2n {vdd} 390.3n 0 410.2n 0 410.3n {vdd} 430.2n {vdd} 430.3n 0 450.2n 0 450.3n {vdd} 470.2n {vdd} 470.3n 0 490.2n 0 490.3n {vdd} 510.2n {vdd} 510.3n 0 530.2n 0 530.3n {vdd} 550.2n {vdd} 550.3n 0 570.2n 0 570.3n {vdd} 590.2n {vdd} 590.3n 0 610.2n 0 610.3n {vdd} 630.2n {vdd} 630.3n 0 650.2n 0 650.3n {vdd} 690.2n {vdd} 690.3n 0 730.2n 0 730.3n {vdd} 770.2n {vdd} 770.3n 0 810.2n 0 810.3n {vdd} 850.2n {vdd} 850.3n 0 890.2n 0 890.3n {vdd} 930.2n {vdd} 930.3n 0 970.2n 0 970.3n {vdd} 1010.2n {vdd} 1010.3n 0 1050.2n 0 1050.3n {vdd} 1090.2n {vdd} 1090.3n 0 1130.2n 0 1130.3n {vdd} 1170.2n {vdd} 1170.3n 0 1210.2n 0 1210.3n {vdd} 1250.2n {vdd} 1250.3n 0 1290.2n 0 1290.3n {vdd} 1310.2n {vdd} 1310.3n 0 1330.2n 0 1330.3n {vdd} 1350.2n {vdd} 1350.3n 0 1370.2n 0 1370.3n {vdd} 1390.2n {vdd} 1390.3n 0 1410.2n 0 1410.3n {vdd} 1430.2n {vdd} 1430.3n 0 1450.2n 0 1450.3n {vdd} 1470.2n {vdd} 1470.3n 0 1490.2n 0 1490.3n {vdd} 1510.2n {vdd} 1510.3n 0 1530.2n 0 1530.3n {vdd} 1550.2n {vdd} 1550.3n 0 1570.2n 0 1570.3n {vdd} 1590.2n {vdd} 1590.3n 0 1610.2n 0 1610.3n {vdd} 1630.2n {vdd} 1630.3n 0 1650.2n 0 1650.3n {vdd} 1670.2n {vdd} 1670.3n 0 1690.2n 0 1690.3n {vdd} 1710.2n {vdd} 1710.3n 0 1730.2n 0 1730.3n {vdd} 1750.2n {vdd} 1750.3n 0 1770.2n 0 1770.3n {vdd} 1790.2n {vdd} 1790.3n 0 1810.2n 0 1810.3n {vdd} 1830.2n {vdd} 1830.3n 0 1850.2n 0 1850.3n {vdd} 1870.2n {vdd} 1870.3n 0 1890.2n 0 1890.3n {vdd} 1910.2n {vdd} 1910.3n 0 1930.2n 0 1930.3n {vdd} 1950.2n {vdd} 1950.3n 0 1970.2n 0 1970.3n {vdd} 2010.2n {vdd} 2010.3n 0 2050.2n 0 2050.3n {vdd} 2090.2n {vdd} 2090.3n 0 2130.2n 0 2130.3n {vdd} 2170.2n {vdd} 2170.3n 0 2210.2n 0 2210.3n {vdd} 2250.2n {vdd} 2250.3n 0 2290.2n 0 2290.3n {vdd} 2330.2n {vdd} 2330.3n 0 2370.2n 0 2370.3n {vdd} 2410.2n {vdd} 2410.3n 0 2450.2n 0 2450.3n {vdd} 2490.2n {vdd} 2490.3n 0 2530.2n 0 2530.3n {vdd} 2570.2n {vdd} 2570.3n 0)
 ra0 a0_src A0 100
-va1 a1_src 0 pwl(0 0 70.2n 0 70.3n {vdd} 110.2n {vdd} 110.3n 0 150.2n 0 150.3n {vdd} 190.2n {vdd} 190.3n 0 230.2n 0 230.3n {vdd} 270.2n {vdd} 270.3n 0 310.2n 0 310.3n {vdd} 350.2n {vdd} 350.3n 0 390.2n 0 390.3n {vdd} 430.2n {vdd} 430.3n 0 470.2n 0 470.3n {vdd} 510.2n {vdd} 510.3n 0 550.2n 0 550.3n {vdd} 590.2n {vdd} 590.3n 0 630.2n 0 630.3n {vdd} 670.2n {vdd} 670.3n 0 710.2n 0 710.3n {vdd} 750.2n {vdd} 750.3n 0 790.2n 0 790.3n {vdd} 830.2n {vdd} 830.3n 0 870.2n 0 870.3n {vdd} 910.2n {vdd} 910.3n 0 950.2n 0 950.3n {vdd} 990.2n {vdd} 990.3n 0 1030.2n 0 1030.3n {vdd} 1070.2n {vdd} 1070.3n 0 1110.2n 0 1110.3n {vdd} 1150.2n {vdd} 1150.3n 0 1190.2n 0 1190.3n {vdd} 1230.2n {vdd} 1230.3n 0 1270.2n 0 1270.3n {vdd} 1310.2n {vdd} 1310.3n 0 1350.2n 0 1350.3n {vdd} 1390.2n {vdd} 1390.3n 0 1430.2n 0 1430.3n {vdd} 1470.2n {vdd} 1470.3n 0 1510.2n 0 1510.3n {vdd} 1550.2n {vdd} 1550.3n 0 1590.2n 0 1590.3n {vdd} 1630.2n {vdd} 1630.3n 0 1670.2n 0 1670.3n {vdd} 1710.2n {vdd} 1710.3n 0 1750.2n 0 1750.3n {vdd} 1790.2n {vdd} 1790.3n 0 1830.2n 0 1830.3n {vdd} 1870.2n {vdd} 1870.3n 0 1910.2n 0 1910.3n {vdd} 1950.2n {vdd} 1950.3n 0 1990.2n 0 1990.3n {vdd} 2030.2n {vdd} 2030.3n 0 2070.2n 0 2070.3n {vdd} 2110.2n {vdd} 2110.3n 0 2150.2n 0 2150.3n {vdd} 2190.2n {vdd} 2190.3n 0 2230.2n 0 2230.3n {vdd} 2270.2n {vdd} 2270.3n 0 2310.2n 0 2310.3n {vdd} 2350.2n {vdd} 2350.3n 0 2390.2n 0 2390.3n {vdd} 2430.2n {vdd} 2430.3n 0 2470.2n 0 2470.3n {vdd} 2510.2n {vdd} 2510.3n 0 2550.2n 0 2550.3n {vdd} 2590.2n {vdd} 2590.3n 0)
+va1 a1_src 0 pwl(0 0 70.2n 0 70.3n {vdd} 110.2n {vdd} 110.3n 0 150.2n 0 150.3n {vdd} 190.2n {vdd} 190.3n 0 230.2n 0 230.3n {vdd} 270.2n {vdd} 270.3n 0 310.2n 0 310.3n {vdd} 350.2n {vdd} 350.3n 0 390.2n 0 390.3n {vdd} 430.2n {vdd} 430.3n 0 470.2n 0 470.3n {vdd} 510.2n {vdd} 510.3n 0 550.2n 0 550.3n {vdd} 590.2n {vdd} 590.3n 0 630.2n 0 630.3n {vdd} 670.2n {vdd} 670.3n 0 710.2n 0 710.3n {vdd} 750.2n {vdd} 750.3n 0 790.2n 0 790.3n {vdd} 830.2n {vdd} 830.3n 0 870.2n 0 870.3n {vdd} 910.2n {vdd} 910.3n 0 950.2n 0 950.3n {vdd} 990.2n {vdd} 990.3n 0 1030.2n 0 1030.3n {vdd} 1070.2n {vdd} 1070.3n 0 1110.2n 0 1110.3n {vdd} 1150.2n {vdd} 1150.3n 0 1190.2n 0 1190.3n {vdd} 1230.2n {vdd} 1230.3n 0 1270.2n 0 1270.3n {vdd} 1310.2n {vdd} 1310.3n 0 1350.2n 0 1350.3n {vdd} 1390.2n {vdd} 1390.3n 0 1430.2n 0 1430.3n {vdd} 1470.2n {vdd} 1470.3n 0 1510.2n 0 1510.3n {vdd} 1550.2n {vdd} 1550.3n 0 1590.2n 0 1590.3n {vdd} 1630.2n {vdd} 1630.3n 0 1670.2n 0 1670.3n {vdd} 1710.2n {vdd} 1710.3n 0 1750.2n 0 1750.3n {vdd} 1790.2n {vdd} 1790.3n 0 1830.2n 0 1830.3n {vdd} 1870.2n {vdd} 1870.3n 0 1910.2n 0 1910.3n {vdd} 1950.2n {vdd} 1950.3n 0 1990.2n 0 1990.3n {vdd} 2030.2n {vdd} 2030.3n 0 2070.2n 0 2070.3n {vdd} 2110.2n {vdd} 2110.3n 0 2150.2n 0 2150.3n {vdd} 2190.2n {vdd} 2190.3n 0 2230.2n 0 2230.3n {vdd} 2270.2n {vdd} 2270.3n 0 2310.2n 0 2310.3n {vdd} 2350.2n {vdd} 2350.3n 0 2390.2n 0 2390.3n {vdd} 2430.2n {vdd} 2430.3n 0 2470.2n 0 2470.3n {vdd} 2510.2n {vdd} 2510.3n 0 2550.2n 0 2550.3n {vdd})
 ra1 a1_src A1 100
-va2 a2_src 0 pwl(0 0 110.2n 0 110.3n {vdd} 190.2n {vdd} 190.3n 0 270.2n 0 270.3n {vdd} 350.2n {vdd} 350.3n 0 430.2n 0 430.3n {vdd} 510.2n {vdd} 510.3n 0 590.2n 0 590.3n {vdd} 670.2n {vdd} 670.3n 0 750.2n 0 750.3n {vdd} 830.2n {vdd} 830.3n 0 910.2n 0 910.3n {vdd} 990.2n {vdd} 990.3n 0 1070.2n 0 1070.3n {vdd} 1150.2n {vdd} 1150.3n 0 1230.2n 0 1230.3n {vdd} 1310.2n {vdd} 1310.3n 0 1390.2n 0 1390.3n {vdd} 1470.2n {vdd} 1470.3n 0 1550.2n 0 1550.3n {vdd} 1630.2n {vdd} 1630.3n 0 1710.2n 0 1710.3n {vdd} 1790.2n {vdd} 1790.3n 0 1870.2n 0 1870.3n {vdd} 1950.2n {vdd} 1950.3n 0 2030.2n 0 2030.3n {vdd} 2110.2n {vdd} 2110.3n 0 2190.2n 0 2190.3n {vdd} 2270.2n {vdd} 2270.3n 0 2350.2n 0 2350.3n {vdd} 2430.2n {vdd} 2430.3n 0 2510.2n 0 2510.3n {vdd} 2590.2n {vdd} 2590.3n 0)
+va2 a2_src 0 pwl(0 0 110.2n 0 110.3n {vdd} 190.2n {vdd} 190.3n 0 270.2n 0 270.3n {vdd} 350.2n {vdd} 350.3n 0 430.2n 0 430.3n {vdd} 510.2n {vdd} 510.3n 0 590.2n 0 590.3n {vdd} 670.2n {vdd} 670.3n 0 750.2n 0 750.3n {vdd} 830.2n {vdd} 830.3n 0 910.2n 0 910.3n {vdd} 990.2n {vdd} 990.3n 0 1070.2n 0 1070.3n {vdd} 1150.2n {vdd} 1150.3n 0 1230.2n 0 1230.3n {vdd} 1310.2n {vdd} 1310.3n 0 1390.2n 0 1390.3n {vdd} 1470.2n {vdd} 1470.3n 0 1550.2n 0 1550.3n {vdd} 1630.2n {vdd} 1630.3n 0 1710.2n 0 1710.3n {vdd} 1790.2n {vdd} 1790.3n 0 1870.2n 0 1870.3n {vdd} 1950.2n {vdd} 1950.3n 0 2030.2n 0 2030.3n {vdd} 2110.2n {vdd} 2110.3n 0 2190.2n 0 2190.3n {vdd} 2270.2n {vdd} 2270.3n 0 2350.2n 0 2350.3n {vdd} 2430.2n {vdd} 2430.3n 0 2510.2n 0 2510.3n {vdd})
 ra2 a2_src A2 100
-va3 a3_src 0 pwl(0 0 190.2n 0 190.3n {vdd} 350.2n {vdd} 350.3n 0 510.2n 0 510.3n {vdd} 670.2n {vdd} 670.3n 0 830.2n 0 830.3n {vdd} 990.2n {vdd} 990.3n 0 1150.2n 0 1150.3n {vdd} 1310.2n {vdd} 1310.3n 0 1470.2n 0 1470.3n {vdd} 1630.2n {vdd} 1630.3n 0 1790.2n 0 1790.3n {vdd} 1950.2n {vdd} 1950.3n 0 2110.2n 0 2110.3n {vdd} 2270.2n {vdd} 2270.3n 0 2430.2n 0 2430.3n {vdd} 2590.2n {vdd} 2590.3n 0)
+va3 a3_src 0 pwl(0 0 190.2n 0 190.3n {vdd} 350.2n {vdd} 350.3n 0 510.2n 0 510.3n {vdd} 670.2n {vdd} 670.3n 0 830.2n 0 830.3n {vdd} 990.2n {vdd} 990.3n 0 1150.2n 0 1150.3n {vdd} 1310.2n {vdd} 1310.3n 0 1470.2n 0 1470.3n {vdd} 1630.2n {vdd} 1630.3n 0 1790.2n 0 1790.3n {vdd} 1950.2n {vdd} 1950.3n 0 2110.2n 0 2110.3n {vdd} 2270.2n {vdd} 2270.3n 0 2430.2n 0 2430.3n {vdd})
 ra3 a3_src A3 100
-va4 a4_src 0 pwl(0 0 350.2n 0 350.3n {vdd} 670.2n {vdd} 670.3n 0 990.2n 0 990.3n {vdd} 1310.2n {vdd} 1310.3n 0 1630.2n 0 1630.3n {vdd} 1950.2n {vdd} 1950.3n 0 2270.2n 0 2270.3n {vdd} 2590.2n {vdd} 2590.3n 0)
+va4 a4_src 0 pwl(0 0 350.2n 0 350.3n {vdd} 670.2n {vdd} 670.3n 0 990.2n 0 990.3n {vdd} 1310.2n {vdd} 1310.3n 0 1630.2n 0 1630.3n {vdd} 1950.2n {vdd} 1950.3n 0 2270.2n 0 2270.3n {vdd})
 ra4 a4_src A4 100
 vd0 d0_src 0 pwl(0 0 50.2n 0 50.3n {vdd} 90.2n {vdd} 90.3n 0 130.2n 0 130.3n {vdd} 170.2n {vdd} 170.3n 0 210.2n 0 210.3n {vdd} 250.2n {vdd} 250.3n 0 290.2n 0 290.3n {vdd} 330.2n {vdd} 330.3n 0 370.2n 0 370.3n {vdd} 410.2n {vdd} 410.3n 0 450.2n 0 450.3n {vdd} 490.2n {vdd} 490.3n 0 530.2n 0 530.3n {vdd} 570.2n {vdd} 570.3n 0 610.2n 0 610.3n {vdd} 650.2n {vdd} 650.3n 0 1310.2n 0 1310.3n {vdd} 1330.2n {vdd} 1330.3n 0 1370.2n 0 1370.3n {vdd} 1410.2n {vdd} 1410.3n 0 1450.2n 0 1450.3n {vdd} 1490.2n {vdd} 1490.3n 0 1530.2n 0 1530.3n {vdd} 1570.2n {vdd} 1570.3n 0 1610.2n 0 1610.3n {vdd} 1650.2n {vdd} 1650.3n 0 1690.2n 0 1690.3n {vdd} 1730.2n {vdd} 1730.3n 0 1770.2n 0 1770.3n {vdd} 1810.2n {vdd} 1810.3n 0 1850.2n 0 1850.3n {vdd} 1890.2n {vdd} 1890.3n 0 1930.2n 0 1930.3n {vdd} 1950.2n {vdd} 1950.3n 0)
 rd0 d0_src D0 100
@@ -78,337 +79,25 @@ rsleep sleep_src SLEEP 100
 .ic v(xdut.VDDA)={vdd} v(xdut.xheader.gv)=0 v(xdut.xheader.gr)={vdd}
 
 * inverse checkerboard preloaded
-.ic v(xdut.xarray.xr0c0.q)={vdd} v(xdut.xarray.xr0c0.qb)=0
-.ic v(xdut.xarray.xr0c1.q)=0 v(xdut.xarray.xr0c1.qb)={vdd}
-.ic v(xdut.xarray.xr0c2.q)={vdd} v(xdut.xarray.xr0c2.qb)=0
-.ic v(xdut.xarray.xr0c3.q)=0 v(xdut.xarray.xr0c3.qb)={vdd}
-.ic v(xdut.xarray.xr0c4.q)={vdd} v(xdut.xarray.xr0c4.qb)=0
-.ic v(xdut.xarray.xr0c5.q)=0 v(xdut.xarray.xr0c5.qb)={vdd}
-.ic v(xdut.xarray.xr0c6.q)={vdd} v(xdut.xarray.xr0c6.qb)=0
-.ic v(xdut.xarray.xr0c7.q)=0 v(xdut.xarray.xr0c7.qb)={vdd}
-.ic v(xdut.xarray.xr0c8.q)={vdd} v(xdut.xarray.xr0c8.qb)=0
-.ic v(xdut.xarray.xr0c9.q)=0 v(xdut.xarray.xr0c9.qb)={vdd}
-.ic v(xdut.xarray.xr0c10.q)={vdd} v(xdut.xarray.xr0c10.qb)=0
-.ic v(xdut.xarray.xr0c11.q)=0 v(xdut.xarray.xr0c11.qb)={vdd}
-.ic v(xdut.xarray.xr0c12.q)={vdd} v(xdut.xarray.xr0c12.qb)=0
-.ic v(xdut.xarray.xr0c13.q)=0 v(xdut.xarray.xr0c13.qb)={vdd}
-.ic v(xdut.xarray.xr0c14.q)={vdd} v(xdut.xarray.xr0c14.qb)=0
-.ic v(xdut.xarray.xr0c15.q)=0 v(xdut.xarray.xr0c15.qb)={vdd}
-.ic v(xdut.xarray.xr1c0.q)=0 v(xdut.xarray.xr1c0.qb)={vdd}
-.ic v(xdut.xarray.xr1c1.q)={vdd} v(xdut.xarray.xr1c1.qb)=0
-.ic v(xdut.xarray.xr1c2.q)=0 v(xdut.xarray.xr1c2.qb)={vdd}
-.ic v(xdut.xarray.xr1c3.q)={vdd} v(xdut.xarray.xr1c3.qb)=0
-.ic v(xdut.xarray.xr1c4.q)=0 v(xdut.xarray.xr1c4.qb)={vdd}
-.ic v(xdut.xarray.xr1c5.q)={vdd} v(xdut.xarray.xr1c5.qb)=0
-.ic v(xdut.xarray.xr1c6.q)=0 v(xdut.xarray.xr1c6.qb)={vdd}
-.ic v(xdut.xarray.xr1c7.q)={vdd} v(xdut.xarray.xr1c7.qb)=0
-.ic v(xdut.xarray.xr1c8.q)=0 v(xdut.xarray.xr1c8.qb)={vdd}
-.ic v(xdut.xarray.xr1c9.q)={vdd} v(xdut.xarray.xr1c9.qb)=0
-.ic v(xdut.xarray.xr1c10.q)=0 v(xdut.xarray.xr1c10.qb)={vdd}
-.ic v(xdut.xarray.xr1c11.q)={vdd} v(xdut.xarray.xr1c11.qb)=0
-.ic v(xdut.xarray.xr1c12.q)=0 v(xdut.xarray.xr1c12.qb)={vdd}
-.ic v(xdut.xarray.xr1c13.q)={vdd} v(xdut.xarray.xr1c13.qb)=0
-.ic v(xdut.xarray.xr1c14.q)=0 v(xdut.xarray.xr1c14.qb)={vdd}
-.ic v(xdut.xarray.xr1c15.q)={vdd} v(xdut.xarray.xr1c15.qb)=0
-.ic v(xdut.xarray.xr2c0.q)={vdd} v(xdut.xarray.xr2c0.qb)=0
-.ic v(xdut.xarray.xr2c1.q)=0 v(xdut.xarray.xr2c1.qb)={vdd}
-.ic v(xdut.xarray.xr2c2.q)={vdd} v(xdut.xarray.xr2c2.qb)=0
-.ic v(xdut.xarray.xr2c3.q)=0 v(xdut.xarray.xr2c3.qb)={vdd}
-.ic v(xdut.xarray.xr2c4.q)={vdd} v(xdut.xarray.xr2c4.qb)=0
-.ic v(xdut.xarray.xr2c5.q)=0 v(xdut.xarray.xr2c5.qb)={vdd}
-.ic v(xdut.xarray.xr2c6.q)={vdd} v(xdut.xarray.xr2c6.qb)=0
-.ic v(xdut.xarray.xr2c7.q)=0 v(xdut.xarray.xr2c7.qb)={vdd}
-.ic v(xdut.xarray.xr2c8.q)={vdd} v(xdut.xarray.xr2c8.qb)=0
-.ic v(xdut.xarray.xr2c9.q)=0 v(xdut.xarray.xr2c9.qb)={vdd}
-.ic v(xdut.xarray.xr2c10.q)={vdd} v(xdut.xarray.xr2c10.qb)=0
-.ic v(xdut.xarray.xr2c11.q)=0 v(xdut.xarray.xr2c11.qb)={vdd}
-.ic v(xdut.xarray.xr2c12.q)={vdd} v(xdut.xarray.xr2c12.qb)=0
-.ic v(xdut.xarray.xr2c13.q)=0 v(xdut.xarray.xr2c13.qb)={vdd}
-.ic v(xdut.xarray.xr2c14.q)={vdd} v(xdut.xarray.xr2c14.qb)=0
-.ic v(xdut.xarray.xr2c15.q)=0 v(xdut.xarray.xr2c15.qb)={vdd}
-.ic v(xdut.xarray.xr3c0.q)=0 v(xdut.xarray.xr3c0.qb)={vdd}
-.ic v(xdut.xarray.xr3c1.q)={vdd} v(xdut.xarray.xr3c1.qb)=0
-.ic v(xdut.xarray.xr3c2.q)=0 v(xdut.xarray.xr3c2.qb)={vdd}
-.ic v(xdut.xarray.xr3c3.q)={vdd} v(xdut.xarray.xr3c3.qb)=0
-.ic v(xdut.xarray.xr3c4.q)=0 v(xdut.xarray.xr3c4.qb)={vdd}
-.ic v(xdut.xarray.xr3c5.q)={vdd} v(xdut.xarray.xr3c5.qb)=0
-.ic v(xdut.xarray.xr3c6.q)=0 v(xdut.xarray.xr3c6.qb)={vdd}
-.ic v(xdut.xarray.xr3c7.q)={vdd} v(xdut.xarray.xr3c7.qb)=0
-.ic v(xdut.xarray.xr3c8.q)=0 v(xdut.xarray.xr3c8.qb)={vdd}
-.ic v(xdut.xarray.xr3c9.q)={vdd} v(xdut.xarray.xr3c9.qb)=0
-.ic v(xdut.xarray.xr3c10.q)=0 v(xdut.xarray.xr3c10.qb)={vdd}
-.ic v(xdut.xarray.xr3c11.q)={vdd} v(xdut.xarray.xr3c11.qb)=0
-.ic v(xdut.xarray.xr3c12.q)=0 v(xdut.xarray.xr3c12.qb)={vdd}
-.ic v(xdut.xarray.xr3c13.q)={vdd} v(xdut.xarray.xr3c13.qb)=0
-.ic v(xdut.xarray.xr3c14.q)=0 v(xdut.xarray.xr3c14.qb)={vdd}
-.ic v(xdut.xarray.xr3c15.q)={vdd} v(xdut.xarray.xr3c15.qb)=0
-.ic v(xdut.xarray.xr4c0.q)={vdd} v(xdut.xarray.xr4c0.qb)=0
-.ic v(xdut.xarray.xr4c1.q)=0 v(xdut.xarray.xr4c1.qb)={vdd}
-.ic v(xdut.xarray.xr4c2.q)={vdd} v(xdut.xarray.xr4c2.qb)=0
-.ic v(xdut.xarray.xr4c3.q)=0 v(xdut.xarray.xr4c3.qb)={vdd}
-.ic v(xdut.xarray.xr4c4.q)={vdd} v(xdut.xarray.xr4c4.qb)=0
-.ic v(xdut.xarray.xr4c5.q)=0 v(xdut.xarray.xr4c5.qb)={vdd}
-.ic v(xdut.xarray.xr4c6.q)={vdd} v(xdut.xarray.xr4c6.qb)=0
-.ic v(xdut.xarray.xr4c7.q)=0 v(xdut.xarray.xr4c7.qb)={vdd}
-.ic v(xdut.xarray.xr4c8.q)={vdd} v(xdut.xarray.xr4c8.qb)=0
-.ic v(xdut.xarray.xr4c9.q)=0 v(xdut.xarray.xr4c9.qb)={vdd}
-.ic v(xdut.xarray.xr4c10.q)={vdd} v(xdut.xarray.xr4c10.qb)=0
-.ic v(xdut.xarray.xr4c11.q)=0 v(xdut.xarray.xr4c11.qb)={vdd}
-.ic v(xdut.xarray.xr4c12.q)={vdd} v(xdut.xarray.xr4c12.qb)=0
-.ic v(xdut.xarray.xr4c13.q)=0 v(xdut.xarray.xr4c13.qb)={vdd}
-.ic v(xdut.xarray.xr4c14.q)={vdd} v(xdut.xarray.xr4c14.qb)=0
-.ic v(xdut.xarray.xr4c15.q)=0 v(xdut.xarray.xr4c15.qb)={vdd}
-.ic v(xdut.xarray.xr5c0.q)=0 v(xdut.xarray.xr5c0.qb)={vdd}
-.ic v(xdut.xarray.xr5c1.q)={vdd} v(xdut.xarray.xr5c1.qb)=0
-.ic v(xdut.xarray.xr5c2.q)=0 v(xdut.xarray.xr5c2.qb)={vdd}
-.ic v(xdut.xarray.xr5c3.q)={vdd} v(xdut.xarray.xr5c3.qb)=0
-.ic v(xdut.xarray.xr5c4.q)=0 v(xdut.xarray.xr5c4.qb)={vdd}
-.ic v(xdut.xarray.xr5c5.q)={vdd} v(xdut.xarray.xr5c5.qb)=0
-.ic v(xdut.xarray.xr5c6.q)=0 v(xdut.xarray.xr5c6.qb)={vdd}
-.ic v(xdut.xarray.xr5c7.q)={vdd} v(xdut.xarray.xr5c7.qb)=0
-.ic v(xdut.xarray.xr5c8.q)=0 v(xdut.xarray.xr5c8.qb)={vdd}
-.ic v(xdut.xarray.xr5c9.q)={vdd} v(xdut.xarray.xr5c9.qb)=0
-.ic v(xdut.xarray.xr5c10.q)=0 v(xdut.xarray.xr5c10.qb)={vdd}
-.ic v(xdut.xarray.xr5c11.q)={vdd} v(xdut.xarray.xr5c11.qb)=0
-.ic v(xdut.xarray.xr5c12.q)=0 v(xdut.xarray.xr5c12.qb)={vdd}
-.ic v(xdut.xarray.xr5c13.q)={vdd} v(xdut.xarray.xr5c13.qb)=0
-.ic v(xdut.xarray.xr5c14.q)=0 v(xdut.xarray.xr5c14.qb)={vdd}
-.ic v(xdut.xarray.xr5c15.q)={vdd} v(xdut.xarray.xr5c15.qb)=0
-.ic v(xdut.xarray.xr6c0.q)={vdd} v(xdut.xarray.xr6c0.qb)=0
-.ic v(xdut.xarray.xr6c1.q)=0 v(xdut.xarray.xr6c1.qb)={vdd}
-.ic v(xdut.xarray.xr6c2.q)={vdd} v(xdut.xarray.xr6c2.qb)=0
-.ic v(xdut.xarray.xr6c3.q)=0 v(xdut.xarray.xr6c3.qb)={vdd}
-.ic v(xdut.xarray.xr6c4.q)={vdd} v(xdut.xarray.xr6c4.qb)=0
-.ic v(xdut.xarray.xr6c5.q)=0 v(xdut.xarray.xr6c5.qb)={vdd}
-.ic v(xdut.xarray.xr6c6.q)={vdd} v(xdut.xarray.xr6c6.qb)=0
-.ic v(xdut.xarray.xr6c7.q)=0 v(xdut.xarray.xr6c7.qb)={vdd}
-.ic v(xdut.xarray.xr6c8.q)={vdd} v(xdut.xarray.xr6c8.qb)=0
-.ic v(xdut.xarray.xr6c9.q)=0 v(xdut.xarray.xr6c9.qb)={vdd}
-.ic v(xdut.xarray.xr6c10.q)={vdd} v(xdut.xarray.xr6c10.qb)=0
-.ic v(xdut.xarray.xr6c11.q)=0 v(xdut.xarray.xr6c11.qb)={vdd}
-.ic v(xdut.xarray.xr6c12.q)={vdd} v(xdut.xarray.xr6c12.qb)=0
-.ic v(xdut.xarray.xr6c13.q)=0 v(xdut.xarray.xr6c13.qb)={vdd}
-.ic v(xdut.xarray.xr6c14.q)={vdd} v(xdut.xarray.xr6c14.qb)=0
-.ic v(xdut.xarray.xr6c15.q)=0 v(xdut.xarray.xr6c15.qb)={vdd}
-.ic v(xdut.xarray.xr7c0.q)=0 v(xdut.xarray.xr7c0.qb)={vdd}
-.ic v(xdut.xarray.xr7c1.q)={vdd} v(xdut.xarray.xr7c1.qb)=0
-.ic v(xdut.xarray.xr7c2.q)=0 v(xdut.xarray.xr7c2.qb)={vdd}
-.ic v(xdut.xarray.xr7c3.q)={vdd} v(xdut.xarray.xr7c3.qb)=0
-.ic v(xdut.xarray.xr7c4.q)=0 v(xdut.xarray.xr7c4.qb)={vdd}
-.ic v(xdut.xarray.xr7c5.q)={vdd} v(xdut.xarray.xr7c5.qb)=0
-.ic v(xdut.xarray.xr7c6.q)=0 v(xdut.xarray.xr7c6.qb)={vdd}
-.ic v(xdut.xarray.xr7c7.q)={vdd} v(xdut.xarray.xr7c7.qb)=0
-.ic v(xdut.xarray.xr7c8.q)=0 v(xdut.xarray.xr7c8.qb)={vdd}
-.ic v(xdut.xarray.xr7c9.q)={vdd} v(xdut.xarray.xr7c9.qb)=0
-.ic v(xdut.xarray.xr7c10.q)=0 v(xdut.xarray.xr7c10.qb)={vdd}
-.ic v(xdut.xarray.xr7c11.q)={vdd} v(xdut.xarray.xr7c11.qb)=0
-.ic v(xdut.xarray.xr7c12.q)=0 v(xdut.xarray.xr7c12.qb)={vdd}
-.ic v(xdut.xarray.xr7c13.q)={vdd} v(xdut.xarray.xr7c13.qb)=0
-.ic v(xdut.xarray.xr7c14.q)=0 v(xdut.xarray.xr7c14.qb)={vdd}
-.ic v(xdut.xarray.xr7c15.q)={vdd} v(xdut.xarray.xr7c15.qb)=0
-.ic v(xdut.xarray.xr8c0.q)={vdd} v(xdut.xarray.xr8c0.qb)=0
-.ic v(xdut.xarray.xr8c1.q)=0 v(xdut.xarray.xr8c1.qb)={vdd}
-.ic v(xdut.xarray.xr8c2.q)={vdd} v(xdut.xarray.xr8c2.qb)=0
-.ic v(xdut.xarray.xr8c3.q)=0 v(xdut.xarray.xr8c3.qb)={vdd}
-.ic v(xdut.xarray.xr8c4.q)={vdd} v(xdut.xarray.xr8c4.qb)=0
-.ic v(xdut.xarray.xr8c5.q)=0 v(xdut.xarray.xr8c5.qb)={vdd}
-.ic v(xdut.xarray.xr8c6.q)={vdd} v(xdut.xarray.xr8c6.qb)=0
-.ic v(xdut.xarray.xr8c7.q)=0 v(xdut.xarray.xr8c7.qb)={vdd}
-.ic v(xdut.xarray.xr8c8.q)={vdd} v(xdut.xarray.xr8c8.qb)=0
-.ic v(xdut.xarray.xr8c9.q)=0 v(xdut.xarray.xr8c9.qb)={vdd}
-.ic v(xdut.xarray.xr8c10.q)={vdd} v(xdut.xarray.xr8c10.qb)=0
-.ic v(xdut.xarray.xr8c11.q)=0 v(xdut.xarray.xr8c11.qb)={vdd}
-.ic v(xdut.xarray.xr8c12.q)={vdd} v(xdut.xarray.xr8c12.qb)=0
-.ic v(xdut.xarray.xr8c13.q)=0 v(xdut.xarray.xr8c13.qb)={vdd}
-.ic v(xdut.xarray.xr8c14.q)={vdd} v(xdut.xarray.xr8c14.qb)=0
-.ic v(xdut.xarray.xr8c15.q)=0 v(xdut.xarray.xr8c15.qb)={vdd}
-.ic v(xdut.xarray.xr9c0.q)=0 v(xdut.xarray.xr9c0.qb)={vdd}
-.ic v(xdut.xarray.xr9c1.q)={vdd} v(xdut.xarray.xr9c1.qb)=0
-.ic v(xdut.xarray.xr9c2.q)=0 v(xdut.xarray.xr9c2.qb)={vdd}
-.ic v(xdut.xarray.xr9c3.q)={vdd} v(xdut.xarray.xr9c3.qb)=0
-.ic v(xdut.xarray.xr9c4.q)=0 v(xdut.xarray.xr9c4.qb)={vdd}
-.ic v(xdut.xarray.xr9c5.q)={vdd} v(xdut.xarray.xr9c5.qb)=0
-.ic v(xdut.xarray.xr9c6.q)=0 v(xdut.xarray.xr9c6.qb)={vdd}
-.ic v(xdut.xarray.xr9c7.q)={vdd} v(xdut.xarray.xr9c7.qb)=0
-.ic v(xdut.xarray.xr9c8.q)=0 v(xdut.xarray.xr9c8.qb)={vdd}
-.ic v(xdut.xarray.xr9c9.q)={vdd} v(xdut.xarray.xr9c9.qb)=0
-.ic v(xdut.xarray.xr9c10.q)=0 v(xdut.xarray.xr9c10.qb)={vdd}
-.ic v(xdut.xarray.xr9c11.q)={vdd} v(xdut.xarray.xr9c11.qb)=0
-.ic v(xdut.xarray.xr9c12.q)=0 v(xdut.xarray.xr9c12.qb)={vdd}
-.ic v(xdut.xarray.xr9c13.q)={vdd} v(xdut.xarray.xr9c13.qb)=0
-.ic v(xdut.xarray.xr9c14.q)=0 v(xdut.xarray.xr9c14.qb)={vdd}
-.ic v(xdut.xarray.xr9c15.q)={vdd} v(xdut.xarray.xr9c15.qb)=0
-.ic v(xdut.xarray.xr10c0.q)={vdd} v(xdut.xarray.xr10c0.qb)=0
-.ic v(xdut.xarray.xr10c1.q)=0 v(xdut.xarray.xr10c1.qb)={vdd}
-.ic v(xdut.xarray.xr10c2.q)={vdd} v(xdut.xarray.xr10c2.qb)=0
-.ic v(xdut.xarray.xr10c3.q)=0 v(xdut.xarray.xr10c3.qb)={vdd}
-.ic v(xdut.xarray.xr10c4.q)={vdd} v(xdut.xarray.xr10c4.qb)=0
-.ic v(xdut.xarray.xr10c5.q)=0 v(xdut.xarray.xr10c5.qb)={vdd}
-.ic v(xdut.xarray.xr10c6.q)={vdd} v(xdut.xarray.xr10c6.qb)=0
-.ic v(xdut.xarray.xr10c7.q)=0 v(xdut.xarray.xr10c7.qb)={vdd}
-.ic v(xdut.xarray.xr10c8.q)={vdd} v(xdut.xarray.xr10c8.qb)=0
-.ic v(xdut.xarray.xr10c9.q)=0 v(xdut.xarray.xr10c9.qb)={vdd}
-.ic v(xdut.xarray.xr10c10.q)={vdd} v(xdut.xarray.xr10c10.qb)=0
-.ic v(xdut.xarray.xr10c11.q)=0 v(xdut.xarray.xr10c11.qb)={vdd}
-.ic v(xdut.xarray.xr10c12.q)={vdd} v(xdut.xarray.xr10c12.qb)=0
-.ic v(xdut.xarray.xr10c13.q)=0 v(xdut.xarray.xr10c13.qb)={vdd}
-.ic v(xdut.xarray.xr10c14.q)={vdd} v(xdut.xarray.xr10c14.qb)=0
-.ic v(xdut.xarray.xr10c15.q)=0 v(xdut.xarray.xr10c15.qb)={vdd}
-.ic v(xdut.xarray.xr11c0.q)=0 v(xdut.xarray.xr11c0.qb)={vdd}
-.ic v(xdut.xarray.xr11c1.q)={vdd} v(xdut.xarray.xr11c1.qb)=0
-.ic v(xdut.xarray.xr11c2.q)=0 v(xdut.xarray.xr11c2.qb)={vdd}
-.ic v(xdut.xarray.xr11c3.q)={vdd} v(xdut.xarray.xr11c3.qb)=0
-.ic v(xdut.xarray.xr11c4.q)=0 v(xdut.xarray.xr11c4.qb)={vdd}
-.ic v(xdut.xarray.xr11c5.q)={vdd} v(xdut.xarray.xr11c5.qb)=0
-.ic v(xdut.xarray.xr11c6.q)=0 v(xdut.xarray.xr11c6.qb)={vdd}
-.ic v(xdut.xarray.xr11c7.q)={vdd} v(xdut.xarray.xr11c7.qb)=0
-.ic v(xdut.xarray.xr11c8.q)=0 v(xdut.xarray.xr11c8.qb)={vdd}
-.ic v(xdut.xarray.xr11c9.q)={vdd} v(xdut.xarray.xr11c9.qb)=0
-.ic v(xdut.xarray.xr11c10.q)=0 v(xdut.xarray.xr11c10.qb)={vdd}
-.ic v(xdut.xarray.xr11c11.q)={vdd} v(xdut.xarray.xr11c11.qb)=0
-.ic v(xdut.xarray.xr11c12.q)=0 v(xdut.xarray.xr11c12.qb)={vdd}
-.ic v(xdut.xarray.xr11c13.q)={vdd} v(xdut.xarray.xr11c13.qb)=0
-.ic v(xdut.xarray.xr11c14.q)=0 v(xdut.xarray.xr11c14.qb)={vdd}
-.ic v(xdut.xarray.xr11c15.q)={vdd} v(xdut.xarray.xr11c15.qb)=0
-.ic v(xdut.xarray.xr12c0.q)={vdd} v(xdut.xarray.xr12c0.qb)=0
-.ic v(xdut.xarray.xr12c1.q)=0 v(xdut.xarray.xr12c1.qb)={vdd}
-.ic v(xdut.xarray.xr12c2.q)={vdd} v(xdut.xarray.xr12c2.qb)=0
-.ic v(xdut.xarray.xr12c3.q)=0 v(xdut.xarray.xr12c3.qb)={vdd}
-.ic v(xdut.xarray.xr12c4.q)={vdd} v(xdut.xarray.xr12c4.qb)=0
-.ic v(xdut.xarray.xr12c5.q)=0 v(xdut.xarray.xr12c5.qb)={vdd}
-.ic v(xdut.xarray.xr12c6.q)={vdd} v(xdut.xarray.xr12c6.qb)=0
-.ic v(xdut.xarray.xr12c7.q)=0 v(xdut.xarray.xr12c7.qb)={vdd}
-.ic v(xdut.xarray.xr12c8.q)={vdd} v(xdut.xarray.xr12c8.qb)=0
-.ic v(xdut.xarray.xr12c9.q)=0 v(xdut.xarray.xr12c9.qb)={vdd}
-.ic v(xdut.xarray.xr12c10.q)={vdd} v(xdut.xarray.xr12c10.qb)=0
-.ic v(xdut.xarray.xr12c11.q)=0 v(xdut.xarray.xr12c11.qb)={vdd}
-.ic v(xdut.xarray.xr12c12.q)={vdd} v(xdut.xarray.xr12c12.qb)=0
-.ic v(xdut.xarray.xr12c13.q)=0 v(xdut.xarray.xr12c13.qb)={vdd}
-.ic v(xdut.xarray.xr12c14.q)={vdd} v(xdut.xarray.xr12c14.qb)=0
-.ic v(xdut.xarray.xr12c15.q)=0 v(xdut.xarray.xr12c15.qb)={vdd}
-.ic v(xdut.xarray.xr13c0.q)=0 v(xdut.xarray.xr13c0.qb)={vdd}
-.ic v(xdut.xarray.xr13c1.q)={vdd} v(xdut.xarray.xr13c1.qb)=0
-.ic v(xdut.xarray.xr13c2.q)=0 v(xdut.xarray.xr13c2.qb)={vdd}
-.ic v(xdut.xarray.xr13c3.q)={vdd} v(xdut.xarray.xr13c3.qb)=0
-.ic v(xdut.xarray.xr13c4.q)=0 v(xdut.xarray.xr13c4.qb)={vdd}
-.ic v(xdut.xarray.xr13c5.q)={vdd} v(xdut.xarray.xr13c5.qb)=0
-.ic v(xdut.xarray.xr13c6.q)=0 v(xdut.xarray.xr13c6.qb)={vdd}
-.ic v(xdut.xarray.xr13c7.q)={vdd} v(xdut.xarray.xr13c7.qb)=0
-.ic v(xdut.xarray.xr13c8.q)=0 v(xdut.xarray.xr13c8.qb)={vdd}
-.ic v(xdut.xarray.xr13c9.q)={vdd} v(xdut.xarray.xr13c9.qb)=0
-.ic v(xdut.xarray.xr13c10.q)=0 v(xdut.xarray.xr13c10.qb)={vdd}
-.ic v(xdut.xarray.xr13c11.q)={vdd} v(xdut.xarray.xr13c11.qb)=0
-.ic v(xdut.xarray.xr13c12.q)=0 v(xdut.xarray.xr13c12.qb)={vdd}
-.ic v(xdut.xarray.xr13c13.q)={vdd} v(xdut.xarray.xr13c13.qb)=0
-.ic v(xdut.xarray.xr13c14.q)=0 v(xdut.xarray.xr13c14.qb)={vdd}
-.ic v(xdut.xarray.xr13c15.q)={vdd} v(xdut.xarray.xr13c15.qb)=0
-.ic v(xdut.xarray.xr14c0.q)={vdd} v(xdut.xarray.xr14c0.qb)=0
-.ic v(xdut.xarray.xr14c1.q)=0 v(xdut.xarray.xr14c1.qb)={vdd}
-.ic v(xdut.xarray.xr14c2.q)={vdd} v(xdut.xarray.xr14c2.qb)=0
-.ic v(xdut.xarray.xr14c3.q)=0 v(xdut.xarray.xr14c3.qb)={vdd}
-.ic v(xdut.xarray.xr14c4.q)={vdd} v(xdut.xarray.xr14c4.qb)=0
-.ic v(xdut.xarray.xr14c5.q)=0 v(xdut.xarray.xr14c5.qb)={vdd}
-.ic v(xdut.xarray.xr14c6.q)={vdd} v(xdut.xarray.xr14c6.qb)=0
-.ic v(xdut.xarray.xr14c7.q)=0 v(xdut.xarray.xr14c7.qb)={vdd}
-.ic v(xdut.xarray.xr14c8.q)={vdd} v(xdut.xarray.xr14c8.qb)=0
-.ic v(xdut.xarray.xr14c9.q)=0 v(xdut.xarray.xr14c9.qb)={vdd}
-.ic v(xdut.xarray.xr14c10.q)={vdd} v(xdut.xarray.xr14c10.qb)=0
-.ic v(xdut.xarray.xr14c11.q)=0 v(xdut.xarray.xr14c11.qb)={vdd}
-.ic v(xdut.xarray.xr14c12.q)={vdd} v(xdut.xarray.xr14c12.qb)=0
-.ic v(xdut.xarray.xr14c13.q)=0 v(xdut.xarray.xr14c13.qb)={vdd}
-.ic v(xdut.xarray.xr14c14.q)={vdd} v(xdut.xarray.xr14c14.qb)=0
-.ic v(xdut.xarray.xr14c15.q)=0 v(xdut.xarray.xr14c15.qb)={vdd}
-.ic v(xdut.xarray.xr15c0.q)=0 v(xdut.xarray.xr15c0.qb)={vdd}
-.ic v(xdut.xarray.xr15c1.q)={vdd} v(xdut.xarray.xr15c1.qb)=0
-.ic v(xdut.xarray.xr15c2.q)=0 v(xdut.xarray.xr15c2.qb)={vdd}
-.ic v(xdut.xarray.xr15c3.q)={vdd} v(xdut.xarray.xr15c3.qb)=0
-.ic v(xdut.xarray.xr15c4.q)=0 v(xdut.xarray.xr15c4.qb)={vdd}
-.ic v(xdut.xarray.xr15c5.q)={vdd} v(xdut.xarray.xr15c5.qb)=0
-.ic v(xdut.xarray.xr15c6.q)=0 v(xdut.xarray.xr15c6.qb)={vdd}
-.ic v(xdut.xarray.xr15c7.q)={vdd} v(xdut.xarray.xr15c7.qb)=0
-.ic v(xdut.xarray.xr15c8.q)=0 v(xdut.xarray.xr15c8.qb)={vdd}
-.ic v(xdut.xarray.xr15c9.q)={vdd} v(xdut.xarray.xr15c9.qb)=0
-.ic v(xdut.xarray.xr15c10.q)=0 v(xdut.xarray.xr15c10.qb)={vdd}
-.ic v(xdut.xarray.xr15c11.q)={vdd} v(xdut.xarray.xr15c11.qb)=0
-.ic v(xdut.xarray.xr15c12.q)=0 v(xdut.xarray.xr15c12.qb)={vdd}
-.ic v(xdut.xarray.xr15c13.q)={vdd} v(xdut.xarray.xr15c13.qb)=0
-.ic v(xdut.xarray.xr15c14.q)=0 v(xdut.xarray.xr15c14.qb)={vdd}
-.ic v(xdut.xarray.xr15c15.q)={vdd} v(xdut.xarray.xr15c15.qb)=0
+.include ../build/benches/checkerboard_inverse.inc
 
 .control
 set num_threads=1
-save CLK VDD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
-tran 0.1n 2632n 0 1n uic
+save VDD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
+tran 1n 2606n 0 1n uic
 let vd = v(VDD)[0]
 let vh = vd / 2
 let errors = 0
 let fails = 0
-compose strobe values 45n 705n 725n 745n 765n 785n 805n 825n 845n 865n 885n 905n 925n 945n 965n 985n 1005n 1025n 1045n 1065n 1085n 1105n 1125n 1145n 1165n 1185n 1205n 1225n 1245n 1265n 1285n 1305n 1325n 1985n 2005n 2025n 2045n 2065n 2085n 2105n 2125n 2145n 2165n 2185n 2205n 2225n 2245n 2265n 2285n 2305n 2325n 2345n 2365n 2385n 2405n 2425n 2445n 2465n 2485n 2505n 2525n 2545n 2565n 2585n 2605n
-compose expect values 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0 255 0
-let i = 0
-while i < length(strobe)
-  let ts = strobe[i]
-  let word = expect[i]
-  let bit = floor(word / 1) - 2 * floor(word / 2)
-  let qv = -1
-  meas tran qv find v(Q0) at=$&ts
-  if qv eq -1
-    let fails = fails + 1
-  end
-  let errors = errors + (abs(qv - vd * bit) gt vd / 2)
-  let bit = floor(word / 2) - 2 * floor(word / 4)
-  let qv = -1
-  meas tran qv find v(Q1) at=$&ts
-  if qv eq -1
-    let fails = fails + 1
-  end
-  let errors = errors + (abs(qv - vd * bit) gt vd / 2)
-  let bit = floor(word / 4) - 2 * floor(word / 8)
-  let qv = -1
-  meas tran qv find v(Q2) at=$&ts
-  if qv eq -1
-    let fails = fails + 1
-  end
-  let errors = errors + (abs(qv - vd * bit) gt vd / 2)
-  let bit = floor(word / 8) - 2 * floor(word / 16)
-  let qv = -1
-  meas tran qv find v(Q3) at=$&ts
-  if qv eq -1
-    let fails = fails + 1
-  end
-  let errors = errors + (abs(qv - vd * bit) gt vd / 2)
-  let bit = floor(word / 16) - 2 * floor(word / 32)
-  let qv = -1
-  meas tran qv find v(Q4) at=$&ts
-  if qv eq -1
-    let fails = fails + 1
-  end
-  let errors = errors + (abs(qv - vd * bit) gt vd / 2)
-  let bit = floor(word / 32) - 2 * floor(word / 64)
-  let qv = -1
-  meas tran qv find v(Q5) at=$&ts
-  if qv eq -1
-    let fails = fails + 1
-  end
-  let errors = errors + (abs(qv - vd * bit) gt vd / 2)
-  let bit = floor(word / 64) - 2 * floor(word / 128)
-  let qv = -1
-  meas tran qv find v(Q6) at=$&ts
-  if qv eq -1
-    let fails = fails + 1
-  end
-  let errors = errors + (abs(qv - vd * bit) gt vd / 2)
-  let bit = floor(word / 128) - 2 * floor(word / 256)
-  let qv = -1
-  meas tran qv find v(Q7) at=$&ts
-  if qv eq -1
-    let fails = fails + 1
-  end
-  let errors = errors + (abs(qv - vd * bit) gt vd / 2)
-  let i = i + 1
-end
+.include ../build/benches/pattern_reads.inc
 echo reads checked: 65 of 8 bits
-print errors fails
+
+* print the figures only if every measure found its value
+if fails eq 0
+  print errors
+else
+  echo error: $&fails measures found nothing, so no figure is printed
+end
 echo figure source: schematic (periphery and array both schematic, estimated wire loads)
 set cpu = `python3 -c "import os; d = '/proc/' + str(os.getppid()); d = d if open(d + '/comm').read().startswith('ngspice') else '/proc/' + open(d + '/stat').read().split(')')[-1].split()[1]; print(round(int(open(d + '/schedstat').read().split()[0]) / 1e9, 2))"`
 echo cpu_s = $cpu

@@ -80,23 +80,25 @@ xc1r13 bl1 blb1 vss vdd vss sibra_bitcell
 xc1r14 bl1 blb1 vss vdd vss sibra_bitcell
 xc1r15 bl1 blb1 vss vdd vss sibra_bitcell
 
-* bitline wire, 55 um
-cbl0 bl0 vss 25f
-cblb0 blb0 vss 25f
-cbl1 bl1 vss 25f
-cblb1 blb1 vss 25f
+* Bitline wire of the tile with 2.8 um plates, 69 um at 0.45 fF/um: the first cut's
+* 25 fF on 55 um, which counts the coupling to the storage plates over the line
+cbl0 bl0 vss 31f
+cblb0 blb0 vss 31f
+cbl1 bl1 vss 31f
+cblb1 blb1 vss 31f
 
-* the rest of row 5: 14 cells and 110 um of wire
-cwl5 wl5 vss 28f
+* The rest of row 5, 14 cells on 136 um of wordline at 0.25 fF/um with their gates: the
+* first cut's 28 fF on 110 um, scaled to the tile with 2.8 um plates
+cwl5 wl5 vss 34f
 
 * the gates that the row path drives in sibra_rowdec: 3 more gating NAND2 on WLEN, 3 more row NAND2 on pb1
 cgate wlen vss 5f
 crow pb1 vss 5f
 
-* the other seven slices and their wires
-csae sae vss 60f
-cwlen wlen vss 30f
-cpre pre_n vss 60f
+* the other seven slices and their wires, scaled from 110 to 136 um
+csae sae vss 74f
+cwlen wlen vss 37f
+cpre pre_n vss 74f
 
 * output load
 cq q vss 10f
@@ -270,7 +272,7 @@ let cell_margin_mV = cell_margin * 1000
 let t_sae_ns = t_sae * 1e9
 let t_clk_q_ns = t_q * 1e9
 echo errors = $&errors
-echo split_mV = $&split_mV
+echo split_min_mV = $&split_mV
 echo q_margin_mV = $&q_margin_mV
 echo cell_margin_mV = $&cell_margin_mV
 echo t_sae_ns = $&t_sae_ns

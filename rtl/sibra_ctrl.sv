@@ -33,7 +33,9 @@ module sibra_ctrl (
         end
     end
 
-    assign COL = {column, ~column};
+    // Close both column gates while ISO is high, so the sense amplifiers' pull-ups
+    // never reach a floating bitline in retention
+    assign COL = ISO ? 2'b00 : {column, ~column};
 
     // Sequence sleep and wake
     // RET is the sampled SLEEP. ISO and READY follow from RET, so the wake state

@@ -14,6 +14,13 @@ ROWS = 16
 WORDS = 32
 BITS = 8
 
+INCLUDE_DIR = "build/benches"
+
+# Retention state
+ARRAY_PROBE = "vssa#branch"
+LEAK_WINDOW_NS = (200.0, 300.0)
+LEAK_MAX_STEP_NS = 1.0
+
 INPUTS = ["RST_N", "CS", "WE"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(BITS)] + ["SLEEP"]
 OUTPUTS = [f"Q{i}" for i in range(BITS)]
 # Read the CPU time of this ngspice from /proc. The shell command sees ngspice as its parent
@@ -38,8 +45,7 @@ INCLUDES = [
     "../spice/sibra_rowdec.sp",
     "../spice/sibra_colio.sp",
     "../spice/sibra_array.sp",
-    "../spice/sibra_macro.sp",
-]
+    "../spice/sibra_macro.sp"]
 
 
 def checkerboard(word, inverse=False):
@@ -65,6 +71,7 @@ class Stimulus:
         self.levels["RST_N"] = [(0.0, 0), (5.0, 1)]
         self.edges = 0
         self.reads = []
+        self.accesses = []
 
     def set(self, name, level, at_ns):
         if self.levels[name][-1][1] != level:
@@ -84,6 +91,8 @@ class Stimulus:
         edge = self.edges
         if expect is not None:
             self.reads.append((edge, word, expect))
+        if cs and not sleep:
+            self.accesses.append((edge, word // 2))
         self.edges += 1
         return edge
 
@@ -127,7 +136,7 @@ def clock_source(edges, stop=None):
     return [f"vclk clk_src 0 pwl({' '.join(points)})", f"rclk clk_src CLK {SOURCE_OHM}"]
 
 
-def preload(inverse=False):
+def preload(inverse=False, level="{vdd}"):
     """.ic lines that put a checkerboard (or its inverse) on every storage node.
 
     The transient starts from them with no operating point (see deck_head). An operating point
@@ -138,9 +147,15 @@ def preload(inverse=False):
     for row in range(ROWS):
         for column in range(16):
             one = cell_state(row, column, inverse)
-            q, qb = ("{vdd}", "0") if one else ("0", "{vdd}")
+            q, qb = (level, "0") if one else ("0", level)
             lines.append(f".ic v(xdut.xarray.xr{row}c{column}.q)={q} v(xdut.xarray.xr{row}c{column}.qb)={qb}")
     return lines
+
+
+def include(name, lines, includes):
+    """Put a typed-out list into an include file and return the line of the deck that reads it."""
+    includes[name] = ["* typed out by scripts/type_benches.py"] + lines
+    return f".include ../{INCLUDE_DIR}/{name}"
 
 
 def deck_head(title, stimulus, clock_lines):
@@ -149,10 +164,10 @@ def deck_head(title, stimulus, clock_lines):
     lines = [title, "* typed out by scripts/type_benches.py; edit that script, not this deck", "",
              "* vdd and vret come from the corner that runs this deck"]
     lines += [f".include {path}" for path in INCLUDES]
-    lines += ["", "* supplies", "vdd VDD 0 {vdd}", "vret VRET 0 {vret}", "vss VSS 0 0", "",
+    lines += ["", "* supplies", "vdd VDD 0 {vdd}", "vret VRET 0 {vret}", "vss VSS 0 0", "vssa VSSA 0 0", "",
               "* macro with its output loads",
               "xdut CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP",
-              "+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS sibra_macro"]
+              "+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS VSSA sibra_macro"]
     lines += [f"cq{bit} Q{bit} VSS {LOAD_FF}f" for bit in range(BITS)]
     lines += ["cready READY VSS 10f", "", "* clock and inputs through their source resistance"]
     lines += clock_lines + stimulus.sources()
@@ -183,8 +198,8 @@ def read_checks(stimulus, strobe_ns):
     return lines
 
 
-def cell_checks(at_ns, inverse=False):
-    """Control lines that count storage nodes off the checkerboard at at_ns."""
+def cell_checks(at_ns, inverse=False, level="vd"):
+    """Control lines that count storage nodes off the checkerboard at at_ns, a one being level."""
     lines = []
     for row in range(ROWS):
         for column in range(16):
@@ -192,7 +207,7 @@ def cell_checks(at_ns, inverse=False):
             lines += ["let qv = -1",
                       f"meas tran qv find v(xdut.xarray.xr{row}c{column}.q) at={at_ns:g}n",
                       "if qv eq -1", "  let fails = fails + 1", "end",
-                      f"let errors = errors + (abs(qv - vd * {one}) gt vd / 2)"]
+                      f"let errors = errors + (abs(qv - {level} * {one}) gt {level} / 2)"]
     return lines
 
 
@@ -225,15 +240,32 @@ def access_times(edges, bits=range(BITS)):
     return lines, names
 
 
-def control(save, stop_ns, body, step_ns=1.0):
+def control(save, stop_ns, body, figures, step_ns=1.0, max_step_ns=None):
+    """The control block: the transient from initial conditions, body, then the figures if every measure ran."""
+    max_step = step_ns if max_step_ns is None else max_step_ns
     return ["", ".control", "set num_threads=1", f"save {' '.join(save)}",
-            f"tran 0.1n {stop_ns:g}n 0 {step_ns:g}n uic", "let vd = v(VDD)[0]", "let vh = vd / 2",
+            f"tran {step_ns:g}n {stop_ns:g}n 0 {max_step:g}n uic", "let vd = v(VDD)[0]", "let vh = vd / 2",
             "let errors = 0", "let fails = 0"] + \
-        body + ["echo figure source: schematic (periphery and array both schematic, estimated wire loads)",
+        body + ["", "* print the figures only if every measure found its value",
+                "if fails eq 0", f"  print {' '.join(figures)}", "else",
+                "  echo error: $&fails measures found nothing, so no figure is printed", "end",
+                "echo figure source: schematic (periphery and array both schematic, estimated wire loads)",
                 CPU_TIME, "echo cpu_s = $cpu", ".endc", ".end"]
 
 
-def pattern():
+def precharge_gap(stimulus):
+    """Control lines for the shortest time from the accessed wordline below 0.3 V to PRE_N below VDD - 0.3 V."""
+    lines = ["let pre_gap = 1"]
+    for edge, row in stimulus.accesses:
+        fall = edge_ns(edge) + PERIOD_NS / 2
+        window = f"from={fall - 0.5:g}n to={fall + PERIOD_NS / 2:g}n"
+        lines += measure(f"twl{edge}", f"when v(xdut.WL{row})=0.3 fall=1 {window}")
+        lines += measure(f"tpre{edge}", f"when v(xdut.PRE_N)=$&vpre fall=1 {window}")
+        lines += [f"if tpre{edge} - twl{edge} lt pre_gap", f"  let pre_gap = tpre{edge} - twl{edge}", "end"]
+    return ["let vpre = vd - 0.3"] + lines + ["let t_pre_gap_ps = pre_gap * 1e12"]
+
+
+def pattern(includes):
     stimulus = Stimulus()
     stimulus.idle()
 
@@ -253,19 +285,18 @@ def pattern():
             left.remove(word)
             last = checkerboard(word, inverse)
             stimulus.read(word, last)
-    stimulus.idle()
 
-    stop_ns = edge_ns(stimulus.edges) + 2
-    body = read_checks(stimulus, 15.0) + [
-        f"echo reads checked: {len(stimulus.reads)} of {BITS} bits",
-        "print errors fails"]
+    stop_ns = edge_ns(stimulus.edges - 1) + 16
+    body = [include("pattern_reads.inc", read_checks(stimulus, 15.0), includes),
+            f"echo reads checked: {len(stimulus.reads)} of {BITS} bits"]
     lines = deck_head("SIBRA pattern bench", stimulus, clock_source(stimulus.edges))
-    lines += ["", "* inverse checkerboard preloaded"] + preload(inverse=True)
-    lines += control(["CLK", "VDD"] + OUTPUTS, stop_ns, body)
+    lines += ["", "* inverse checkerboard preloaded",
+              include("checkerboard_inverse.inc", preload(inverse=True), includes)]
+    lines += control(["VDD"] + OUTPUTS, stop_ns, body, ["errors"])
     return lines
 
 
-def access():
+def access(includes):
     stimulus = Stimulus()
     stimulus.idle()
     critical = 31
@@ -283,20 +314,21 @@ def access():
 
     measures, names = access_times([(fall, False), (rise, True)])
     stop_ns = edge_ns(stimulus.edges) + 2
-    body = measures + latest(names, "t_access") + read_checks(stimulus, 15.0) + [
-        "let t_access_ns = t_access * 1e9",
-        "print t_access_ns errors fails"]
+    body = [include("access_times.inc", measures + latest(names, "t_access") + precharge_gap(stimulus), includes),
+            include("access_reads.inc", read_checks(stimulus, 15.0), includes),
+            "let t_access_ns = t_access * 1e9"]
     lines = deck_head("SIBRA read access bench", stimulus, clock_source(stimulus.edges))
-    lines += ["", "* checkerboard preloaded"] + preload()
+    lines += ["", "* checkerboard preloaded", include("checkerboard.inc", preload(), includes)]
 
     # Tighten the tolerance for the timing figure. At the default the access time reads
     # 4% longer (1.772 against 1.706 ns at typ, 1.08 V).
     lines += ["", ".options reltol=1e-4"]
-    lines += control(["CLK", "VDD"] + OUTPUTS, stop_ns, body, step_ns=0.5)
+    save = ["CLK", "VDD", "xdut.PRE_N", f"xdut.WL{critical // 2}"] + OUTPUTS
+    lines += control(save, stop_ns, body, ["t_access_ns", "t_pre_gap_ps", "errors"], step_ns=0.5)
     return lines
 
 
-def wake():
+def wake(includes):
     stimulus = Stimulus()
     stimulus.idle()
     critical = 31
@@ -321,6 +353,7 @@ def wake():
     stimulus.idle()
 
     kind = "fall" if before else "rise"
+    settled = edge_ns(entry + 1)
     measures = measure("tclk0", f"when v(CLK)=$&vh rise=1 from={edge_ns(edge0) - 1:g}n")
     measures += measure("twlen", f"when v(xdut.WLEN)=$&vh rise=1 from={edge_ns(edge0) - 1:g}n")
     names = []
@@ -329,58 +362,115 @@ def wake():
                                         f"to={edge_ns(edge2) + 12:g}n")
         names.append(f"tq{bit}")
     measures += latest(names, "tq_last")
-    measures += measure("vdda_ret", f"find v(xdut.VDDA) at={edge_ns(stopped + skipped // 2):g}n")
-    measures += measure("vdda_min", f"min v(xdut.VDDA) from={edge_ns(entry):g}n to={edge_ns(edge0):g}n")
+    measures += measure("vdda_high", f"max v(xdut.VDDA) from={settled:g}n to={edge_ns(edge0):g}n")
+    measures += measure("vdda_low", f"min v(xdut.VDDA) from={settled:g}n to={edge_ns(edge0):g}n")
+    measures += measure("vdda_wake", f"find v(xdut.VDDA) at={edge_ns(edge2) - 0.05:g}n")
     stop_ns = edge_ns(stimulus.edges) + 2
-    body = measures + read_checks(stimulus, 15.0) + cell_checks(edge_ns(edge2) + 15.0) + [
-        "let t_wake_ns = (tq_last - tclk0) * 1e9", "let t_first_wlen_ns = (twlen - tclk0) * 1e9",
-        "let edge_first_wlen = floor(t_first_wlen_ns / 20 + 0.5)",
-        f"echo wake: retain from {edge_ns(entry):g} ns, clock stopped {skipped} cycles, edge 0 at {edge_ns(edge0):g} ns",
-        "print t_wake_ns t_first_wlen_ns edge_first_wlen vdda_ret vdda_min errors fails"]
+    body = [include("wake_times.inc", measures, includes),
+            include("wake_reads.inc", read_checks(stimulus, 15.0), includes),
+            include("wake_cells.inc", cell_checks(edge_ns(edge2) + 15.0), includes),
+            "let vr = v(VRET)[0]",
+            "let vdda_ret_err_mV = 1000 * max(abs(vdda_high - vr), abs(vdda_low - vr))",
+            "let vdda_wake_err_pct = 100 * abs(vd - vdda_wake) / vd",
+            "let t_wake_ns = (tq_last - tclk0) * 1e9", "let t_first_wlen_ns = (twlen - tclk0) * 1e9",
+            "let edge_first_wlen = floor(t_first_wlen_ns / 20 + 0.5)",
+            f"echo wake: retain from {edge_ns(entry):g} ns, VDDA checked from {settled:g} ns, "
+            f"clock stopped {skipped} cycles, edge 0 at {edge_ns(edge0):g} ns"]
     lines = deck_head("SIBRA wake bench", stimulus, clock_source(stimulus.edges, (stopped, skipped)))
-    lines += ["", "* checkerboard preloaded"] + preload()
-    save = ["CLK", "VDD", "xdut.WLEN", "xdut.VDDA"] + OUTPUTS + \
+    lines += ["", "* checkerboard preloaded", include("checkerboard.inc", preload(), includes)]
+    save = ["CLK", "VDD", "VRET", "xdut.WLEN", "xdut.VDDA"] + OUTPUTS + \
         [f"xdut.xarray.xr{row}c{column}.q" for row in range(ROWS) for column in range(16)]
-    lines += control(save, stop_ns, body)
+    lines += control(save, stop_ns, body, ["t_wake_ns", "t_first_wlen_ns", "edge_first_wlen", "vdda_ret_err_mV",
+                                           "vdda_wake_err_pct", "errors"])
     return lines
 
 
-def power():
+def power(includes):
     stimulus = Stimulus()
     stimulus.idle()
-    stimulus.write(0, 0x00)
-    stimulus.write(1, 0xFF)
+    stimulus.write(0, 0xA5)
+    stimulus.write(1, 0x5A)
     start = stimulus.edges
 
-    # alternate reads and writes of changing words and data
+    # alternate reads and writes of words of distinct bits, each read returning a word written before it
+    data = [0xA5, 0x5A]
     for step in range(4):
-        stimulus.read(step % 2, 0xFF if step % 2 else 0x00)
-        stimulus.write(2 + step, 0x55 if step % 2 else 0xAA)
+        stimulus.read(step, data[step % 2])
+        stimulus.write(2 + step, data[step % 2])
     stimulus.idle()
     end = start + 8
     stop_ns = edge_ns(stimulus.edges) + 2
     measures = measure("i_vdd", f"avg i(vdd) from={edge_ns(start):g}n to={edge_ns(end):g}n")
     measures += measure("i_vret", f"avg i(vret) from={edge_ns(start):g}n to={edge_ns(end):g}n")
     measures += measure("v_ret", f"avg v(VRET) from={edge_ns(start):g}n to={edge_ns(end):g}n")
-    body = measures + read_checks(stimulus, 15.0) + [
-        "let p_uW = -(i_vdd * vd + i_vret * v_ret) * 1e6",
-        f"echo power: average over edges {start} to {end - 1}, 8 cycles at 50 MHz",
-        "print p_uW errors fails"]
+    body = measures + [include("power_reads.inc", read_checks(stimulus, 15.0), includes),
+                       "let p_uW = -(i_vdd * vd + i_vret * v_ret) * 1e6",
+                       f"echo power: average over edges {start} to {end - 1}, 8 cycles at 50 MHz",
+                       f"echo reads checked: {len(stimulus.reads)} words of distinct bits (0xA5, 0x5A)"]
     lines = deck_head("SIBRA power bench", stimulus, clock_source(stimulus.edges))
-    lines += ["", "* checkerboard preloaded"] + preload()
-    lines += control(["CLK", "VDD", "VRET", "vdd#branch", "vret#branch"] + OUTPUTS, stop_ns, body, step_ns=0.5)
+    lines += ["", "* checkerboard preloaded", include("checkerboard.inc", preload(), includes)]
+    lines += control(["CLK", "VDD", "VRET", "vdd#branch", "vret#branch"] + OUTPUTS, stop_ns, body, ["p_uW", "errors"],
+                     step_ns=0.5)
     return lines
 
 
-BENCHES = {"pattern": pattern, "access": access, "wake": wake, "power": power}
+def leak(includes):
+    stimulus = Stimulus()
+
+    # sleep entry from the active state: edge 0 raises READY, edge 1 samples SLEEP high
+    stimulus.idle()
+    entry = stimulus.idle(sleep=1)
+    start_ns, stop_ns = LEAK_WINDOW_NS
+    columns = [f"BL{c}" for c in range(16)] + [f"BLB{c}" for c in range(16)]
+    measures = []
+    for source, name in (("vdd#branch", "i_vdd"), ("vret#branch", "i_vret"), (ARRAY_PROBE, "i_vss")):
+        measures += measure(name, f"avg {source} from={start_ns:g}n to={stop_ns:g}n")
+    measures += measure("vdda", f"find v(xdut.VDDA) at={stop_ns:g}n")
+    measures += ["let bl_low = 10", "let bl_high = 0"]
+    for line in columns:
+        measures += measure(f"v{line}", f"find v(xdut.{line}) at={stop_ns:g}n")
+        measures += measure(f"s{line}", f"find v(xdut.{line}) at={start_ns:g}n")
+        measures += [f"let bl_low = min(bl_low, v{line})", f"let bl_high = max(bl_high, v{line})",
+                     f"let bl_drift = max(bl_drift, abs(v{line} - s{line}))"]
+    body = [include("leak_levels.inc", ["let bl_drift = 0"] + measures, includes),
+            include("leak_cells.inc", cell_checks(stop_ns, level="vdda"), includes),
+            "let i_vdd_nA = -1e9 * i_vdd",
+            "let i_vret_nA = -1e9 * i_vret",
+            "let i_array_nA = 1e9 * i_vss",
+            "let bl_drift_mV = 1000 * bl_drift",
+            f"echo leak: retain from {edge_ns(entry):g} ns, currents averaged from {start_ns / 1000:g} to "
+            f"{stop_ns / 1000:g} us"]
+    lines = deck_head("SIBRA retention leakage bench", stimulus, clock_source(stimulus.edges, (stimulus.edges, 0)))
+    lines += ["", "* checkerboard preloaded", include("checkerboard.inc", preload(), includes)]
+
+    # The bitlines are read at the highest level that they can reach, not at their settled one:
+    # they float from the precharge level, lifted only by the off precharge and column devices from
+    # VDD, and settle over microseconds (typ) to milliseconds, far beyond this 0.3 us run.
+    lines += ["", "* bitlines floating from the last precharge, their highest level"]
+    lines += control(["VDD", "VRET", "vdd#branch", "vret#branch", ARRAY_PROBE, "xdut.VDDA"] +
+                     [f"xdut.{line}" for line in columns] +
+                     [f"xdut.xarray.xr{row}c{column}.q" for row in range(ROWS) for column in range(16)],
+                     stop_ns, body, ["i_array_nA", "i_vdd_nA", "i_vret_nA", "vdda", "bl_low", "bl_high", "bl_drift_mV",
+                                     "errors"], step_ns=1.0, max_step_ns=LEAK_MAX_STEP_NS)
+    return lines
+
+
+BENCHES = {"pattern": pattern, "access": access, "wake": wake, "power": power, "leak": leak}
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
     parser.add_argument("names", nargs="*", default=list(BENCHES))
     parser.add_argument("--out", default="benches")
+    parser.add_argument("--includes", default=INCLUDE_DIR)
     args = parser.parse_args()
+    includes = {}
     for name in args.names:
         path = Path(args.out) / f"{name}.sp"
-        lines = BENCHES[name]()
+        lines = BENCHES[name](includes)
         print(f"writing {path}: {len(lines)} lines")
+        Path(args.out).mkdir(parents=True, exist_ok=True)
         path.write_text("\n".join(lines) + "\n")
+    Path(args.includes).mkdir(parents=True, exist_ok=True)
+    for name, lines in includes.items():
+        print(f"writing {Path(args.includes) / name}: {len(lines)} lines")
+        (Path(args.includes) / name).write_text("\n".join(lines) + "\n")

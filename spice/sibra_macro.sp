@@ -1,7 +1,7 @@
 * SIBRA macro
 
 .subckt sibra_macro CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS VSSA
 
 * controller, kit standard cells
 xctrl CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP AR1 AR2 AR3 AR4 EN COL0 COL1
@@ -15,10 +15,11 @@ xsadly WLEN WEN ISO SAE VDD VSS sibra_sadly
 xdec AR1 AR2 AR3 AR4 WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + VDD VSS sibra_rowdec
 
-* array on its own rail
+* Array on its own rail and its own ground pin, so a bench can read every current into the
+* array. A 0 V source from VSS to VSSA inside the macro made the transient start take minutes.
 xarray BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VSS sibra_array
++ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDA VSSA sibra_array
 xheader VDD VRET VDDA RET VSS sibra_header
 
 * bit slices, bit k on columns 2k and 2k+1

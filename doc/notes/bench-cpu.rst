@@ -64,3 +64,17 @@ the pattern runs took 1653 to 1861 s, access 257 to 309 s, wake 114 to 142 s and
 2037 to 2310 s, 370 to 455 s, 198 to 240 s and 293 s, and the whole run 65 minutes. CI still
 takes longer than the 30 minutes it aims at: the pattern runs start about 13 minutes into
 ``signoff run``, after the rows listed before them, and each then takes about 30 minutes.
+
+The pattern deck was then cut to what the pattern needs: one idle cycle after reset, one read
+that sets Q opposite to the first read of the pattern, the 128 accesses, and the last strobe.
+It saves only VDD and the outputs, and takes a 1 ns step with a 1 ns largest step, so the
+integrator shrinks it at the edges alone. Its preload and its read checks are include files
+under build/benches, typed out by ``make benches``.
+
+========  ===========================================  ==========
+bench     run (schematic, ``signoff sim``, one thread)  cpu_s
+========  ===========================================  ==========
+pattern   typ, deck before the cut                      1532.5
+leak      typ                                           34.9
+leak      fast                                          35.3
+========  ===========================================  ==========

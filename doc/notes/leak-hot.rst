@@ -13,3 +13,28 @@ L = 0.15 um gives 307.5 nA, 0.26 um 707 nA, 0.50 um 1232 nA; access
 L = 0.15 um 268.1 nA). The stretch row is printed unmet and gates nothing.
 A narrower pull-down would lower it at the cost of the cell ratio, and is left
 for the corner work.
+
+Those figures held the array on an ideal 0.8 V rail with bare bitlines. The leak bench
+now holds the whole macro in the state that a sleep entry leaves: the controller samples
+SLEEP high, RET and ISO rise, the header switches VDDA to VRET, precharge is off and, since
+the controller holds both column selects low while ISO is high, both column gates are off.
+The bitlines float from the last precharge, the highest level that they can reach, so the
+array figure is an upper bound. Every current into the array is read at its own ground
+pin (doc/notes/array-ground-pin.rst).
+
+=================  ==========  ==========
+figure             typ         fast
+=================  ==========  ==========
+i_array_nA         2.34        325.95
+i_vdd_nA           20.27       985.79
+i_vret_nA          0.92        145.39
+VDDA (V)           0.800       0.800
+bitlines (V)       1.24        1.29
+=================  ==========  ==========
+
+Runs: ``signoff sim signoff/sibra.toml leak --corner typ`` and ``--corner fast``,
+schematic, estimated wire loads. At fast the bitlines still fall by 21 mV over the 100 ns
+window, so their settled level, and the current at it, are lower. What still feeds the
+array from VDD in retention is off current: the VDD header into VDDA, and the precharge and
+column devices onto the bitlines. The stretch row stays unmet at fast with the bitlines at
+their highest level.
