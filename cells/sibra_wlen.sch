@@ -235,7 +235,7 @@ C {lab_pin.sym} 2220 610 0 1 {name=l31a lab=d1}
 C {lab_pin.sym} 2180 640 0 0 {name=l31b lab=WLEN}
 C {lab_pin.sym} 2220 670 0 1 {name=l31c lab=VSS}
 C {lab_pin.sym} 2220 640 0 1 {name=l31d lab=VSS}
-T {ten stages cover the four of the wordline path with 100 ps to spare at ff} 2260 630 0 0 0.15 0.15 {}
+T {14 stages: ten left 82 ps from the wordline below 0.3 V to PRE_N at ff} 2260 630 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 780 0 0 {name=MPD1 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.153p ad=0.153p ps=1.58u pd=1.58u}
@@ -369,61 +369,117 @@ C {lab_pin.sym} 4320 -90 0 1 {name=l50a lab=VDD}
 C {lab_pin.sym} 4280 -60 0 0 {name=l50b lab=d9}
 C {lab_pin.sym} 4320 -30 0 1 {name=l50c lab=d10}
 C {lab_pin.sym} 4320 -60 0 1 {name=l50d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 80 0 0 {name=MPPa l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 80 0 0 {name=MND11 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.459p ad=0.459p ps=3.38u pd=3.38u}
-C {lab_pin.sym} 4320 50 0 1 {name=l51a lab=VDD}
-C {lab_pin.sym} 4280 80 0 0 {name=l51b lab=CLK}
-C {lab_pin.sym} 4320 110 0 1 {name=l51c lab=sP_0}
-C {lab_pin.sym} 4320 80 0 1 {name=l51d lab=VDD}
-T {precharge on only with CLK, delayed WLEN and ISO all low} 4360 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 220 0 0 {name=MPPb l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 4320 50 0 1 {name=l51a lab=d11}
+C {lab_pin.sym} 4280 80 0 0 {name=l51b lab=d10}
+C {lab_pin.sym} 4320 110 0 1 {name=l51c lab=VSS}
+C {lab_pin.sym} 4320 80 0 1 {name=l51d lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 220 0 0 {name=MPD11 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.459p ad=0.459p ps=3.38u pd=3.38u}
-C {lab_pin.sym} 4320 190 0 1 {name=l52a lab=sP_0}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 4320 190 0 1 {name=l52a lab=VDD}
 C {lab_pin.sym} 4280 220 0 0 {name=l52b lab=d10}
-C {lab_pin.sym} 4320 250 0 1 {name=l52c lab=sP_1}
+C {lab_pin.sym} 4320 250 0 1 {name=l52c lab=d11}
 C {lab_pin.sym} 4320 220 0 1 {name=l52d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 4300 360 0 0 {name=MPPc l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.459p ad=0.459p ps=3.38u pd=3.38u}
-C {lab_pin.sym} 4320 330 0 1 {name=l53a lab=sP_1}
-C {lab_pin.sym} 4280 360 0 0 {name=l53b lab=ISO}
-C {lab_pin.sym} 4320 390 0 1 {name=l53c lab=pre}
-C {lab_pin.sym} 4320 360 0 1 {name=l53d lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 500 0 0 {name=MNPa l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 360 0 0 {name=MND12 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 4320 470 0 1 {name=l54a lab=pre}
-C {lab_pin.sym} 4280 500 0 0 {name=l54b lab=CLK}
-C {lab_pin.sym} 4320 530 0 1 {name=l54c lab=VSS}
-C {lab_pin.sym} 4320 500 0 1 {name=l54d lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 640 0 0 {name=MNPb l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {lab_pin.sym} 4320 330 0 1 {name=l53a lab=d12}
+C {lab_pin.sym} 4280 360 0 0 {name=l53b lab=d11}
+C {lab_pin.sym} 4320 390 0 1 {name=l53c lab=VSS}
+C {lab_pin.sym} 4320 360 0 1 {name=l53d lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 500 0 0 {name=MPD12 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 4320 470 0 1 {name=l54a lab=VDD}
+C {lab_pin.sym} 4280 500 0 0 {name=l54b lab=d11}
+C {lab_pin.sym} 4320 530 0 1 {name=l54c lab=d12}
+C {lab_pin.sym} 4320 500 0 1 {name=l54d lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4300 640 0 0 {name=MND13 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 4320 610 0 1 {name=l55a lab=pre}
-C {lab_pin.sym} 4280 640 0 0 {name=l55b lab=d10}
+C {lab_pin.sym} 4320 610 0 1 {name=l55a lab=d13}
+C {lab_pin.sym} 4280 640 0 0 {name=l55b lab=d12}
 C {lab_pin.sym} 4320 670 0 1 {name=l55c lab=VSS}
 C {lab_pin.sym} 4320 640 0 1 {name=l55d lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 4300 780 0 0 {name=MNPc l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 4300 780 0 0 {name=MPD13 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 4320 750 0 1 {name=l56a lab=VDD}
+C {lab_pin.sym} 4280 780 0 0 {name=l56b lab=d12}
+C {lab_pin.sym} 4320 810 0 1 {name=l56c lab=d13}
+C {lab_pin.sym} 4320 780 0 1 {name=l56d lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -200 0 0 {name=MND14 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.102p ad=0.102p ps=1.28u pd=1.28u}
-C {lab_pin.sym} 4320 750 0 1 {name=l56a lab=pre}
-C {lab_pin.sym} 4280 780 0 0 {name=l56b lab=ISO}
-C {lab_pin.sym} 4320 810 0 1 {name=l56c lab=VSS}
-C {lab_pin.sym} 4320 780 0 1 {name=l56d lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5000 -200 0 0 {name=MNPD l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
-C {lab_pin.sym} 5020 -230 0 1 {name=l57a lab=PRE_N}
-C {lab_pin.sym} 4980 -200 0 0 {name=l57b lab=pre}
+C {lab_pin.sym} 5020 -230 0 1 {name=l57a lab=d14}
+C {lab_pin.sym} 4980 -200 0 0 {name=l57b lab=d13}
 C {lab_pin.sym} 5020 -170 0 1 {name=l57c lab=VSS}
 C {lab_pin.sym} 5020 -200 0 1 {name=l57d lab=VSS}
-T {48 precharge gates and 110 um of wire} 5060 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -60 0 0 {name=MPPD l=0.13u w=4.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 -60 0 0 {name=MPD14 l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 5020 -90 0 1 {name=l58a lab=VDD}
+C {lab_pin.sym} 4980 -60 0 0 {name=l58b lab=d13}
+C {lab_pin.sym} 5020 -30 0 1 {name=l58c lab=d14}
+C {lab_pin.sym} 5020 -60 0 1 {name=l58d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 80 0 0 {name=MPPa l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.459p ad=0.459p ps=3.38u pd=3.38u}
+C {lab_pin.sym} 5020 50 0 1 {name=l59a lab=VDD}
+C {lab_pin.sym} 4980 80 0 0 {name=l59b lab=CLK}
+C {lab_pin.sym} 5020 110 0 1 {name=l59c lab=sP_0}
+C {lab_pin.sym} 5020 80 0 1 {name=l59d lab=VDD}
+T {precharge on only with CLK, delayed WLEN and ISO all low} 5060 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 220 0 0 {name=MPPb l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.459p ad=0.459p ps=3.38u pd=3.38u}
+C {lab_pin.sym} 5020 190 0 1 {name=l60a lab=sP_0}
+C {lab_pin.sym} 4980 220 0 0 {name=l60b lab=d14}
+C {lab_pin.sym} 5020 250 0 1 {name=l60c lab=sP_1}
+C {lab_pin.sym} 5020 220 0 1 {name=l60d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5000 360 0 0 {name=MPPc l=0.13u w=1.35u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.459p ad=0.459p ps=3.38u pd=3.38u}
+C {lab_pin.sym} 5020 330 0 1 {name=l61a lab=sP_1}
+C {lab_pin.sym} 4980 360 0 0 {name=l61b lab=ISO}
+C {lab_pin.sym} 5020 390 0 1 {name=l61c lab=pre}
+C {lab_pin.sym} 5020 360 0 1 {name=l61d lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 500 0 0 {name=MNPa l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 5020 470 0 1 {name=l62a lab=pre}
+C {lab_pin.sym} 4980 500 0 0 {name=l62b lab=CLK}
+C {lab_pin.sym} 5020 530 0 1 {name=l62c lab=VSS}
+C {lab_pin.sym} 5020 500 0 1 {name=l62d lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 640 0 0 {name=MNPb l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 5020 610 0 1 {name=l63a lab=pre}
+C {lab_pin.sym} 4980 640 0 0 {name=l63b lab=d14}
+C {lab_pin.sym} 5020 670 0 1 {name=l63c lab=VSS}
+C {lab_pin.sym} 5020 640 0 1 {name=l63d lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5000 780 0 0 {name=MNPc l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 5020 750 0 1 {name=l64a lab=pre}
+C {lab_pin.sym} 4980 780 0 0 {name=l64b lab=ISO}
+C {lab_pin.sym} 5020 810 0 1 {name=l64c lab=VSS}
+C {lab_pin.sym} 5020 780 0 1 {name=l64d lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5700 -200 0 0 {name=MNPD l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+C {lab_pin.sym} 5720 -230 0 1 {name=l65a lab=PRE_N}
+C {lab_pin.sym} 5680 -200 0 0 {name=l65b lab=pre}
+C {lab_pin.sym} 5720 -170 0 1 {name=l65c lab=VSS}
+C {lab_pin.sym} 5720 -200 0 1 {name=l65d lab=VSS}
+T {48 precharge gates and 110 um of wire} 5760 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -60 0 0 {name=MPPD l=0.13u w=4.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
-C {lab_pin.sym} 5020 -90 0 1 {name=l58a lab=VDD}
-C {lab_pin.sym} 4980 -60 0 0 {name=l58b lab=pre}
-C {lab_pin.sym} 5020 -30 0 1 {name=l58c lab=PRE_N}
-C {lab_pin.sym} 5020 -60 0 1 {name=l58d lab=VDD}
+C {lab_pin.sym} 5720 -90 0 1 {name=l66a lab=VDD}
+C {lab_pin.sym} 5680 -60 0 0 {name=l66b lab=pre}
+C {lab_pin.sym} 5720 -30 0 1 {name=l66c lab=PRE_N}
+C {lab_pin.sym} 5720 -60 0 1 {name=l66d lab=VDD}

@@ -40,11 +40,11 @@ def wlen_devices():
     devices += inverter("WD", "wlen_n", "WLEN", "2.00u", "4.00u", "drives 4 predecode gates, 8 write drivers, the SAE chain and 100 um of wire")
 
     # precharge release after the wordline falls
-    delay = ["WLEN"] + [f"d{k}" for k in range(1, 11)]
-    for k in range(10):
+    delay = ["WLEN"] + [f"d{k}" for k in range(1, 15)]
+    for k in range(14):
         devices += inverter(f"D{k + 1}", delay[k], delay[k + 1],
-                            note="ten stages cover the four of the wordline path with 100 ps to spare at ff" if k == 0 else "")
-    devices += nor("P", ["CLK", "d10", "ISO"], "pre", "0.30u", "1.35u", "precharge on only with CLK, delayed WLEN and ISO all low")
+                            note="14 stages: ten left 82 ps from the wordline below 0.3 V to PRE_N at ff" if k == 0 else "")
+    devices += nor("P", ["CLK", "d14", "ISO"], "pre", "0.30u", "1.35u", "precharge on only with CLK, delayed WLEN and ISO all low")
     devices += inverter("PD", "pre", "PRE_N", "2.00u", "4.00u", "48 precharge gates and 110 um of wire")
     return devices
 
