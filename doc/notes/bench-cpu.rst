@@ -69,12 +69,18 @@ The pattern deck was then cut to what the pattern needs: one idle cycle after re
 that sets Q opposite to the first read of the pattern, the 128 accesses, and the last strobe.
 It saves only VDD and the outputs, and takes a 1 ns step with a 1 ns largest step, so the
 integrator shrinks it at the edges alone. Its preload and its read checks are include files
-under build/benches, typed out by ``make benches``.
+under build/benches, typed out by ``make benches``. The CPU time did not move: 1552.4 s at
+typ after the cut against 1532.5 s before it, with three other runs beside it, so the time
+points at the edges of the 130 cycles, not the step between them or the saved vectors, set
+its length. The pattern bench stays the longest run of CI.
 
 ========  ===========================================  ==========
 bench     run (schematic, ``signoff sim``, one thread)  cpu_s
 ========  ===========================================  ==========
 pattern   typ, deck before the cut                      1532.5
+pattern   typ, deck after the cut                       1552.4
+access    typ, and typ at 1.08 V                        255.4, 259.7
+access    fast, and fast at 1.08 V (14-stage chain)     260.6, 248.4
 leak      typ                                           34.9
 leak      fast                                          35.3
 ========  ===========================================  ==========
