@@ -82,5 +82,7 @@ pattern   typ, deck after the cut                       1552.4
 access    typ, and typ at 1.08 V                        255.4, 259.7
 access    fast, and fast at 1.08 V (14-stage chain)     260.6, 248.4
 leak      typ                                           34.9
+wake      typ (14-stage chain)                          103.1
+power     typ (14-stage chain)                          168.5
 leak      fast                                          35.3
 ========  ===========================================  ==========
