@@ -445,7 +445,8 @@ def leak(includes):
 
     # The bitlines are read at the highest level that they can reach, not at their settled one:
     # they float from the precharge level, lifted only by the off precharge and column devices from
-    # VDD, and settle over microseconds (typ) to milliseconds, far beyond this 0.3 us run.
+    # VDD, and fall only 21 mV in 100 ns at fast and under 1 mV at typ, so they do not settle
+    # within a run of this length.
     lines += ["", "* bitlines floating from the last precharge, their highest level"]
     lines += control(["VDD", "VRET", "vdd#branch", "vret#branch", ARRAY_PROBE, "xdut.VDDA"] +
                      [f"xdut.{line}" for line in columns] +
