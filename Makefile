@@ -10,9 +10,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells layout layout-plots leak-array-preload ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
+.PHONY: all cells layout layout-plots leak-array-preload benches typed ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
 
-all: cells ctrl layout leak-array-preload
+all: cells ctrl layout leak-array-preload benches typed
 
 # Netlist the leaf cells
 cells: $(CELL_NETLISTS)
@@ -79,14 +79,11 @@ snm: build/cells/sibra_bitcell.spice
 header: cells
 	signoff sim signoff/sibra.toml header --corner $(CORNER)
 
-leak: cells
-	signoff sim signoff/sibra.toml leak --corner $(CORNER)
+# Whole-macro benches: the decks and their preload and check lists
+benches:
+	$(PYTHON) scripts/type_benches.py --out build/benches --includes build/benches
 
-# Whole-macro benches
-benches/%.sp: scripts/type_benches.py
-	$(PYTHON) scripts/type_benches.py $*
-
-pattern wake access power: all
+leak pattern wake access power: all
 	signoff sim signoff/sibra.toml $@ --corner $(CORNER)
 
 # Supply order: VRET ramped before VDD on the whole macro
@@ -102,6 +99,14 @@ LUB_GDS ?= build/layout/sibra_array.gds
 lub:
 	@test -n "$(PYTHON_EXE)" || { echo "lub: PYTHON_EXE must name a Python with the klayout module" >&2; exit 1; }
 	$(PYTHON_EXE) scripts/check_lub.py $(LUB_GDS)
+
+# Generated sources as committed, built again for comparison
+typed:
+	@mkdir -p build/typed/cells build/typed/spice
+	$(PYTHON) scripts/type_rowcells.py build/typed/cells
+	$(PYTHON) scripts/type_colcells.py build/typed/cells
+	$(PYTHON) scripts/type_header.py build/typed/cells/sibra_header.sch
+	$(PYTHON) scripts/gen_array.py --out build/typed/spice/sibra_array.sp
 
 # Controller sequence testbench on the RTL
 ctrl-tb: rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_tb.sv

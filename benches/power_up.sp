@@ -22,6 +22,7 @@ SIBRA power-up with VRET before VDD
 * VRET ramps over 10 to 110 ns and stays alone until 400 ns
 vret VRET 0 pwl(0 0 10n 0 110n {vret})
 vss VSS 0 0
+vssa VSSA 0 0
 
 * The VDD regulator is off until 400 ns and ramps to vdd by 500 ns. It can only source current,
 * as a regulator does, so a VDD rail that VRET back-powers is not clamped to 0 V by the bench.
@@ -31,7 +32,7 @@ rbleed VDD 0 10meg
 
 * macro with its inputs held low through their source resistance, RST_N low throughout
 xdut CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP
-+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS sibra_macro
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS VSSA sibra_macro
 rclk CLK VSS 100
 rrst_n RST_N VSS 100
 rcs CS VSS 100
