@@ -2,6 +2,7 @@
 
 SHELL := /bin/bash
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 CORNER ?= typ
 MODE ?= retention
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -10,9 +11,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells layout layout-plots leak-array-preload benches typed ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
+.PHONY: all cells layout plots layout-plots leak-array-preload benches typed ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
 
-all: cells ctrl layout leak-array-preload benches typed
+all: cells ctrl layout plots leak-array-preload benches typed test-cases
 
 # Netlist the leaf cells
 cells: $(CELL_NETLISTS)
@@ -34,10 +35,21 @@ build/layout/%.gds: layout/%.tcl layout/sibra_tile.tcl
 	@grep '^sibra_' build/layout/$*.log
 	@test -s $@
 
-# Plot both layouts
-layout-plots: $(LAYOUTS) scripts/plot_layout.py
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sibra_bitcell.gds doc/plots/sibra_tile.png
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout/sibra_array.gds doc/plots/sibra_array.png
+# Plot both layouts, then copy the plots into the documents
+PLOTS := build/plots/sibra_tile.png build/plots/sibra_array.png
+
+plots: $(PLOTS)
+
+build/plots/sibra_tile.png: build/layout/sibra_bitcell.gds scripts/plot_layout.py
+	@mkdir -p build/plots
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+build/plots/sibra_array.png: build/layout/sibra_array.gds scripts/plot_layout.py
+	@mkdir -p build/plots
+	$(PYTHON_EXE) scripts/plot_layout.py $< $@
+
+layout-plots: $(PLOTS)
+	cp $(PLOTS) doc/plots/
 
 # Checkerboard preload of the array leakage bench
 leak-array-preload: build/benches/checkerboard_ic.sp
@@ -116,21 +128,23 @@ ctrl-tb: rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_tb.sv
 	grep -qx 'failures = 0' build/ctrl/sibra_ctrl_tb.log
 	grep -qx 'unknown_outputs = 0' build/ctrl/sibra_ctrl_tb.log
 
-# ngspice logs that the log tests read
-NGSPICE_CASES := $(patsubst %.sp,%.log,$(wildcard tests/cases/ngspice/*.sp)) tests/cases/qcrit/qcrit_step.log
+NGSPICE_CASES := $(patsubst tests/cases/%.sp,build/test-cases/%.log,$(wildcard tests/cases/ngspice/*.sp)) build/test-cases/qcrit/qcrit_step.log
 
+# Logs of real ngspice runs for the log reader's tests, built again for comparison with the
+# copies in tests/cases. Some of these decks fail on purpose, so the exit code of ngspice is
+# not checked here.
 test-cases: $(NGSPICE_CASES)
 
-# Some of these decks fail on purpose, so the exit code of ngspice is not checked here.
 define NGSPICE_LOG
-cd $(@D) && { echo "* ngspice log made by make test-cases: ngspice -b $*.sp in $(@D)"; \
-  ngspice -b $*.sp 2>&1 || true; } > $(@F)
+@mkdir -p $(@D)
+cd tests/cases/$(notdir $(@D)) && { echo "* ngspice log made by make test-cases: ngspice -b $*.sp in tests/cases/$(notdir $(@D))"; \
+  ngspice -b $*.sp 2>&1 || true; } > $(CURDIR)/$@
 endef
 
-tests/cases/ngspice/%.log: tests/cases/ngspice/%.sp
+build/test-cases/ngspice/%.log: tests/cases/ngspice/%.sp
 	$(NGSPICE_LOG)
 
-tests/cases/qcrit/%.log: tests/cases/qcrit/%.sp tests/cases/qcrit/rc_header.spice tests/cases/qcrit/rc_threshold_cell.spice
+build/test-cases/qcrit/%.log: tests/cases/qcrit/%.sp tests/cases/qcrit/rc_header.spice tests/cases/qcrit/rc_threshold_cell.spice
 	$(NGSPICE_LOG)
 
 # Measurement code tests
