@@ -18,8 +18,9 @@ xhdr vdd vret vdda ret 0 sibra_header
 * Guess the active state for the operating point, which does not converge at ss, -40 C from zero.
 .nodeset v(vdda)={vdd} v(xhdr.gv)=0 v(xhdr.gr)={vdd}
 
-* n-well of the array on VDDA, 256 tiles of about 8 um2 of well with their edges
-Cwell vdda 0 0.5p
+* n-well of the array on VDDA, which the extraction leaves out: 256 tiles of 25 um2 of
+* well with their edges
+Cwell vdda 0 1.5p
 
 * array
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15

@@ -80,25 +80,19 @@ xc1r13 bl1 blb1 vss vdd vss sibra_bitcell
 xc1r14 bl1 blb1 vss vdd vss sibra_bitcell
 xc1r15 bl1 blb1 vss vdd vss sibra_bitcell
 
-* Bitline wire of the tile with 2.8 um plates, 69 um at 0.45 fF/um: the first cut's
-* 25 fF on 55 um, which counts the coupling to the storage plates over the line
-cbl0 bl0 vss 31f
-cblb0 blb0 vss 31f
-cbl1 bl1 vss 31f
-cblb1 blb1 vss 31f
-
-* The rest of row 5, 14 cells on 136 um of wordline at 0.25 fF/um with their gates: the
-* first cut's 28 fF on 110 um, scaled to the tile with 2.8 um plates
-cwl5 wl5 vss 34f
+* The bitline wiring comes with the 16 extracted tiles of each column (1.33 fF a tile).
+* The other 14 tiles of row 5 load the wordline with 2.03 fF of extracted wiring and two
+* access gates each.
+cwl5 wl5 vss 35f
 
 * the gates that the row path drives in sibra_rowdec: 3 more gating NAND2 on WLEN, 3 more row NAND2 on pb1
 cgate wlen vss 5f
 crow pb1 vss 5f
 
-* the other seven slices and their wires, scaled from 110 to 136 um
-csae sae vss 74f
-cwlen wlen vss 37f
-cpre pre_n vss 74f
+* the other seven slices and their wires across the 161 um of the drawn array
+csae sae vss 88f
+cwlen wlen vss 44f
+cpre pre_n vss 88f
 
 * output load
 cq q vss 10f

@@ -4,8 +4,8 @@ Design review
 The plan of SIBRA was reviewed before design work began, and reviewed again
 for three further cases. Each finding is kept below with the failing case,
 its severity, the fix in the design and the test or run that covers it.
-Figures quoted here come from the schematic netlists; the array and the bit
-cell are not drawn yet.
+Figures quoted here come from the schematic netlists unless a row says
+extracted.
 
 First review
 ------------
@@ -92,8 +92,9 @@ First review
      - moderate
      - Plates side by side along the wordline. The first cut took 2 um
        plates (6.3 fF); FC1 below raised them to 2.8 um.
-     - qcrit_retention row and offset sweep; the drawn tile's area is not
-       built yet.
+     - qcrit_retention row and offset sweep. The drawn tile is 10.08 x
+       5.38 um (54.2 um2), the array 161.28 x 86.08 um
+       (doc/notes/layout.rst).
    * - DR11
      - Precharged bitlines in retention draw 1.8 nA a cell at fast, 85 C.
      - moderate

@@ -32,63 +32,15 @@ xslice5 BL10 BLB10 BL11 BLB11 PRE_N COL0 COL1 DW5 WEN WLEN SAE Q5 VDD VSS sibra_
 xslice6 BL12 BLB12 BL13 BLB13 PRE_N COL0 COL1 DW6 WEN WLEN SAE Q6 VDD VSS sibra_colio
 xslice7 BL14 BLB14 BL15 BLB15 PRE_N COL0 COL1 DW7 WEN WLEN SAE Q7 VDD VSS sibra_colio
 
-* Estimated wire loads, until the array is drawn. The tile is 6.9 um along the
-* wordline and 3.4 um along the bitline at about 0.2 fF/um: a wordline spans
-* 110 um, a bitline 55 um, and the lines that run across all columns 110 um.
-cwl0 WL0 VSS 22f
-cwl1 WL1 VSS 22f
-cwl2 WL2 VSS 22f
-cwl3 WL3 VSS 22f
-cwl4 WL4 VSS 22f
-cwl5 WL5 VSS 22f
-cwl6 WL6 VSS 22f
-cwl7 WL7 VSS 22f
-cwl8 WL8 VSS 22f
-cwl9 WL9 VSS 22f
-cwl10 WL10 VSS 22f
-cwl11 WL11 VSS 22f
-cwl12 WL12 VSS 22f
-cwl13 WL13 VSS 22f
-cwl14 WL14 VSS 22f
-cwl15 WL15 VSS 22f
-cbl0 BL0 VSS 11f
-cblb0 BLB0 VSS 11f
-cbl1 BL1 VSS 11f
-cblb1 BLB1 VSS 11f
-cbl2 BL2 VSS 11f
-cblb2 BLB2 VSS 11f
-cbl3 BL3 VSS 11f
-cblb3 BLB3 VSS 11f
-cbl4 BL4 VSS 11f
-cblb4 BLB4 VSS 11f
-cbl5 BL5 VSS 11f
-cblb5 BLB5 VSS 11f
-cbl6 BL6 VSS 11f
-cblb6 BLB6 VSS 11f
-cbl7 BL7 VSS 11f
-cblb7 BLB7 VSS 11f
-cbl8 BL8 VSS 11f
-cblb8 BLB8 VSS 11f
-cbl9 BL9 VSS 11f
-cblb9 BLB9 VSS 11f
-cbl10 BL10 VSS 11f
-cblb10 BLB10 VSS 11f
-cbl11 BL11 VSS 11f
-cblb11 BLB11 VSS 11f
-cbl12 BL12 VSS 11f
-cblb12 BLB12 VSS 11f
-cbl13 BL13 VSS 11f
-cblb13 BLB13 VSS 11f
-cbl14 BL14 VSS 11f
-cblb14 BLB14 VSS 11f
-cbl15 BL15 VSS 11f
-cblb15 BLB15 VSS 11f
-cpre PRE_N VSS 22f
-csae SAE VSS 22f
-cwlen WLEN VSS 15f
-ccol0 COL0 VSS 22f
-ccol1 COL1 VSS 22f
-cwen WEN VSS 22f
-* n-well of the array on VDDA, 256 tiles of about 8 um2 of well with their edges
-cvdda VDDA VSS 0.5p
+* Periphery lines that run across all 16 columns of the drawn array, 161 um at about
+* 0.2 fF/um. The wordlines, bitlines and VDDA wiring come with the extracted bit cells.
+cpre PRE_N VSS 32f
+csae SAE VSS 32f
+cwlen WLEN VSS 22f
+ccol0 COL0 VSS 32f
+ccol1 COL1 VSS 32f
+cwen WEN VSS 32f
+* n-well of the array on VDDA, which the extraction leaves out: 256 tiles of 25 um2 of
+* well with their edges
+cvdda VDDA VSS 1.5p
 .ends sibra_macro

@@ -57,3 +57,8 @@ emitter of the latch-up path named in the design review. The bench shows the bia
 parasitic thyristor fires, because the models hold no such structure.
 
 The sf and fs corners were not run.
+
+After both column gates were turned off in retention and the precharge chain was lengthened
+to 14 stages, ``make power-up CORNER=typ`` (schematic) gave a peak of 40.8 uA and a settled
+0.008 uA from VRET, VDD back-powered to 0.640 V at 380 ns, and every cell held (smallest
+split 640 mV with VRET alone, 1200 mV with both rails), in 48 s of CPU.
