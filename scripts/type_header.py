@@ -38,14 +38,14 @@ DEVICES = [
     ("MPR2", "p", 0.90, 1, "nr", "retd", "VDD", "VDD", ""),
     ("MNR3", "n", 0.30, 1, "nrb", "nr", "VSS", "VSS", "two stages after the NAND add the break to the sense margin"),
     ("MPR3", "p", 0.90, 1, "nrb", "nr", "VDD", "VDD", ""),
-    ("MNR4", "n", 0.50, 1, "gr", "nrb", "VSS", "VSS", "the retention header gate is a tenth of the VDD one"),
-    ("MPR4", "p", 1.00, 1, "gr", "nrb", "VDD", "VDD", ""),
+    ("MNR4", "n", 1.00, 1, "gr", "nrb", "VSS", "VSS", "the retention header gate is a fifth of the VDD one"),
+    ("MPR4", "p", 2.00, 1, "gr", "nrb", "VDD", "VDD", ""),
 
     # headers, n-wells on VDD
     ("MPH1", "p", 40.0, 20, "VDDA", "gv", "VDD", "VDD",
      "61 ohm at ss, -40 C, 1.08 V, so a write of 8 cells drops under 20 mV"),
-    ("MPH2", "p", 4.0, 2, "VDDA", "gr", "VRET", "VDD",
-     "carries only the array leakage in retention, under 0.5 uA at ff, 85 C"),
+    ("MPH2", "p", 8.0, 4, "VDDA", "gr", "VRET", "VDD",
+     "pulls 1.5 pF of VDDA from 1.08 V to within 10 mV of VRET in 20 ns at ss, -40 C"),
 ]
 
 

@@ -79,7 +79,17 @@ make test             # the measurement code's tests alone (pytest)
 
 The project needs `signoff`, the sign-off tool installed on these machines. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list, signoff/pending, which `.ci/run` prints.
+failed is on the pending list, signoff/pending, which `.ci/run` prints. Two configurations are
+signed off: signoff/sibra.toml (kind models, the specification's rows on the macro and its
+blocks) and signoff/sibra_array.toml (kind analog, DRC, LVS and extraction of the drawn bit
+cell and array, with the array's own leakage row).
+
+signoff's DRC runs the kit's KLayout rules. Two of them are listed in signoff/pending. The
+kit's LU.b flags only an N+ area that lies wholly beyond 20 um of a substrate tie, so the
+project's own check, `make lub` (scripts/check_lub.py), stands in for it in CI: every part of
+every N+ area outside the N-well must lie within 20 um of a contacted substrate tie. The
+wide-line spacing rules are run by signoff's DRC alone, and the project keeps no copy of a
+signoff check, so their item stays listed.
 
 ## Ports
 
@@ -94,6 +104,7 @@ failed is on the pending list, signoff/pending, which `.ci/run` prints.
 | SLEEP | in | high requests retention, low requests wake |
 | READY | out | high when accesses are accepted |
 | VDD, VSS | supply | 1.08 to 1.32 V |
+| VSSA | supply | ground of the array, tied to VSS where the macro is placed |
 | VRET | supply | retention rail, 0.8 V |
 
 Supplies come up with VDD first and RST_N low, then VRET. VRET is removed before VDD.
@@ -122,11 +133,17 @@ netlist with its tree, and WLEN must be clocked from a leaf of that tree.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem cells and turns the controller into kit standard cells |
+| `make` | netlists the xschem cells, maps the controller to kit standard cells, draws the bit cell and array, types the bench include files and the test logs |
+| `make layout`, `make layout-plots` | draws build/layout/sibra_bitcell.gds and sibra_array.gds in Magic; plots both into doc/plots |
+| `make lub [LUB_GDS=...]` | the project's LU.b check on the drawn array |
 | `make qcrit MODE=active\|retention CORNER=typ` | critical charge of each node and state, worst case named |
 | `make offset-sweep CORNER=typ` | critical charge against pull-up offset, upset capacitance, doc/plots/offset_sweep.png |
-| `make rate AREA_UM2=... DEPTH_UM=... [QC_FC=...]` | Petersen upset rate estimate and threshold LET |
-| `make pattern CORNER=...`, `make wake CORNER=...` | whole-macro benches through `signoff sim` |
+| `make rate AREA_UM2=... DEPTH_UM=... [RATE_CORNER=slow] [QC_FC=...]` | Petersen upset rate estimate and threshold LET, from the worse of -40 C and 85 C |
+| `make snm CORNER=...` | hold noise margin, labelled nominal or with its seed |
+| `make access`, `wake`, `pattern`, `power`, `leak`, `header` `CORNER=...` | one bench at one corner through `signoff sim` |
+| `make power-up CORNER=...` | VRET ramped before VDD on the macro, current drawn from VRET (doc/notes/power-up.rst) |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/notes/crossings.rst) |
+| `make test-cases` | the ngspice logs that the log tests read, built again |
 | `make test` | pytest suite of the measurement code |
 | `make ctrl-tb` | Icarus testbench of the controller RTL |
 | `make check` | what CI runs |
@@ -136,10 +153,12 @@ netlist with its tree, and WLEN must be clocked from a leaf of that tree.
 
 | folder | contents |
 |---|---|
-| cells/ | xschem leaf cells |
+| cells/ | xschem leaf cells (some typed out by scripts/type_*.py) |
+| layout/ | Magic Tcl scripts of the bit cell tile and the 16 x 16 array |
 | spice/ | row decoder, bit slice, array (typed out by scripts/gen_array.py), macro |
 | rtl/ | controller SystemVerilog |
-| benches/ | ngspice decks; the macro decks are typed out by scripts/type_benches.py |
-| sibra/ | measurement code: ngspice runner, critical charge, offset sweep, rate, hold SNM |
-| signoff/ | sign-off configuration, locked limits, pending list |
+| benches/ | ngspice decks; the macro decks are typed out by scripts/type_benches.py, their preload and check lists into build/benches |
+| sibra/ | measurement code: ngspice runner, critical charge, offset sweep, rate, hold SNM, power-up |
+| signoff/ | sign-off configurations, locked limits, pending list |
+| tests/ | pytest suite; tests/cases holds the project's own test inputs, tests/faults the planted faults |
 | doc/ | design review, design notes, plots |
