@@ -176,7 +176,8 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
        1 to 1.5 fF of wiring on each storage node took it below 2.
      - serious
      - Plates of 2.8 um (11.8 fF). The tile grows to fit them.
-     - qcrit_retention_gain on the extracted cell at every corner.
+     - qcrit_retention_gain on the extracted cell at every corner: 2.53 at
+       fast, -40 C (``bash .ci/run``). Fixed.
    * - FC2
      - The leak bench held VDDA on an ideal 0.8 V source and floated the
        bitlines, so the VDD paths into the array in retention (off header,
@@ -185,34 +186,39 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - serious
      - Both column gates are off while ISO is high, and the leak bench holds
        the macro's own retention state.
-     - leak_retention and leak_retention_hot on that state; own rows for
-       the retention current from VDD and from VRET.
+     - leak_retention and leak_retention_hot on that state; own rows
+       leak_retention_vdd and leak_retention_vret. Met at typ; the hot
+       stretch goal and the settled preload of the wake bench stay open
+       (signoff/pending, leak-hot-stretch and wake-settled-preload).
    * - FC3
      - No row checked that VDDA reaches VRET in retention, so a header that
        never switches passed every row.
      - serious
      - Own rows in the wake bench.
-     - VDDA within 10 mV of VRET in retention and within 1% of VDD before
-       edge 2.
+     - Rows wake_vdda_retention and wake_vdda_active at every corner.
+       Fixed; the first run failed at slow (doc/notes/retention-rail-settle.rst).
    * - FC4
      - Nothing measured the time from the last wordline falling to the
        precharge turning on, which was tens of picoseconds at fast.
      - moderate
      - The precharge chain is lengthened.
-     - Own row, at least 100 ps at every corner.
+     - Row precharge_after_wordline, at least 100 ps at every corner, with
+       a 14-stage chain. Fixed.
    * - FC5
      - Every checkerboard word is 0x00 or 0xFF, so a swapped bit pair
        between slices passed every bench.
      - moderate
      - Words of distinct bits are written and read back.
-     - 0xA5 and 0x5A in the errors of a macro bench.
+     - 0xA5 and 0x5A written and read back in the power bench, counted in
+       its errors. Fixed.
    * - FC6
      - tests/test_decks.py repeated signoff's rebuilt check for four
        generated files, and the macro decks ran to 2,000 lines.
      - moderate
      - A ``[[rebuilt]]`` entry for every committed generated file; typed
        preload and checks in include files under build/.
-     - signoff's rebuilt check.
+     - signoff's rebuilt check, 21 entries. Fixed, except the offset sweep's
+       plot, which CI does not make (signoff/pending, offset-sweep-extracted).
    * - FC7
      - The measurement code had no known-answer test through the offset
        sweep, never simulated the retention path in pytest, took the rate
@@ -221,7 +227,7 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - moderate
      - Known-answer RC cases, the worse temperature, a nominal or seed
        label, and real ngspice failure logs.
-     - pytest.
+     - pytest. Fixed.
    * - FC8
      - The records missed rows met on the schematic only, described R2.2,
        DR2 and DR6 wrongly, kept project files in tests/fixtures, and
@@ -230,21 +236,23 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - The records above and signoff/pending are corrected. LU.b has a
        'tool:' row and the project's own KLayout check; the wide-line
        rules keep a listed row because signoff's drc runs them.
-     - Reading the records; ``make lub`` on the drawn array.
+     - Reading the records; ``make lub`` on the drawn array in CI. Fixed;
+       LU.b and the wide-line rules stay listed (lub-rule, wide-line-rules).
    * - FC9
      - The controller's testbench is judged by two greps in the Makefile.
      - moderate
      - Command benches with no_corners for logic_bench and logic_reset.
-     - Not built yet (signoff/pending).
+     - Open: logic_bench and logic_reset (signoff/pending).
    * - FC10
      - CI ran 32 to 65 minutes on 8 cores, set by the pattern bench.
      - moderate
      - Shorter benches before new ones; each bench's CPU is recorded.
-     - CI's own time, in the README.
+     - CI's own time, in the README. Open: CI runs in about 44 minutes, but
+       the pattern bench was not shortened (signoff/pending, pattern-cpu).
    * - FC11
      - No row held the read split at SAE, and a sense chain two stages
        short still leaves about 80 mV.
      - moderate
      - read_mc takes its wire loads from the drawn tile.
-     - Own row: split at SAE at least 100 mV in every read_mc sample at
-       every corner.
+     - Row read_split: split at SAE at least 100 mV in every read_mc sample
+       at every corner. Fixed.

@@ -86,3 +86,11 @@ wake      typ (14-stage chain)                          103.1
 power     typ (14-stage chain)                          168.5
 leak      fast                                          35.3
 ========  ===========================================  ==========
+
+With the extracted bit cells in the array, the 14-stage precharge chain and the column gates
+closed in retention, ``bash .ci/run`` on a clean clone of commit c27a2cf took 46 minutes on
+8 cores (2768 s, rc 0). One run of each bench took: pattern 1483 to 1763 s, access 236 to
+282 s, wake 97 to 111 s, power 185 s, leak 38 to 42 s, header 18 to 21 s, read_mc 12 to 25 s
+a sample, qcrit_retention 11 to 13 s, qcrit_active 3.5 to 5 s and snm 0.2 to 0.4 s a sample.
+The planted fault's rerun of read_mismatch took 341 s. The pattern runs still set the length.
+

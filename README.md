@@ -28,44 +28,67 @@ capacitors. The macro wakes to full speed within three clock cycles.
 
 ## Results
 
-Every figure below is from the schematic: the periphery, the controller's kit cells and the
-bit cell and array, with estimated wire loads in place of the layout that is not drawn yet.
-Each is the worst over the five corners of signoff/sibra.limits.toml (typ, slow, fast, sf, fs),
-from the `signoff run signoff/sibra.toml` of `bash .ci/run` in a clean clone of commit 7722bb7
-(2026-12-24, KLU solver, macro benches started from initial conditions, 53 minutes on 8
-cores), unless the row names fewer corners. CPU
-times are those of that run, one ngspice thread a run. The specification asks for the
-extracted array or cell in several rows, so those rows are met on the schematic only until
-the layout exists.
+The figures below come from `signoff run signoff/sibra.toml` in `bash .ci/run` on a clean clone
+of commit c27a2cf (2026-12-24, 46 minutes on 8 cores, rc 0, SIGNOFF OPEN for sibra and SIGNOFF
+PASS for sibra_array). Each is the worst over the five corners of signoff/sibra.limits.toml
+(typ, slow, fast, sf, fs) unless the row names fewer. CPU is that of one run of the bench in
+the same CI run, one ngspice thread a run.
 
-| row | limit | worst figure | where | bench, CPU a run |
-|---|---|---|---|---|
-| read_access | 4.0 ns at 1.08 V | 2.16 ns | slow | access, 257 to 309 s |
-| read_access_stretch | 3.0 ns at 1.08 V | 2.16 ns | slow | access |
-| read_mismatch | 0 errors, 30 samples | 0 errors; smallest split at SAE 122 mV | sf | read_mc, 18 to 35 s |
-| qcrit_active | 6 fC at 1.08 V | 10.16 fC | slow, 85 C (five corners at -40 and 85 C) | qcrit_active, 4.7 to 6.2 s |
-| qcrit_retention | 4 fC at 0.8 V | 6.73 fC | slow, 85 C | qcrit_retention, 14 to 17 s |
-| qcrit_retention_gain | 2x | 2.20x | fast, -40 C | qcrit_retention |
-| hold_snm | 80 mV, 50 samples | 287.1 mV | fs, 85 C | snm, 0.27 to 0.66 s a sample |
-| wake | 60 ns | 42.2 ns, first WLEN at edge 2 | slow | wake, 114 to 142 s |
-| wake_intact | 0 bits | 0 bits | every corner | wake |
-| leak_retention | 50 nA at typ | 1.88 nA | typ, 27 C | leak, 10 s |
-| leak_retention_hot (stretch) | 250 nA | 253.45 nA, unmet | fast, 85 C | leak, 8 s |
-| pattern_typical | 0 bits | 0 bits | typ | pattern, 1734 s |
-| pattern | 0 bits | 0 bits | every corner | pattern, 1653 to 1861 s |
-| power | 250 uW at typ | 107.0 uW | typ, 50 MHz | power, 187 s |
-| model_access, logic and flow rows | | not built yet | | signoff/pending |
+The bit cell rows run on the extracted tile. The macro benches run the schematic periphery, the
+controller's kit cells and spice/sibra_array.sp, whose 256 cells are the extracted tile with its
+wordline, bitline and VDDA wiring. The extracted array itself (2,482 fF of wiring against
+256 x 9.74 fF for the tiles) cannot run in the macro decks yet, because of the signoff issue
+listed in signoff/pending (extracted-array-benches), so those rows are marked "tiles".
 
-The project's own header rows hold the header pair to its budgets: no overlap of the two
-switches (0 ns at every corner), at most 0.35 ns with both off, VDDA within 1% of VDD 1.39 ns
-after RET falls at slow (budget 20 ns), and at most 10.4 mV of write IR drop (budget 20 mV).
+| row | limit | worst figure | where | netlist | bench, CPU a run |
+|---|---|---|---|---|---|
+| read_access | 4.0 ns at 1.08 V | 2.17 ns | slow | tiles | access, 236 to 282 s |
+| read_access_stretch | 3.0 ns at 1.08 V | 2.17 ns | slow | tiles | access |
+| read_mismatch | 0 errors, 30 samples | 0 errors | every corner | tiles | read_mc, 12 to 25 s a sample |
+| qcrit_active | 6 fC at 1.08 V | 18.86 fC | slow, 85 C | extracted | qcrit_active, 3.5 to 5.0 s |
+| qcrit_retention | 4 fC at 0.8 V | 13.21 fC | slow, -40 C | extracted | qcrit_retention, 10.8 to 13.1 s |
+| qcrit_retention_gain | 2x | 2.53x | fast, -40 C | extracted | qcrit_retention |
+| hold_snm | 80 mV, 50 samples | 287.5 mV | fs, 85 C | extracted | snm, 0.2 to 0.4 s a sample |
+| wake | 60 ns | 42.3 ns, first WLEN at edge 2 | slow | tiles | wake, 97 to 111 s |
+| wake_intact | 0 bits | 0 bits | every corner | tiles | wake |
+| leak_retention | 50 nA at typ | 0.82 nA | typ, 27 C | tiles | leak, 38 s |
+| leak_retention_hot (stretch) | 250 nA | 318.5 nA, unmet | fast, 85 C | tiles | leak, 42 s |
+| pattern_typical | 0 bits | 0 bits | typ | tiles | pattern, 1483 to 1763 s |
+| pattern | 0 bits | 0 bits | every corner | tiles | pattern |
+| power | 250 uW at typ | 96.6 uW | typ, 50 MHz | tiles | power, 185 s |
+| model_access, logic and flow rows | | not built yet | | | signoff/pending |
+
+The leakage rows hold the macro in the state that a real sleep entry leaves, with the bitlines
+floating at the highest level that they reach, and count every current into the array. The
+project's own rows in the same run:
+
+| row | limit | worst figure | where |
+|---|---|---|---|
+| leak_retention_vdd, macro current from VDD in retention | 50 nA at typ | 19.3 nA | typ |
+| leak_retention_vret, macro current from VRET in retention | 50 nA at typ | 0.93 nA | typ |
+| wake_vdda_retention, VDDA against VRET in retention | 10 mV | 0.89 mV | slow |
+| wake_vdda_active, VDDA against VDD before edge 2 | 1% | 0.001% | fast |
+| precharge_after_wordline, last wordline below 0.3 V to PRE_N below VDD - 0.3 V | at least 100 ps | 211 ps | fast |
+| read_split, split at SAE in every read_mc sample | at least 100 mV | 139.6 mV | sf, sample 18 |
+| header_overlap, both header gates on | 0 ns | 0 ns | every corner |
+| header_float, both header gates off | 2 ns | 0.35 ns | slow |
+| header_settle, RET fall to VDDA within 1% of VDD | 20 ns | 1.98 ns | slow |
+| header_ir_drop, VDDA drop in a row write | 20 mV | 9.9 mV | fast |
+
+The header bench takes 18 to 21 s a corner. signoff/sibra_array.toml in the same run: the tile
+(54.5 um2 drawn area) and the array (13,893 um2) pass DRC and LVS, and the extracted array
+alone draws leak_array = 2.33 nA at typ (limit 50 nA). The tile and array are described in
+doc/notes/layout.rst.
+
+![bit cell tile](doc/plots/sibra_tile.png)
+
 The offset sweep at typ (`make offset-sweep CORNER=typ`, schematic cell, active at 1.2 V)
 gives an upset capacitance of 26.2 fF for the hardened cell against 13.1 fF without its MIM
-capacitors. The slope also contains the loss of restoring current as the pull-up source is
-lowered, so it is larger than the node capacitance.
+capacitors; it was run with the 2 um plates of the first cut and has not been run on the
+extracted cell yet. The slope also contains the loss of restoring current as the pull-up
+source is lowered, so it is larger than the node capacitance.
 
 ![offset sweep](doc/plots/offset_sweep.png)
-
 
 ## Set-up and run
 
@@ -117,7 +140,8 @@ follows it. Precharge is released when CLK rises and turned on again only after 
 wordline has fallen. SAE fires from WLEN through an inverter chain in reads only, so Q keeps
 the last read data through writes and idle cycles.
 
-The edge that samples SLEEP high takes no access and puts the array on VRET. The edge that
+The edge that samples SLEEP high takes no access and puts the array on VRET. In retention the
+wordlines are clamped low, precharge and both column gates are off, and the bitlines float. The edge that
 samples SLEEP low (edge 0) puts it back on VDD, READY is registered high at edge 1, and the
 first access is taken at edge 2. An access request at edge 1 is ignored, because EN is
 registered from the value of READY before the edge. RST_N acts like a wake: RET low, READY
