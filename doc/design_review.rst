@@ -79,8 +79,8 @@ First review
      - Supply order VDD first with RST_N low, then VRET; VRET removed before
        VDD.
      - ``make power-up`` ramps VRET before VDD on the schematic macro and
-       prints the current drawn from VRET (doc/notes/power-up.rst: peak
-       41 uA at typ and 78 uA at fast, every cell held).
+       prints the current drawn from VRET (doc/notes/power-up.rst, schematic:
+       peak 41 uA at typ and 78 uA at fast, every cell held).
    * - DR9
      - Whole-macro runs overran CI.
      - serious
@@ -177,7 +177,7 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - serious
      - Plates of 2.8 um (11.8 fF). The tile grows to fit them.
      - qcrit_retention_gain on the extracted cell at every corner: 2.53 at
-       fast, -40 C (``bash .ci/run``). Fixed.
+       fast, -40 C (``bash .ci/run`` on c27a2cf, extracted). Fixed.
    * - FC2
      - The leak bench held VDDA on an ideal 0.8 V source and floated the
        bitlines, so the VDD paths into the array in retention (off header,
@@ -247,8 +247,9 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - CI ran 32 to 65 minutes on 8 cores, set by the pattern bench.
      - moderate
      - Shorter benches before new ones; each bench's CPU is recorded.
-     - CI's own time, in the README. Open: CI runs in about 44 minutes, but
-       the pattern bench was not shortened (signoff/pending, pattern-cpu).
+     - CI's own time, in the README. Open: ``bash .ci/run`` on c27a2cf ran
+       46 minutes, and the pattern bench was not shortened (signoff/pending,
+       pattern-cpu).
    * - FC11
      - No row held the read split at SAE, and a sense chain two stages
        short still leaves about 80 mV.

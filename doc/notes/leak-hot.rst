@@ -38,3 +38,9 @@ window, so their settled level, and the current at it, are lower. What still fee
 array from VDD in retention is off current: the VDD header into VDDA, and the precharge and
 column devices onto the bitlines. The stretch row stays unmet at fast with the bitlines at
 their highest level.
+
+In ``bash .ci/run`` on commit c27a2cf, with the array built from the extracted tile and its
+estimated wire loads removed, the same bench gave i_array_nA = 0.82 at typ and 318.47 at
+fast, and the macro drew 19.3 nA from VDD and 0.93 nA from VRET at typ (schematic periphery,
+extracted bit cells). The stretch row stays unmet, and stays in signoff/pending.
+
