@@ -54,7 +54,7 @@ layout-plots: $(PLOTS)
 # Checkerboard preload of the array leakage bench
 leak-array-preload: build/benches/checkerboard_ic.sp
 
-build/benches/checkerboard_ic.sp: scripts/type_checkerboard.py
+build/benches/checkerboard_ic.sp: scripts/type_checkerboard.py scripts/type_benches.py
 	$(PYTHON) scripts/type_checkerboard.py --out $@
 
 # Synthesise the controller and turn its gates into SPICE

@@ -136,7 +136,7 @@ def clock_source(edges, stop=None):
     return [f"vclk clk_src 0 pwl({' '.join(points)})", f"rclk clk_src CLK {SOURCE_OHM}"]
 
 
-def preload(inverse=False, level="{vdd}"):
+def preload(inverse=False, level="{vdd}", instance="xdut.xarray"):
     """.ic lines that put a checkerboard (or its inverse) on every storage node.
 
     The transient starts from them with no operating point (see deck_head). An operating point
@@ -148,7 +148,7 @@ def preload(inverse=False, level="{vdd}"):
         for column in range(16):
             one = cell_state(row, column, inverse)
             q, qb = (level, "0") if one else ("0", level)
-            lines.append(f".ic v(xdut.xarray.xr{row}c{column}.q)={q} v(xdut.xarray.xr{row}c{column}.qb)={qb}")
+            lines.append(f".ic v({instance}.xr{row}c{column}.q)={q} v({instance}.xr{row}c{column}.qb)={qb}")
     return lines
 
 

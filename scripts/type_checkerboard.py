@@ -1,28 +1,20 @@
 #!/usr/bin/env python3
-# Checkerboard preload typist
+# Checkerboard preload of the array leakage bench
 
 import argparse
 from pathlib import Path
 
-
-def preload(rows, columns, instance):
-    lines = [f"* Checkerboard preload of the {rows} x {columns} array, typed out by scripts/type_checkerboard.py",
-             "* q is high where row and column have equal parity"]
-    for row in range(rows):
-        for column in range(columns):
-            high, low = ("q", "qb") if (row + column) % 2 == 0 else ("qb", "q")
-            cell = f"{instance}.xr{row}c{column}"
-            lines.append(f".ic v({cell}.{high})={{vret}} v({cell}.{low})=0")
-    return "\n".join(lines) + "\n"
-
+from type_benches import preload
 
 if __name__ == "__main__":
     parser = argparse.ArgumentParser()
-    parser.add_argument("--rows", type=int, default=16)
-    parser.add_argument("--columns", type=int, default=16)
     parser.add_argument("--instance", default="xarray")
     parser.add_argument("--out", default="build/benches/checkerboard_ic.sp")
     args = parser.parse_args()
-    print(f"writing {args.out}: {args.rows} x {args.columns} checkerboard")
+    print(f"writing {args.out}: checkerboard of {args.instance}")
+    # Take the inverse of the macro benches' checkerboard, so q is high where row and column
+    # have equal parity, as leak_array.sp checks
+    lines = ["* Checkerboard preload of the array, typed out by scripts/type_checkerboard.py"]
+    lines += preload(inverse=True, level="{vret}", instance=args.instance)
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    Path(args.out).write_text(preload(args.rows, args.columns, args.instance))
+    Path(args.out).write_text("\n".join(lines) + "\n")
