@@ -1,5 +1,6 @@
 # Shared test inputs
 
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -8,6 +9,7 @@ TESTS = Path(__file__).resolve().parent
 ROOT = TESTS.parent
 CASES = TESTS / "cases" / "qcrit"
 NGSPICE_CASES = TESTS / "cases" / "ngspice"
+CELL_NETLIST = ROOT / "build" / "cells" / "sibra_bitcell.spice"
 
 # bit cell as xschem netlists it
 BITCELL = """** sch_path: cells/sibra_bitcell.sch
@@ -28,3 +30,11 @@ XC2 VSS qb cap_cmim w=2u l=2u m=1
 @pytest.fixture
 def cases():
     return CASES
+
+
+@pytest.fixture(scope="module")
+def cell_netlist():
+    if not CELL_NETLIST.is_file():
+        print(f"netlisting {CELL_NETLIST.relative_to(ROOT)}")
+        subprocess.run(["make", str(CELL_NETLIST.relative_to(ROOT))], cwd=ROOT, check=True)
+    return CELL_NETLIST

@@ -2,21 +2,12 @@
 
 import json
 import re
-import subprocess
 
 import pytest
 
 from sibra import qcrit
 
 from conftest import ROOT
-
-
-@pytest.fixture(scope="module")
-def cell_netlist():
-    if not qcrit.SCHEMATIC.is_file():
-        print(f"netlisting {qcrit.SCHEMATIC.relative_to(ROOT)}")
-        subprocess.run(["make", str(qcrit.SCHEMATIC.relative_to(ROOT))], cwd=ROOT, check=True)
-    return qcrit.SCHEMATIC
 
 
 def test_active_typ_end_to_end(cell_netlist, tmp_path, capsys, monkeypatch):

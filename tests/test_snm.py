@@ -189,14 +189,6 @@ def test_mismatch_without_a_seed_fails():
         snm.sample_label(header_text("mos_tt_mismatch"))
 
 
-@pytest.fixture(scope="module")
-def cell_netlist():
-    if not snm.CELL_NETLIST.is_file():
-        print(f"netlisting {snm.CELL_NETLIST.relative_to(ROOT)}")
-        subprocess.run(["make", str(snm.CELL_NETLIST.relative_to(ROOT))], cwd=ROOT, check=True)
-    return snm.CELL_NETLIST
-
-
 def run_make_snm():
     done = subprocess.run(["make", "snm", "CORNER=typ"], cwd=ROOT, capture_output=True, text=True, timeout=300)
     print(done.stdout + done.stderr)
