@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells layout plots layout-plots leak-array-preload benches typed ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
+.PHONY: all cells layout plots doc-plots leak-array-preload benches typed ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
 
 all: cells ctrl layout plots leak-array-preload benches typed test-cases
 
@@ -35,8 +35,8 @@ build/layout/%.gds: layout/%.tcl layout/sibra_tile.tcl
 	@grep '^sibra_' build/layout/$*.log
 	@test -s $@
 
-# Plot both layouts, then copy the plots into the documents
-PLOTS := build/plots/sibra_tile.png build/plots/sibra_array.png
+# Plot both layouts and the offset sweep at typ, then copy the plots into the documents
+PLOTS := build/plots/sibra_tile.png build/plots/sibra_array.png build/plots/offset_sweep.png
 
 plots: $(PLOTS)
 
@@ -48,7 +48,11 @@ build/plots/sibra_array.png: build/layout/sibra_array.gds scripts/plot_layout.py
 	@mkdir -p build/plots
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
-layout-plots: $(PLOTS)
+build/plots/offset_sweep.png: build/extracted/sibra_bitcell.spice sibra/offset.py sibra/qcrit.py sibra/netlist.py
+	@mkdir -p build/plots
+	$(PYTHON) -m sibra.offset --corner typ --netlist $< --folder build/offset/plot-typ --plot $@
+
+doc-plots: $(PLOTS)
 	cp $(PLOTS) doc/plots/
 
 # Checkerboard preload of the array leakage bench
@@ -70,8 +74,13 @@ build/ctrl/sibra_ctrl.spice: build/ctrl/sibra_ctrl_gates.v scripts/gates_to_spic
 qcrit: build/cells/sibra_bitcell.spice
 	$(PYTHON) -m sibra.qcrit --mode $(MODE) --corner $(CORNER)
 
-offset-sweep: build/cells/sibra_bitcell.spice
-	$(PYTHON) -m sibra.offset --corner $(CORNER) --plot doc/plots/offset_sweep.png
+# The drawn cell as signoff extracts it, the netlist that its rows simulate
+build/extracted/sibra_bitcell.spice: build/cells/sibra_bitcell.spice build/layout/sibra_bitcell.gds
+	signoff extract signoff/sibra_array.toml sibra_bitcell
+
+offset-sweep: build/extracted/sibra_bitcell.spice
+	@mkdir -p build/plots
+	$(PYTHON) -m sibra.offset --corner $(CORNER) --netlist $< --plot build/plots/offset_sweep-$(CORNER).png
 
 # The rate takes the worse critical charge of the two temperatures of its corner
 RATE_CORNER ?= slow
@@ -151,11 +160,19 @@ build/test-cases/qcrit/%.log: tests/cases/qcrit/%.sp tests/cases/qcrit/rc_header
 test: build/cells/sibra_bitcell.spice
 	$(PYTHON) -m pytest -q tests
 
-# Sign-off on every configuration, then the open items
+# Sign-off on every configuration side by side, each into its own log, then the open items
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	@status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$config"; signoff run $$config || status=1; \
+	@mkdir -p build/signoff-logs
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/signoff-logs/$$name.rc; \
+	  echo "== signoff run $$config started"; \
+	  ( signoff run $$config > build/signoff-logs/$$name.log 2>&1; echo $$? > build/signoff-logs/$$name.rc ) & \
+	done; wait; \
+	status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); echo "== signoff run $$config"; cat build/signoff-logs/$$name.log; \
+	  test "$$(cat build/signoff-logs/$$name.rc 2>/dev/null)" = 0 || { echo "== $$config did not pass"; status=1; }; \
 	done; echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 check: all lub ctrl-tb test signoff

@@ -99,9 +99,9 @@ let t_access_ns = t_access * 1e9
 if fails eq 0
   print t_access_ns t_pre_gap_ps errors
 else
-  echo error: $&fails measures found nothing, so no figure is printed
+  echo error: $&fails measures found nothing so no figure is printed
 end
-echo figure source: schematic (periphery and array both schematic, estimated wire loads)
+echo figure source: periphery schematic with estimated wire loads and array extracted (C only)
 set cpu = `python3 -c "import os; d = '/proc/' + str(os.getppid()); d = d if open(d + '/comm').read().startswith('ngspice') else '/proc/' + open(d + '/stat').read().split(')')[-1].split()[1]; print(round(int(open(d + '/schedstat').read().split()[0]) / 1e9, 2))"`
 echo cpu_s = $cpu
 .endc

@@ -109,16 +109,16 @@ if v_ret eq -1
 end
 .include ../build/benches/power_reads.inc
 let p_uW = -(i_vdd * vd + i_vret * v_ret) * 1e6
-echo power: average over edges 3 to 10, 8 cycles at 50 MHz
-echo reads checked: 4 words of distinct bits (0xA5, 0x5A)
+echo power: average over edges 3 to 10 (8 cycles at 50 MHz)
+echo reads checked: 4 words of distinct bits (0xA5 and 0x5A)
 
 * print the figures only if every measure found its value
 if fails eq 0
   print p_uW errors
 else
-  echo error: $&fails measures found nothing, so no figure is printed
+  echo error: $&fails measures found nothing so no figure is printed
 end
-echo figure source: schematic (periphery and array both schematic, estimated wire loads)
+echo figure source: periphery schematic with estimated wire loads and array extracted (C only)
 set cpu = `python3 -c "import os; d = '/proc/' + str(os.getppid()); d = d if open(d + '/comm').read().startswith('ngspice') else '/proc/' + open(d + '/stat').read().split(')')[-1].split()[1]; print(round(int(open(d + '/schedstat').read().split()[0]) / 1e9, 2))"`
 echo cpu_s = $cpu
 .endc

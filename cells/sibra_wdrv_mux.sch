@@ -223,3 +223,47 @@ C {lab_pin.sym} 2220 190 0 1 {name=l28a lab=DLB}
 C {lab_pin.sym} 2180 220 0 0 {name=l28b lab=pull_dlb}
 C {lab_pin.sym} 2220 250 0 1 {name=l28c lab=VSS}
 C {lab_pin.sym} 2220 220 0 1 {name=l28d lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 360 0 0 {name=MNKa l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2220 330 0 1 {name=l29a lab=selected}
+C {lab_pin.sym} 2180 360 0 0 {name=l29b lab=col0_n}
+C {lab_pin.sym} 2220 390 0 1 {name=l29c lab=sK_0}
+C {lab_pin.sym} 2220 360 0 1 {name=l29d lab=VSS}
+T {high while either gate is on} 2260 350 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 500 0 0 {name=MNKb l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2220 470 0 1 {name=l30a lab=sK_0}
+C {lab_pin.sym} 2180 500 0 0 {name=l30b lab=col1_n}
+C {lab_pin.sym} 2220 530 0 1 {name=l30c lab=VSS}
+C {lab_pin.sym} 2220 500 0 1 {name=l30d lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 640 0 0 {name=MPKa l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2220 610 0 1 {name=l31a lab=VDD}
+C {lab_pin.sym} 2180 640 0 0 {name=l31b lab=col0_n}
+C {lab_pin.sym} 2220 670 0 1 {name=l31c lab=selected}
+C {lab_pin.sym} 2220 640 0 1 {name=l31d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 780 0 0 {name=MPKb l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
+C {lab_pin.sym} 2220 750 0 1 {name=l32a lab=VDD}
+C {lab_pin.sym} 2180 780 0 0 {name=l32b lab=col1_n}
+C {lab_pin.sym} 2220 810 0 1 {name=l32c lab=selected}
+C {lab_pin.sym} 2220 780 0 1 {name=l32d lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -200 0 0 {name=MK1 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2920 -230 0 1 {name=l33a lab=VDD}
+C {lab_pin.sym} 2880 -200 0 0 {name=l33b lab=selected}
+C {lab_pin.sym} 2920 -170 0 1 {name=l33c lab=DL}
+C {lab_pin.sym} 2920 -200 0 1 {name=l33d lab=VDD}
+T {holds DL at VDD in retention; a floating DL drifts to mid-rail at slow and opens the sense inverters} 2960 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2900 -60 0 0 {name=MK2 l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
+C {lab_pin.sym} 2920 -90 0 1 {name=l34a lab=VDD}
+C {lab_pin.sym} 2880 -60 0 0 {name=l34b lab=selected}
+C {lab_pin.sym} 2920 -30 0 1 {name=l34c lab=DLB}
+C {lab_pin.sym} 2920 -60 0 1 {name=l34d lab=VDD}

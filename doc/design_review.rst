@@ -186,10 +186,13 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - serious
      - Both column gates are off while ISO is high, and the leak bench holds
        the macro's own retention state.
-     - leak_retention and leak_retention_hot on that state; own rows
-       leak_retention_vdd and leak_retention_vret. Met at typ; the hot
-       stretch goal and the settled preload of the wake bench stay open
-       (signoff/pending, leak-hot-stretch and wake-settled-preload).
+     - leak_retention and leak_retention_hot on that state after a 1 s
+       sleep, with every bitline and data line settled; own rows
+       leak_retention_vdd and leak_retention_vret. The wake bench sleeps
+       1 s before it wakes. Fixed, met at typ; the hot stretch goal stays
+       unmet (signoff/pending, leak-hot-stretch). The long sleep found
+       floating data lines opening the sense inverters
+       (doc/notes/data-line-keeper.rst).
    * - FC3
      - No row checked that VDDA reaches VRET in retention, so a header that
        never switches passed every row.
@@ -217,8 +220,8 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - moderate
      - A ``[[rebuilt]]`` entry for every committed generated file; typed
        preload and checks in include files under build/.
-     - signoff's rebuilt check, 21 entries. Fixed, except the offset sweep's
-       plot, which CI does not make (signoff/pending, offset-sweep-extracted).
+     - signoff's rebuilt check, 22 entries, the offset sweep's plot on the
+       extracted cell among them. Fixed.
    * - FC7
      - The measurement code had no known-answer test through the offset
        sweep, never simulated the retention path in pytest, took the rate

@@ -17,9 +17,13 @@ BITS = 8
 INCLUDE_DIR = "build/benches"
 
 # Retention state
+# A sleep of 1 s lets the floating bitlines settle at every corner; at slow, -40 C, they still
+# fell by 8 mV over the last 10 ms of a 100 ms sleep. With the clock stopped nothing switches,
+# so a 2 ms largest step costs a few hundred time points.
 ARRAY_PROBE = "vssa#branch"
-LEAK_WINDOW_NS = (200.0, 300.0)
-LEAK_MAX_STEP_NS = 1.0
+RETENTION_NS = 1e9
+RETENTION_MAX_STEP_NS = 2e6
+LEAK_WINDOW_NS = 100e6
 
 INPUTS = ["RST_N", "CS", "WE"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(BITS)] + ["SLEEP"]
 OUTPUTS = [f"Q{i}" for i in range(BITS)]
@@ -105,6 +109,10 @@ class Stimulus:
     def idle(self, **levels):
         return self.cycle(**levels)
 
+    def pause(self, cycles):
+        """Cycles with every input held, over which the clock source is stopped."""
+        self.edges += cycles
+
     def sources(self):
         lines = []
         for name in INPUTS:
@@ -112,7 +120,7 @@ class Stimulus:
             for at_ns, level in self.levels[name][1:]:
                 before = "0" if level else "{vdd}"
                 after = "{vdd}" if level else "0"
-                points.append(f"{at_ns:g}n {before} {at_ns + EDGE_NS:g}n {after}")
+                points.append(f"{at_ns:.12g}n {before} {at_ns + EDGE_NS:.12g}n {after}")
             if self.levels[name][0][1]:
                 points[0] = "0 {vdd}"
             lines.append(f"v{name.lower()} {name.lower()}_src 0 pwl({' '.join(points)})")
@@ -123,17 +131,26 @@ class Stimulus:
 def clock_source(edges, stop=None):
     """A 50 MHz clock, or a piecewise one that stops low over the span stop = (first edge, edges skipped)."""
     if stop is None:
-        return [f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS:g}n {EDGE_NS:g}n {EDGE_NS:g}n "
-                f"{PERIOD_NS / 2 - EDGE_NS:g}n {PERIOD_NS:g}n)", f"rclk clk_src CLK {SOURCE_OHM}"]
+        return [f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS:.12g}n {EDGE_NS:.12g}n {EDGE_NS:.12g}n "
+                f"{PERIOD_NS / 2 - EDGE_NS:.12g}n {PERIOD_NS:.12g}n)", f"rclk clk_src CLK {SOURCE_OHM}"]
     first, skipped = stop
     points = ["0 0"]
-    for edge in range(edges):
-        if first <= edge < first + skipped:
-            continue
+    for edge in list(range(min(first, edges))) + list(range(first + skipped, edges)):
         rise = edge_ns(edge)
         fall = rise + PERIOD_NS / 2
-        points.append(f"{rise:g}n 0 {rise + EDGE_NS:g}n {{vdd}} {fall:g}n {{vdd}} {fall + EDGE_NS:g}n 0")
+        points.append(f"{rise:.12g}n 0 {rise + EDGE_NS:.12g}n {{vdd}} {fall:.12g}n {{vdd}} {fall + EDGE_NS:.12g}n 0")
     return [f"vclk clk_src 0 pwl({' '.join(points)})", f"rclk clk_src CLK {SOURCE_OHM}"]
+
+
+def storage_node(row, column, side="q", instance="xdut.xarray"):
+    """A storage node of the array as the decks name it.
+
+    The decks simulate the array's extracted netlist, which is flat: the node q of cell xr0c0 is
+    the net xr0c0_q of the array (the schematic's names, with the level's dot as an underscore).
+    signoff renames a deck's nodes so only in a cell that the deck instantiates itself, and the
+    macro decks reach the array one level deeper, through the macro, so they name the flat nets.
+    """
+    return f"{instance}.xr{row}c{column}_{side}"
 
 
 def preload(inverse=False, level="{vdd}", instance="xdut.xarray"):
@@ -148,7 +165,8 @@ def preload(inverse=False, level="{vdd}", instance="xdut.xarray"):
         for column in range(16):
             one = cell_state(row, column, inverse)
             q, qb = (level, "0") if one else ("0", level)
-            lines.append(f".ic v({instance}.xr{row}c{column}.q)={q} v({instance}.xr{row}c{column}.qb)={qb}")
+            lines.append(f".ic v({storage_node(row, column, 'q', instance)})={q} "
+                         f"v({storage_node(row, column, 'qb', instance)})={qb}")
     return lines
 
 
@@ -184,17 +202,20 @@ def deck_head(title, stimulus, clock_lines):
 
 
 def read_checks(stimulus, strobe_ns):
-    """Control lines that count wrong Q bits of every read, strobed strobe_ns after its edge."""
-    times = " ".join(f"{edge_ns(edge) + strobe_ns:g}n" for edge, _, _ in stimulus.reads)
-    words = " ".join(str(expect) for _, _, expect in stimulus.reads)
-    lines = [f"compose strobe values {times}", f"compose expect values {words}",
-             "let i = 0", "while i < length(strobe)", "  let ts = strobe[i]", "  let word = expect[i]"]
-    for bit in range(BITS):
-        lines += [f"  let bit = floor(word / {2 ** bit}) - 2 * floor(word / {2 ** (bit + 1)})",
-                  "  let qv = -1", f"  meas tran qv find v(Q{bit}) at=$&ts",
-                  "  if qv eq -1", "    let fails = fails + 1", "  end",
-                  "  let errors = errors + (abs(qv - vd * bit) gt vd / 2)"]
-    lines += ["  let i = i + 1", "end"]
+    """Control lines that count wrong Q bits of every read, strobed strobe_ns after its edge.
+
+    The strobe times are typed out: a time passed through a vector as $& keeps six digits, too
+    few for a read 100 ms into the wake bench.
+    """
+    lines = []
+    for edge, word, expect in stimulus.reads:
+        at_ns = edge_ns(edge) + strobe_ns
+        lines.append(f"* word {word} read at edge {edge}, expected 0x{expect:02X}")
+        for bit in range(BITS):
+            level = "vd" if (expect >> bit) & 1 else "0"
+            lines += ["let qv = -1", f"meas tran qv find v(Q{bit}) at={at_ns:.12g}n",
+                      "if qv eq -1", "  let fails = fails + 1", "end",
+                      f"let errors = errors + (abs(qv - {level}) gt vd / 2)"]
     return lines
 
 
@@ -205,7 +226,7 @@ def cell_checks(at_ns, inverse=False, level="vd"):
         for column in range(16):
             one = 1 if cell_state(row, column, inverse) else 0
             lines += ["let qv = -1",
-                      f"meas tran qv find v(xdut.xarray.xr{row}c{column}.q) at={at_ns:g}n",
+                      f"meas tran qv find v({storage_node(row, column)}) at={at_ns:.12g}n",
                       "if qv eq -1", "  let fails = fails + 1", "end",
                       f"let errors = errors + (abs(qv - {level} * {one}) gt {level} / 2)"]
     return lines
@@ -230,11 +251,11 @@ def access_times(edges, bits=range(BITS)):
     lines, names = [], []
     for edge, rising in edges:
         t_clk = edge_ns(edge)
-        lines += measure(f"tclk{edge}", f"when v(CLK)=$&vh rise=1 from={t_clk - 1:g}n")
+        lines += measure(f"tclk{edge}", f"when v(CLK)=$&vh rise=1 from={t_clk - 1:.12g}n")
         for bit in bits:
             kind = "rise" if rising else "fall"
             name = f"tq{edge}_{bit}"
-            lines += measure(name, f"when v(Q{bit})=$&vh {kind}=1 from={t_clk:g}n to={t_clk + 12:g}n")
+            lines += measure(name, f"when v(Q{bit})=$&vh {kind}=1 from={t_clk:.12g}n to={t_clk + 12:.12g}n")
             lines.append(f"let d{name} = {name} - tclk{edge}")
             names.append(f"d{name}")
     return lines, names
@@ -244,12 +265,12 @@ def control(save, stop_ns, body, figures, step_ns=1.0, max_step_ns=None):
     """The control block: the transient from initial conditions, body, then the figures if every measure ran."""
     max_step = step_ns if max_step_ns is None else max_step_ns
     return ["", ".control", "set num_threads=1", f"save {' '.join(save)}",
-            f"tran {step_ns:g}n {stop_ns:g}n 0 {max_step:g}n uic", "let vd = v(VDD)[0]", "let vh = vd / 2",
+            f"tran {step_ns:.12g}n {stop_ns:.12g}n 0 {max_step:.12g}n uic", "let vd = v(VDD)[0]", "let vh = vd / 2",
             "let errors = 0", "let fails = 0"] + \
         body + ["", "* print the figures only if every measure found its value",
                 "if fails eq 0", f"  print {' '.join(figures)}", "else",
-                "  echo error: $&fails measures found nothing, so no figure is printed", "end",
-                "echo figure source: schematic (periphery and array both schematic, estimated wire loads)",
+                "  echo error: $&fails measures found nothing so no figure is printed", "end",
+                "echo figure source: periphery schematic with estimated wire loads and array extracted (C only)",
                 CPU_TIME, "echo cpu_s = $cpu", ".endc", ".end"]
 
 
@@ -258,7 +279,7 @@ def precharge_gap(stimulus):
     lines = ["let pre_gap = 1"]
     for edge, row in stimulus.accesses:
         fall = edge_ns(edge) + PERIOD_NS / 2
-        window = f"from={fall - 0.5:g}n to={fall + PERIOD_NS / 2:g}n"
+        window = f"from={fall - 0.5:.12g}n to={fall + PERIOD_NS / 2:.12g}n"
         lines += measure(f"twl{edge}", f"when v(xdut.WL{row})=0.3 fall=1 {window}")
         lines += measure(f"tpre{edge}", f"when v(xdut.PRE_N)=$&vpre fall=1 {window}")
         lines += [f"if tpre{edge} - twl{edge} lt pre_gap", f"  let pre_gap = tpre{edge} - twl{edge}", "end"]
@@ -340,13 +361,14 @@ def wake(includes):
     # sleep entry with a write of opposite data at the entry edge
     entry = stimulus.cycle(cs=1, we=1, word=critical, data=0xFF ^ checkerboard(critical), sleep=1)
     stimulus.idle(sleep=1)
+
+    # a long sleep with the clock stopped, so that the floating lines settle
     stopped = stimulus.edges
-    skipped = 15
-    for _ in range(skipped):
-        stimulus.idle(sleep=1)
+    skipped = round(RETENTION_NS / PERIOD_NS)
+    stimulus.pause(skipped)
 
     # wake: edge 0 samples SLEEP low, edge 1 carries a write that must not happen, edge 2 reads
-    edge0 = stimulus.idle(sleep=0, launch_edge=edge_ns(stopped - 1) + LAUNCH_NS)
+    edge0 = stimulus.idle(sleep=0)
     stimulus.cycle(cs=1, we=1, word=5, data=0xFF ^ checkerboard(5))
     edge2 = stimulus.read(critical, checkerboard(critical))
     stimulus.idle()
@@ -354,17 +376,19 @@ def wake(includes):
 
     kind = "fall" if before else "rise"
     settled = edge_ns(entry + 1)
-    measures = measure("tclk0", f"when v(CLK)=$&vh rise=1 from={edge_ns(edge0) - 1:g}n")
-    measures += measure("twlen", f"when v(xdut.WLEN)=$&vh rise=1 from={edge_ns(edge0) - 1:g}n")
+
+    # Times after edge 0 as trig-targ differences: a measure keeps seven digits, too few for an
+    # absolute time 100 ms into the run.
+    clock = f"trig v(CLK) val=$&vh rise=1 td={edge_ns(edge0) - 1:.12g}n"
+    measures = measure("twlen", f"{clock} targ v(xdut.WLEN) val=$&vh rise=1 td={edge_ns(edge0) - 1:.12g}n")
     names = []
     for bit in range(BITS):
-        measures += measure(f"tq{bit}", f"when v(Q{bit})=$&vh {kind}=1 from={edge_ns(edge2):g}n "
-                                        f"to={edge_ns(edge2) + 12:g}n")
+        measures += measure(f"tq{bit}", f"{clock} targ v(Q{bit}) val=$&vh {kind}=1 td={edge_ns(edge2):.12g}n")
         names.append(f"tq{bit}")
     measures += latest(names, "tq_last")
-    measures += measure("vdda_high", f"max v(xdut.VDDA) from={settled:g}n to={edge_ns(edge0):g}n")
-    measures += measure("vdda_low", f"min v(xdut.VDDA) from={settled:g}n to={edge_ns(edge0):g}n")
-    measures += measure("vdda_wake", f"find v(xdut.VDDA) at={edge_ns(edge2) - 0.05:g}n")
+    measures += measure("vdda_high", f"max v(xdut.VDDA) from={settled:.12g}n to={edge_ns(edge0):.12g}n")
+    measures += measure("vdda_low", f"min v(xdut.VDDA) from={settled:.12g}n to={edge_ns(edge0):.12g}n")
+    measures += measure("vdda_wake", f"find v(xdut.VDDA) at={edge_ns(edge2) - 0.05:.12g}n")
     stop_ns = edge_ns(stimulus.edges) + 2
     body = [include("wake_times.inc", measures, includes),
             include("wake_reads.inc", read_checks(stimulus, 15.0), includes),
@@ -372,16 +396,16 @@ def wake(includes):
             "let vr = v(VRET)[0]",
             "let vdda_ret_err_mV = 1000 * max(abs(vdda_high - vr), abs(vdda_low - vr))",
             "let vdda_wake_err_pct = 100 * abs(vd - vdda_wake) / vd",
-            "let t_wake_ns = (tq_last - tclk0) * 1e9", "let t_first_wlen_ns = (twlen - tclk0) * 1e9",
+            "let t_wake_ns = tq_last * 1e9", "let t_first_wlen_ns = twlen * 1e9",
             "let edge_first_wlen = floor(t_first_wlen_ns / 20 + 0.5)",
-            f"echo wake: retain from {edge_ns(entry):g} ns, VDDA checked from {settled:g} ns, "
-            f"clock stopped {skipped} cycles, edge 0 at {edge_ns(edge0):g} ns"]
+            f"echo wake: retain from {edge_ns(entry):g} ns with VDDA checked from {settled:g} ns and the "
+            f"clock stopped {skipped} cycles to edge 0 at {edge_ns(edge0) / 1e6:.12g} ms"]
     lines = deck_head("SIBRA wake bench", stimulus, clock_source(stimulus.edges, (stopped, skipped)))
     lines += ["", "* checkerboard preloaded", include("checkerboard.inc", preload(), includes)]
     save = ["CLK", "VDD", "VRET", "xdut.WLEN", "xdut.VDDA"] + OUTPUTS + \
-        [f"xdut.xarray.xr{row}c{column}.q" for row in range(ROWS) for column in range(16)]
+        [storage_node(row, column) for row in range(ROWS) for column in range(16)]
     lines += control(save, stop_ns, body, ["t_wake_ns", "t_first_wlen_ns", "edge_first_wlen", "vdda_ret_err_mV",
-                                           "vdda_wake_err_pct", "errors"])
+                                           "vdda_wake_err_pct", "errors"], max_step_ns=RETENTION_MAX_STEP_NS)
     return lines
 
 
@@ -400,13 +424,13 @@ def power(includes):
     stimulus.idle()
     end = start + 8
     stop_ns = edge_ns(stimulus.edges) + 2
-    measures = measure("i_vdd", f"avg i(vdd) from={edge_ns(start):g}n to={edge_ns(end):g}n")
-    measures += measure("i_vret", f"avg i(vret) from={edge_ns(start):g}n to={edge_ns(end):g}n")
-    measures += measure("v_ret", f"avg v(VRET) from={edge_ns(start):g}n to={edge_ns(end):g}n")
+    measures = measure("i_vdd", f"avg i(vdd) from={edge_ns(start):.12g}n to={edge_ns(end):.12g}n")
+    measures += measure("i_vret", f"avg i(vret) from={edge_ns(start):.12g}n to={edge_ns(end):.12g}n")
+    measures += measure("v_ret", f"avg v(VRET) from={edge_ns(start):.12g}n to={edge_ns(end):.12g}n")
     body = measures + [include("power_reads.inc", read_checks(stimulus, 15.0), includes),
                        "let p_uW = -(i_vdd * vd + i_vret * v_ret) * 1e6",
-                       f"echo power: average over edges {start} to {end - 1}, 8 cycles at 50 MHz",
-                       f"echo reads checked: {len(stimulus.reads)} words of distinct bits (0xA5, 0x5A)"]
+                       f"echo power: average over edges {start} to {end - 1} (8 cycles at 50 MHz)",
+                       f"echo reads checked: {len(stimulus.reads)} words of distinct bits (0xA5 and 0x5A)"]
     lines = deck_head("SIBRA power bench", stimulus, clock_source(stimulus.edges))
     lines += ["", "* checkerboard preloaded", include("checkerboard.inc", preload(), includes)]
     lines += control(["CLK", "VDD", "VRET", "vdd#branch", "vret#branch"] + OUTPUTS, stop_ns, body, ["p_uW", "errors"],
@@ -420,39 +444,50 @@ def leak(includes):
     # sleep entry from the active state: edge 0 raises READY, edge 1 samples SLEEP high
     stimulus.idle()
     entry = stimulus.idle(sleep=1)
-    start_ns, stop_ns = LEAK_WINDOW_NS
+    stop_ns = edge_ns(entry) + RETENTION_NS
+    start_ns = stop_ns - LEAK_WINDOW_NS
     columns = [f"BL{c}" for c in range(16)] + [f"BLB{c}" for c in range(16)]
+    data_lines = [f"xslice{bit}.{line}" for bit in range(BITS) for line in ("DL", "DLB")]
     measures = []
     for source, name in (("vdd#branch", "i_vdd"), ("vret#branch", "i_vret"), (ARRAY_PROBE, "i_vss")):
-        measures += measure(name, f"avg {source} from={start_ns:g}n to={stop_ns:g}n")
-    measures += measure("vdda", f"find v(xdut.VDDA) at={stop_ns:g}n")
-    measures += ["let bl_low = 10", "let bl_high = 0"]
-    for line in columns:
-        measures += measure(f"v{line}", f"find v(xdut.{line}) at={stop_ns:g}n")
-        measures += measure(f"s{line}", f"find v(xdut.{line}) at={start_ns:g}n")
-        measures += [f"let bl_low = min(bl_low, v{line})", f"let bl_high = max(bl_high, v{line})",
-                     f"let bl_drift = max(bl_drift, abs(v{line} - s{line}))"]
-    body = [include("leak_levels.inc", ["let bl_drift = 0"] + measures, includes),
+        measures += measure(name, f"avg {source} from={start_ns:.12g}n to={stop_ns:.12g}n")
+    measures += measure("vdda", f"find v(xdut.VDDA) at={stop_ns:.12g}n")
+
+    # lowest and highest level of each group, and its largest drift over the window
+    for group, lines in (("bl", columns), ("dl", data_lines)):
+        measures += [f"let {group}_low = 10", f"let {group}_high = 0", f"let {group}_drift = 0"]
+        for line in lines:
+            name = line.replace(".", "_")
+            measures += measure(f"v_{name}", f"find v(xdut.{line}) at={stop_ns:.12g}n")
+            measures += measure(f"s_{name}", f"find v(xdut.{line}) at={start_ns:.12g}n")
+            measures += [f"let {group}_low = min({group}_low, v_{name})",
+                         f"let {group}_high = max({group}_high, v_{name})",
+                         f"let {group}_drift = max({group}_drift, abs(v_{name} - s_{name}))"]
+    body = [include("leak_levels.inc", measures, includes),
             include("leak_cells.inc", cell_checks(stop_ns, level="vdda"), includes),
             "let i_vdd_nA = -1e9 * i_vdd",
             "let i_vret_nA = -1e9 * i_vret",
             "let i_array_nA = 1e9 * i_vss",
             "let bl_drift_mV = 1000 * bl_drift",
-            f"echo leak: retain from {edge_ns(entry):g} ns, currents averaged from {start_ns / 1000:g} to "
-            f"{stop_ns / 1000:g} us"]
+            "let dl_drift_mV = 1000 * dl_drift",
+            f"echo leak: retain from {edge_ns(entry):g} ns with currents and drifts taken over the last "
+            f"{LEAK_WINDOW_NS / 1e6:g} of {RETENTION_NS / 1e6:g} ms",
+            "if bl_drift_mV lt 1 and dl_drift_mV lt 1",
+            "  echo leak: bitlines and data lines settled (under 1 mV of drift)",
+            "else",
+            "  echo leak: bitlines or data lines still moving at the end of the sleep",
+            "end"]
     lines = deck_head("SIBRA retention leakage bench", stimulus, clock_source(stimulus.edges, (stimulus.edges, 0)))
     lines += ["", "* checkerboard preloaded", include("checkerboard.inc", preload(), includes)]
 
-    # The bitlines are read at the highest level that they can reach, not at their settled one:
-    # they float from the precharge level, lifted only by the off precharge and column devices from
-    # VDD, and fall only 21 mV in 100 ns at fast and under 1 mV at typ, so they do not settle
-    # within a run of this length.
-    lines += ["", "* bitlines floating from the last precharge, their highest level"]
+    # The bitlines and data lines float from the last precharge and settle over the sleep.
+    lines += ["", "* bitlines and data lines floating from the last precharge"]
     lines += control(["VDD", "VRET", "vdd#branch", "vret#branch", ARRAY_PROBE, "xdut.VDDA"] +
-                     [f"xdut.{line}" for line in columns] +
-                     [f"xdut.xarray.xr{row}c{column}.q" for row in range(ROWS) for column in range(16)],
+                     [f"xdut.{line}" for line in columns + data_lines] +
+                     [storage_node(row, column) for row in range(ROWS) for column in range(16)],
                      stop_ns, body, ["i_array_nA", "i_vdd_nA", "i_vret_nA", "vdda", "bl_low", "bl_high", "bl_drift_mV",
-                                     "errors"], step_ns=1.0, max_step_ns=LEAK_MAX_STEP_NS)
+                                     "dl_low", "dl_high", "dl_drift_mV", "errors"],
+                     step_ns=1.0, max_step_ns=RETENTION_MAX_STEP_NS)
     return lines
 
 

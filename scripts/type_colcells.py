@@ -49,6 +49,14 @@ def mux_devices():
         Mosfet("MW1", "n", "2.00u", "DL", "pull_dl", "VSS", "flips a cell through the gate at sf with the high MIM value"),
         Mosfet("MW2", "n", "2.00u", "DLB", "pull_dlb", "VSS"),
     ]
+
+    # data-line keepers while both gates are off
+    devices += nand("K", ["col0_n", "col1_n"], "selected", "0.30u", "0.45u", "high while either gate is on")
+    devices += [
+        Mosfet("MK1", "p", "0.30u", "DL", "selected", "VDD",
+               "holds DL at VDD in retention; a floating DL drifts to mid-rail at slow and opens the sense inverters"),
+        Mosfet("MK2", "p", "0.30u", "DLB", "selected", "VDD"),
+    ]
     return devices
 
 

@@ -99,6 +99,7 @@ def main(argv=None):
     parser.add_argument("--points", type=int, default=7)
     parser.add_argument("--plot", help="PNG to write")
     parser.add_argument("--folder", help="run folder (default build/offset/MODE-CORNER)")
+    parser.add_argument("--netlist", help="bit cell netlist to sweep (default: the schematic's)")
     args = parser.parse_args(argv)
 
     try:
@@ -106,7 +107,7 @@ def main(argv=None):
             raise FitError("the sweep needs at least two points")
         offsets = [round(index * args.step_mv / 1000, 6) for index in range(args.points)]
         folder = Path(args.folder or ROOT / "build" / "offset" / f"{args.mode}-{args.corner}")
-        folder, header, cell_netlist, where = qcrit.prepare(args.mode, args.corner, folder)
+        folder, header, cell_netlist, where = qcrit.prepare(args.mode, args.corner, folder, netlist_path=args.netlist)
         source = qcrit.figure_source(cell_netlist)
         print(f"offset sweep {args.mode}: {where}, offsets 0 to {1000 * offsets[-1]:g} mV", flush=True)
         print(f"figure source: {source}" + (" (the cell is not drawn yet)" if source == "schematic" else ""), flush=True)

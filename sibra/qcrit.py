@@ -326,7 +326,7 @@ def setting(name):
     return value if value else None
 
 
-def prepare(mode, corner_name, folder=None, vdd=None, temp=None):
+def prepare(mode, corner_name, folder=None, vdd=None, temp=None, netlist_path=None):
     """(folder, header, cell netlist, description) for signoff or for a standalone run."""
     header, cell_netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     if header or cell_netlist:
@@ -354,11 +354,12 @@ def prepare(mode, corner_name, folder=None, vdd=None, temp=None):
     if temp is not None:
         corner = dataclasses.replace(corner, temp=temp)
     header.write_text(f"* models for corner {corner_name}\n" + "\n".join(corners.header_lines(corner)) + "\n")
-    if not SCHEMATIC.is_file():
-        raise QcritError(f"{SCHEMATIC} is missing: run make {SCHEMATIC.relative_to(ROOT)}")
+    cell_netlist = Path(netlist_path) if netlist_path else SCHEMATIC
+    if not cell_netlist.is_file():
+        raise QcritError(f"{cell_netlist} is missing: run make {cell_netlist.resolve().relative_to(ROOT)}")
     rail = corner.vdd if mode == "active" else corner.vret
     where = f"corner {corner_name}, {MODES[mode]} {rail:g} V, {corner.temp:g} C"
-    return folder.resolve(), header.resolve(), SCHEMATIC, where
+    return folder.resolve(), header.resolve(), cell_netlist.resolve(), where
 
 
 def write_netlist(folder, name, text):

@@ -9,7 +9,7 @@ columns and in y on odd rows, and labels the array's ports. The array is drawn f
 its only labels are its own ports. Build both with::
 
     make layout          # build/layout/sibra_bitcell.gds, build/layout/sibra_array.gds
-    make layout-plots    # doc/plots/sibra_tile.png, doc/plots/sibra_array.png
+    make doc-plots       # doc/plots/sibra_tile.png, sibra_array.png and offset_sweep.png
 
 .. image:: ../plots/sibra_tile.png
 

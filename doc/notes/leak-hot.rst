@@ -15,12 +15,12 @@ A narrower pull-down would lower it at the cost of the cell ratio, and is left
 for the corner work.
 
 Those figures held the array on an ideal 0.8 V rail with bare bitlines. The leak bench
-now holds the whole macro in the state that a sleep entry leaves: the controller samples
+holds the whole macro in the state that a sleep entry leaves: the controller samples
 SLEEP high, RET and ISO rise, the header switches VDDA to VRET, precharge is off and, since
 the controller holds both column selects low while ISO is high, both column gates are off.
-The bitlines float from the last precharge, the highest level that they can reach, so the
-array figure is an upper bound. Every current into the array is read at its own ground
-pin (doc/notes/array-ground-pin.rst).
+In its first runs, 100 ns long, the bitlines floated from the last precharge, the highest
+level that they can reach, so the array figures below are upper bounds. Every current into
+the array is read at its own ground pin (doc/notes/array-ground-pin.rst).
 
 =================  ==========  ==========
 figure             typ         fast
@@ -42,5 +42,39 @@ their highest level.
 In ``bash .ci/run`` on commit c27a2cf, with the array built from the extracted tile and its
 estimated wire loads removed, the same bench gave i_array_nA = 0.82 at typ and 318.47 at
 fast, and the macro drew 19.3 nA from VDD and 0.93 nA from VRET at typ (schematic periphery,
-extracted bit cells). The stretch row stays unmet, and stays in signoff/pending.
+extracted bit cells).
 
+Settled levels
+--------------
+
+The bitlines and data lines float in retention and settle where their leakage in and out
+balance. The bench now sleeps for 1 s with the clock stopped and takes its currents and
+drifts over the last 100 ms, and it prints whether every bitline and data line moved by less
+than 1 mV over that window. The data lines are held at VDD by their keepers
+(doc/notes/data-line-keeper.rst), so the bitlines settle near VDD through the off column
+gates.
+
+=================  ==========  ==========  ==========
+figure             slow        typ         fast
+=================  ==========  ==========  ==========
+i_array_nA         0.0249      2.44        327.84
+i_vdd_nA           0.714       18.35       1154.6
+i_vret_nA          0.0315      0.893       145.2
+bitlines (V)       0.693       1.121       1.193
+data lines (V)     1.080       1.200       1.320
+=================  ==========  ==========  ==========
+
+Runs: ``signoff sim signoff/sibra.toml leak`` at each corner, periphery schematic with
+estimated wire loads, array extracted. The slow run slept 1 s, the typ and fast runs 100 ms
+with their figures taken over the last 10 ms. Every line was settled (drift under 1 mV).
+Before the keepers the bitlines at fast settled at 0.736 V with 305.2 nA into the array
+(hand-run 100 ms sleep from the same deck, schematic periphery).
+
+At fast, 145 nA of the 328 nA comes from VRET through the cells, and the other 183 nA enters
+from VDD through the off precharge devices and column gates, along the bitlines and through
+the off access devices into the cells that store a zero. The three recorded attempts (a
+longer latch channel, a longer access channel, and the bitlines at their settled level instead
+of their highest) did not bring the row under 250 nA. Holding the bitlines below VRET in
+retention would remove most of the bitline share, but it needs a precharge on VDDA or a
+bitline clamp, and an array current probe that also counts the current that leaves the cells
+through the bitlines. The stretch row stays unmet at 327.84 nA, and stays in signoff/pending.

@@ -82,11 +82,13 @@ doc/notes/layout.rst.
 
 ![bit cell tile](doc/plots/sibra_tile.png)
 
-The offset sweep at typ (`make offset-sweep CORNER=typ`, schematic cell, active at 1.2 V)
-gives an upset capacitance of 26.2 fF for the hardened cell against 13.1 fF without its MIM
-capacitors; it was run with the 2 um plates of the first cut and has not been run on the
-extracted cell yet. The slope also contains the loss of restoring current as the pull-up
-source is lowered, so it is larger than the node capacitance.
+The offset sweep at typ (`make offset-sweep CORNER=typ`, extracted cell, active at 1.2 V,
+27 C, 24 ngspice runs, 14 s of CPU) gives an upset capacitance of 44.40 fF for the hardened
+cell, with 23.52 fC of critical charge at zero offset from the fit, against 18.63 fF and
+8.96 fC for the same extracted netlist with its cap_cmim removed. The slope also contains the
+loss of restoring current as the pull-up source is lowered, so it is larger than the node
+capacitance. `make all` draws the plot at typ, and signoff's rebuilt check compares it with
+the committed one.
 
 ![offset sweep](doc/plots/offset_sweep.png)
 
@@ -141,7 +143,8 @@ wordline has fallen. SAE fires from WLEN through an inverter chain in reads only
 the last read data through writes and idle cycles.
 
 The edge that samples SLEEP high takes no access and puts the array on VRET. In retention the
-wordlines are clamped low, precharge and both column gates are off, and the bitlines float. The edge that
+wordlines are clamped low, precharge and both column gates are off, the bitlines float, and
+keepers hold the data lines at VDD. The edge that
 samples SLEEP low (edge 0) puts it back on VDD, READY is registered high at edge 1, and the
 first access is taken at edge 2. An access request at edge 1 is ignored, because EN is
 registered from the value of READY before the edge. RST_N acts like a wake: RET low, READY
@@ -158,10 +161,10 @@ netlist with its tree, and WLEN must be clocked from a leaf of that tree.
 | command | what it does |
 |---|---|
 | `make` | netlists the xschem cells, maps the controller to kit standard cells, draws the bit cell and array, types the bench include files and the test logs |
-| `make layout`, `make layout-plots` | draws build/layout/sibra_bitcell.gds and sibra_array.gds in Magic; plots both into doc/plots |
+| `make layout`, `make doc-plots` | draws build/layout/sibra_bitcell.gds and sibra_array.gds in Magic; copies the plots of both layouts and of the offset sweep at typ into doc/plots |
 | `make lub [LUB_GDS=...]` | the project's LU.b check on the drawn array |
 | `make qcrit MODE=active\|retention CORNER=typ` | critical charge of each node and state, worst case named |
-| `make offset-sweep CORNER=typ` | critical charge against pull-up offset, upset capacitance, doc/plots/offset_sweep.png |
+| `make offset-sweep CORNER=typ` | critical charge against pull-up offset on the extracted cell, with and without its MIM capacitors, upset capacitance, build/plots/offset_sweep-typ.png |
 | `make rate AREA_UM2=... DEPTH_UM=... [RATE_CORNER=slow] [QC_FC=...]` | Petersen upset rate estimate and threshold LET, from the worse of -40 C and 85 C |
 | `make snm CORNER=...` | hold noise margin, labelled nominal or with its seed |
 | `make access`, `wake`, `pattern`, `power`, `leak`, `header` `CORNER=...` | one bench at one corner through `signoff sim` |
