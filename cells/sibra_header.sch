@@ -85,17 +85,17 @@ C {lab_pin.sym} 820 -90 0 1 {name=l10a lab=VDD}
 C {lab_pin.sym} 780 -60 0 0 {name=l10b lab=nv}
 C {lab_pin.sym} 820 -30 0 1 {name=l10c lab=nvb}
 C {lab_pin.sym} 820 -60 0 1 {name=l10d lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 80 0 0 {name=MNV4 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 80 0 0 {name=MNV4 l=0.13u w=2.25u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.51p ad=0.51p ps=3.68u pd=3.68u}
+as=0.765p ad=0.765p ps=5.18u pd=5.18u}
 C {lab_pin.sym} 820 50 0 1 {name=l11a lab=gv}
 C {lab_pin.sym} 780 80 0 0 {name=l11b lab=nvb}
 C {lab_pin.sym} 820 110 0 1 {name=l11c lab=VSS}
 C {lab_pin.sym} 820 80 0 1 {name=l11d lab=VSS}
-T {gives the 40 um header gate edges of about 0.2 ns at ss, -40 C} 860 70 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 220 0 0 {name=MPV4 l=0.13u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+T {gives the 60 um header gate edges of about 0.2 ns at ss, -40 C} 860 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 220 0 0 {name=MPV4 l=0.13u w=4.5u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.02p ad=0.57p ps=7.36u pd=3.76u}
+as=1.08p ad=1.08p ps=7.44u pd=7.44u}
 C {lab_pin.sym} 820 190 0 1 {name=l12a lab=VDD}
 C {lab_pin.sym} 780 220 0 0 {name=l12b lab=nvb}
 C {lab_pin.sym} 820 250 0 1 {name=l12c lab=gv}
@@ -151,7 +151,7 @@ C {lab_pin.sym} 1520 50 0 1 {name=l19a lab=gr}
 C {lab_pin.sym} 1480 80 0 0 {name=l19b lab=nrb}
 C {lab_pin.sym} 1520 110 0 1 {name=l19c lab=VSS}
 C {lab_pin.sym} 1520 80 0 1 {name=l19d lab=VSS}
-T {the retention header gate is a fifth of the VDD one} 1560 70 0 0 0.15 0.15 {}
+T {the retention header gate is 8 um against 60 um} 1560 70 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 220 0 0 {name=MPR4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.68p ad=0.68p ps=4.68u pd=4.68u}
@@ -159,14 +159,14 @@ C {lab_pin.sym} 1520 190 0 1 {name=l20a lab=VDD}
 C {lab_pin.sym} 1480 220 0 0 {name=l20b lab=nrb}
 C {lab_pin.sym} 1520 250 0 1 {name=l20c lab=gr}
 C {lab_pin.sym} 1520 220 0 1 {name=l20d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1500 360 0 0 {name=MPH1 l=0.13u w=40u ng=20 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 1500 360 0 0 {name=MPH1 l=0.13u w=60u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=8.2p ad=7.6p ps=52.2u pd=47.6u}
+as=12p ad=11.4p ps=76u pd=71.4u}
 C {lab_pin.sym} 1520 330 0 1 {name=l21a lab=VDD}
 C {lab_pin.sym} 1480 360 0 0 {name=l21b lab=gv}
 C {lab_pin.sym} 1520 390 0 1 {name=l21c lab=VDDA}
 C {lab_pin.sym} 1520 360 0 1 {name=l21d lab=VDD}
-T {61 ohm at ss, -40 C, 1.08 V, so a write of 8 cells drops under 20 mV} 1560 350 0 0 0.15 0.15 {}
+T {a write of 8 cells charges their MIM nodes through it; 40 um dropped VDDA 21 mV at ff, 85 C} 1560 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 500 0 0 {name=MPH2 l=0.13u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=2.12p ad=1.52p ps=14.12u pd=9.52u}

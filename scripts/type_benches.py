@@ -75,6 +75,7 @@ class Stimulus:
         self.levels["RST_N"] = [(0.0, 0), (5.0, 1)]
         self.edges = 0
         self.reads = []
+        self.writes = []
         self.accesses = []
 
     def set(self, name, level, at_ns):
@@ -97,6 +98,8 @@ class Stimulus:
             self.reads.append((edge, word, expect))
         if cs and not sleep:
             self.accesses.append((edge, word // 2))
+            if we:
+                self.writes.append(edge)
         self.edges += 1
         return edge
 
@@ -286,6 +289,16 @@ def precharge_gap(stimulus):
     return ["let vpre = vd - 0.3"] + lines + ["let t_pre_gap_ps = pre_gap * 1e12"]
 
 
+def write_drop(stimulus):
+    """Control lines for the largest drop of VDDA below VDD over the cycles that write."""
+    lines = ["let vdda_low = vd"]
+    for edge in stimulus.writes:
+        window = f"from={edge_ns(edge):.12g}n to={edge_ns(edge) + PERIOD_NS:.12g}n"
+        lines += measure(f"vdda_min{edge}", f"min v(xdut.VDDA) {window}")
+        lines += [f"let vdda_low = min(vdda_low, vdda_min{edge})"]
+    return lines + ["let vdda_write_drop_mV = 1000 * (vd - vdda_low)"]
+
+
 def pattern(includes):
     stimulus = Stimulus()
     stimulus.idle()
@@ -335,7 +348,8 @@ def access(includes):
 
     measures, names = access_times([(fall, False), (rise, True)])
     stop_ns = edge_ns(stimulus.edges) + 2
-    body = [include("access_times.inc", measures + latest(names, "t_access") + precharge_gap(stimulus), includes),
+    body = [include("access_times.inc", measures + latest(names, "t_access") + precharge_gap(stimulus) +
+                    write_drop(stimulus), includes),
             include("access_reads.inc", read_checks(stimulus, 15.0), includes),
             "let t_access_ns = t_access * 1e9"]
     lines = deck_head("SIBRA read access bench", stimulus, clock_source(stimulus.edges))
@@ -344,8 +358,9 @@ def access(includes):
     # Tighten the tolerance for the timing figure. At the default the access time reads
     # 4% longer (1.772 against 1.706 ns at typ, 1.08 V).
     lines += ["", ".options reltol=1e-4"]
-    save = ["CLK", "VDD", "xdut.PRE_N", f"xdut.WL{critical // 2}"] + OUTPUTS
-    lines += control(save, stop_ns, body, ["t_access_ns", "t_pre_gap_ps", "errors"], step_ns=0.5)
+    save = ["CLK", "VDD", "xdut.PRE_N", "xdut.VDDA", f"xdut.WL{critical // 2}"] + OUTPUTS
+    lines += control(save, stop_ns, body, ["t_access_ns", "t_pre_gap_ps", "vdda_write_drop_mV", "errors"],
+                     step_ns=0.5)
     return lines
 
 

@@ -27,8 +27,8 @@ DEVICES = [
     ("MPV2", "p", 0.90, 1, "nv", "retb", "VDD", "VDD", ""),
     ("MNV3", "n", 0.30, 1, "nvb", "nv", "VSS", "VSS", "two stages after the NAND add the break to the sense margin"),
     ("MPV3", "p", 0.90, 1, "nvb", "nv", "VDD", "VDD", ""),
-    ("MNV4", "n", 1.50, 1, "gv", "nvb", "VSS", "VSS", "gives the 40 um header gate edges of about 0.2 ns at ss, -40 C"),
-    ("MPV4", "p", 3.00, 2, "gv", "nvb", "VDD", "VDD", ""),
+    ("MNV4", "n", 2.25, 1, "gv", "nvb", "VSS", "VSS", "gives the 60 um header gate edges of about 0.2 ns at ss, -40 C"),
+    ("MPV4", "p", 4.50, 3, "gv", "nvb", "VDD", "VDD", ""),
 
     # retention header driver
     ("MNR1", "n", 0.30, 1, "nr", "gv", "sr", "VSS",
@@ -38,12 +38,12 @@ DEVICES = [
     ("MPR2", "p", 0.90, 1, "nr", "retd", "VDD", "VDD", ""),
     ("MNR3", "n", 0.30, 1, "nrb", "nr", "VSS", "VSS", "two stages after the NAND add the break to the sense margin"),
     ("MPR3", "p", 0.90, 1, "nrb", "nr", "VDD", "VDD", ""),
-    ("MNR4", "n", 1.00, 1, "gr", "nrb", "VSS", "VSS", "the retention header gate is a fifth of the VDD one"),
+    ("MNR4", "n", 1.00, 1, "gr", "nrb", "VSS", "VSS", "the retention header gate is 8 um against 60 um"),
     ("MPR4", "p", 2.00, 1, "gr", "nrb", "VDD", "VDD", ""),
 
     # headers, n-wells on VDD
-    ("MPH1", "p", 40.0, 20, "VDDA", "gv", "VDD", "VDD",
-     "61 ohm at ss, -40 C, 1.08 V, so a write of 8 cells drops under 20 mV"),
+    ("MPH1", "p", 60.0, 30, "VDDA", "gv", "VDD", "VDD",
+     "a write of 8 cells charges their MIM nodes through it; 40 um dropped VDDA 21 mV at ff, 85 C"),
     ("MPH2", "p", 8.0, 4, "VDDA", "gr", "VRET", "VDD",
      "pulls 1.5 pF of VDDA from 1.08 V to within 10 mV of VRET in 20 ns at ss, -40 C"),
 ]
