@@ -195,3 +195,33 @@ model-check:
 
 clean:
 	rm -rf build
+
+# Sequencer against the RTL of 7295e74, by lockstep simulation and by proof
+EQUIV_BASE := 7295e74
+EQUIV_CYCLES := 500000
+
+.PHONY: ctrl-equiv ctrl-reset
+
+build/ctrl/equiv/sibra_ctrl_old.sv:
+	@mkdir -p $(@D)
+	git show $(EQUIV_BASE):rtl/sibra_ctrl.sv | sed 's/^module sibra_ctrl (/module sibra_ctrl_old (/' > $@.tmp
+	grep -q '^module sibra_ctrl_old (' $@.tmp
+	mv $@.tmp $@
+
+ctrl-equiv: build/ctrl/equiv/sibra_ctrl_old.sv rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_lockstep_tb.sv
+	@set -o pipefail; for settle in 1 2; do \
+	  echo "== lockstep, SETTLE_CYCLES = $$settle"; \
+	  iverilog -g2012 -P sibra_ctrl_lockstep_tb.SETTLE_CYCLES=$$settle -P sibra_ctrl_lockstep_tb.CYCLES=$(EQUIV_CYCLES) \
+	    -o build/ctrl/equiv/lockstep_$$settle build/ctrl/equiv/sibra_ctrl_old.sv rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_lockstep_tb.sv || exit 1; \
+	  vvp -n build/ctrl/equiv/lockstep_$$settle | tee build/ctrl/equiv/lockstep_$$settle.log || exit 1; \
+	  grep -qx 'mismatches = 0' build/ctrl/equiv/lockstep_$$settle.log || exit 1; \
+	done
+	@echo "== proof, SETTLE_CYCLES = 1"
+	sby -f -d build/ctrl/equiv/proof tests/cases/ctrl/sibra_ctrl_equiv.sby
+	grep -q 'DONE (PASS' build/ctrl/equiv/proof/logfile.txt
+
+# Reset test of the RTL and the gate netlist
+ctrl-reset: build/ctrl/sibra_ctrl_gates.v benches/ctrl_reset.sv benches/ctrl_reset.py
+	@mkdir -p build/ctrl/reset
+	set -o pipefail; $(PYTHON) benches/ctrl_reset.py --out build/ctrl/reset | tee build/ctrl/reset/ctrl_reset.log
+	grep -qx 'unknown_outputs = 0' build/ctrl/reset/ctrl_reset.log

@@ -1,6 +1,8 @@
 // SIBRA access and sleep controller
 
-module sibra_ctrl (
+module sibra_ctrl #(
+    parameter int SETTLE_CYCLES = 1
+) (
     input  logic       CLK,
     input  logic       RST_N,
     input  logic       CS,
@@ -18,7 +20,26 @@ module sibra_ctrl (
     output logic       READY
 );
 
+    // Sequencer states, encoded as {RET, ISO, READY}
+    typedef enum logic [2:0] {
+        ACTIVE = 3'b001,
+        RETAIN = 3'b110,
+        WAKE   = 3'b010
+    } state_t;
+
+    localparam int COUNT_WIDTH = SETTLE_CYCLES > 1 ? $clog2(SETTLE_CYCLES) : 1;
+    localparam logic [COUNT_WIDTH-1:0] SETTLE_LOAD = COUNT_WIDTH'(SETTLE_CYCLES - 1);
+
+    // Keep the output encoding. RET drives the header pair and ISO the column gates, so both
+    // must come straight from a flip-flop, never from a decoder that can glitch.
+    (* fsm_encoding = "none" *) state_t state;
+    state_t next_state;
+    logic [COUNT_WIDTH-1:0] settle;
     logic column;
+
+    initial begin
+        if (SETTLE_CYCLES < 1) $fatal(1, "sibra_ctrl: SETTLE_CYCLES must be at least 1");
+    end
 
     // Register address and data
     always_ff @(posedge CLK or negedge RST_N) begin
@@ -33,25 +54,40 @@ module sibra_ctrl (
         end
     end
 
-    // Close both column gates while ISO is high, so the sense amplifiers' pull-ups
-    // never reach a floating bitline in retention
-    assign COL = ISO ? 2'b00 : {column, ~column};
+    // Choose the next state
+    always_comb begin
+        if (SLEEP) begin
+            next_state = RETAIN;
+        end else begin
+            case (state)
+                ACTIVE:  next_state = ACTIVE;
+                WAKE:    if (settle == '0) next_state = ACTIVE;
+                         else next_state = WAKE;
+                default: next_state = WAKE;
+            endcase
+        end
+    end
 
-    // Sequence sleep and wake
-    // RET is the sampled SLEEP. ISO and READY follow from RET, so the wake state
-    // (RET low, READY low) lasts exactly one cycle, SETTLE_CYCLES = 1.
+    // Step the sequencer and its settle counter
     // Reset enters wake and clears RET only, so the header drivers make the switch.
     always_ff @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            RET   <= 1'b0;
-            ISO   <= 1'b1;
-            READY <= 1'b0;
+            state  <= WAKE;
+            settle <= SETTLE_LOAD;
         end else begin
-            RET   <= SLEEP;
-            ISO   <= SLEEP | RET;
-            READY <= !SLEEP && !RET;
+            state <= next_state;
+            if (state == WAKE && next_state == WAKE)
+                settle <= settle - 1'b1;
+            else
+                settle <= SETTLE_LOAD;
         end
     end
+
+    assign {RET, ISO, READY} = state;
+
+    // Close both column gates while ISO is high, so the sense amplifiers' pull-ups
+    // never reach a floating bitline in retention
+    assign COL = ISO ? 2'b00 : {column, ~column};
 
     // Take an access
     // READY here is its value before the edge, so the edge that raises READY takes no access.

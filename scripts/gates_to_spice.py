@@ -198,7 +198,10 @@ def net_name(module, net, is_port):
     if bits is None and index is not None:
         raise NetlistError(f"net {base} is a single bit but is indexed [{index}]")
     if bits is not None and index is None:
-        raise NetlistError(f"bus {base} is connected whole; only single bits are read")
+        if bits[0] != bits[1]:
+            raise NetlistError(f"bus {base} is connected whole; only single bits are read")
+        # Yosys writes a one-bit vector such as a counter's [0:0] without its index
+        index = bits[0]
     if index is not None and index not in bit_range(bits):
         raise NetlistError(f"net {base}[{index}] is outside [{bits[0]}:{bits[1]}]")
     if index is None:
