@@ -1,0 +1,101 @@
+#!/usr/bin/env python3
+# Controller reset test on the RTL and the gate netlist
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+TESTBENCH = Path("benches/ctrl_reset.sv")
+RTL = Path("rtl/sibra_ctrl.sv")
+GATES = Path("build/ctrl/sibra_ctrl_gates.v")
+SYNTHESIS_INPUTS = (RTL, Path("scripts/synth_ctrl.tcl"))
+COUNT = re.compile(r"^unknown_outputs = (\d+)$", re.M)
+
+
+class BenchError(Exception):
+    pass
+
+
+def cell_models():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise BenchError("PDK_ROOT is not set, so the standard-cell models cannot be found")
+    folder = Path(root, "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog")
+    models = [folder / "sg13g2_udp.v", folder / "sg13g2_stdcell.v"]
+    for model in models:
+        if not model.is_file():
+            raise BenchError(f"standard-cell model {model} is missing")
+    return models
+
+
+def gate_netlist():
+    if not GATES.is_file():
+        raise BenchError(f"{GATES} is missing; make ctrl builds it")
+    for source in SYNTHESIS_INPUTS:
+        if source.stat().st_mtime > GATES.stat().st_mtime:
+            raise BenchError(f"{GATES} is older than {source}; make ctrl builds it again")
+    return [GATES]
+
+
+def run(command, log):
+    try:
+        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    except FileNotFoundError:
+        raise BenchError(f"{command[0]} is not installed")
+    log.write_text(result.stdout)
+    if result.returncode != 0:
+        sys.stdout.write(result.stdout[-3000:])
+        raise BenchError(f"{command[0]} exited with {result.returncode}, log in {log}")
+    return result.stdout
+
+
+def simulate(name, sources, folder):
+    image = folder / f"{name}.vvp"
+    print(f"ctrl_reset: {name}: compiling {' '.join(str(source) for source in sources)}", flush=True)
+    compiled = run(["iverilog", "-g2012", "-o", str(image), *map(str, sources), str(TESTBENCH)],
+                   folder / f"{name}_iverilog.log")
+    # Icarus ignores the kit models' edge-sensitive ifnone paths, which carry only timing
+    ignored = [line for line in compiled.splitlines() if "ifnone with an edge-sensitive path" in line]
+    if ignored:
+        print(f"ctrl_reset: {name}: iverilog ignored {len(ignored)} specify paths of the cell models")
+    for line in compiled.splitlines():
+        if line not in ignored:
+            print(f"ctrl_reset: {name}: iverilog: {line}")
+
+    print(f"ctrl_reset: {name}: simulating", flush=True)
+    output = run(["vvp", "-n", str(image)], folder / f"{name}_vvp.log")
+    for line in output.splitlines():
+        if line.startswith("ctrl_reset_tb:"):
+            print(f"ctrl_reset: {name}: {line.removeprefix('ctrl_reset_tb:').strip()}")
+
+    counts = COUNT.findall(output)
+    if len(counts) != 1:
+        raise BenchError(f"{name}: the simulation printed {len(counts)} unknown_outputs lines, expected one")
+    return int(counts[0])
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check the controller's outputs for X and Z through reset, on the RTL and the gate netlist.")
+    parser.add_argument("--out", help="folder for the logs (default: $SIGNOFF_DIR, else build/ctrl/reset)")
+    options = parser.parse_args(argv)
+    folder = Path(options.out or os.environ.get("SIGNOFF_DIR") or "build/ctrl/reset")
+    folder.mkdir(parents=True, exist_ok=True)
+
+    try:
+        rtl = simulate("rtl", [RTL], folder)
+        gates = simulate("gates", cell_models() + gate_netlist(), folder)
+    except BenchError as error:
+        print(f"ctrl_reset: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"unknown_outputs_rtl = {rtl}")
+    print(f"unknown_outputs_gates = {gates}")
+    print(f"unknown_outputs = {rtl + gates}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,107 @@
+// Controller reset test
+`timescale 1ns / 1ps
+
+module ctrl_reset_tb;
+
+    localparam real PERIOD = 20.0;
+    localparam int CYCLES_AFTER_RELEASE = 8;
+
+    // Every input but RST_N unknown until driven
+    logic       CLK;
+    logic       RST_N;
+    logic       CS;
+    logic       WE;
+    logic [4:0] A;
+    logic [7:0] D;
+    logic       SLEEP;
+    wire  [4:1] AR;
+    wire        EN;
+    wire  [1:0] COL;
+    wire  [7:0] DW;
+    wire        WEN;
+    wire        ISO;
+    wire        RET;
+    wire        READY;
+
+    sibra_ctrl dut (
+        .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D), .SLEEP(SLEEP),
+        .AR(AR), .EN(EN), .COL(COL), .DW(DW), .WEN(WEN), .ISO(ISO), .RET(RET), .READY(READY)
+    );
+
+    wire [18:0] outputs = {AR, EN, COL, DW, WEN, ISO, RET, READY};
+    string names [19] = '{"AR[4]", "AR[3]", "AR[2]", "AR[1]", "EN", "COL[1]", "COL[0]",
+                          "DW[7]", "DW[6]", "DW[5]", "DW[4]", "DW[3]", "DW[2]", "DW[1]", "DW[0]",
+                          "WEN", "ISO", "RET", "READY"};
+    logic checking = 1'b0;
+    logic [18:0] ever_unknown = '0;
+    logic clock_running = 1'b0;
+
+    // Mark every output bit that is ever X or Z while checked
+    always @(outputs or checking) begin
+        if (checking)
+            for (int bit_index = 0; bit_index < 19; bit_index++)
+                if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
+                    if (!ever_unknown[bit_index])
+                        $display("ctrl_reset_tb: %s is %b at %0t ps", names[18 - bit_index], outputs[bit_index], $time);
+                    ever_unknown[bit_index] = 1'b1;
+                end
+    end
+
+    always begin
+        #(PERIOD / 2);
+        if (clock_running) CLK = ~CLK;
+    end
+
+    task automatic show(input string step);
+        $display("ctrl_reset_tb: %-24s AR %b EN %b COL %b DW %b WEN %b ISO %b RET %b READY %b",
+                 step, AR, EN, COL, DW, WEN, ISO, RET, READY);
+    endtask
+
+    initial begin
+        // Assert reset at time 0
+        // A nonblocking assignment reaches every process after it waits, so the flip-flops
+        // see the edge into reset.
+        RST_N <= 1'b0;
+        #1;
+        checking = 1'b1;
+        show("reset, inputs unknown");
+
+        // Drive the inputs with an access pending
+        #4;
+        CLK = 1'b0;
+        CS = 1'b1;
+        WE = 1'b1;
+        A = 5'h15;
+        D = 8'hA5;
+        SLEEP = 1'b0;
+        clock_running = 1'b1;
+        repeat (2) @(posedge CLK);
+        #2;
+        show("reset, inputs driven");
+
+        // Release reset between edges
+        @(negedge CLK);
+        RST_N = 1'b1;
+        #1;
+        show("released");
+        for (int cycle = 1; cycle <= CYCLES_AFTER_RELEASE; cycle++) begin
+            @(posedge CLK);
+            #2;
+            show($sformatf("edge %0d after release", cycle));
+            WE = cycle[0];
+            A = A + 5'd7;
+            D = ~D;
+        end
+
+        $display("unknown_outputs = %0d", $countones(ever_unknown));
+        $finish;
+    end
+
+    // Stop a hung run
+    initial begin
+        #(PERIOD * 40);
+        $display("ctrl_reset_tb: time-out");
+        $fatal(1);
+    end
+
+endmodule
