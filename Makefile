@@ -195,3 +195,9 @@ model-check:
 
 clean:
 	rm -rf build
+
+# Controller through the stock OpenROAD flow, timed at slow and fast
+.PHONY: flow
+
+flow:
+	bash flow/run_flow.sh

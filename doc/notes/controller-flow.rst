@@ -1,0 +1,154 @@
+Controller place and route
+==========================
+
+The controller (rtl/sibra_ctrl.sv) is placed and routed by the stock
+OpenROAD-flow-scripts flow in ``$FLOW_HOME`` on its ihp-sg13g2 platform, from
+synthesis to the final report. The flow reads the RTL as it is when it runs and
+names no signal inside it, so a change to the sequencer needs no change here.
+The routed block is 104 x 104 um with its power ring, and holds 18 flip-flops,
+5 clock buffers and 38 port and repair buffers (1,397 um2 of cells).
+
+You run it with ``make flow``, which calls ``bash flow/run_flow.sh``, or as the
+command bench ``flow`` of signoff/sibra.toml::
+
+    signoff sim signoff/sibra.toml flow --out build/signoff/sim-flow
+
+The script empties build/flow, copies the flow settings into build/flow/design
+and runs the flow there on two threads (``FLOW_THREADS`` changes that). It
+then checks the final layout and times it, and prints the figures of the flow
+rows. It exits non-zero when a flow step fails, a result is missing or a figure
+cannot be read.
+
+=========================  ==================================================
+file                       contents
+=========================  ==================================================
+flow/config.mk             design settings of the flow
+flow/sibra_ctrl.sdc        clock, port delays, drive and loads
+flow/make_tracks.tcl       routing tracks on the cells' grid
+flow/fastroute.tcl         global routing layers and their adjustment
+flow/fill.tcl              filler placement ahead of detailed routing
+flow/final_checks.tcl      DRC markers, antennas and placement of the result
+flow/final_timing.tcl      timing of the result at one corner, derated
+=========================  ==================================================
+
+Constraints
+-----------
+
+========================  =======================================================
+constraint                value and reason
+========================  =======================================================
+clock                     CLK, 20 ns (50 MHz)
+input drive               100 ohm on every input and CLK, as in the macro benches
+input delay, min          0.2 ns, where the macro benches launch the inputs
+input delay, max          10 ns, half the period for the microcontroller's launch
+output delay, max         outputs due 0.9 ns after CLK, the flip-flop and WLEN
+                          share of the access budget at slow
+output delay, min         0 ns, since WLEN has fallen with CLK before the edge
+output load               50 fF on COL and WEN (wiring and eight slices),
+                          20 fF on the other outputs
+========================  =======================================================
+
+Flow settings
+-------------
+
+The settings below differ from the platform's defaults. Those marked found
+were needed to get the flow through or the rows met, and the others follow the
+kit's known traps.
+
+========================================  ==========================================
+setting                                   reason
+========================================  ==========================================
+``CORNERS = slow fast``                   repair sees both Liberty corners
+``SETUP_SLACK_MARGIN = 0.05``             found: covers the 5% derate on the
+                                          0.9 ns output paths
+``HOLD_SLACK_MARGIN = 0.05``              covers the derate on the input hold paths
+``CTS_CLUSTER_SIZE = 8``                  the Liberty fanout limit of 8 binds the
+                                          clock tree's leaves as well
+``CTS_BUF_DISTANCE = 100``                buffers along the root's wires, for the
+                                          same limit
+``CTS_BUF_LIST = sg13g2_buf_8``           found: clock latency at slow 0.22 ns
+                                          instead of 0.29 ns
+``CORE_UTILIZATION = 20``                 found: at 30% the core is too narrow for
+                                          the platform's TopMetal2 straps (PDN-0185)
+``MAKE_TRACKS``                           0.48 um in x and 0.42 um in y on Metal1
+                                          to Metal5, the cells' own grid
+``FASTROUTE_TCL``                         layer adjustment 0.3 on Metal2 to Metal5
+``FILL_CELLS``, ``PRE_DETAIL_ROUTE_TCL``  sg13g2_fill_1 and _2 without decaps,
+                                          placed before the router runs so that
+                                          its DRC markers cover them
+========================================  ==========================================
+
+Checks and timing
+-----------------
+
+The violations figure adds three counts on the final database
+(6_final.odb): the detailed router's DRC markers, the nets that
+``check_antennas`` flags, and the failures of ``check_placement``. The timing
+takes the final SPEF that OpenRCX extracts from the routed layout with the
+platform's rules, and runs one OpenROAD session a corner with that corner's
+Liberty only (slow is 1.08 V and 125 C, fast 1.32 V and -40 C, the files that
+the flow read). Each session sets a derate of 0.95 early and 1.05 late on cells
+and nets. The derate figure is measured rather than copied: it is the change
+of the arrival at the latest flip-flop output when the derate is set, taken on
+both the early and the late side.
+
+Both ``make flow`` and ``signoff sim signoff/sibra.toml flow --out
+build/signoff/sim-flow`` on this branch gave these figures (routed layout,
+extracted wiring):
+
+====================  ==========  ===================================
+figure                value       worst path
+====================  ==========  ===================================
+violations            0
+setup_slack_slow_ns   0.0444      ISO flip-flop to COL[0]
+hold_slack_slow_ns    0.0898      D[7] to its data flip-flop
+setup_slack_fast_ns   0.5317      ISO flip-flop to COL[0]
+hold_slack_fast_ns    0.1502      D[2] to its data flip-flop
+derate_pct            5.00
+====================  ==========  ===================================
+
+A whole run took 60.5 s of CPU (``make flow``, the sum over every tool that
+the script started), and 65.9 s as the signoff bench. Global and detailed
+routing are the longest steps, at 7 and 6 s of elapsed time.
+
+Closing the slow corner
+-----------------------
+
+COL is the one output with a gate after its flip-flop (it is cleared while ISO
+is high), so it sets the setup slack at slow. Each run below is ``bash
+flow/run_flow.sh`` with the SDC as committed and the settings named:
+
+=====  ============================================  ==================
+run    settings                                      setup_slack_slow
+=====  ============================================  ==================
+1      clock buffers of the tree builder's choice    -0.0416 ns
+       (buf_2), no setup margin
+2      ``CTS_BUF_LIST = sg13g2_buf_8``               +0.0234 ns
+3      and ``SETUP_SLACK_MARGIN = 0.05`` (kept)      +0.0444 ns
+4      and ``BUFFER_PORTS_ARGS = -inputs``           +0.0539 ns
+=====  ============================================  ==================
+
+In run 1 the tree took 0.29 ns at slow, and the flow's own repair after the
+clock tree stopped with COL still 0.035 ns short before the derate. Run 4 left
+the outputs to the resizer, which put a buffer back on COL anyway. Its 10 ps
+were not worth leaving the stock port buffering, so it was not kept.
+
+Because the budget leaves about one gate after the output flip-flops, every
+output must come straight from a flip-flop or through one gate, as COL does
+now. A copy of this branch whose RTL decoded ISO, RET and READY from a
+two-bit state register gave -0.222 ns at slow (``bash flow/run_flow.sh`` in
+that copy with the settings of run 3, not committed).
+
+Outputs against WLEN
+--------------------
+
+The routed tree delays the flip-flops against the WLEN replica, which is
+clocked from the CLK pin (signoff/pending, flow-clock-tree). With the derate,
+the address and EN reach the controller's ports 0.70 ns after CLK at slow and
+0.30 ns at fast (run 3). In the wake bench (``signoff sim signoff/sibra.toml
+wake``, periphery schematic, gate netlist without a tree) WLEN rose 0.796 ns
+after CLK at slow and 0.346 ns at fast (t_first_wlen_ns less 40 ns). The address thus
+leads WLEN by about 0.1 ns at slow and 0.05 ns at fast, less than the
+predecode that it must pass first. The SDC cannot close this race. WLEN must be
+clocked from a leaf of the tree, and the macro benches must then run the
+routed netlist.
