@@ -93,7 +93,7 @@ of the arrival at the latest flip-flop output when the derate is set, taken on
 both the early and the late side.
 
 Both ``make flow`` and ``signoff sim signoff/sibra.toml flow --out
-build/signoff/sim-flow`` on this branch gave these figures (routed layout,
+build/signoff/sim-flow`` on commit af5ff4b gave these figures (routed layout,
 extracted wiring):
 
 ====================  ==========  ===================================
@@ -107,9 +107,10 @@ hold_slack_fast_ns    0.1502      D[2] to its data flip-flop
 derate_pct            5.00
 ====================  ==========  ===================================
 
-A whole run took 60.5 s of CPU (``make flow``, the sum over every tool that
-the script started), and 65.9 s as the signoff bench. Global and detailed
-routing are the longest steps, at 7 and 6 s of elapsed time.
+A whole run of commit af5ff4b took 57.2 s of CPU with ``make flow`` and 61.0 s
+as the signoff bench (the sum over every tool that the script started), and
+other runs of the same settings took up to 66 s. Global and detailed routing
+are the longest steps, at about 5 s of elapsed time each.
 
 Closing the slow corner
 -----------------------
