@@ -225,3 +225,9 @@ ctrl-reset: build/ctrl/sibra_ctrl_gates.v benches/ctrl_reset.sv benches/ctrl_res
 	@mkdir -p build/ctrl/reset
 	set -o pipefail; $(PYTHON) benches/ctrl_reset.py --out build/ctrl/reset | tee build/ctrl/reset/ctrl_reset.log
 	grep -qx 'unknown_outputs = 0' build/ctrl/reset/ctrl_reset.log
+
+# Controller through the stock OpenROAD flow, timed at slow and fast
+.PHONY: flow
+
+flow:
+	bash flow/run_flow.sh
