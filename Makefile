@@ -189,9 +189,17 @@ crossings: all
 	  tail -n 25 build/crossings/$$bench-$$corner.log; \
 	done; done; exit $$status
 
-model-check:
-	@echo "model-check: the real-number model of SIBRA is not built yet, so there is nothing to compare"
-	@exit 1
-
 clean:
 	rm -rf build
+
+# Real-number model: block runs at typ, the model in Icarus and the transistor access deck
+.PHONY: model-check strikes
+
+MODEL_RUN ?= build/signoff/sim-model/spec/model/typ
+
+model-check: all
+	signoff sim signoff/sibra.toml model --corner typ --out build/signoff/sim-model
+
+# Strike campaign on the parameters of one model run, outside CI
+strikes:
+	$(PYTHON) -m sibra.strikes --run $(MODEL_RUN)

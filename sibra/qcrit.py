@@ -92,6 +92,10 @@ class Bench:
     window_s: float = None
     timeout_s: float = 300
 
+    # Source value of the shared wordline, and a capacitance that floats the bitlines from the rail
+    wordline: str = "0"
+    bitline_load_f: float = None
+
     def __post_init__(self):
         if self.mode not in MODES:
             raise QcritError(f"mode {self.mode!r} is not one of {', '.join(MODES)}")
@@ -143,7 +147,7 @@ def deck_text(bench, probes, window_s, title="sibra qcrit step"):
     lines += [
         "vvdda vdda 0 " + bench.rail,
         "vvss vss 0 0",
-        "vwl wl_drive 0 0",
+        f"vwl wl_drive 0 {bench.wordline}",
     ]
     if bench.mode == "active":
         lines.append("vbl bl_drive 0 {vdd}")
@@ -158,7 +162,10 @@ def deck_text(bench, probes, window_s, title="sibra qcrit step"):
         lines.append(f"{instance} {' '.join(ports)} {probe.target.cell}")
         lines.append(f"rwl{index} {wordline} wl_drive {SOURCE_OHM}")
         for line in (bitline, bitline_bar):
-            if bench.mode == "active":
+            if bench.bitline_load_f is not None:
+                lines.append(f"c{line} {line} vss {bench.bitline_load_f:g}")
+                ic.append(f"v({line})={bench.rail}")
+            elif bench.mode == "active":
                 lines.append(f"r{line} {line} bl_drive {SOURCE_OHM}")
             else:
                 lines.append(f"c{line} {line} vss {BITLINE_LOAD_F:g}")
