@@ -100,7 +100,7 @@ module access_tb;
         $display("t_access_fall_ns = %0.6f", access_ns[1]);
         $display("t_access_rise_ns = %0.6f", access_ns[3]);
         $display("t_access_ns = %0.6f", access_ns[1] > access_ns[3] ? access_ns[1] : access_ns[3]);
-        $display("errors = %0d", errors);
+        $display("errors = %0d", errors + dut.core.faults);
         $finish;
     end
 

@@ -69,6 +69,7 @@ module sibra_core #(
     real              i_array_nA;
     int               strikes;
     int               upsets;
+    int               faults;
 
     initial begin
         wlen = 1'b0;
@@ -77,6 +78,7 @@ module sibra_core #(
         split = 0.0;
         strikes = 0;
         upsets = 0;
+        faults = 0;
         for (int r = 0; r < ROWS; r++)
             for (int c = 0; c < COLUMNS; c++)
                 stored[r][c] = 1'bx;
@@ -112,8 +114,10 @@ module sibra_core #(
         if (!wlen)
             disable access;
         wl[row] = 1'b1;
-        if (vdda != VDD_V)
+        if (vdda != VDD_V) begin
             $display("sibra_core: error: wordline %0d opened at %0.3f ns on a %0.2f V rail", row, $realtime, vdda);
+            faults++;
+        end
         if (writing)
             for (int k = 0; k < BITS; k++)
                 stored[row][2 * k + column] = DW[k];
@@ -181,6 +185,7 @@ module sibra_core #(
         strikes++;
         if (level === 1'bx) begin
             $display("sibra_core: error: strike on row %0d column %0d, which holds no data", r, c);
+            faults++;
         end else if (phase != DRIVEN) begin
             critical = critical_fc(phase, side, level);
             if (charge_fc > critical) begin

@@ -280,7 +280,7 @@ module strike_tb;
             $display("model_vdda_retention_V = %0.6g", dut.core.vdda);
             wake();
         end
-        $display("strike_errors = %0d", errors);
+        $display("strike_errors = %0d", errors + dut.core.faults);
         $finish;
     end
 
