@@ -189,10 +189,6 @@ crossings: all
 	  tail -n 25 build/crossings/$$bench-$$corner.log; \
 	done; done; exit $$status
 
-model-check:
-	@echo "model-check: the real-number model of SIBRA is not built yet, so there is nothing to compare"
-	@exit 1
-
 clean:
 	rm -rf build
 
@@ -231,3 +227,15 @@ ctrl-reset: build/ctrl/sibra_ctrl_gates.v benches/ctrl_reset.sv benches/ctrl_res
 
 flow:
 	bash flow/run_flow.sh
+
+# Real-number model: block runs at typ, the model in Icarus and the transistor access deck
+.PHONY: model-check strikes
+
+MODEL_RUN ?= build/signoff/sim-model/spec/model/typ
+
+model-check: all
+	signoff sim signoff/sibra.toml model --corner typ --out build/signoff/sim-model
+
+# Strike campaign on the parameters of one model run, outside CI
+strikes:
+	$(PYTHON) -m sibra.strikes --run $(MODEL_RUN)
