@@ -32,9 +32,13 @@ First review
      - The model added the wordline delay in series with the SAE delay and
        gave 27% error.
      - serious
-     - The model must take the larger of the bitline path and the SAE
-       path, both counted from WLEN. The model is not built yet.
-     - model_access row, not built yet (listed in signoff/pending).
+     - The model takes the larger of the bitline path and the SAE path,
+       both counted from WLEN (model/sibra_core.sv), with each part from a
+       block run at the same corner (sibra/model.py).
+     - model_access row, at typ: 1.378 ns from the model against 1.367 ns
+       from the transistor access deck at 1.2 V, 0.77% (``signoff sim
+       signoff/sibra.toml model --corner typ``; parameters from the
+       schematic periphery with the extracted array and cell). Fixed.
    * - DR3
      - SAE fired in writes, so Q took the written data and a dead read path
        could pass.
@@ -108,8 +112,8 @@ Second review
 -------------
 
 Three more cases were worked through the plan. R2.1 and R2.3 were run on
-the first cut. R2.2 needs the routed controller, which is not built, so it
-has not been run.
+the first cut. R2.2 was run once the controller went through the flow: the
+routed controller misses it, and it stays open.
 
 .. list-table::
    :header-rows: 1
@@ -138,11 +142,14 @@ has not been run.
        old EN for the tree delay plus clock-to-Q, so WLEN can pulse while the
        address moves.
      - serious
-     - The flow is not built yet. Its rule is kept in signoff/pending: the
-       macro benches must use the routed netlist with its clock tree, and
-       WLEN must be clocked from a leaf of that tree brought out as a
-       controller port.
-     - not built yet (signoff/pending, flow-clock-tree).
+     - The macro benches must use the routed netlist with its clock tree,
+       and WLEN must be clocked from a leaf of that tree brought out as a
+       controller port. Not done yet.
+     - ``signoff sim signoff/sibra.toml flow`` and the wake bench: the
+       address and EN reach the routed controller's ports 0.70 ns after CLK
+       at slow, WLEN rises 0.796 ns after CLK, so the address leads WLEN by
+       about 0.1 ns, less than the predecode (doc/notes/controller-flow.rst).
+       Open (signoff/pending, flow-clock-tree).
    * - R2.3
      - read_mc judged only Q, so a weak cell that refuses a write, flips
        after SAE while the wordline stays high, or a half-selected neighbour
@@ -245,13 +252,17 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - The controller's testbench is judged by two greps in the Makefile.
      - moderate
      - Command benches with no_corners for logic_bench and logic_reset.
-     - Open: logic_bench and logic_reset (signoff/pending).
+     - Row logic_reset: bench ctrl_reset runs the reset test on the RTL and
+       on the gate netlist in Icarus and prints unknown_outputs. Open:
+       logic_bench (signoff/pending); make ctrl-tb still judges the RTL
+       testbench by greps.
    * - FC10
      - CI ran 32 to 65 minutes on 8 cores, set by the pattern bench.
      - moderate
      - Shorter benches before new ones; each bench's CPU is recorded.
-     - CI's own time, in the README. Open: ``bash .ci/run`` on c27a2cf ran
-       46 minutes, and the pattern bench was not shortened (signoff/pending,
+     - CI's own time, in the README. Open: ``bash .ci/run`` on 7295e74 ran
+       59.8 minutes with the extracted array, pattern 1762 to 2098 s a
+       corner, and the pattern bench was not shortened (signoff/pending,
        pattern-cpu).
    * - FC11
      - No row held the read split at SAE, and a sense chain two stages

@@ -94,3 +94,16 @@ closed in retention, ``bash .ci/run`` on a clean clone of commit c27a2cf took 46
 a sample, qcrit_retention 11 to 13 s, qcrit_active 3.5 to 5 s and snm 0.2 to 0.4 s a sample.
 The planted fault's rerun of read_mismatch took 341 s. The pattern runs still set the length.
 
+
+With the whole array extracted in the macro benches, the 1 s sleep of the leak and wake benches
+and the data-line keepers, ``bash .ci/run`` on a clean clone of commit 7295e74 took 59.8
+minutes on 8 cores (3587 s): pattern 1762 to 2098 s a corner, access 250 to 313 s, power
+202 s, wake 132 to 150 s, leak 62 to 64 s, header 24 to 30 s; the planted fault's rerun of
+read_mismatch took 286 s and ran last. The pattern runs started about 13 minutes into
+``signoff run`` and set the length.
+
+Looser tolerances were tried on the first 20 cycles of the pattern deck at typ, run by hand
+with the header that ``signoff sim`` writes (extracted array, one thread): 315 s as it stands,
+281 s with ``reltol=2e-3``, 263 s with ``trtol=20`` and 200 s with both. With both, a read of
+Q0 came out wrong, so the tolerances were not loosened. The pattern bench stays over its line
+in the plan, and CI over 45 minutes (pending row pattern-cpu).
