@@ -129,13 +129,9 @@ typed:
 	$(PYTHON) scripts/type_header.py build/typed/cells/sibra_header.sch
 	$(PYTHON) scripts/gen_array.py --out build/typed/spice/sibra_array.sp
 
-# Controller sequence testbench on the RTL
-ctrl-tb: rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_tb.sv
-	@mkdir -p build/ctrl
-	iverilog -g2012 -o build/ctrl/sibra_ctrl_tb rtl/sibra_ctrl.sv tests/cases/ctrl/sibra_ctrl_tb.sv
-	vvp -n build/ctrl/sibra_ctrl_tb | tee build/ctrl/sibra_ctrl_tb.log
-	grep -qx 'failures = 0' build/ctrl/sibra_ctrl_tb.log
-	grep -qx 'unknown_outputs = 0' build/ctrl/sibra_ctrl_tb.log
+# Controller logic bench around the model, judged by the row logic_bench
+ctrl-tb:
+	signoff sim signoff/sibra.toml ctrl_tb --out build/signoff/sim-ctrl_tb
 
 NGSPICE_CASES := $(patsubst tests/cases/%.sp,build/test-cases/%.log,$(wildcard tests/cases/ngspice/*.sp)) build/test-cases/qcrit/qcrit_step.log
 

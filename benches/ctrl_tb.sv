@@ -115,6 +115,14 @@ module ctrl_tb;
                            taken_row, taken_column, word[4:1], {word[0], ~word[0]}));
     endtask
 
+    // Expect ISO high exactly while READY is low, and both column gates closed while it is high
+    task automatic check_isolation(input string step_name, input logic expected);
+        check_level(step_name, "ISO", dut.iso, expected);
+        checks++;
+        if (dut.iso === 1'b1 && dut.col !== 2'b00)
+            fail($sformatf("%s: COL is %b with ISO high", step_name, dut.col));
+    endtask
+
     // Drive the inputs of the next edge now, then check that edge at the strobe
     task automatic step(input string step_name, input logic select, input logic write, input logic [4:0] word,
                         input logic [7:0] data, input logic sleep_request, input access_t access,
@@ -138,6 +146,7 @@ module ctrl_tb;
         check_taken(step_name, access, word, taken_reads - reads_before, taken_writes - writes_before);
         check_level(step_name, "READY", ready, ready_after);
         check_level(step_name, "RET", dut.ret, ret_after);
+        check_isolation(step_name, ~ready_after);
         check_q(step_name);
         if (access == READ)
             watching_q = 1'b1;
@@ -177,6 +186,7 @@ module ctrl_tb;
         watching = 1'b1;
         check_level("in reset", "READY", ready, 1'b0);
         check_level("in reset", "RET", dut.ret, 1'b0);
+        check_isolation("in reset", 1'b1);
         step("edge in reset", 1'b1, 1'b1, 21, 8'hA5, 1'b0, NONE, 1'b0, 1'b0);
         step("edge in reset", 1'b1, 1'b1, 21, 8'hA5, 1'b0, NONE, 1'b0, 1'b0);
 
@@ -226,6 +236,7 @@ module ctrl_tb;
         check_taken("clock stopped", NONE, 0, taken_reads - reads_before, taken_writes - writes_before);
         check_level("clock stopped", "READY", ready, 1'b0);
         check_level("clock stopped", "RET", dut.ret, 1'b1);
+        check_isolation("clock stopped", 1'b1);
         check_q("clock stopped");
         clock_running = 1'b1;
 
@@ -244,6 +255,7 @@ module ctrl_tb;
         #1;
         check_level("reset in retention", "READY", ready, 1'b0);
         check_level("reset in retention", "RET", dut.ret, 1'b0);
+        check_isolation("reset in retention", 1'b1);
         check_q("reset in retention");
         step("edge in reset, SLEEP high", 1'b1, 1'b1, 26, ~memory[26], 1'b1, NONE, 1'b0, 1'b0);
         step("edge in reset", 1'b1, 1'b1, 26, ~memory[26], 1'b0, NONE, 1'b0, 1'b0);
