@@ -82,6 +82,13 @@ You can run it with ``make ctrl-reset`` or through signoff with
 8 unknown outputs on an RTL whose DW register had lost its reset, and 1 on a gate netlist whose
 RET flip-flop was reset from CS.
 
+Logic bench
+-----------
+
+The sequence of the macro's ports, from reset through accesses, sleep, a stopped clock and wake
+to a reset in retention, is checked on the RTL with the model as its array by the bench ctrl_tb
+(row logic_bench). Its cases and results are in logic-bench.rst.
+
 Macro benches
 -------------
 
