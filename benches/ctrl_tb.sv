@@ -48,7 +48,7 @@ module ctrl_tb;
     always @(posedge clk)
         edges++;
 
-    // Record every access that opens a wordline
+    // Record every access as WLEN rises
     always @(posedge dut.core.wlen) begin
         if (dut.wen) taken_writes++;
         else taken_reads++;
