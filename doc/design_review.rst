@@ -51,8 +51,9 @@ First review
      - serious
      - EN is registered as CS AND NOT SLEEP AND READY.
      - wake bench: CS and WE high with opposite data at the entry edge,
-       every storage node checked after wake. The logic bench is not built
-       yet.
+       every storage node checked after wake. Logic bench ctrl_tb: CS and
+       WE high at the entry edge take no access, and every word reads back
+       after wake.
    * - DR5
      - The header pair switched on two clock edges, so a stopped clock left
        VDDA floating.
@@ -65,10 +66,9 @@ First review
      - Reset in retention switched both header gates at once.
      - moderate
      - Reset acts on RET only, through the non-overlapping drivers.
-     - ``make ctrl-tb`` (Icarus, RTL) asserts RST_N in retain and checks
-       that RET clears and that the write after the release lands. The
-       header bench runs the drivers. The logic bench around the model is
-       not built yet.
+     - Logic bench ctrl_tb (RTL with the model as its array) asserts RST_N
+       in retain and checks that RET clears at once and that the write
+       after the release lands. The header bench runs the drivers.
    * - DR7
      - The first access after wake came at edge 3 and missed 60 ns.
      - serious
@@ -132,8 +132,10 @@ routed controller misses it, and it stays open.
      - EN and WEN are registered from CS AND NOT SLEEP AND the value of
        READY before the edge, so edge 1 takes no access. This was in the
        RTL before the case was run.
-     - ``make ctrl-tb`` (Icarus, RTL): CS and WE high with another address
-       and data at edge 1 and at the first edge after reset. Wake bench:
+     - Logic bench ctrl_tb (RTL with the model): CS and WE high with
+       another word and data at edge 1 and at the first edge after reset
+       take no access, and the word reads back its old data at edge 2. Wake
+       bench:
        a write of word 5 with inverse data at edge 1, every storage node
        checked after the read at edge 2.
    * - R2.2
@@ -252,10 +254,11 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - The controller's testbench is judged by two greps in the Makefile.
      - moderate
      - Command benches with no_corners for logic_bench and logic_reset.
-     - Row logic_reset: bench ctrl_reset runs the reset test on the RTL and
-       on the gate netlist in Icarus and prints unknown_outputs. Open:
-       logic_bench (signoff/pending); make ctrl-tb still judges the RTL
-       testbench by greps.
+     - Rows logic_reset (bench ctrl_reset, the reset test on the RTL and
+       on the gate netlist in Icarus) and logic_bench (bench ctrl_tb, the
+       RTL with the model as its array, 0 failures in 946 checks; the
+       planted fault ready_early counts 6), both judged by signoff. The
+       greps are gone. Fixed.
    * - FC10
      - CI ran 32 to 65 minutes on 8 cores, set by the pattern bench.
      - moderate

@@ -172,7 +172,7 @@ netlist with its tree, and WLEN must be clocked from a leaf of that tree.
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI (doc/notes/crossings.rst) |
 | `make test-cases` | the ngspice logs that the log tests read, built again |
 | `make test` | pytest suite of the measurement code |
-| `make ctrl-tb` | Icarus testbench of the controller RTL |
+| `make ctrl-tb` | logic bench of the controller RTL with the model as its array, through `signoff sim` (doc/notes/logic-bench.rst) |
 | `make check` | what CI runs |
 | `make model-check` | not built yet; says so and fails |
 
