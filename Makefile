@@ -71,8 +71,8 @@ build/ctrl/sibra_ctrl.spice: build/ctrl/sibra_ctrl_gates.v scripts/gates_to_spic
 	$(PYTHON) scripts/gates_to_spice.py $< $@
 
 # Critical charge, offset sweep and rate estimate
-qcrit: build/cells/sibra_bitcell.spice
-	$(PYTHON) -m sibra.qcrit --mode $(MODE) --corner $(CORNER)
+qcrit: build/extracted/sibra_bitcell.spice
+	$(PYTHON) -m sibra.qcrit --mode $(MODE) --corner $(CORNER) --netlist $<
 
 # The drawn cell as signoff extracts it, the netlist that its rows simulate
 build/extracted/sibra_bitcell.spice: build/cells/sibra_bitcell.spice build/layout/sibra_bitcell.gds
@@ -87,8 +87,8 @@ RATE_CORNER ?= slow
 RATE_TEMPS := -40 85
 RATE_RESULTS := $(foreach temp,$(RATE_TEMPS),build/qcrit/retention-$(RATE_CORNER)-$(temp)C/result.json)
 
-build/qcrit/retention-$(RATE_CORNER)-%C/result.json: build/cells/sibra_bitcell.spice sibra/qcrit.py
-	$(PYTHON) -m sibra.qcrit --mode retention --corner $(RATE_CORNER) --temp $*
+build/qcrit/retention-$(RATE_CORNER)-%C/result.json: build/extracted/sibra_bitcell.spice sibra/qcrit.py
+	$(PYTHON) -m sibra.qcrit --mode retention --corner $(RATE_CORNER) --temp $* --netlist $<
 
 rate: $(if $(QC_FC),,$(RATE_RESULTS))
 	$(PYTHON) -m sibra.rate --area-um2 $(AREA_UM2) --depth-um $(DEPTH_UM) $(if $(QC_FC),--qc-fc $(QC_FC),$(addprefix --from ,$(RATE_RESULTS)))

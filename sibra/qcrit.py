@@ -388,11 +388,12 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, help="supply of a standalone run in V (default: the corner's)")
     parser.add_argument("--temp", type=float, help="temperature of a standalone run in C (default: the corner's)")
     parser.add_argument("--folder", help="run folder of a standalone run")
+    parser.add_argument("--netlist", help="cell netlist of a standalone run (default: the schematic)")
     args = parser.parse_args(argv)
     started = time.time()
 
     try:
-        folder, header, cell_netlist, where = prepare(args.mode, args.corner, args.folder, args.vdd, args.temp)
+        folder, header, cell_netlist, where = prepare(args.mode, args.corner, args.folder, args.vdd, args.temp, args.netlist)
         source = figure_source(cell_netlist)
         print(f"qcrit {args.mode}: {where}", flush=True)
         print(f"cell netlist: {cell_netlist}", flush=True)

@@ -163,9 +163,9 @@ netlist with its tree, and WLEN must be clocked from a leaf of that tree.
 | `make` | netlists the xschem cells, maps the controller to kit standard cells, draws the bit cell and array, types the bench include files and the test logs |
 | `make layout`, `make doc-plots` | draws build/layout/sibra_bitcell.gds and sibra_array.gds in Magic; copies the plots of both layouts and of the offset sweep at typ into doc/plots |
 | `make lub [LUB_GDS=...]` | the project's LU.b check on the drawn array |
-| `make qcrit MODE=active\|retention CORNER=typ` | critical charge of each node and state, worst case named |
+| `make qcrit MODE=active\|retention CORNER=typ` | critical charge of each node and state on the extracted cell, worst case named |
 | `make offset-sweep CORNER=typ` | critical charge against pull-up offset on the extracted cell, with and without its MIM capacitors, upset capacitance, build/plots/offset_sweep-typ.png |
-| `make rate AREA_UM2=... DEPTH_UM=... [RATE_CORNER=slow] [QC_FC=...]` | Petersen upset rate estimate and threshold LET, from the worse of -40 C and 85 C |
+| `make rate AREA_UM2=... DEPTH_UM=... [RATE_CORNER=slow] [QC_FC=...]` | Petersen upset rate estimate and threshold LET, from the extracted cell at the worse of -40 C and 85 C |
 | `make snm CORNER=...` | hold noise margin, labelled nominal or with its seed |
 | `make access`, `wake`, `pattern`, `power`, `leak`, `header` `CORNER=...` | one bench at one corner through `signoff sim` |
 | `make power-up CORNER=...` | VRET ramped before VDD on the macro, current drawn from VRET (doc/notes/power-up.rst) |
