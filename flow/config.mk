@@ -22,9 +22,11 @@ export CORE_UTILIZATION = 20
 # Clock tree
 # Liberty's fanout limit of 8 binds the tree too. The strongest buffer keeps the latency at
 # slow at 0.22 ns, against 0.29 ns with the buffers that the tree builder picks itself.
-export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
-export CTS_BUF_LIST = sg13g2_buf_8
+# The arguments replace the stock ones whole, to add -no_insertion_delay: without it the
+# tree builder puts the CLK_WL port buffer on a tree of its own, one level short of the
+# flip-flops' tree, instead of among the flip-flops as a leaf.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+  -distance_between_buffers 100 -buf_list sg13g2_buf_8 -no_insertion_delay
 
 # Routing tracks on the cells' own grid and a lighter layer adjustment
 export MAKE_TRACKS = $(FLOW_DESIGN_DIR)/make_tracks.tcl

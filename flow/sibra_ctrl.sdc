@@ -5,8 +5,9 @@ set clk_period 20.0
 create_clock -name CLK -period $clk_period [get_ports CLK]
 
 # Group the ports
+# CLK_WL is a leaf of the clock tree, so it takes no output budget of the data outputs.
 set inputs [all_inputs -no_clocks]
-set outputs [all_outputs]
+set outputs [get_ports {AR[*] EN COL[*] DW[*] WEN ISO RET READY}]
 
 # Drive every input, CLK included, through the 100 ohm source of the macro benches
 set_drive 0.1 [all_inputs]
@@ -25,4 +26,4 @@ set_output_delay -clock CLK -min 0.0 $outputs
 # Load the outputs with the wiring and gates of the macro, heaviest on the lines to the
 # eight slices
 set_load 0.05 [get_ports {COL[*] WEN}]
-set_load 0.02 [get_ports {AR[*] EN DW[*] ISO RET READY}]
+set_load 0.02 [get_ports {AR[*] EN DW[*] ISO RET READY CLK_WL}]

@@ -17,7 +17,8 @@ module sibra_ctrl #(
     output logic       WEN,
     output logic       ISO,
     output logic       RET,
-    output logic       READY
+    output logic       READY,
+    output logic       CLK_WL
 );
 
     // Sequencer states, encoded as {RET, ISO, READY}
@@ -84,6 +85,12 @@ module sibra_ctrl #(
     end
 
     assign {RET, ISO, READY} = state;
+
+    // Clock for the wordline enable replica
+    // The flow buffers this port on the CLK net ahead of the clock tree, and the tree builder
+    // takes that buffer as one of its sinks, so CLK_WL leaves the tree at a leaf beside the
+    // flip-flops and the replica starts when they do.
+    assign CLK_WL = CLK;
 
     // Close both column gates while ISO is high, so the sense amplifiers' pull-ups
     // never reach a floating bitline in retention
