@@ -16,11 +16,19 @@ class NetlistError(Exception):
     pass
 
 
-def kit_cells():
+def kit_file(*parts):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise NetlistError("PDK_ROOT is not set, so the kit's cell netlist cannot be found")
-    return Path(root, "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
+        raise NetlistError("PDK_ROOT is not set, so the kit's cell views cannot be found")
+    return Path(root, "ihp-sg13g2/libs.ref/sg13g2_stdcell", *parts)
+
+
+def kit_cells():
+    return kit_file("spice", "sg13g2_stdcell.spice")
+
+
+def kit_lef():
+    return kit_file("lef", "sg13g2_stdcell.lef")
 
 
 def read_cells(path):
@@ -38,6 +46,34 @@ def read_cells(path):
     if not cells:
         raise NetlistError(f"the cell library {path} holds no .subckt")
     return cells
+
+
+def read_outputs(path):
+    """Output pins of every MACRO in a LEF library."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise NetlistError(f"cannot read the cell library {path}: {error.strerror}")
+    outputs = {}
+    cell = pin = None
+    for line in text.splitlines():
+        words = line.replace(";", " ; ").split()
+        if len(words) >= 2 and words[0] == "MACRO":
+            cell, pin = words[1], None
+            outputs[cell] = set()
+        elif cell and len(words) >= 2 and words[0] == "PIN":
+            pin = words[1]
+        elif cell and pin and len(words) >= 2 and words[0] == "DIRECTION":
+            if words[1] == "OUTPUT":
+                outputs[cell].add(pin)
+        elif cell and len(words) >= 2 and words[0] == "END":
+            if words[1] == pin:
+                pin = None
+            elif words[1] == cell:
+                cell = None
+    if not outputs:
+        raise NetlistError(f"the cell library {path} holds no MACRO")
+    return outputs
 
 
 def tokens(text):
@@ -209,7 +245,31 @@ def net_name(module, net, is_port):
     return spice_name(base) + (str(index) if is_port else f"_{index}")
 
 
-def convert(verilog_text, cells, source="the gate netlist"):
+def order_ports(port_nodes, order):
+    """The port nodes in the order given, which must name each of them exactly once."""
+    missing = [node for node in port_nodes if node not in order]
+    unknown = [node for node in order if node not in port_nodes]
+    twice = sorted({node for node in order if order.count(node) > 1})
+    if missing or unknown or twice:
+        problems = []
+        if missing:
+            problems.append(f"the order leaves out {', '.join(missing)}")
+        if unknown:
+            problems.append(f"the module has no port {', '.join(unknown)}")
+        if twice:
+            problems.append(f"the order names {', '.join(twice)} twice")
+        raise NetlistError("port order does not match the module: " + "; ".join(problems))
+    return list(order)
+
+
+def convert(verilog_text, cells, source="the gate netlist", outputs=None, order=None):
+    """SPICE subcircuit of a flat gate netlist and the count of its cell instances.
+
+    outputs maps a cell to its output pins, which may be left unconnected (a clock tree's
+    dummy loads); each such pin gets a node of its own. Cells with supply pins alone (filler,
+    tap and decap cells) carry no signal and are left out. order, if given, is the subcircuit's
+    port order as SPICE nodes.
+    """
     module = parse(verilog_text)
     ports = []
     for port in module["ports"]:
@@ -219,30 +279,38 @@ def convert(verilog_text, cells, source="the gate netlist"):
     clash = {node for node in port_nodes if port_nodes.count(node) > 1} | set(port_nodes) & set(SUPPLIES)
     if clash:
         raise NetlistError(f"port nodes clash: {', '.join(sorted(clash))}")
+    if order is not None:
+        port_nodes = order_ports(port_nodes, order)
 
     lines = []
     reached = set()
     names = set()
+    outputs = outputs or {}
     for instance in module["instances"]:
         cell, name, pins = instance["cell"], instance["name"], instance["pins"]
         if cell not in cells:
             raise NetlistError(f"instance {name}: cell {cell} is not in the cell library")
-        order = cells[cell]
-        extra = [pin for pin in pins if pin not in order or pin in SUPPLIES]
+        order_of_pins = cells[cell]
+        extra = [pin for pin in pins if pin not in order_of_pins or pin in SUPPLIES]
         if extra:
             raise NetlistError(f"instance {name}: cell {cell} has no signal pin {', '.join(extra)}")
+        if all(pin in SUPPLIES for pin in order_of_pins):
+            continue
+        element = "X" + spice_name(name)
         nodes = []
-        for pin in order:
+        for pin in order_of_pins:
             if pin in SUPPLIES:
                 nodes.append(pin)
                 continue
             if pins.get(pin) is None:
-                raise NetlistError(f"instance {name}: pin {pin} of {cell} is unconnected")
+                if pin not in outputs.get(cell, ()):
+                    raise NetlistError(f"instance {name}: pin {pin} of {cell} is unconnected")
+                nodes.append(f"{element}_{pin}_open")
+                continue
             base = pins[pin][0] if isinstance(pins[pin], tuple) else pins[pin]
             node = net_name(module, pins[pin], base in module["directions"])
             reached.add(node)
             nodes.append(node)
-        element = "X" + spice_name(name)
         if element.lower() in names:
             raise NetlistError(f"two instances become {element}")
         names.add(element.lower())
@@ -264,18 +332,24 @@ def main(argv=None):
     parser.add_argument("verilog", help="gate netlist from Yosys write_verilog")
     parser.add_argument("output", help="SPICE file to write")
     parser.add_argument("--cells", help="SPICE cell library (default: the kit's sg13g2_stdcell.spice)")
+    parser.add_argument("--lef", help="LEF library that gives the cells' output pins (default: the kit's sg13g2_stdcell.lef)")
+    parser.add_argument("--ports", help="port order of the subcircuit as SPICE nodes, separated by spaces (default: the module's)")
     options = parser.parse_args(argv)
 
     try:
         library = Path(options.cells) if options.cells else kit_cells()
         print(f"gates_to_spice: reading cells from {library}")
         cells = read_cells(library)
+        lef = Path(options.lef) if options.lef else kit_lef()
+        print(f"gates_to_spice: reading output pins from {lef}")
+        outputs = read_outputs(lef)
         print(f"gates_to_spice: reading {options.verilog}")
         try:
             text = Path(options.verilog).read_text()
         except OSError as error:
             raise NetlistError(f"cannot read {options.verilog}: {error.strerror}")
-        spice, count = convert(text, cells, options.verilog)
+        order = options.ports.split() if options.ports is not None else None
+        spice, count = convert(text, cells, options.verilog, outputs, order)
     except NetlistError as error:
         print(f"gates_to_spice: error: {error}", file=sys.stderr)
         return 1

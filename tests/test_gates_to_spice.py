@@ -41,3 +41,89 @@ def test_wide_bus_connected_whole_is_refused():
     text = COUNTER.replace("wire [0:0] settle;", "wire [1:0] settle;")
     with pytest.raises(gates_to_spice.NetlistError, match="connected whole"):
         gates_to_spice.convert(text, CELLS)
+
+
+# a clock tree leaf as the flow writes it, with a dummy load, a filler and a port buffer
+ROUTED = """
+module ctrl (CLK, CLK_WL, Q);
+  input CLK;
+  output CLK_WL;
+  output Q;
+  wire leaf;
+  sg13g2_buf_8 clkbuf (.A(CLK), .X(leaf));
+  sg13g2_inv_1 clkload0 (.A(leaf));
+  sg13g2_fill_1 filler ();
+  sg13g2_buf_1 output1 (.A(leaf), .X(CLK_WL));
+  sg13g2_dfrbpq_1 flop (.CLK(leaf), .D(Q), .Q(Q), .RESET_B(CLK));
+endmodule
+"""
+ROUTED_CELLS = dict(CELLS, sg13g2_buf_8=["X", "A", "VDD", "VSS"], sg13g2_buf_1=["X", "A", "VDD", "VSS"],
+                    sg13g2_inv_1=["Y", "A", "VDD", "VSS"], sg13g2_fill_1=["VDD", "VSS"])
+OUTPUTS = {"sg13g2_inv_1": {"Y"}, "sg13g2_buf_1": {"X"}, "sg13g2_buf_8": {"X"}, "sg13g2_dfrbpq_1": {"Q"}}
+
+LEF = """
+MACRO sg13g2_inv_1
+  PIN VDD
+    DIRECTION INOUT ;
+  END VDD
+  PIN Y
+    DIRECTION OUTPUT ;
+  END Y
+  PIN A
+    DIRECTION INPUT ;
+  END A
+END sg13g2_inv_1
+MACRO sg13g2_fill_1
+  PIN VSS
+    DIRECTION INOUT ;
+  END VSS
+END sg13g2_fill_1
+"""
+
+
+def test_lef_outputs(tmp_path):
+    """The output pins of each LEF macro, and none for a filler."""
+    path = tmp_path / "cells.lef"
+    path.write_text(LEF)
+    assert gates_to_spice.read_outputs(path) == {"sg13g2_inv_1": {"Y"}, "sg13g2_fill_1": set()}
+
+
+def test_lef_without_macros_is_refused(tmp_path):
+    path = tmp_path / "cells.lef"
+    path.write_text("VERSION 5.7 ;\nEND LIBRARY\n")
+    with pytest.raises(gates_to_spice.NetlistError, match="no MACRO"):
+        gates_to_spice.read_outputs(path)
+    with pytest.raises(gates_to_spice.NetlistError, match="cannot read"):
+        gates_to_spice.read_outputs(tmp_path / "missing.lef")
+
+
+def test_routed_netlist_in_the_given_port_order():
+    """The dummy load's open output gets a node of its own, the filler is left out, and the ports follow the order."""
+    spice, count = gates_to_spice.convert(ROUTED, ROUTED_CELLS, outputs=OUTPUTS, order=["Q", "CLK", "CLK_WL"])
+    print(spice)
+    assert count == 4
+    assert ".subckt ctrl Q CLK CLK_WL VDD VSS" in spice
+    assert "Xclkload0 Xclkload0_Y_open leaf VDD VSS sg13g2_inv_1" in spice
+    assert "Xoutput1 CLK_WL leaf VDD VSS sg13g2_buf_1" in spice
+    assert "filler" not in spice
+
+
+def test_open_input_is_refused():
+    text = ROUTED.replace("sg13g2_inv_1 clkload0 (.A(leaf));", "sg13g2_inv_1 clkload0 (.Y(CLK_WL));")
+    with pytest.raises(gates_to_spice.NetlistError, match="pin A of sg13g2_inv_1 is unconnected"):
+        gates_to_spice.convert(text, ROUTED_CELLS, outputs=OUTPUTS)
+
+
+def test_open_output_without_directions_is_refused():
+    with pytest.raises(gates_to_spice.NetlistError, match="pin Y of sg13g2_inv_1 is unconnected"):
+        gates_to_spice.convert(ROUTED, ROUTED_CELLS)
+
+
+@pytest.mark.parametrize("order, message", [
+    (["Q", "CLK"], "leaves out CLK_WL"),
+    (["Q", "CLK", "CLK_WL", "WLEN"], "no port WLEN"),
+    (["Q", "CLK", "CLK_WL", "Q"], "names Q twice"),
+])
+def test_wrong_port_order_is_refused(order, message):
+    with pytest.raises(gates_to_spice.NetlistError, match=message):
+        gates_to_spice.convert(ROUTED, ROUTED_CELLS, outputs=OUTPUTS, order=order)
