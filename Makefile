@@ -62,13 +62,29 @@ build/benches/checkerboard_ic.sp: scripts/type_checkerboard.py scripts/type_benc
 	$(PYTHON) scripts/type_checkerboard.py --out $@
 
 # Synthesise the controller and turn its gates into SPICE
-ctrl: build/ctrl/sibra_ctrl.spice
+ctrl: build/ctrl/sibra_ctrl.spice build/ctrl/sibra_ctrl_routed.spice
 
 build/ctrl/sibra_ctrl_gates.v: rtl/sibra_ctrl.sv scripts/synth_ctrl.tcl
 	yosys -q -c scripts/synth_ctrl.tcl
 
 build/ctrl/sibra_ctrl.spice: build/ctrl/sibra_ctrl_gates.v scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py $< $@
+
+# Place and route the controller and turn its final netlist into SPICE for the macro benches
+# The final netlist holds the clock tree and the flow's buffers. The flow writes it without
+# filler, tap and decap cells, which have supply pins alone; the wiring of the SPEF is left out.
+# The port order is the one that spice/sibra_macro.sp connects.
+CTRL_PORTS := CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP AR1 AR2 AR3 AR4 EN COL0 COL1 \
+  DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 WEN ISO RET READY CLK_WL
+FLOW_INPUTS := rtl/sibra_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+
+build/ctrl/sibra_ctrl_routed.v: $(FLOW_INPUTS)
+	bash flow/run_flow.sh
+	@mkdir -p build/ctrl
+	cp build/flow/results/ihp-sg13g2/sibra_ctrl/base/6_final.v $@
+
+build/ctrl/sibra_ctrl_routed.spice: build/ctrl/sibra_ctrl_routed.v scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py --ports "$(CTRL_PORTS)" $< $@
 
 # Critical charge, offset sweep and rate estimate
 qcrit: build/cells/sibra_bitcell.spice

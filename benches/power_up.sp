@@ -2,7 +2,7 @@ SIBRA power-up with VRET before VDD
 
 * vdd and vret come from header.spice, which make power-up writes into the run folder
 .include header.spice
-.include ../build/ctrl/sibra_ctrl.spice
+.include ../build/ctrl/sibra_ctrl_routed.spice
 .include ../build/cells/sibra_inv.spice
 .include ../build/cells/sibra_nand2.spice
 .include ../build/cells/sibra_wldrv.spice

@@ -3,12 +3,14 @@
 .subckt sibra_macro CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS VSSA
 
-* controller, kit standard cells
+* controller as routed, kit standard cells with its clock tree
 xctrl CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP AR1 AR2 AR3 AR4 EN COL0 COL1
-+ DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 WEN ISO RET READY VDD VSS sibra_ctrl
++ DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 WEN ISO RET READY CLK_WL VDD VSS sibra_ctrl
 
-* wordline enable, precharge timing and sense enable
-xwlen CLK EN ISO WLEN PRE_N VDD VSS sibra_wlen
+* Wordline enable, precharge timing and sense enable. The replica is clocked from CLK_WL, a
+* leaf of the controller's clock tree, so it starts with the flip-flops that launch the
+* address and EN rather than a tree latency ahead of them.
+xwlen CLK_WL EN ISO WLEN PRE_N VDD VSS sibra_wlen
 xsadly WLEN WEN ISO SAE VDD VSS sibra_sadly
 
 * row decoder
