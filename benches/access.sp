@@ -2,7 +2,7 @@ SIBRA read access bench
 * typed out by scripts/type_benches.py; edit that script, not this deck
 
 * vdd and vret come from the corner that runs this deck
-.include ../build/ctrl/sibra_ctrl.spice
+.include ../build/ctrl/sibra_ctrl_routed.spice
 .include ../build/cells/sibra_inv.spice
 .include ../build/cells/sibra_nand2.spice
 .include ../build/cells/sibra_wldrv.spice
@@ -85,7 +85,7 @@ rsleep sleep_src SLEEP 100
 
 .control
 set num_threads=1
-save CLK VDD xdut.PRE_N xdut.VDDA xdut.WL15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
+save CLK VDD xdut.PRE_N xdut.VDDA xdut.WL15 xdut.EN xdut.WLEN xdut.xdec.db0 xdut.xdec.db3 xdut.xdec.pa0 xdut.xdec.pa3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
 tran 0.5n 212n 0 0.5n uic
 let vd = v(VDD)[0]
 let vh = vd / 2
@@ -97,7 +97,7 @@ let t_access_ns = t_access * 1e9
 
 * print the figures only if every measure found its value
 if fails eq 0
-  print t_access_ns t_pre_gap_ps vdda_write_drop_mV errors
+  print t_access_ns t_pre_gap_ps vdda_write_drop_mV t_wlen_margin_ps errors
 else
   echo error: $&fails measures found nothing so no figure is printed
 end

@@ -2,7 +2,7 @@ SIBRA pattern bench
 * typed out by scripts/type_benches.py; edit that script, not this deck
 
 * vdd and vret come from the corner that runs this deck
-.include ../build/ctrl/sibra_ctrl.spice
+.include ../build/ctrl/sibra_ctrl_routed.spice
 .include ../build/cells/sibra_inv.spice
 .include ../build/cells/sibra_nand2.spice
 .include ../build/cells/sibra_wldrv.spice

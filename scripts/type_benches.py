@@ -35,7 +35,7 @@ CPU_TIME = ("set cpu = `python3 -c \"import os; d = '/proc/' + str(os.getppid())
             "print(round(int(open(d + '/schedstat').read().split()[0]) / 1e9, 2))\"`")
 
 INCLUDES = [
-    "../build/ctrl/sibra_ctrl.spice",
+    "../build/ctrl/sibra_ctrl_routed.spice",
     "../build/cells/sibra_inv.spice",
     "../build/cells/sibra_nand2.spice",
     "../build/cells/sibra_wldrv.spice",
@@ -77,6 +77,7 @@ class Stimulus:
         self.reads = []
         self.writes = []
         self.accesses = []
+        self.rows = []
 
     def set(self, name, level, at_ns):
         if self.levels[name][-1][1] != level:
@@ -100,6 +101,7 @@ class Stimulus:
             self.accesses.append((edge, word // 2))
             if we:
                 self.writes.append(edge)
+        self.rows.append(word // 2)
         self.edges += 1
         return edge
 
@@ -114,6 +116,7 @@ class Stimulus:
 
     def pause(self, cycles):
         """Cycles with every input held, over which the clock source is stopped."""
+        self.rows += self.rows[-1:] * cycles
         self.edges += cycles
 
     def sources(self):
@@ -289,6 +292,51 @@ def precharge_gap(stimulus):
     return ["let vpre = vd - 0.3"] + lines + ["let t_pre_gap_ps = pre_gap * 1e12"]
 
 
+def switching_lines(stimulus, edge, row):
+    """Nodes of the macro that an access switches at its edge, each with the way it moves.
+
+    EN rises when the edge before took no access. The decoder's predecoded lines pa0-pa3
+    (A[2:1]) and db0-db3 (A[4:3]) move when the row's part of the address changes: the old
+    line falls and the new one rises. The controller registers the address at every edge and
+    clears it in reset.
+    """
+    enabled = {access for access, _ in stimulus.accesses}
+    before = stimulus.rows[edge - 1] if edge > 0 else 0
+    lines = [] if edge - 1 in enabled else [("EN", "rise")]
+    for group, old, new in (("pa", before % 4, row % 4), ("db", before // 4, row // 4)):
+        if old != new:
+            lines += [(f"xdec.{group}{old}", "fall"), (f"xdec.{group}{new}", "rise")]
+    return lines
+
+
+def wlen_margin(stimulus):
+    """Control lines for the shortest time from the latest of EN and the switching row lines to WLEN, and the nodes they read.
+
+    Each line is taken at its last crossing of VDD/2 in the first half of the cycle, WLEN at its
+    first. Accesses in which nothing switches have no race and are not measured.
+    """
+    lines, nodes, measured = ["let margin = 1"], {"xdut.WLEN"}, 0
+    for edge, row in stimulus.accesses:
+        switching = switching_lines(stimulus, edge, row)
+        if not switching:
+            continue
+        window = f"from={edge_ns(edge):.12g}n to={edge_ns(edge) + PERIOD_NS / 2:.12g}n"
+        lines += measure(f"twlen{edge}", f"when v(xdut.WLEN)=$&vh rise=1 {window}")
+        names = []
+        for node, kind in switching:
+            names.append(f"tline{edge}_{len(names)}")
+            lines += measure(names[-1], f"when v(xdut.{node})=$&vh {kind}=last {window}")
+            nodes.add(f"xdut.{node}")
+        lines += latest(names, f"tsettled{edge}")
+        lines += [f"let margin = min(margin, twlen{edge} - tsettled{edge})"]
+        measured += 1
+    if not measured:
+        raise ValueError("no access of the bench switches EN or a row line, so the WLEN margin has nothing to measure")
+    lines += [f"echo wlen margin: taken on {measured} accesses that switch EN or a row line",
+              "let t_wlen_margin_ps = margin * 1e12"]
+    return lines, sorted(nodes)
+
+
 def write_drop(stimulus):
     """Control lines for the largest drop of VDDA below VDD over the cycles that write."""
     lines = ["let vdda_low = vd"]
@@ -347,9 +395,10 @@ def access(includes):
     stimulus.idle()
 
     measures, names = access_times([(fall, False), (rise, True)])
+    margin, margin_nodes = wlen_margin(stimulus)
     stop_ns = edge_ns(stimulus.edges) + 2
     body = [include("access_times.inc", measures + latest(names, "t_access") + precharge_gap(stimulus) +
-                    write_drop(stimulus), includes),
+                    write_drop(stimulus) + margin, includes),
             include("access_reads.inc", read_checks(stimulus, 15.0), includes),
             "let t_access_ns = t_access * 1e9"]
     lines = deck_head("SIBRA read access bench", stimulus, clock_source(stimulus.edges))
@@ -358,9 +407,9 @@ def access(includes):
     # Tighten the tolerance for the timing figure. At the default the access time reads
     # 4% longer (1.772 against 1.706 ns at typ, 1.08 V).
     lines += ["", ".options reltol=1e-4"]
-    save = ["CLK", "VDD", "xdut.PRE_N", "xdut.VDDA", f"xdut.WL{critical // 2}"] + OUTPUTS
-    lines += control(save, stop_ns, body, ["t_access_ns", "t_pre_gap_ps", "vdda_write_drop_mV", "errors"],
-                     step_ns=0.5)
+    save = ["CLK", "VDD", "xdut.PRE_N", "xdut.VDDA", f"xdut.WL{critical // 2}"] + margin_nodes + OUTPUTS
+    lines += control(save, stop_ns, body, ["t_access_ns", "t_pre_gap_ps", "vdda_write_drop_mV", "t_wlen_margin_ps",
+                                           "errors"], step_ns=0.5)
     return lines
 
 
