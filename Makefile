@@ -3,6 +3,7 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python3
+export FLOW_HOME ?= /opt/orfs/flow
 CORNER ?= typ
 MODE ?= retention
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
