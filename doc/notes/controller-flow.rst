@@ -6,7 +6,9 @@ OpenROAD-flow-scripts flow in ``$FLOW_HOME`` on its ihp-sg13g2 platform, from
 synthesis to the final report. The flow reads the RTL as it is when it runs and
 names no signal inside it, so a change to the sequencer needs no change here.
 The routed block is 104 x 104 um with its power ring, and holds 18 flip-flops,
-5 clock buffers and 38 port and repair buffers (1,397 um2 of cells).
+5 clock buffers, 2 dummy clock loads and 40 port and repair buffers (1,432 um2
+of cells). One of its outputs, CLK_WL, is a leaf of the clock tree that clocks
+the WLEN replica (doc/notes/wlen-clock-leaf.rst).
 
 You run it with ``make flow``, which calls ``bash flow/run_flow.sh``, or as the
 command bench ``flow`` of signoff/sibra.toml::
@@ -42,10 +44,11 @@ input drive               100 ohm on every input and CLK, as in the macro benche
 input delay, min          0.2 ns, where the macro benches launch the inputs
 input delay, max          10 ns, half the period for the microcontroller's launch
 output delay, max         outputs due 0.9 ns after CLK, the flip-flop and WLEN
-                          share of the access budget at slow
+                          share of the access budget at slow (not CLK_WL)
 output delay, min         0 ns, since WLEN has fallen with CLK before the edge
+                          (not CLK_WL)
 output load               50 fF on COL and WEN (wiring and eight slices),
-                          20 fF on the other outputs
+                          20 fF on the other outputs, CLK_WL included
 ========================  =======================================================
 
 Flow settings
@@ -62,11 +65,14 @@ setting                                   reason
 ``SETUP_SLACK_MARGIN = 0.05``             found: covers the 5% derate on the
                                           0.9 ns output paths
 ``HOLD_SLACK_MARGIN = 0.05``              covers the derate on the input hold paths
-``CTS_CLUSTER_SIZE = 8``                  the Liberty fanout limit of 8 binds the
+``CTS_ARGS``                              the stock arguments with the values below,
+                                          and ``-no_insertion_delay`` so that the
+                                          CLK_WL port buffer is a leaf sink
+``-sink_clustering_size 8``               the Liberty fanout limit of 8 binds the
                                           clock tree's leaves as well
-``CTS_BUF_DISTANCE = 100``                buffers along the root's wires, for the
+``-distance_between_buffers 100``         buffers along the root's wires, for the
                                           same limit
-``CTS_BUF_LIST = sg13g2_buf_8``           found: clock latency at slow 0.22 ns
+``-buf_list sg13g2_buf_8``                found: clock latency at slow 0.22 ns
                                           instead of 0.29 ns
 ``CORE_UTILIZATION = 20``                 found: at 30% the core is too narrow for
                                           the platform's TopMetal2 straps (PDN-0185)
@@ -143,13 +149,33 @@ that copy with the settings of run 3, not committed).
 Outputs against WLEN
 --------------------
 
-The routed tree delays the flip-flops against the WLEN replica, which is
-clocked from the CLK pin (signoff/pending, flow-clock-tree). With the derate,
-the address and EN reach the controller's ports 0.70 ns after CLK at slow and
-0.30 ns at fast (run 3). In the wake bench (``signoff sim signoff/sibra.toml
-wake``, periphery schematic, gate netlist without a tree) WLEN rose 0.796 ns
-after CLK at slow and 0.346 ns at fast (t_first_wlen_ns less 40 ns). The address thus
-leads WLEN by about 0.1 ns at slow and 0.05 ns at fast, less than the
-predecode that it must pass first. The SDC cannot close this race. WLEN must be
-clocked from a leaf of the tree, and the macro benches must then run the
-routed netlist.
+Before CLK_WL, the routed tree delayed the flip-flops against the WLEN
+replica, which was clocked from the CLK pin. With the derate, the address and
+EN reached the controller's ports 0.70 ns after CLK at slow and 0.30 ns at
+fast (run 3), while WLEN rose 0.796 ns after CLK at slow and 0.346 ns at fast
+in the wake bench (gate netlist without a tree). The address led WLEN by about
+0.1 ns, less than the predecode that it must pass first, and the SDC could not
+close this race.
+
+The replica is now clocked from CLK_WL, a leaf of the same tree, and the
+macro benches run the routed netlist. The access bench measures the margin of
+WLEN over EN and the predecoded row lines (row ``wlen_after_address``),
+306 ps at slow and 143 ps at fast. doc/notes/wlen-clock-leaf.rst gives every
+figure.
+
+With CLK_WL, ``bash flow/run_flow.sh`` gave these figures (48.7 s of CPU, the
+same on one and two threads):
+
+====================  ==========
+figure                value
+====================  ==========
+violations            0
+setup_slack_slow_ns   0.0265
+hold_slack_slow_ns    0.0868
+setup_slack_fast_ns   0.5246
+hold_slack_fast_ns    0.1489
+derate_pct            5.00
+====================  ==========
+
+The same script on commit 9d4322c, without CLK_WL, gave 0.0249 ns of setup
+slack at slow, against the 0.0444 ns of af5ff4b above.

@@ -1,0 +1,127 @@
+WLEN from a clock tree leaf
+===========================
+
+The wordline enable replica (cells/sibra_wlen) is clocked from CLK_WL, a
+controller output that leaves the controller's clock tree at a leaf, beside
+the flip-flops that launch the address and EN. The replica therefore starts
+when those flip-flops do, and its delay (a copy of clock-to-Q and the
+predecode) is counted from the same point as theirs. The macro benches run the
+controller as the flow routed it, clock tree and port buffers included.
+
+This closes review item R2.2. Before, the replica was clocked from the CLK
+pin while the flip-flops sat behind the tree, so the address and EN reached
+the controller's ports only about 0.1 ns ahead of WLEN at slow, less than the
+predecode that they must still pass.
+
+How CLK_WL is made
+------------------
+
+The RTL passes CLK to the output CLK_WL. The flow places a port buffer on that
+output while CLK is still one net, and the clock tree builder then takes the
+buffer's input as one of its sinks. The stock arguments of
+``clock_tree_synthesis`` put such a sink on a tree of its own, one level
+short of the flip-flops' tree, so flow/config.mk sets ``CTS_ARGS`` with
+``-no_insertion_delay`` added. In the routed controller CLK_WL is driven by a
+``sg13g2_buf_1`` from leaf net ``clknet_2_1__leaf_CLK``.
+
+=======================  ==============  ==============
+arrival after CLK        slow            fast
+=======================  ==============  ==============
+flip-flop clock pins     0.204-0.228 ns  0.093-0.104 ns
+CLK_WL                   0.38-0.42 ns    0.17-0.18 ns
+AR[4:1] and EN at ports  0.62-0.70 ns    0.27-0.30 ns
+=======================  ==============  ==============
+
+These arrivals come from OpenSTA on the routed database with its SPEF and the
+5% derate, as flow/final_timing.tcl loads them. The SDC keeps CLK_WL out of
+the output delays of the data outputs and loads it with 20 fF.
+
+Controller netlist in the macro benches
+---------------------------------------
+
+``make all`` runs the flow (``bash flow/run_flow.sh``, about 50 s of CPU)
+and converts its final Verilog into build/ctrl/sibra_ctrl_routed.spice with
+scripts/gates_to_spice.py, in the port order that spice/sibra_macro.sp
+connects. Note the following:
+
+* The final Verilog holds no filler, tap or decap cells, since the flow writes
+  it without physical-only cells. The converter would leave out any cell with
+  supply pins alone.
+* The clock tree's dummy loads (``clkload*``) have unconnected outputs. Each
+  gets a floating node of its own, with the output pins read from the kit's
+  LEF.
+* The wiring of the routed SPEF is left out. Only the cells' own
+  capacitance loads the controller's nets.
+
+signoff supplies every kit cell that the netlist names (13 of them now, among
+them ``sg13g2_buf_8`` of the tree and ``sg13g2_dfrbpq_2``), from the kit's
+schematic netlist, as it did for the synthesised gates.
+
+The model bench still reads the EN flip-flop of the synthesised gate netlist,
+build/ctrl/sibra_ctrl.spice, and the reset test the synthesised Verilog.
+
+WLEN margin
+-----------
+
+The access bench prints ``t_wlen_margin_ps``, judged by the row
+``wlen_after_address`` (at least 50 ps, every corner). For every access that
+switches EN or a predecoded row line, it takes the time from the last
+crossing of VDD/2 by EN and by each switching line (``pa0`` to ``pa3`` from
+A[2:1], ``db0`` to ``db3`` from A[4:3], the old line falling and the new one
+rising) to WLEN rising through VDD/2, and prints the shortest. An access in
+which nothing switches has no race and is not measured. The access bench has
+one such access, edge 1, which leaves row 0 for row 15 (all four address bits
+change) with EN rising. A measure that finds no crossing fails the run. The
+limit of 50 ps covers the flow's 5% derate on the 1 ns from CLK to WLEN at
+slow.
+
+Results
+-------
+
+Each run below is ``signoff sim signoff/sibra.toml BENCH --corner CORNER
+--out build/signoff/sim-BENCH-CORNER``, with the periphery as schematic, the
+controller as routed without its wiring, and the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - slow
+     - fast
+   * - wlen_after_address (t_wlen_margin_ps, at least 50 ps)
+     - 305.96 ps
+     - 142.83 ps
+   * - read_access (at 1.08 V, at most 4 ns)
+     - 2.5223 ns
+     - 1.5792 ns
+   * - header_ir_drop (at most 20 mV)
+     - 11.32 mV
+     - 15.842 mV
+   * - precharge_after_wordline (at least 100 ps)
+     - 438.76 ps
+     - 148.3 ps
+   * - wake (at most 60 ns)
+     - 42.63 ns
+     - 41.12 ns
+   * - wake_intact (0 bits)
+     - 0 bits
+     - 0 bits
+
+The access runs took 350 s (slow) and 324 s (fast) of CPU, the wake runs
+140 s and 126 s. The times below are taken from CLK crossing VDD/2 at the
+macro's pin (edge 1 of the access bench, edge 2 of the wake):
+
+======================================  ========  ========
+crossing of VDD/2                       slow      fast
+======================================  ========  ========
+EN rises                                0.545 ns  0.249 ns
+last row line (``pa0`` falls)           0.745 ns  0.338 ns
+WLEN rises, access bench                1.051 ns  0.481 ns
+WLEN rises, wake bench                  1.136 ns  0.502 ns
+WLEN rises before CLK_WL, wake bench    0.796 ns  0.346 ns
+======================================  ========  ========
+
+The last line is the earlier wake figure from doc/notes/controller-flow.rst.
+WLEN now rises 0.34 ns later at slow and 0.16 ns later at fast, which the
+access time carries. The README's read_access of 2.17 ns at slow comes from an
+earlier commit, so it is no like-for-like baseline for the 2.52 ns above.
