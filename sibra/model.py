@@ -20,7 +20,10 @@ ACCESS_DECK = ROOT / "benches" / "access.sp"
 STDCELLS = Path("ihp-sg13g2") / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
 SOURCES = [RTL, MODEL / "sibra_core.sv", MODEL / "sibra_model.sv"]
 
-CONTROLLER = "build/ctrl/sibra_ctrl.spice"
+CONTROLLER = "build/ctrl/sibra_ctrl_routed.spice"
+CONTROLLER_PORTS = (["CLK", "RST_N", "CS", "WE"] + [f"A{bit}" for bit in range(5)] + [f"D{bit}" for bit in range(8)]
+                    + ["SLEEP", "AR1", "AR2", "AR3", "AR4", "EN", "COL0", "COL1"] + [f"DW{bit}" for bit in range(8)]
+                    + ["WEN", "ISO", "RET", "READY", "CLK_WL", "VDD", "VSS"])
 PERIPHERY = ["build/cells/sibra_inv.spice", "build/cells/sibra_nand2.spice",
              "build/cells/sibra_wldrv.spice", "build/cells/sibra_wlen.spice", "build/cells/sibra_precharge.spice",
              "build/cells/sibra_wdrv_mux.spice", "build/cells/sibra_sa.spice", "build/cells/sibra_sadly.spice",
@@ -161,59 +164,36 @@ def array_instance(bitlines, wordlines, rail="VDD"):
 
 
 WORDLINES = [f"WL{row}" for row in range(ROWS)]
-KEPT_NETS = ("CLK", "RST_N", "VDD", "VSS", "EN")
-
-
-def enable_flip_flop(controller, stdcells):
-    """The instance line of the controller's flip-flop that drives EN, with its data input high.
-
-    A read that follows a read has EN high before and after its edge, so D is tied to VDD.
-    """
-    pins = {}
-    for line in Path(stdcells).read_text().splitlines():
+def controller(path):
+    """The routed controller's netlist, checked for the port order that the WLEN deck connects."""
+    for line in Path(path).read_text().splitlines():
         words = line.split()
-        if len(words) > 2 and words[0].lower() == ".subckt":
-            pins[words[1]] = words[2:]
-    for line in Path(controller).read_text().splitlines():
-        words = line.split()
-        if not words or words[0][0] not in "xX" or "EN" not in words[1:-1]:
-            continue
-        cell, nets = words[-1], words[1:-1]
-        if cell not in pins or len(pins[cell]) != len(nets):
-            raise ModelError(f"{Path(controller).name}: {cell} is not a standard cell with {len(nets)} pins")
-        connected = dict(zip(pins[cell], nets))
-        output = [pin for pin, net in connected.items() if net == "EN"]
-        if output != ["Q"] or "CLK" not in connected or "D" not in connected:
-            raise ModelError(f"{Path(controller).name}: EN comes from {cell} pin {', '.join(output)}, "
-                             "not from a flip-flop's Q")
-        for pin, net in connected.items():
-            if pin == "D":
-                connected[pin] = "VDD"
-            elif pin.startswith("Q") and pin != "Q":
-                connected[pin] = f"en_{pin.lower()}"
-            elif net not in KEPT_NETS:
-                raise ModelError(f"{Path(controller).name}: pin {pin} of the EN flip-flop is on {net}")
-        return f"xenable {' '.join(connected.values())} {cell}"
-    raise ModelError(f"{Path(controller).name}: no cell drives EN")
+        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == "sibra_ctrl":
+            if words[2:] != CONTROLLER_PORTS:
+                raise ModelError(f"{Path(path).name}: sibra_ctrl has the ports {' '.join(words[2:])}, "
+                                 f"not {' '.join(CONTROLLER_PORTS)}")
+            return path
+    raise ModelError(f"{Path(path).name} holds no sibra_ctrl")
 
 
 def wlen_deck(header, cells):
-    """Clock to WLEN through the controller's EN flip-flop and sibra_wlen, loaded as in the macro."""
+    """Clock to WLEN through the routed controller and sibra_wlen on its clock leaf, loaded as in the macro."""
     lines = head("SIBRA model block: clock to WLEN", header, cells, stdcells=True)
+    lines.insert(lines.index(""), f".include {controller(built(CONTROLLER))}")
 
-    # Drive the clock, the reset and the controller's outputs of a read of word 31
+    # Drive the clock, the reset and a read of word 31 at every edge
     lines += driven("CLK", f"pulse(0 {{vdd}} {FIRST_EDGE_S:.6e} {EDGE_S:.6e} {EDGE_S:.6e} "
                            f"{PERIOD_S / 2 - EDGE_S:.6e} {PERIOD_S:.6e})")
     lines += driven("RST_N", "pwl(0 0 0.4n 0 0.5n {vdd})")
-    for bit in range(1, 5):
-        lines += driven(f"AR{bit}", "{vdd}")
-    lines += driven("COL1", "{vdd}")
-    for name in ("COL0", "WEN", "ISO"):
+    for name in ["CS"] + [f"A{bit}" for bit in range(5)]:
+        lines += driven(name, "{vdd}")
+    for name in ["WE", "SLEEP"] + [f"D{bit}" for bit in range(BITS)]:
         lines += driven(name, "0")
 
-    # The controller's other flip-flops add about 2 fF each to CLK behind the 100 ohm source, a few
-    # ps, and cost three quarters of the deck's CPU time, so the EN flip-flop stands alone.
-    lines += [enable_flip_flop(built(CONTROLLER), kit_stdcells()), "xwlen CLK EN ISO WLEN PRE_N VDD VSS sibra_wlen"]
+    # The whole controller runs, so that EN and WLEN start from its clock tree as in the macro
+    ports = CONTROLLER_PORTS
+    lines += ["xctrl " + " ".join(ports[:25]), "+ " + " ".join(ports[25:]) + " sibra_ctrl",
+              "xwlen CLK_WL EN ISO WLEN PRE_N VDD VSS sibra_wlen"]
 
     # Load WLEN with its next stages: the decoder, the SAE chain and the write-enable NAND2 of each
     # write driver, which has the sizes and input order of sibra_nand2. PRE_N does not feed WLEN and
@@ -224,8 +204,9 @@ def wlen_deck(header, cells):
     lines += [f"cwl{row} WL{row} VSS 30f" for row in range(ROWS)]
     lines += [f"c{name.lower()} {name} VSS {value}" for name, value in WIRES.items()]
 
-    # Time edge 1, a read that follows the read of edge 0
-    edge = FIRST_EDGE_S + PERIOD_S
+    # Time edge 2, a read that follows the read of edge 1. Edge 0 raises READY, so EN first rises at
+    # edge 1.
+    edge = FIRST_EDGE_S + 2 * PERIOD_S
     return "\n".join(lines) + tail(wlen_measures(edge), edge + 1.2e-9, max_step_s=50e-12,
                                    save=("CLK", "WLEN", "EN", "VDD"))
 

@@ -188,25 +188,23 @@ STDCELLS = """.subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
 """
 
 
-@pytest.mark.parametrize("line, expected", [
-    ("X_14_ EN CLK _00_ RST_N VDD VSS sg13g2_dfrbpq_1", "xenable EN CLK VDD RST_N VDD VSS sg13g2_dfrbpq_1"),
-    ("X_14_ EN _07_ CLK _00_ RST_N VDD VSS sg13g2_dfrbp_1", "xenable EN en_q_n CLK VDD RST_N VDD VSS sg13g2_dfrbp_1"),
+def test_routed_controller_with_its_ports_is_taken(tmp_path):
+    path = tmp_path / "ctrl.spice"
+    path.write_text(f"* routed\n.subckt sibra_ctrl {' '.join(model.CONTROLLER_PORTS)}\n.ends sibra_ctrl\n")
+    assert model.controller(path) == path
+
+
+@pytest.mark.parametrize("text", [
+    ".subckt sibra_ctrl CLK RST_N CS WE\n.ends\n",
+    ".subckt other_ctrl CLK\n.ends\n",
+    "",
 ])
-def test_enable_flip_flop_is_found(tmp_path, line, expected):
-    (tmp_path / "cells.spice").write_text(STDCELLS)
-    (tmp_path / "ctrl.spice").write_text(f".subckt sibra_ctrl CLK EN\nX_06_ _04_ WE VDD VSS sg13g2_inv_1\n{line}\n.ends\n")
-    assert model.enable_flip_flop(tmp_path / "ctrl.spice", tmp_path / "cells.spice") == expected
-
-
-@pytest.mark.parametrize("line", ["X_14_ EN CLK _00_ VDD VSS sg13g2_and2_1",
-                                  "X_14_ EN CLK _00_ _09_ VDD VSS sg13g2_dfrbpq_1",
-                                  "X_14_ ENABLE CLK _00_ RST_N VDD VSS sg13g2_dfrbpq_1"])
-def test_enable_from_anything_else_fails(tmp_path, line):
-    """EN from a gate, a flip-flop whose reset is a logic net, or no EN at all."""
-    (tmp_path / "cells.spice").write_text(STDCELLS)
-    (tmp_path / "ctrl.spice").write_text(f".subckt sibra_ctrl CLK EN\n{line}\n.ends\n")
-    with pytest.raises(model.ModelError):
-        model.enable_flip_flop(tmp_path / "ctrl.spice", tmp_path / "cells.spice")
+def test_controller_in_another_port_order_fails(tmp_path, text):
+    """A controller without CLK_WL, another subcircuit, or an empty file."""
+    path = tmp_path / "ctrl.spice"
+    path.write_text(text)
+    with pytest.raises(model.ModelError, match="sibra_ctrl"):
+        model.controller(path)
 
 
 def test_access_deck_takes_the_corner_cells(tmp_path, monkeypatch):

@@ -60,11 +60,12 @@ build/signoff/sim-model/spec/model/typ/.
      - block run
      - typ
    * - ``T_WLEN_NS``
-     - the controller's EN flip-flop (the kit cell of its gate netlist) and
-       sibra_wlen, WLEN loaded by the decoder, the SAE chain, the eight
-       write-enable gates and its wire; CLK 50% to WLEN 50% on a read that
-       follows a read
-     - 0.469 ns
+     - the routed controller with its clock tree
+       (build/ctrl/sibra_ctrl_routed.spice) and sibra_wlen on its clock leaf
+       CLK_WL, WLEN loaded by the decoder, the SAE chain, the eight
+       write-enable gates and its wire; CLK 50% at the pin to WLEN 50% on a
+       read that follows a read
+     - 0.669 ns
    * - ``T_WL_NS``
      - sibra_rowdec with the extracted array on its wordlines, WLEN with the
        edge of the block above (155 ps); WLEN 50% to WL15 50%
@@ -182,6 +183,13 @@ The run took 392 s of CPU on one thread: 39 s of block decks, 22 s of
 critical-charge bisections, 330 s for the transistor access deck, and under
 a second in Icarus. Two earlier runs of the bench took 339 and 359 s, with
 another job loading the same machine.
+
+Once WLEN was clocked from the controller's clock tree
+(doc/notes/wlen-clock-leaf.rst), ``signoff sim signoff/sibra.toml model
+--corner typ --out build/signoff/sim-model-typ`` gave ``T_WLEN_NS`` =
+0.669 ns and a read access of 1.577 ns in the model against 1.561 ns in the
+transistors, an error of 1.055%, in 361 s of CPU. The other parameters
+and the critical charges did not change.
 
 Limits
 ------
