@@ -57,8 +57,9 @@ signoff supplies every kit cell that the netlist names (13 of them now, among
 them ``sg13g2_buf_8`` of the tree and ``sg13g2_dfrbpq_2``), from the kit's
 schematic netlist, as it did for the synthesised gates.
 
-The model bench still reads the EN flip-flop of the synthesised gate netlist,
-build/ctrl/sibra_ctrl.spice, and the reset test the synthesised Verilog.
+The model bench times ``T_WLEN_NS`` on the same routed controller, with
+sibra_wlen on CLK_WL (doc/notes/model.rst). The reset test still simulates
+the synthesised Verilog, build/ctrl/sibra_ctrl_gates.v.
 
 WLEN margin
 -----------
@@ -106,6 +107,12 @@ controller as routed without its wiring, and the extracted array.
    * - wake_intact (0 bits)
      - 0 bits
      - 0 bits
+
+At typ the model bench's own run of the access deck (1.2 V) gave a margin of
+190.90 ps. At sf and fs, ``signoff sim signoff/sibra.toml access --corner sf --at
+vdd=1.08`` (and the same at fs) gave a margin of 239.54 ps and 253.52 ps,
+read_access of 1.9837 ns and 2.0111 ns, header_ir_drop of 9.775 mV and
+12.871 mV, and precharge_after_wordline of 317.33 ps and 353.49 ps.
 
 The access runs took 350 s (slow) and 324 s (fast) of CPU, the wake runs
 140 s and 126 s. The times below are taken from CLK crossing VDD/2 at the
