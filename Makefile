@@ -62,14 +62,11 @@ leak-array-preload: build/benches/checkerboard_ic.sp
 build/benches/checkerboard_ic.sp: scripts/type_checkerboard.py scripts/type_benches.py
 	$(PYTHON) scripts/type_checkerboard.py --out $@
 
-# Synthesise the controller and turn its gates into SPICE
-ctrl: build/ctrl/sibra_ctrl.spice build/ctrl/sibra_ctrl_routed.spice
+# Build the controller: its synthesised gates for the reset test, its routed netlist for the macro benches
+ctrl: build/ctrl/sibra_ctrl_gates.v build/ctrl/sibra_ctrl_routed.spice
 
 build/ctrl/sibra_ctrl_gates.v: rtl/sibra_ctrl.sv scripts/synth_ctrl.tcl
 	yosys -q -c scripts/synth_ctrl.tcl
-
-build/ctrl/sibra_ctrl.spice: build/ctrl/sibra_ctrl_gates.v scripts/gates_to_spice.py
-	$(PYTHON) scripts/gates_to_spice.py $< $@
 
 # Place and route the controller and turn its final netlist into SPICE for the macro benches
 # The final netlist holds the clock tree and the flow's buffers. The flow writes it without
