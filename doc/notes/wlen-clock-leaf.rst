@@ -32,8 +32,9 @@ CLK_WL                   0.38-0.42 ns    0.17-0.18 ns
 AR[4:1] and EN at ports  0.62-0.70 ns    0.27-0.30 ns
 =======================  ==============  ==============
 
-These arrivals come from OpenSTA on the routed database with its SPEF and the
-5% derate, as flow/final_timing.tcl loads them. The SDC keeps CLK_WL out of
+These arrivals come from an OpenROAD session that loads the routed database,
+its SPEF and the 5% derate as flow/final_timing.tcl does, at each corner's
+Liberty. The SDC keeps CLK_WL out of
 the output delays of the data outputs and loads it with 20 fF.
 
 Controller netlist in the macro benches
@@ -70,9 +71,9 @@ switches EN or a predecoded row line, it takes the time from the last
 crossing of VDD/2 by EN and by each switching line (``pa0`` to ``pa3`` from
 A[2:1], ``db0`` to ``db3`` from A[4:3], the old line falling and the new one
 rising) to WLEN rising through VDD/2, and prints the shortest. An access in
-which nothing switches has no race and is not measured. The access bench has
-one such access, edge 1, which leaves row 0 for row 15 (all four address bits
-change) with EN rising. A measure that finds no crossing fails the run. The
+which nothing switches has no race and is not measured. In the access bench
+only edge 1 switches any of them: it leaves row 0 for row 15 (all four address
+bits change) with EN rising. A measure that finds no crossing fails the run. The
 limit of 50 ps covers the flow's 5% derate on the 1 ns from CLK to WLEN at
 slow.
 
