@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: all cells layout plots doc-plots leak-array-preload benches typed ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
+.PHONY: read-plot all cells layout plots doc-plots leak-array-preload benches typed ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
 
 all: cells ctrl layout plots leak-array-preload benches typed test-cases
 
@@ -70,7 +70,8 @@ build/ctrl/sibra_ctrl_gates.v: rtl/sibra_ctrl.sv scripts/synth_ctrl.tcl
 
 # Place and route the controller and turn its final netlist into SPICE for the macro benches
 # The final netlist holds the clock tree and the flow's buffers. The flow writes it without
-# filler, tap and decap cells, which have supply pins alone; the wiring of the SPEF is left out.
+# filler, tap and decap cells, which have supply pins alone. Each net's wiring capacitance from
+# the SPEF is lumped to VSS; its wire resistance, about 40 ohm a segment, is left out.
 # The port order is the one that spice/sibra_macro.sp connects.
 CTRL_PORTS := CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP AR1 AR2 AR3 AR4 EN COL0 COL1 \
   DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 WEN ISO RET READY CLK_WL
@@ -80,9 +81,10 @@ build/ctrl/sibra_ctrl_routed.v: $(FLOW_INPUTS)
 	bash flow/run_flow.sh
 	@mkdir -p build/ctrl
 	cp build/flow/results/ihp-sg13g2/sibra_ctrl/base/6_final.v $@
+	cp build/flow/results/ihp-sg13g2/sibra_ctrl/base/6_final.spef build/ctrl/sibra_ctrl_routed.spef
 
 build/ctrl/sibra_ctrl_routed.spice: build/ctrl/sibra_ctrl_routed.v scripts/gates_to_spice.py
-	$(PYTHON) scripts/gates_to_spice.py --ports "$(CTRL_PORTS)" $< $@
+	$(PYTHON) scripts/gates_to_spice.py --ports "$(CTRL_PORTS)" --spef build/ctrl/sibra_ctrl_routed.spef $< $@
 
 # Critical charge, offset sweep and rate estimate
 qcrit: build/extracted/sibra_bitcell.spice
@@ -231,6 +233,14 @@ ctrl-reset: build/ctrl/sibra_ctrl_gates.v benches/ctrl_reset.sv benches/ctrl_res
 	@mkdir -p build/ctrl/reset
 	set -o pipefail; $(PYTHON) benches/ctrl_reset.py --out build/ctrl/reset | tee build/ctrl/reset/ctrl_reset.log
 	grep -qx 'unknown_outputs = 0' build/ctrl/reset/ctrl_reset.log
+
+# Read of word 31 at typ for the datasheet: the access bench's rising read at edge 8 (170 ns)
+read-plot: all
+	signoff sim signoff/sibra.toml access --corner typ --out build/signoff/read-plot
+	@mkdir -p build/plots
+	$(PYTHON) scripts/plot_read.py build/signoff/read-plot/spec/access/typ/access_wave.txt build/plots/read_typ.png \
+	  --start-ns 169 --stop-ns 174 --title "read of word 31 after word 30 read 0x00, typ, 1.2 V, 27 C"
+	cp build/plots/read_typ.png doc/plots/read_typ.png
 
 # Controller through the stock OpenROAD flow, timed at slow and fast
 .PHONY: flow

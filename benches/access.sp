@@ -85,7 +85,7 @@ rsleep sleep_src SLEEP 100
 
 .control
 set num_threads=1
-save CLK VDD xdut.PRE_N xdut.VDDA xdut.WL15 xdut.EN xdut.WLEN xdut.xdec.db0 xdut.xdec.db3 xdut.xdec.pa0 xdut.xdec.pa3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7
+save CLK VDD xdut.PRE_N xdut.VDDA xdut.WL15 xdut.EN xdut.WLEN xdut.xdec.db0 xdut.xdec.db3 xdut.xdec.pa0 xdut.xdec.pa3 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 xdut.BL15 xdut.BLB15 xdut.xslice7.DL xdut.xslice7.DLB xdut.SAE
 tran 0.5n 212n 0 0.5n uic
 let vd = v(VDD)[0]
 let vh = vd / 2
@@ -95,9 +95,12 @@ let fails = 0
 .include ../build/benches/access_reads.inc
 let t_access_ns = t_access * 1e9
 
+* keep the waves of the read path for the datasheet's read plot
+wrdata access_wave.txt v(CLK) v(xdut.WLEN) v(xdut.WL15) v(xdut.BL15) v(xdut.BLB15) v(xdut.xslice7.DL) v(xdut.xslice7.DLB) v(xdut.SAE) v(Q7)
+
 * print the figures only if every measure found its value
 if fails eq 0
-  print t_access_ns t_pre_gap_ps vdda_write_drop_mV t_wlen_margin_ps errors
+  print t_access_ns t_pre_gap_ps vdda_write_drop_mV t_wlen_margin_ps wlen_idle_peak_mV errors
 else
   echo error: $&fails measures found nothing so no figure is printed
 end

@@ -113,7 +113,7 @@ Second review
 
 Three more cases were worked through the plan. R2.1 and R2.3 were run on
 the first cut. R2.2 was run once the controller went through the flow: the
-routed controller misses it, and it stays open.
+routed controller missed it, and the fix below closes it.
 
 .. list-table::
    :header-rows: 1
@@ -144,14 +144,18 @@ routed controller misses it, and it stays open.
        old EN for the tree delay plus clock-to-Q, so WLEN can pulse while the
        address moves.
      - serious
-     - The macro benches must use the routed netlist with its clock tree,
-       and WLEN must be clocked from a leaf of that tree brought out as a
-       controller port. Not done yet.
-     - ``signoff sim signoff/sibra.toml flow`` and the wake bench: the
-       address and EN reach the routed controller's ports 0.70 ns after CLK
-       at slow, WLEN rises 0.796 ns after CLK, so the address leads WLEN by
-       about 0.1 ns, less than the predecode (doc/notes/controller-flow.rst).
-       Open (signoff/pending, flow-clock-tree).
+     - WLEN is clocked from CLK_WL, a leaf of the controller's clock tree
+       (the port buffer is a tree sink with ``-no_insertion_delay``), and
+       the macro benches run the routed netlist with the wiring capacitance
+       of its SPEF.
+     - Before the fix, the address and EN reached the routed controller's
+       ports 0.70 ns after CLK at slow while WLEN rose 0.796 ns after CLK
+       (doc/notes/controller-flow.rst). Now rows wlen_after_address (WLEN
+       at least 50 ps after EN and the switching row lines; 299.39 ps at
+       slow and 139.84 ps at fast with the wiring, ``signoff sim
+       signoff/sibra.toml access``) and wlen_idle (WLEN at most 300 mV in
+       the cycle without an access after an access, the address moving),
+       at every corner in CI. Fixed.
    * - R2.3
      - read_mc judged only Q, so a weak cell that refuses a write, flips
        after SAE while the wordline stays high, or a half-selected neighbour

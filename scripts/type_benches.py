@@ -337,6 +337,24 @@ def wlen_margin(stimulus):
     return lines, sorted(nodes)
 
 
+def wlen_idle(stimulus):
+    """Control lines for the highest WLEN over the cycles without an access that follow one.
+
+    EN falls at such an edge a clock-to-Q behind the tree, while the row address may move, so a
+    late EN would let WLEN pulse onto a moving row (second review, R2.2).
+    """
+    accessed = {edge for edge, _ in stimulus.accesses}
+    edges = [edge for edge in range(1, stimulus.edges) if edge - 1 in accessed and edge not in accessed]
+    if not edges:
+        raise ValueError("no cycle without an access follows an access, so WLEN has no idle cycle to watch")
+    lines = ["let wlen_idle = 0"]
+    for edge in edges:
+        window = f"from={edge_ns(edge):.12g}n to={edge_ns(edge) + PERIOD_NS:.12g}n"
+        lines += measure(f"wlen_max{edge}", f"max v(xdut.WLEN) {window}")
+        lines += [f"let wlen_idle = max(wlen_idle, wlen_max{edge})"]
+    return lines + ["let wlen_idle_peak_mV = 1000 * wlen_idle"]
+
+
 def write_drop(stimulus):
     """Control lines for the largest drop of VDDA below VDD over the cycles that write."""
     lines = ["let vdda_low = vd"]
@@ -378,6 +396,11 @@ def pattern(includes):
     return lines
 
 
+# read path of bit 7 of word 31: row 15, the far column of the last slice
+WAVE = ["CLK", "xdut.WLEN", "xdut.WL15", "xdut.BL15", "xdut.BLB15", "xdut.xslice7.DL", "xdut.xslice7.DLB",
+        "xdut.SAE", "Q7"]
+
+
 def access(includes):
     stimulus = Stimulus()
     stimulus.idle()
@@ -398,9 +421,11 @@ def access(includes):
     margin, margin_nodes = wlen_margin(stimulus)
     stop_ns = edge_ns(stimulus.edges) + 2
     body = [include("access_times.inc", measures + latest(names, "t_access") + precharge_gap(stimulus) +
-                    write_drop(stimulus) + margin, includes),
+                    write_drop(stimulus) + margin + wlen_idle(stimulus), includes),
             include("access_reads.inc", read_checks(stimulus, 15.0), includes),
-            "let t_access_ns = t_access * 1e9"]
+            "let t_access_ns = t_access * 1e9",
+            "", "* keep the waves of the read path for the datasheet's read plot",
+            "wrdata access_wave.txt " + " ".join(f"v({node})" for node in WAVE)]
     lines = deck_head("SIBRA read access bench", stimulus, clock_source(stimulus.edges))
     lines += ["", "* checkerboard preloaded", include("checkerboard.inc", preload(), includes)]
 
@@ -408,8 +433,9 @@ def access(includes):
     # 4% longer (1.772 against 1.706 ns at typ, 1.08 V).
     lines += ["", ".options reltol=1e-4"]
     save = ["CLK", "VDD", "xdut.PRE_N", "xdut.VDDA", f"xdut.WL{critical // 2}"] + margin_nodes + OUTPUTS
+    save += [node for node in WAVE if node not in save]
     lines += control(save, stop_ns, body, ["t_access_ns", "t_pre_gap_ps", "vdda_write_drop_mV", "t_wlen_margin_ps",
-                                           "errors"], step_ns=0.5)
+                                           "wlen_idle_peak_mV", "errors"], step_ns=0.5)
     return lines
 
 

@@ -127,3 +127,67 @@ def test_open_output_without_directions_is_refused():
 def test_wrong_port_order_is_refused(order, message):
     with pytest.raises(gates_to_spice.NetlistError, match=message):
         gates_to_spice.convert(ROUTED, ROUTED_CELLS, outputs=OUTPUTS, order=order)
+
+
+# the wiring of the routed example, as OpenROAD writes it, with a bus bit and an escaped name
+SPEF = r"""*SPEF "ieee 1481-1999"
+*C_UNIT 1 PF
+
+*NAME_MAP
+*1 leaf
+*2 CLK_WL
+*3 next\[0\]
+
+*PORTS
+CLK_WL O
+
+*D_NET *1 0.0042
+*CONN
+*I *7:A I *D sg13g2_buf_1
+*CAP
+1 *7:A 0.0042
+*END
+
+*D_NET *2 0.0015
+*END
+
+*D_NET *3 0.0007
+*END
+
+*D_NET Q[1] 0.002
+*END
+"""
+
+
+def test_wiring_by_net():
+    """Capacitance by net, with the name map, a bus bit and an escaped single-bit name."""
+    wiring = gates_to_spice.read_wiring(SPEF)
+    assert wiring == {"leaf": 0.0042, "CLK_WL": 0.0015, "next[0]": 0.0007, ("Q", 1): 0.002}
+
+
+def test_wiring_lumped_to_vss():
+    """Each net's wiring becomes one capacitor in fF, and the cell count leaves them out."""
+    wiring = {"leaf": 0.0042, "CLK_WL": 0.0015}
+    spice, count = gates_to_spice.convert(ROUTED, ROUTED_CELLS, outputs=OUTPUTS, wiring=wiring)
+    print(spice)
+    assert count == 4
+    assert "Cwire_leaf leaf VSS 4.2f" in spice
+    assert "Cwire_CLK_WL CLK_WL VSS 1.5f" in spice
+
+
+def test_wiring_of_an_unknown_net_is_refused():
+    with pytest.raises(gates_to_spice.NetlistError, match="not declared"):
+        gates_to_spice.convert(ROUTED, ROUTED_CELLS, outputs=OUTPUTS, wiring={"other": 0.001})
+
+
+@pytest.mark.parametrize("text, message", [
+    (SPEF.replace("*D_NET *1 0.0042", "*D_NET *1 4.2fF"), "not a number"),
+    (SPEF.replace("*D_NET *2 0.0015", "*D_NET *9 0.0015"), r"\*9 is not in the name map"),
+    (SPEF.replace("*D_NET *2 0.0015", "*D_NET *1 0.0015"), "given twice"),
+    (SPEF.replace("*D_NET *1 0.0042", "*D_NET *1 -0.0042"), "negative"),
+    (SPEF.replace("*D_NET *1 0.0042", "*D_NET *1"), "cannot read"),
+    ("*SPEF\n*NAME_MAP\n*1 leaf\n", "no \\*D_NET"),
+])
+def test_garbled_wiring_is_refused(text, message):
+    with pytest.raises(gates_to_spice.NetlistError, match=message):
+        gates_to_spice.read_wiring(text)

@@ -91,3 +91,31 @@ def test_missing_crossing_voids_the_figure(tmp_path):
     output = run(tmp_path, deck(lines, crossings))
     assert not re.search(r"^t_wlen_margin_ps\s*=", output, re.M)
     assert "error: 1 measures found nothing" in output
+
+
+def test_idle_edges_follow_an_access():
+    """Only the cycle after the read watches WLEN: edge 3 follows the read at edge 2."""
+    stimulus = write_then_read()
+    stimulus.idle()
+    stimulus.idle()
+    lines = type_benches.wlen_idle(stimulus)
+    assert any("from=70n to=90n" in line for line in lines)
+    assert not any("from=90n" in line for line in lines)
+    with pytest.raises(ValueError, match="no idle cycle"):
+        type_benches.wlen_idle(write_then_read())
+
+
+def test_idle_peak_known_answer(tmp_path):
+    """A 0.25 V glitch on WLEN at 75 ns reads 250 mV; the access pulse before it is outside the window."""
+    stimulus = write_then_read()
+    stimulus.idle()
+    lines = type_benches.wlen_idle(stimulus)
+    text = "\n".join(["WLEN idle measure test", ".subckt macro VSS",
+                      "vwlen WLEN VSS pwl(0 0 51n 0 51.1n 1.2 59n 1.2 59.1n 0 75n 0 75.2n 0.25 75.4n 0)",
+                      ".ends", "xdut 0 macro", "", ".control", "set num_threads=1", "tran 10p 95n",
+                      "let fails = 0", *lines, "if fails eq 0", "  print wlen_idle_peak_mV", "else",
+                      "  echo error: $&fails measures found nothing", "end", ".endc", ".end", ""])
+    output = run(tmp_path, text)
+    values = re.findall(r"^wlen_idle_peak_mv\s*=\s*(\S+)", output, re.M | re.I)
+    assert len(values) == 1
+    assert float(values[0]) == pytest.approx(250, abs=2)

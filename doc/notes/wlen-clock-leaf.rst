@@ -51,8 +51,10 @@ connects. Note the following:
 * The clock tree's dummy loads (``clkload*``) have unconnected outputs. Each
   gets a floating node of its own, with the output pins read from the kit's
   LEF.
-* The wiring of the routed SPEF is left out. Only the cells' own
-  capacitance loads the controller's nets.
+* The wiring capacitance of each net in the routed SPEF (6_final.spef, 90
+  nets, 239 fF in all, at most 11.2 fF on one net) is lumped to VSS on that
+  net. Its wire resistance, about 40 ohm a segment, is left out, since it
+  adds well under 1 ps to any net.
 
 signoff supplies every kit cell that the netlist names (13 of them now, among
 them ``sg13g2_buf_8`` of the tree and ``sg13g2_dfrbpq_2``), from the kit's
@@ -82,7 +84,8 @@ Results
 
 Each run below is ``signoff sim signoff/sibra.toml BENCH --corner CORNER
 --out build/signoff/sim-BENCH-CORNER``, with the periphery as schematic, the
-controller as routed without its wiring, and the extracted array.
+controller as routed, and the extracted array. The first two columns are the
+controller without its SPEF wiring, the last two with it.
 
 .. list-table::
    :header-rows: 1
@@ -90,32 +93,46 @@ controller as routed without its wiring, and the extracted array.
    * - row
      - slow
      - fast
+     - slow, wiring
+     - fast, wiring
    * - wlen_after_address (t_wlen_margin_ps, at least 50 ps)
      - 305.96 ps
      - 142.83 ps
+     - 299.39 ps
+     - 139.84 ps
    * - read_access (at 1.08 V, at most 4 ns)
      - 2.5223 ns
      - 1.5792 ns
+     - 2.5546 ns
+     - 1.5995 ns
    * - header_ir_drop (at most 20 mV)
      - 11.32 mV
      - 15.842 mV
+     - 11.349 mV
+     - 15.855 mV
    * - precharge_after_wordline (at least 100 ps)
      - 438.76 ps
      - 148.3 ps
+     - 438.7 ps
+     - 148.35 ps
    * - wake (at most 60 ns)
      - 42.63 ns
      - 41.12 ns
+     - 42.68 ns
+     - 41.13 ns
    * - wake_intact (0 bits)
      - 0 bits
      - 0 bits
+     - 0 bits
+     - 0 bits
 
-At typ the model bench's own run of the access deck (1.2 V) gave a margin of
+With the wiring, wake_vdda_retention was 2.26 mV at slow and 0.063 mV at fast. At typ the model bench's own run of the access deck (1.2 V) gave a margin of
 190.90 ps. At sf and fs, ``signoff sim signoff/sibra.toml access --corner sf --at
 vdd=1.08`` (and the same at fs) gave a margin of 239.54 ps and 253.52 ps,
 read_access of 1.9837 ns and 2.0111 ns, header_ir_drop of 9.775 mV and
 12.871 mV, and precharge_after_wordline of 317.33 ps and 353.49 ps.
 
-The access runs took 350 s (slow) and 324 s (fast) of CPU, the wake runs
+The figures at typ, sf and fs are without the wiring. The access runs took 350 s (slow) and 324 s (fast) of CPU, the wake runs
 140 s and 126 s. The times below are taken from CLK crossing VDD/2 at the
 macro's pin (edge 1 of the access bench, edge 2 of the wake):
 

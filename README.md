@@ -125,7 +125,7 @@ signoff check, so their item stays listed.
 | CS, WE | in | access this cycle; write when WE is high |
 | A[4:0] | in | word address: A[4:1] selects the row, A[0] the column of each bit pair |
 | D[7:0] | in | write data |
-| Q[7:0] | out | read data, held until the next read |
+| Q[7:0] | out | read data, held until the next read; undefined until the first read after power-up |
 | SLEEP | in | high requests retention, low requests wake |
 | READY | out | high when accesses are accepted |
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -151,16 +151,16 @@ registered from the value of READY before the edge. RST_N acts like a wake: RET 
 high at the first edge after its release. CLK may stop in retention and must run again
 before SLEEP falls.
 
-The rules that the pending flow must keep are in signoff/pending. When the controller goes
-through the place-and-route flow, its clock tree delays the flip-flops against the WLEN
-replica, which is clocked from the CLK pin. The macro benches must then use the routed
-netlist with its tree, and WLEN must be clocked from a leaf of that tree.
+The macro benches run the controller as the flow routed it, with its clock tree and the
+wiring capacitance of its SPEF. The WLEN replica is clocked from CLK_WL, a leaf of that tree,
+so it starts together with the flip-flops that launch the address and EN
+(doc/notes/wlen-clock-leaf.rst).
 
 ## Commands
 
 | command | what it does |
 |---|---|
-| `make` | netlists the xschem cells, maps the controller to kit standard cells, draws the bit cell and array, types the bench include files and the test logs |
+| `make` | netlists the xschem cells, places and routes the controller with the OpenROAD flow and converts its final netlist (clock tree and wiring capacitance) to SPICE, draws the bit cell and array, types the bench include files and the test logs |
 | `make layout`, `make doc-plots` | draws build/layout/sibra_bitcell.gds and sibra_array.gds in Magic; copies the plots of both layouts and of the offset sweep at typ into doc/plots |
 | `make lub [LUB_GDS=...]` | the project's LU.b check on the drawn array |
 | `make qcrit MODE=active\|retention CORNER=typ` | critical charge of each node and state on the extracted cell, worst case named |
@@ -174,7 +174,12 @@ netlist with its tree, and WLEN must be clocked from a leaf of that tree.
 | `make test` | pytest suite of the measurement code |
 | `make ctrl-tb` | logic bench of the controller RTL with the model as its array, through `signoff sim` (doc/notes/logic-bench.rst) |
 | `make check` | what CI runs |
-| `make model-check` | not built yet; says so and fails |
+| `make flow` | the controller through the stock OpenROAD flow, timed at slow and fast with a 5% derate (doc/notes/controller-flow.rst) |
+| `make ctrl-reset` | the reset test of the controller RTL and gate netlist in Icarus |
+| `make ctrl-equiv` | the sequencer against the previous RTL in lockstep and by proof, outside CI (doc/notes/sequencer.rst) |
+| `make model-check` | the model bench at typ: block runs, the model in Icarus, the transistor access deck (doc/notes/model.rst) |
+| `make strikes [MODEL_RUN=...]` | strike campaign on the model of one model run, outside CI (doc/notes/model-strikes.rst) |
+| `make read-plot` | the access bench at typ and the plot of its read of word 31, doc/plots/read_typ.png |
 
 ## Files
 
@@ -184,8 +189,10 @@ netlist with its tree, and WLEN must be clocked from a leaf of that tree.
 | layout/ | Magic Tcl scripts of the bit cell tile and the 16 x 16 array |
 | spice/ | row decoder, bit slice, array (typed out by scripts/gen_array.py), macro |
 | rtl/ | controller SystemVerilog |
+| flow/ | OpenROAD flow settings, constraints and the script that runs and times it |
+| model/ | real-number SystemVerilog model of the macro core and its testbenches |
 | benches/ | ngspice decks; the macro decks are typed out by scripts/type_benches.py, their preload and check lists into build/benches |
-| sibra/ | measurement code: ngspice runner, critical charge, offset sweep, rate, hold SNM, power-up |
+| sibra/ | measurement code: ngspice runner, critical charge, offset sweep, rate, hold SNM, power-up, model parameters, strike campaigns |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | pytest suite; tests/cases holds the project's own test inputs, tests/faults the planted faults |
-| doc/ | design review, design notes, plots |
+| doc/ | datasheet, design review, design notes, plots |
