@@ -267,10 +267,10 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - CI ran 32 to 65 minutes on 8 cores, set by the pattern bench.
      - moderate
      - Shorter benches before new ones; each bench's CPU is recorded.
-     - CI's own time, in the README. Open: ``bash .ci/run`` on 7295e74 ran
-       59.8 minutes with the extracted array, pattern 1762 to 2098 s a
-       corner, and the pattern bench was not shortened (signoff/pending,
-       pattern-cpu).
+     - CI's own time, in the README. Open: ``bash .ci/run`` ran 44.5
+       minutes on 9d4322c and 68 minutes on 7f5b901, once the macro
+       benches ran the routed controller (pattern 1880 to 2248 s a corner)
+       and four planted faults ran (1084 s) (signoff/pending, ci-time).
    * - FC11
      - No row held the read split at SAE, and a sense chain two stages
        short still leaves about 80 mV.
@@ -278,3 +278,40 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - read_mc takes its wire loads from the drawn tile.
      - Row read_split: split at SAE at least 100 mV in every read_mc sample
        at every corner. Fixed.
+
+Changes after the drawn core
+----------------------------
+
+Two changes to the architecture came from runs on the extracted array. The last column names
+the runs that cover each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - With the drawn array, header_ir_drop read 20.6 to 24.1 mV at every
+       corner (CI run of 7295e74). The header bench drives eight bitlines
+       from ideal 0.1 ns sources that couple through 12 fF of bitline to
+       VDDA; the macro's own writes dropped VDDA by 21.1 mV at fast with
+       the 40 um header.
+     - moderate
+     - The VDD header is 60 um with its driver widened in step, and the
+       row takes the drop over the macro's writes in the access deck.
+       More decoupling was tried and dropped (doc/notes/vdda-write-drop.rst).
+     - Row header_ir_drop, 15.9 mV at fast in the CI run of 7f5b901. The
+       header rows and wake_vdda_retention (2.26 mV at slow) still hold.
+   * - C2
+     - R2.2 above: the routed controller's clock tree delays the address
+       and EN against a WLEN replica clocked from the CLK pin.
+     - serious
+     - CLK_WL, a clock tree leaf, clocks the replica; the macro benches
+       run the routed netlist with its SPEF wiring capacitance.
+     - Rows wlen_after_address (139.8 ps at fast) and wlen_idle (3.0 mV),
+       and every macro row again at every corner in the CI run of 7f5b901.
+       The pattern runs grew to 1880 to 2248 s (FC10).

@@ -3,9 +3,29 @@
 
 import argparse
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
+
+
+# netlists that each bench runs
+SOURCES = {
+    "access": "schematic periphery, routed controller, extracted array",
+    "wake": "schematic periphery, routed controller, extracted array",
+    "leak": "schematic periphery, routed controller, extracted array",
+    "pattern": "schematic periphery, routed controller, extracted array",
+    "power": "schematic periphery, routed controller, extracted array",
+    "read_mc": "schematic slice, extracted cells, tile wire loads",
+    "qcrit_active": "extracted cell",
+    "qcrit_retention": "extracted cell",
+    "snm": "extracted cell",
+    "header": "schematic header, extracted array",
+    "model": "model against the transistor access deck",
+    "ctrl_tb": "controller RTL with the model, Icarus",
+    "ctrl_reset": "controller RTL and gate netlist, Icarus",
+    "flow": "routed controller, OpenROAD",
+}
 
 
 class TableError(Exception):
@@ -68,17 +88,36 @@ def margin(row, value):
     return min(distances)
 
 
-def table(records, limits):
-    lines = ["| row | where | figure | limit | margin | netlist |", "|---|---|---|---|---|---|"]
+def source(row):
+    bench = row.get("figure", "").split(".")[0]
+    if bench not in SOURCES:
+        raise TableError(f"row {row['name']}: no source is known for bench {bench or '(none)'}")
+    return SOURCES[bench]
+
+
+def worst_records(records, limits):
+    """The record with the least margin of each row and corner, samples folded together."""
+    worst = {}
     for record in records:
         row = limits.get(record["row"])
         if row is None:
             raise TableError(f"row {record['row']} has no limit in the configurations")
+        corner = re.sub(r" sample \d+$", "", record["where"])
+        key = (record["row"], corner)
+        if key not in worst or margin(row, record["value"]) < margin(row, worst[key]["value"]):
+            worst[key] = record
+    return list(worst.values())
+
+
+def table(records, limits):
+    lines = ["| row | where | figure | limit | margin | source |", "|---|---|---|---|---|---|"]
+    for record in worst_records(records, limits):
+        row = limits[record["row"]]
         name = record["row"] + (" (stretch)" if row.get("stretch") else "")
         unit = record["unit"]
         lines.append(f"| {name} | {record['where']} | {number(record['value'])} {unit} | "
                      f"{limit_text(row)} {unit} | {number(margin(row, record['value']))} {unit} | "
-                     f"{record['netlist']} |")
+                     f"{source(row)} |")
     return "\n".join(lines) + "\n"
 
 

@@ -29,7 +29,7 @@ stretch = true
 
 VALUES = """row,where,value,unit,netlist
 read_access,slow vdd=1.08,2.25,ns,schematic
-qcrit_retention,slow,13.5,fC,extracted
+qcrit_retention,slow,13.5,fC,configured
 leak_retention_hot,fast,327.8,nA,schematic
 """
 
@@ -48,14 +48,15 @@ def test_margins_to_max_and_min(files):
     values, limits = files
     text = type_row_table.table(type_row_table.read_values(values), type_row_table.read_limits([limits]))
     print(text)
-    assert "| read_access | slow vdd=1.08 | 2.25 ns | at most 4 ns | 1.75 ns | schematic |" in text
-    assert "| qcrit_retention | slow | 13.5 fC | at least 4 fC | 9.5 fC | extracted |" in text
+    assert "| read_access | slow vdd=1.08 | 2.25 ns | at most 4 ns | 1.75 ns | schematic periphery, routed " \
+           "controller, extracted array |" in text
+    assert "| qcrit_retention | slow | 13.5 fC | at least 4 fC | 9.5 fC | extracted cell |" in text
 
 
 def test_missed_stretch_row_has_negative_margin(files):
     values, limits = files
     text = type_row_table.table(type_row_table.read_values(values), type_row_table.read_limits([limits]))
-    assert "| leak_retention_hot (stretch) | fast | 327.8 nA | at most 250 nA | -77.8 nA | schematic |" in text
+    assert "| leak_retention_hot (stretch) | fast | 327.8 nA | at most 250 nA | -77.8 nA |" in text
 
 
 def test_row_without_limit_fails(files, tmp_path):
@@ -85,3 +86,30 @@ def test_short_record_and_empty_file_fail(tmp_path):
 
 def test_missing_file_fails(tmp_path):
     assert type_row_table.main([str(tmp_path / "values.csv"), str(tmp_path / "limits.toml")]) == 1
+
+
+def test_samples_fold_to_the_least_margin(tmp_path):
+    """Of the samples of a corner, a max row keeps the largest figure and a min row the smallest, in either order."""
+    limits = tmp_path / "limits.toml"
+    limits.write_text(LIMITS)
+    for order in (("2.1", "2.6"), ("2.6", "2.1")):
+        values = tmp_path / "values.csv"
+        values.write_text("row,where,value,unit,netlist\n"
+                          f"read_access,typ sample 1,{order[0]},ns,configured\n"
+                          f"read_access,typ sample 2,{order[1]},ns,configured\n"
+                          "qcrit_retention,slow sample 1,9,fC,configured\n"
+                          "qcrit_retention,slow sample 2,7,fC,configured\n")
+        text = type_row_table.table(type_row_table.read_values(values), type_row_table.read_limits([limits]))
+        print(text)
+        assert text.count("| read_access |") == 1
+        assert "| read_access | typ sample " in text and "| 2.6 ns |" in text
+        assert "| qcrit_retention | slow sample 2 | 7 fC |" in text
+
+
+def test_bench_without_source_fails(tmp_path):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[spec]]\nname = "gain"\nfigure = "ac.gain_db"\nmin = 50\n')
+    values = tmp_path / "values.csv"
+    values.write_text("row,where,value,unit,netlist\ngain,typ,60,dB,schematic\n")
+    with pytest.raises(type_row_table.TableError, match="no source is known for bench ac"):
+        type_row_table.table(type_row_table.read_values(values), type_row_table.read_limits([limits]))

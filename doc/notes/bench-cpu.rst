@@ -107,3 +107,16 @@ with the header that ``signoff sim`` writes (extracted array, one thread): 315 s
 281 s with ``reltol=2e-3``, 263 s with ``trtol=20`` and 200 s with both. With both, a read of
 Q0 came out wrong, so the tolerances were not loosened. The pattern bench stays over its line
 in the plan, and CI over 45 minutes (pending row pattern-cpu).
+
+``bash .ci/run`` on a clean clone of 9d4322c (60 um VDD header, model bench added) took 44.5
+minutes (2671 s), while two other jobs ran short simulations on the same machine: pattern 1328
+to 1573 s a corner, access 203 to 262 s, model 275 s, power 147 s, wake 81 to 91 s, leak 38 to
+39 s, and the one planted fault 254 s.
+
+On 7f5b901 the macro benches run the routed controller, whose port buffers, clock tree and
+SPEF wiring add their devices and edges to every cycle, and signoff holds four planted faults.
+The same command took 68 minutes (4084 s): pattern 1880 to 2248 s a corner, access 301 to
+372 s, model 401 s, power 207 s, wake 115 to 130 s, leak 49 to 51 s, header 15 to 19 s,
+read_mc 9 to 14 s a sample. The spec check took 2936 s and the fault check 1084 s, most of it
+the two faults that rerun read_mc's 150 runs, which signoff ran two runs at a time each. CI is
+over the 45 minutes again (signoff/pending, ci-time).

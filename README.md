@@ -29,53 +29,62 @@ capacitors. The macro wakes to full speed within three clock cycles.
 ## Results
 
 The figures below come from `signoff run signoff/sibra.toml` in `bash .ci/run` on a clean clone
-of commit c27a2cf (2026-12-24, 46 minutes on 8 cores, rc 0, SIGNOFF OPEN for sibra and SIGNOFF
-PASS for sibra_array). Each is the worst over the five corners of signoff/sibra.limits.toml
-(typ, slow, fast, sf, fs) unless the row names fewer. CPU is that of one run of the bench in
-the same CI run, one ngspice thread a run.
+of commit 7f5b901 (2026-12-25, 68 minutes on 8 cores, rc 0, SIGNOFF PASS for sibra and for
+sibra_array, the four planted faults caught). The stretch row leak_retention_hot is printed as
+missed and gates nothing, so it stays in signoff/pending. Each is the
+worst over the five corners of signoff/sibra.limits.toml (typ, slow, fast, sf, fs) unless the
+row names fewer. CPU is that of one run of the bench in the same CI run, one ngspice thread a
+run. doc/datasheet.md gives every row at every corner with its margin.
 
-The bit cell rows run on the extracted tile. The macro benches run the schematic periphery, the
-controller's kit cells and spice/sibra_array.sp, whose 256 cells are the extracted tile with its
-wordline, bitline and VDDA wiring. The extracted array itself (2,482 fF of wiring against
-256 x 9.74 fF for the tiles) cannot run in the macro decks yet, because of the signoff issue
-listed in signoff/pending (extracted-array-benches), so those rows are marked "tiles".
+The macro benches (access, wake, leak, pattern, power) run the schematic periphery, the
+controller as the OpenROAD flow routed it (clock tree, port buffers and the wiring capacitance
+of its SPEF) and the extracted 16 x 16 array. The bit cell rows run on the extracted tile.
+read_mc runs one schematic column slice with extracted cells and the tile's wire loads.
 
 | row | limit | worst figure | where | netlist | bench, CPU a run |
 |---|---|---|---|---|---|
-| read_access | 4.0 ns at 1.08 V | 2.17 ns | slow | tiles | access, 236 to 282 s |
-| read_access_stretch | 3.0 ns at 1.08 V | 2.17 ns | slow | tiles | access |
-| read_mismatch | 0 errors, 30 samples | 0 errors | every corner | tiles | read_mc, 12 to 25 s a sample |
-| qcrit_active | 6 fC at 1.08 V | 18.86 fC | slow, 85 C | extracted | qcrit_active, 3.5 to 5.0 s |
-| qcrit_retention | 4 fC at 0.8 V | 13.21 fC | slow, -40 C | extracted | qcrit_retention, 10.8 to 13.1 s |
-| qcrit_retention_gain | 2x | 2.53x | fast, -40 C | extracted | qcrit_retention |
-| hold_snm | 80 mV, 50 samples | 287.5 mV | fs, 85 C | extracted | snm, 0.2 to 0.4 s a sample |
-| wake | 60 ns | 42.3 ns, first WLEN at edge 2 | slow | tiles | wake, 97 to 111 s |
-| wake_intact | 0 bits | 0 bits | every corner | tiles | wake |
-| leak_retention | 50 nA at typ | 0.82 nA | typ, 27 C | tiles | leak, 38 s |
-| leak_retention_hot (stretch) | 250 nA | 318.5 nA, unmet | fast, 85 C | tiles | leak, 42 s |
-| pattern_typical | 0 bits | 0 bits | typ | tiles | pattern, 1483 to 1763 s |
-| pattern | 0 bits | 0 bits | every corner | tiles | pattern |
-| power | 250 uW at typ | 96.6 uW | typ, 50 MHz | tiles | power, 185 s |
-| model_access, logic and flow rows | | not built yet | | | signoff/pending |
+| read_access | 4.0 ns at 1.08 V | 2.555 ns | slow | macro, extracted array | access, 301 to 372 s |
+| read_access_stretch | 3.0 ns at 1.08 V | 2.555 ns | slow | macro, extracted array | access |
+| read_mismatch | 0 errors, 30 samples | 0 errors | every corner | slice, extracted cells | read_mc, 9 to 14 s a sample |
+| qcrit_active | 6 fC at 1.08 V | 18.86 fC | slow, 85 C | extracted cell | qcrit_active, 2.5 to 3.0 s |
+| qcrit_retention | 4 fC at 0.8 V | 13.21 fC | slow, -40 C | extracted cell | qcrit_retention, 6.7 to 7.5 s |
+| qcrit_retention_gain | 2x | 2.53x | fast, -40 C | extracted cell | qcrit_retention |
+| hold_snm | 80 mV, 50 samples | 287.5 mV | fs, 85 C, sample 14 | extracted cell | snm, 0.14 to 0.24 s a sample |
+| wake | 60 ns | 42.68 ns, first WLEN at edge 2 | slow | macro, extracted array | wake, 115 to 130 s |
+| wake_intact | 0 bits | 0 bits | every corner | macro, extracted array | wake |
+| leak_retention | 50 nA at typ | 2.44 nA | typ, 27 C | macro, extracted array | leak, 49 s |
+| leak_retention_hot (stretch) | 250 nA | 327.8 nA, unmet | fast, 85 C | macro, extracted array | leak, 51 s |
+| pattern_typical | 0 bits | 0 bits | typ | macro, extracted array | pattern, 1880 to 2248 s |
+| pattern | 0 bits | 0 bits | every corner | macro, extracted array | pattern |
+| power | 250 uW at typ | 161.3 uW | typ, 50 MHz | macro, extracted array | power, 207 s |
+| model_access | 15% at typ | 0.98% (model 1.599 ns, transistors 1.583 ns at 1.2 V) | typ | model | model, 401 s |
+| logic_bench | 0 failures | 0 | no corner | RTL with the model | ctrl_tb |
+| logic_reset | 0 unknown outputs | 0 | no corner | RTL and gate netlist | ctrl_reset |
+| flow_violations | 0 | 0 | no corner | routed controller | flow |
+| flow_setup_slow, flow_hold_slow | 0 ns | 0.0265 ns, 0.0868 ns | slow Liberty | routed controller | flow |
+| flow_setup_fast, flow_hold_fast | 0 ns | 0.5246 ns, 0.1489 ns | fast Liberty | routed controller | flow |
+| flow_derate | 5% | 5% | | routed controller | flow |
 
-The leakage rows hold the macro in the state that a real sleep entry leaves, with the bitlines
-floating at the highest level that they reach, and count every current into the array. The
-project's own rows in the same run:
+The leakage rows hold the macro in the state that a real sleep entry leaves, after a sleep of
+1 s with the bitlines and data lines at their settled levels, and count every current into the
+array. The project's own rows in the same run:
 
 | row | limit | worst figure | where |
 |---|---|---|---|
-| leak_retention_vdd, macro current from VDD in retention | 50 nA at typ | 19.3 nA | typ |
-| leak_retention_vret, macro current from VRET in retention | 50 nA at typ | 0.93 nA | typ |
-| wake_vdda_retention, VDDA against VRET in retention | 10 mV | 0.89 mV | slow |
-| wake_vdda_active, VDDA against VDD before edge 2 | 1% | 0.001% | fast |
-| precharge_after_wordline, last wordline below 0.3 V to PRE_N below VDD - 0.3 V | at least 100 ps | 211 ps | fast |
-| read_split, split at SAE in every read_mc sample | at least 100 mV | 139.6 mV | sf, sample 18 |
+| leak_retention_vdd, macro current from VDD in retention | 50 nA at typ | 28.37 nA | typ |
+| leak_retention_vret, macro current from VRET in retention | 50 nA at typ | 0.52 nA | typ |
+| wake_vdda_retention, VDDA against VRET in retention | 10 mV | 2.26 mV | slow |
+| wake_vdda_active, VDDA against VDD before edge 2 | 1% | 0.0007% | fast |
+| precharge_after_wordline, last wordline below 0.3 V to PRE_N below VDD - 0.3 V | at least 100 ps | 148.4 ps | fast |
+| wlen_after_address, WLEN after EN and the switching row lines | at least 50 ps | 139.8 ps | fast |
+| wlen_idle, WLEN in the idle cycle after an access | 300 mV | 3.0 mV | fast |
+| read_split, split at SAE in every read_mc sample | at least 100 mV | 145.6 mV | slow, sample 4 |
 | header_overlap, both header gates on | 0 ns | 0 ns | every corner |
-| header_float, both header gates off | 2 ns | 0.35 ns | slow |
-| header_settle, RET fall to VDDA within 1% of VDD | 20 ns | 1.98 ns | slow |
-| header_ir_drop, VDDA drop in a row write | 20 mV | 9.9 mV | fast |
+| header_float, both header gates off | 2 ns | 0.38 ns | slow |
+| header_settle, RET fall to VDDA within 1% of VDD | 20 ns | 1.87 ns | slow |
+| header_ir_drop, VDDA drop over the macro's writes | 20 mV | 15.9 mV | fast |
 
-The header bench takes 18 to 21 s a corner. signoff/sibra_array.toml in the same run: the tile
+The header bench takes 15 to 19 s a corner. signoff/sibra_array.toml in the same run: the tile
 (54.5 um2 drawn area) and the array (13,893 um2) pass DRC and LVS, and the extracted array
 alone draws leak_array = 2.33 nA at typ (limit 50 nA). The tile and array are described in
 doc/notes/layout.rst.
@@ -180,6 +189,7 @@ so it starts together with the flip-flops that launch the address and EN
 | `make model-check` | the model bench at typ: block runs, the model in Icarus, the transistor access deck (doc/notes/model.rst) |
 | `make strikes [MODEL_RUN=...]` | strike campaign on the model of one model run, outside CI (doc/notes/model-strikes.rst) |
 | `make read-plot` | the access bench at typ and the plot of its read of word 31, doc/plots/read_typ.png |
+| `python3 scripts/type_row_table.py RUN/spec/values.csv signoff/sibra.limits.toml signoff/sibra.toml` | the datasheet's table of every row at every corner, with margin and source, from a signoff run |
 
 ## Files
 

@@ -1,0 +1,383 @@
+# SIBRA datasheet
+
+SIBRA is a 256-bit single-port SRAM macro, 32 words of 8 bits, for IHP SG13G2. It is built
+for a rad-tolerant microcontroller that sleeps most of its orbit. While the controller
+sleeps, the array drops to a 0.8 V retention rail (VRET) and the periphery stays on VDD. Each
+storage node carries a cap_cmim capacitor to ground, stacked over the cell on Metal5 and
+TopMetal1, so the critical charge in retention stays well above that of the same cell
+without the capacitors. The macro wakes to full speed within three clock cycles.
+
+| feature | value |
+|---|---|
+| organisation | 32 words x 8 bits, 16 x 16 array, 2:1 column mux |
+| supplies | VDD 1.08 to 1.32 V, VRET 0.8 V in retention |
+| temperature | -40 to 85 C |
+| clock | 50 MHz nominal, inputs taken at the rising edge |
+| read access | 2.56 ns worst at 1.08 V (slow), 1.6 ns at 1.2 V typ |
+| wake | 42.7 ns worst from the edge that samples SLEEP low to valid data |
+| retention current | 2.4 nA into the array, 28.4 nA from VDD and 0.5 nA from VRET at typ |
+| active power | 161 uW at typ, 50 MHz, alternating reads and writes |
+| critical charge | 13.2 fC worst in retention, 18.9 fC worst active |
+| area | tile 54.5 um2, array 13,893 um2 (drawn) |
+
+The figures come from the CI run of commit 7f5b901 that the Characteristics section names,
+the access at 1.2 V from its model bench, which runs the same transistor access deck.
+
+## Block diagram
+
+```
+            A[4:1]                          CLK CS WE A[0] D[7:0] SLEEP RST_N
+              |                                          |
+   +----------v-----------+     +------------------------v----------------------+
+   | row decoder, WLEN    |<----| sibra_ctrl (SystemVerilog, kit standard cells) |
+   | NAND + INV WL driver |A, EN| input flip-flops, access enable, sequencer     |
+   +----------+-----------+     +--+--------+---------+---------+--------+-------+
+              | WL[15:0]           | PRE_N  | COL[1:0]| D WE    | ISO    | RET
+   +----------v----------------------------------------+         |        |
+   | 16 x 16 bit cells, 2 cap_cmim each, rail VDDA     |<--------|--------+ header pair with
+   +--------------------+------------------------------+         |          non-overlap drivers
+                        | BL[15:0] BLB[15:0]                      |          VDD / VRET -> VDDA
+   +--------------------v------------------------------+          |
+   | precharge and equalize (PMOS, VDD)                |          |
+   | 2:1 column mux + write drivers, 8 bit slices      |          |
+   | latch sense amplifier + inverter-chain SAE, output latch <---+
+   +--------------------+------------------------------+
+                        v Q[7:0]                                  READY
+```
+
+The array rail VDDA is switched between VDD and VRET by a pair of PMOS headers. Each header
+driver turns its switch on only after it senses the other gate high, so the two are never on
+together and VDDA floats for well under a nanosecond whatever the clock does.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| CLK | input | clock; inputs are taken at its rising edge |
+| RST_N | input | asynchronous reset of the controller, active low |
+| CS | input | access in this cycle |
+| WE | input | write when high, read when low |
+| A[4:0] | input | word address: A[4:1] selects the row, A[0] the column of each bit pair |
+| D[7:0] | input | write data |
+| Q[7:0] | output | read data, held until the next read |
+| SLEEP | input | high requests retention, low requests wake |
+| READY | output | high when accesses are accepted |
+| VDD, VSS | supply | periphery and controller, 1.08 to 1.32 V |
+| VSSA | supply | ground of the array, tied to VSS where the macro is placed |
+| VRET | supply | retention rail, 0.8 V |
+
+## Operation
+
+### Read and write
+
+Every input is registered at the rising edge of CLK. Inputs must be stable from 10 ns
+before the edge (half the 20 ns period) to 0.2 ns after it, the window in which the
+controller is timed by the place-and-route flow. A cycle with CS high and WE low reads the
+addressed word. Q changes once, within the read access time after the edge, and then holds
+the word until the next read. Writes and idle cycles leave Q alone, since the sense enable
+fires in reads only.
+
+```
+          edge n              edge n+1            edge n+2
+CLK    ___/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\____
+CS     ==X‾‾‾ read ‾‾‾X‾‾‾ write ‾‾‾‾X___ idle ______________
+WE     ==X____________X‾‾‾‾‾‾‾‾‾‾‾‾‾‾X______________________
+A, D   ==X  word a    X word b, data X======================
+WL     ____/‾‾‾‾‾‾‾\____/‾‾‾‾‾‾‾‾\_______________________________
+Q      =========X word a ============================================
+              |<-t_access->|
+```
+
+Inside a cycle WLEN rises a replica delay after CLK and falls with CLK, and the selected
+wordline follows it. Precharge is released when CLK rises and turned on again only after the
+wordline has fallen. In a read the sense amplifiers fire from WLEN through an inverter chain,
+which lets the bitline split grow past 100 mV first.
+
+The plot below shows bit 7 of a read of word 31 (row 15, the far column of the last slice)
+right after a read of 0x00 from word 30, at typ and 1.2 V. It comes from `make read-plot` at
+commit 7f5b901: the access bench with the schematic periphery, the routed controller and the
+extracted array. Counted from CLK at VDD/2 to each signal at VDD/2, WLEN rises after 0.68 ns, WL15 after
+0.99 ns, SAE after 1.22 ns with 243 mV between the data lines, and Q7 after 1.59 ns.
+
+![read of word 31 at typ](plots/read_typ.png)
+
+### Sleep and wake
+
+Raise SLEEP to enter retention. The edge that samples SLEEP high takes no access, even with
+CS and WE high, and moves the array to VRET. In retention the wordlines are clamped low,
+precharge and both column gates are off, the bitlines float, and keepers hold the data lines
+at VDD. CLK may stop in retention, and must run again before SLEEP falls.
+
+The edge that samples SLEEP low (edge 0) puts the array back on VDD. READY is registered
+high at edge 1, and the first access is taken at edge 2. An access requested at edge 1 is
+ignored.
+
+```
+          entry               edge 0     edge 1     edge 2
+CLK    ___/‾‾\__ .. stopped .. __/‾‾\_____/‾‾\_____/‾‾\_____
+SLEEP  ==/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________________________
+READY  ‾‾‾‾‾‾‾‾\_____________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+VDDA   VDD ‾‾‾‾\____ VRET (0.8 V) ____/‾‾‾‾‾‾ VDD ‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+access    none                   none      ignored   first
+```
+
+RST_N acts like a wake. It clears RET at once through the non-overlapping header drivers,
+and READY rises at the first edge after its release. Q is undefined until the first read.
+
+## Operating conditions
+
+| quantity | min | typ | max |
+|---|---|---|---|
+| VDD | 1.08 V | 1.2 V | 1.32 V |
+| VRET | | 0.8 V | |
+| temperature | -40 C | 27 C | 85 C |
+| clock frequency | | 50 MHz | |
+
+Bring VDD up first with RST_N low, then VRET. Remove VRET before VDD. If VRET comes first,
+``make power-up CORNER=typ`` (schematic) shows a peak of 40.8 uA from VRET while the rails
+charge, VDD back-powered to 0.64 V, and every cell still resolved once both rails are up
+(doc/notes/power-up.rst).
+
+The figures below hold at the five corners of the specification:
+
+| corner | process | VDD | temperature | MIM capacitance | resistors |
+|---|---|---|---|---|---|
+| typ | tt | 1.2 V | 27 C | typical | typical |
+| slow | ss | 1.08 V | -40 C | low (0.9x) | high |
+| fast | ff | 1.32 V | 85 C | low (0.9x) | low |
+| sf | sf | 1.08 V | -40 C | high (1.1x) | high |
+| fs | fs | 1.08 V | -40 C | low (0.9x) | high |
+
+Rows marked at vdd=1.08 run the corner at 1.08 V as well.
+
+## Characteristics
+
+Every figure in this section comes from `signoff run signoff/sibra.toml` in `bash .ci/run`
+on a clean clone of commit 7f5b901 (2026-12-25, rc 0, SIGNOFF PASS). The table below was typed
+out of that run's spec/values.csv by `python3 scripts/type_row_table.py` with the two
+configurations' limits. It gives the worst figure of each row at each corner, the worst sample
+where a row runs mismatch samples, and the margin to the limit. The source column names the
+netlists that the bench runs:
+
+- "schematic periphery, routed controller, extracted array" is the whole macro. The periphery
+  comes from the xschem schematics, the controller from the OpenROAD flow with the wiring
+  capacitance of its SPEF, and the 16 x 16 array from the drawn layout (capacitance only).
+- "extracted cell" is the drawn tile, capacitance only.
+- "model" compares the real-number model with the transistor access deck.
+- The logic and flow rows have no process corner, and signoff prints them at typ. The flow
+  times the routed controller at the slow and fast Liberty corners itself.
+
+A stretch row gates nothing, and leak_retention_hot misses its goal (see open items).
+
+| row | where | figure | limit | margin | source |
+|---|---|---|---|---|---|
+| read_access | typ vdd=1.08 | 2.014 ns | at most 4 ns | 1.986 ns | schematic periphery, routed controller, extracted array |
+| read_access | slow vdd=1.08 | 2.555 ns | at most 4 ns | 1.445 ns | schematic periphery, routed controller, extracted array |
+| read_access | fast vdd=1.08 | 1.599 ns | at most 4 ns | 2.401 ns | schematic periphery, routed controller, extracted array |
+| read_access | sf vdd=1.08 | 2.007 ns | at most 4 ns | 1.993 ns | schematic periphery, routed controller, extracted array |
+| read_access | fs vdd=1.08 | 2.039 ns | at most 4 ns | 1.961 ns | schematic periphery, routed controller, extracted array |
+| read_access_stretch (stretch) | typ vdd=1.08 | 2.014 ns | at most 3 ns | 0.9858 ns | schematic periphery, routed controller, extracted array |
+| read_access_stretch (stretch) | slow vdd=1.08 | 2.555 ns | at most 3 ns | 0.4454 ns | schematic periphery, routed controller, extracted array |
+| read_access_stretch (stretch) | fast vdd=1.08 | 1.599 ns | at most 3 ns | 1.401 ns | schematic periphery, routed controller, extracted array |
+| read_access_stretch (stretch) | sf vdd=1.08 | 2.007 ns | at most 3 ns | 0.9929 ns | schematic periphery, routed controller, extracted array |
+| read_access_stretch (stretch) | fs vdd=1.08 | 2.039 ns | at most 3 ns | 0.9611 ns | schematic periphery, routed controller, extracted array |
+| read_mismatch | typ vdd=1.08 sample 1 | 0 bits | at most 0 bits | 0 bits | schematic slice, extracted cells, tile wire loads |
+| read_mismatch | slow vdd=1.08 sample 1 | 0 bits | at most 0 bits | 0 bits | schematic slice, extracted cells, tile wire loads |
+| read_mismatch | fast vdd=1.08 sample 1 | 0 bits | at most 0 bits | 0 bits | schematic slice, extracted cells, tile wire loads |
+| read_mismatch | sf vdd=1.08 sample 1 | 0 bits | at most 0 bits | 0 bits | schematic slice, extracted cells, tile wire loads |
+| read_mismatch | fs vdd=1.08 sample 1 | 0 bits | at most 0 bits | 0 bits | schematic slice, extracted cells, tile wire loads |
+| qcrit_active | typ temp=-40 vdd=1.08 | 21.24 fC | at least 6 fC | 15.24 fC | extracted cell |
+| qcrit_active | typ temp=85 vdd=1.08 | 20.58 fC | at least 6 fC | 14.58 fC | extracted cell |
+| qcrit_active | slow temp=-40 vdd=1.08 | 19.28 fC | at least 6 fC | 13.28 fC | extracted cell |
+| qcrit_active | slow temp=85 vdd=1.08 | 18.86 fC | at least 6 fC | 12.86 fC | extracted cell |
+| qcrit_active | fast temp=-40 vdd=1.08 | 20.33 fC | at least 6 fC | 14.33 fC | extracted cell |
+| qcrit_active | fast temp=85 vdd=1.08 | 19.77 fC | at least 6 fC | 13.77 fC | extracted cell |
+| qcrit_active | sf temp=-40 vdd=1.08 | 22.61 fC | at least 6 fC | 16.61 fC | extracted cell |
+| qcrit_active | sf temp=85 vdd=1.08 | 22.12 fC | at least 6 fC | 16.12 fC | extracted cell |
+| qcrit_active | fs temp=-40 vdd=1.08 | 19.52 fC | at least 6 fC | 13.52 fC | extracted cell |
+| qcrit_active | fs temp=85 vdd=1.08 | 19.04 fC | at least 6 fC | 13.04 fC | extracted cell |
+| qcrit_retention | typ temp=-40 | 14.64 fC | at least 4 fC | 10.64 fC | extracted cell |
+| qcrit_retention | typ temp=85 | 14.51 fC | at least 4 fC | 10.51 fC | extracted cell |
+| qcrit_retention | slow temp=-40 | 13.21 fC | at least 4 fC | 9.21 fC | extracted cell |
+| qcrit_retention | slow temp=85 | 13.21 fC | at least 4 fC | 9.21 fC | extracted cell |
+| qcrit_retention | fast temp=-40 | 14.19 fC | at least 4 fC | 10.19 fC | extracted cell |
+| qcrit_retention | fast temp=85 | 13.97 fC | at least 4 fC | 9.97 fC | extracted cell |
+| qcrit_retention | sf temp=-40 | 15.78 fC | at least 4 fC | 11.78 fC | extracted cell |
+| qcrit_retention | sf temp=85 | 15.64 fC | at least 4 fC | 11.64 fC | extracted cell |
+| qcrit_retention | fs temp=-40 | 13.46 fC | at least 4 fC | 9.46 fC | extracted cell |
+| qcrit_retention | fs temp=85 | 13.38 fC | at least 4 fC | 9.38 fC | extracted cell |
+| qcrit_retention_gain | typ temp=-40 | 2.803 x | at least 2 x | 0.803 x | extracted cell |
+| qcrit_retention_gain | typ temp=85 | 2.947 x | at least 2 x | 0.947 x | extracted cell |
+| qcrit_retention_gain | slow temp=-40 | 2.777 x | at least 2 x | 0.777 x | extracted cell |
+| qcrit_retention_gain | slow temp=85 | 2.874 x | at least 2 x | 0.874 x | extracted cell |
+| qcrit_retention_gain | fast temp=-40 | 2.529 x | at least 2 x | 0.529 x | extracted cell |
+| qcrit_retention_gain | fast temp=85 | 2.667 x | at least 2 x | 0.667 x | extracted cell |
+| qcrit_retention_gain | sf temp=-40 | 2.892 x | at least 2 x | 0.892 x | extracted cell |
+| qcrit_retention_gain | sf temp=85 | 3.04 x | at least 2 x | 1.04 x | extracted cell |
+| qcrit_retention_gain | fs temp=-40 | 2.751 x | at least 2 x | 0.751 x | extracted cell |
+| qcrit_retention_gain | fs temp=85 | 2.856 x | at least 2 x | 0.856 x | extracted cell |
+| hold_snm | typ temp=-40 sample 9 | 328.6 mV | at least 80 mV | 248.6 mV | extracted cell |
+| hold_snm | typ temp=85 sample 14 | 312 mV | at least 80 mV | 232 mV | extracted cell |
+| hold_snm | slow temp=-40 sample 14 | 320.3 mV | at least 80 mV | 240.3 mV | extracted cell |
+| hold_snm | slow temp=85 sample 14 | 319.5 mV | at least 80 mV | 239.5 mV | extracted cell |
+| hold_snm | fast temp=-40 sample 50 | 321.7 mV | at least 80 mV | 241.7 mV | extracted cell |
+| hold_snm | fast temp=85 sample 50 | 293.3 mV | at least 80 mV | 213.3 mV | extracted cell |
+| hold_snm | sf temp=-40 sample 2 | 314.9 mV | at least 80 mV | 234.9 mV | extracted cell |
+| hold_snm | sf temp=85 sample 50 | 297.3 mV | at least 80 mV | 217.3 mV | extracted cell |
+| hold_snm | fs temp=-40 sample 9 | 296.1 mV | at least 80 mV | 216.1 mV | extracted cell |
+| hold_snm | fs temp=85 sample 14 | 287.5 mV | at least 80 mV | 207.5 mV | extracted cell |
+| wake | typ | 41.61 ns | at most 60 ns | 18.39 ns | schematic periphery, routed controller, extracted array |
+| wake | slow | 42.68 ns | at most 60 ns | 17.32 ns | schematic periphery, routed controller, extracted array |
+| wake | fast | 41.13 ns | at most 60 ns | 18.87 ns | schematic periphery, routed controller, extracted array |
+| wake | sf | 42.07 ns | at most 60 ns | 17.93 ns | schematic periphery, routed controller, extracted array |
+| wake | fs | 42.12 ns | at most 60 ns | 17.88 ns | schematic periphery, routed controller, extracted array |
+| wake_intact | typ | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| wake_intact | slow | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| wake_intact | fast | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| wake_intact | sf | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| wake_intact | fs | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| leak_retention | typ | 2.444 nA | at most 50 nA | 47.56 nA | schematic periphery, routed controller, extracted array |
+| leak_retention_hot (stretch) | fast | 327.8 nA | at most 250 nA | -77.84 nA | schematic periphery, routed controller, extracted array |
+| pattern_typical | typ | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| pattern | typ | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| pattern | slow | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| pattern | fast | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| pattern | sf | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| pattern | fs | 0 bits | at most 0 bits | 0 bits | schematic periphery, routed controller, extracted array |
+| power | typ | 161.3 uW | at most 250 uW | 88.71 uW | schematic periphery, routed controller, extracted array |
+| model_access | typ | 0.9838 % | at most 15 % | 14.02 % | model against the transistor access deck |
+| logic_bench | typ | 0 checks | at most 0 checks | 0 checks | controller RTL with the model, Icarus |
+| logic_reset | typ | 0 outputs | at most 0 outputs | 0 outputs | controller RTL and gate netlist, Icarus |
+| flow_violations | typ | 0 markers | at most 0 markers | 0 markers | routed controller, OpenROAD |
+| flow_setup_slow | typ | 0.0265 ns | at least 0 ns | 0.0265 ns | routed controller, OpenROAD |
+| flow_hold_slow | typ | 0.0868 ns | at least 0 ns | 0.0868 ns | routed controller, OpenROAD |
+| flow_setup_fast | typ | 0.5246 ns | at least 0 ns | 0.5246 ns | routed controller, OpenROAD |
+| flow_hold_fast | typ | 0.1489 ns | at least 0 ns | 0.1489 ns | routed controller, OpenROAD |
+| flow_derate | typ | 5 % | at least 5 % | 0 % | routed controller, OpenROAD |
+| header_overlap | typ | 0 ns | at most 0 ns | 0 ns | schematic header, extracted array |
+| header_overlap | slow | 0 ns | at most 0 ns | 0 ns | schematic header, extracted array |
+| header_overlap | fast | 0 ns | at most 0 ns | 0 ns | schematic header, extracted array |
+| header_overlap | sf | 0 ns | at most 0 ns | 0 ns | schematic header, extracted array |
+| header_overlap | fs | 0 ns | at most 0 ns | 0 ns | schematic header, extracted array |
+| header_float | typ | 0.2493 ns | at most 2 ns | 1.751 ns | schematic header, extracted array |
+| header_float | slow | 0.3811 ns | at most 2 ns | 1.619 ns | schematic header, extracted array |
+| header_float | fast | 0.1915 ns | at most 2 ns | 1.808 ns | schematic header, extracted array |
+| header_float | sf | 0.3137 ns | at most 2 ns | 1.686 ns | schematic header, extracted array |
+| header_float | fs | 0.2939 ns | at most 2 ns | 1.706 ns | schematic header, extracted array |
+| header_settle | typ | 1.452 ns | at most 20 ns | 18.55 ns | schematic header, extracted array |
+| header_settle | slow | 1.866 ns | at most 20 ns | 18.13 ns | schematic header, extracted array |
+| header_settle | fast | 1.095 ns | at most 20 ns | 18.91 ns | schematic header, extracted array |
+| header_settle | sf | 1.51 ns | at most 20 ns | 18.49 ns | schematic header, extracted array |
+| header_settle | fs | 1.592 ns | at most 20 ns | 18.41 ns | schematic header, extracted array |
+| header_ir_drop | typ | 14.18 mV | at most 20 mV | 5.821 mV | schematic periphery, routed controller, extracted array |
+| header_ir_drop | slow | 11.35 mV | at most 20 mV | 8.651 mV | schematic periphery, routed controller, extracted array |
+| header_ir_drop | fast | 15.86 mV | at most 20 mV | 4.145 mV | schematic periphery, routed controller, extracted array |
+| header_ir_drop | sf | 9.766 mV | at most 20 mV | 10.23 mV | schematic periphery, routed controller, extracted array |
+| header_ir_drop | fs | 12.85 mV | at most 20 mV | 7.149 mV | schematic periphery, routed controller, extracted array |
+| leak_retention_vdd | typ | 28.37 nA | at most 50 nA | 21.63 nA | schematic periphery, routed controller, extracted array |
+| leak_retention_vret | typ | 0.5186 nA | at most 50 nA | 49.48 nA | schematic periphery, routed controller, extracted array |
+| wake_vdda_retention | typ | 0.7258 mV | at most 10 mV | 9.274 mV | schematic periphery, routed controller, extracted array |
+| wake_vdda_retention | slow | 2.264 mV | at most 10 mV | 7.736 mV | schematic periphery, routed controller, extracted array |
+| wake_vdda_retention | fast | 0.0628 mV | at most 10 mV | 9.937 mV | schematic periphery, routed controller, extracted array |
+| wake_vdda_retention | sf | 0.1212 mV | at most 10 mV | 9.879 mV | schematic periphery, routed controller, extracted array |
+| wake_vdda_retention | fs | 0.7749 mV | at most 10 mV | 9.225 mV | schematic periphery, routed controller, extracted array |
+| wake_vdda_active | typ | 8.333e-05 % | at most 1 % | 0.9999 % | schematic periphery, routed controller, extracted array |
+| wake_vdda_active | slow | 0.000463 % | at most 1 % | 0.9995 % | schematic periphery, routed controller, extracted array |
+| wake_vdda_active | fast | 0.0006818 % | at most 1 % | 0.9993 % | schematic periphery, routed controller, extracted array |
+| wake_vdda_active | sf | 9.259e-05 % | at most 1 % | 0.9999 % | schematic periphery, routed controller, extracted array |
+| wake_vdda_active | fs | 0.0005556 % | at most 1 % | 0.9994 % | schematic periphery, routed controller, extracted array |
+| precharge_after_wordline | typ | 244.8 ps | at least 100 ps | 144.8 ps | schematic periphery, routed controller, extracted array |
+| precharge_after_wordline | slow | 438.7 ps | at least 100 ps | 338.7 ps | schematic periphery, routed controller, extracted array |
+| precharge_after_wordline | fast | 148.3 ps | at least 100 ps | 48.35 ps | schematic periphery, routed controller, extracted array |
+| precharge_after_wordline | sf | 317.9 ps | at least 100 ps | 217.9 ps | schematic periphery, routed controller, extracted array |
+| precharge_after_wordline | fs | 353.6 ps | at least 100 ps | 253.6 ps | schematic periphery, routed controller, extracted array |
+| wlen_after_address | typ | 187.2 ps | at least 50 ps | 137.2 ps | schematic periphery, routed controller, extracted array |
+| wlen_after_address | slow | 299.4 ps | at least 50 ps | 249.4 ps | schematic periphery, routed controller, extracted array |
+| wlen_after_address | fast | 139.8 ps | at least 50 ps | 89.84 ps | schematic periphery, routed controller, extracted array |
+| wlen_after_address | sf | 235 ps | at least 50 ps | 185 ps | schematic periphery, routed controller, extracted array |
+| wlen_after_address | fs | 248.6 ps | at least 50 ps | 198.6 ps | schematic periphery, routed controller, extracted array |
+| wlen_idle | typ | 2.309 mV | at most 300 mV | 297.7 mV | schematic periphery, routed controller, extracted array |
+| wlen_idle | slow | 1.652 mV | at most 300 mV | 298.3 mV | schematic periphery, routed controller, extracted array |
+| wlen_idle | fast | 2.976 mV | at most 300 mV | 297 mV | schematic periphery, routed controller, extracted array |
+| wlen_idle | sf | 1.977 mV | at most 300 mV | 298 mV | schematic periphery, routed controller, extracted array |
+| wlen_idle | fs | 1.884 mV | at most 300 mV | 298.1 mV | schematic periphery, routed controller, extracted array |
+| read_split | typ vdd=1.08 sample 4 | 156.8 mV | at least 100 mV | 56.84 mV | schematic slice, extracted cells, tile wire loads |
+| read_split | slow vdd=1.08 sample 4 | 145.6 mV | at least 100 mV | 45.6 mV | schematic slice, extracted cells, tile wire loads |
+| read_split | fast vdd=1.08 sample 18 | 164.6 mV | at least 100 mV | 64.59 mV | schematic slice, extracted cells, tile wire loads |
+| read_split | sf vdd=1.08 sample 4 | 146.6 mV | at least 100 mV | 46.63 mV | schematic slice, extracted cells, tile wire loads |
+| read_split | fs vdd=1.08 sample 4 | 171 mV | at least 100 mV | 71.01 mV | schematic slice, extracted cells, tile wire loads |
+
+## Radiation
+
+### Critical charge
+
+The critical charge is the smallest charge of a current pulse into a storage node that flips
+the cell. The model bench at typ (1.2 V active, 0.8 V retention, 27 C, extracted cell, run
+of the CI above) gives each node and stored level in each phase of a cycle:
+
+| phase | q holds 1 | q holds 0 | qb holds 1 | qb holds 0 |
+|---|---|---|---|---|
+| idle, wordline low | 23.62 fC | 29.67 fC | 23.62 fC | 29.67 fC |
+| read, wordline high | 17.72 fC | 27.44 fC | 17.72 fC | 27.44 fC |
+| half-selected in a write | 18.05 fC | 27.44 fC | 18.05 fC | 27.44 fC |
+| retention at 0.8 V | 14.55 fC | 15.93 fC | 14.55 fC | 15.93 fC |
+
+The node that holds one is the weaker in every phase, since its charge is restored through
+the PMOS. Over the corners the worst is 18.86 fC active (slow, 85 C) and 13.21 fC in retention
+(slow, -40 C), against the limits of 6 fC and 4 fC. The retention critical charge is at least
+2.53 times that of the same extracted cell with its cap_cmim removed (fast, -40 C). A strike
+campaign on the model (doc/notes/model-strikes.rst) finds the first upsets at 15 fC, in
+retention.
+
+### Upset capacitance
+
+`make offset-sweep CORNER=typ` fits the critical charge against a lowered pull-up source on
+the extracted cell (active, 1.2 V, 27 C). The slope gives an upset capacitance of 44.40 fF for
+the hardened cell and 18.63 fF for the same extracted netlist with its cap_cmim removed, and
+the fit gives 23.52 fC and 8.96 fC of critical charge at zero offset. The slope also holds the
+loss of restoring current as the source is lowered, so it is larger than the node
+capacitance.
+
+![critical charge against offset](plots/offset_sweep.png)
+
+### Upset rate estimate
+
+These are estimates from the Petersen figure of merit, not measurements. They take the
+retention critical charge of the extracted cell at slow (13.21 fC, the node storing one, the
+worse of -40 C and 85 C), the whole tile area (54.5 um2) as the sensitive area, and a charge
+collection depth that the formula needs and the models do not give:
+
+| collection depth | upset rate | threshold LET |
+|---|---|---|
+| 1 um | 1.6e-4 per bit and day | 1.32 MeV cm2/mg |
+| 2 um | 6.2e-4 per bit and day | 0.66 MeV cm2/mg |
+
+The figure of merit is 5e-10 and the LET is 100 MeV cm2/mg per pC/um ("Assessing the SEU
+Resistance of CMOS Latches Using Alpha-Particle Sensitive Test Circuits", M. Buehler,
+B. Blaes, R. Nixon, Section 1). Each row is `make rate AREA_UM2=54.5 DEPTH_UM=1` or `2`.
+
+## Layout
+
+The bit cell tile is 10.08 x 5.38 um and is mirrored in both axes across the 16 x 16 array
+(161.28 x 86.08 um). Each tile has its own substrate and well taps. The two storage nodes and
+their plates are mirror images. The MIM top plates are on VSS through TopVia1 and TopMetal1,
+and the bottom plates on Metal5 are the storage nodes (doc/notes/layout.rst).
+
+![bit cell tile](plots/sibra_tile.png)
+
+![16 x 16 array](plots/sibra_array.png)
+
+## Open items
+
+signoff/pending lists what is not met or not built:
+
+- leak_retention_hot, the stretch goal of 250 nA at fast and 85 C, is missed at 327.84 nA.
+  About 145 nA flows from VRET through the cells and 183 nA from VDD through the off
+  precharge devices and column gates. A longer latch channel, a longer access channel and the
+  settled bitline level did not bring it under 250 nA (doc/notes/leak-hot.rst). The row at
+  typ is met.
+- The pattern bench runs over its CPU line in the plan (doc/notes/bench-cpu.rst).
+- The kit's LU.b rule in signoff's DRC checks less than the rule says. The project's own
+  check (`make lub`) stands in for it and finds no violation. The wide-line spacing rules are
+  run by signoff's DRC alone.
+- The 64 x 64 macro from the same cell is not built.
