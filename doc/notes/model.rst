@@ -140,6 +140,11 @@ the off drain, bisected as in the qcrit benches.
      - 14.6 fC
      - q1, qb1
 
+The other case of each phase, the node that holds zero (q0, qb0), gave 29.67 fC idle,
+27.44 fC in a read and half-selected, and 15.93 fC in retention. The same 16 figures came out
+of the model bench in ``bash .ci/run`` on 7f5b901 (typ, extracted cell), which
+doc/datasheet.md gives as a table.
+
 The read phase strikes the cell as its wordline opens, when the bitlines are
 still at VDD and the read disturbs it most. A cell in the selected column of
 a read is in the read phase. A cell in the other column of a read or a write

@@ -59,7 +59,7 @@ together and VDDA floats for well under a nanosecond whatever the clock does.
 | WE | input | write when high, read when low |
 | A[4:0] | input | word address: A[4:1] selects the row, A[0] the column of each bit pair |
 | D[7:0] | input | write data |
-| Q[7:0] | output | read data, held until the next read |
+| Q[7:0] | output | read data, held until the next read; undefined until the first read after power-up |
 | SLEEP | input | high requests retention, low requests wake |
 | READY | output | high when accesses are accepted |
 | VDD, VSS | supply | periphery and controller, 1.08 to 1.32 V |
@@ -376,7 +376,6 @@ signoff/pending lists what is not met or not built:
   precharge devices and column gates. A longer latch channel, a longer access channel and the
   settled bitline level did not bring it under 250 nA (doc/notes/leak-hot.rst). The row at
   typ is met.
-- The pattern bench runs over its CPU line in the plan (doc/notes/bench-cpu.rst).
 - The kit's LU.b rule in signoff's DRC checks less than the rule says. The project's own
   check (`make lub`) stands in for it and finds no violation. The wide-line spacing rules are
   run by signoff's DRC alone.
