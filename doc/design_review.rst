@@ -268,7 +268,7 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - moderate
      - Shorter benches before new ones; each bench's CPU is recorded.
      - CI's own time, in the README. Open: ``bash .ci/run`` ran 44.5
-       minutes on 9d4322c and 68 minutes on 7f5b901, once the macro
+       minutes on 9d4322c and 68 and 62 minutes on 7f5b901 and 9abaa8f, once the macro
        benches ran the routed controller (pattern 1880 to 2248 s a corner)
        and four planted faults ran (1084 s) (signoff/pending, ci-time).
    * - FC11

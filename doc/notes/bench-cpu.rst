@@ -120,3 +120,6 @@ The same command took 68 minutes (4084 s): pattern 1880 to 2248 s a corner, acce
 read_mc 9 to 14 s a sample. The spec check took 2936 s and the fault check 1084 s, most of it
 the two faults that rerun read_mc's 150 runs, which signoff ran two runs at a time each. CI is
 over the 45 minutes again (signoff/pending, ci-time).
+
+The same command on 9abaa8f, which changes documents and the datasheet's table script only,
+took 62 minutes (3740 s, spec 2752 s, faults 911 s) with the same figures in every row.
