@@ -4,19 +4,17 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
+
+# the logic bench's runner, with its time-out guard
+from ctrl_tb import BenchError, run
 
 TESTBENCH = Path("benches/ctrl_reset.sv")
 RTL = Path("rtl/sibra_ctrl.sv")
 GATES = Path("build/ctrl/sibra_ctrl_gates.v")
 SYNTHESIS_INPUTS = (RTL, Path("scripts/synth_ctrl.tcl"))
 COUNT = re.compile(r"^unknown_outputs = (\d+)$", re.M)
-
-
-class BenchError(Exception):
-    pass
 
 
 def cell_models():
@@ -38,18 +36,6 @@ def gate_netlist():
         if source.stat().st_mtime > GATES.stat().st_mtime:
             raise BenchError(f"{GATES} is older than {source}; make ctrl builds it again")
     return [GATES]
-
-
-def run(command, log):
-    try:
-        result = subprocess.run(command, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    except FileNotFoundError:
-        raise BenchError(f"{command[0]} is not installed")
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        sys.stdout.write(result.stdout[-3000:])
-        raise BenchError(f"{command[0]} exited with {result.returncode}, log in {log}")
-    return result.stdout
 
 
 def simulate(name, sources, folder):
