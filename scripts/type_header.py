@@ -21,22 +21,22 @@ DEVICES = [
 
     # VDD header driver
     ("MNV1", "n", 0.30, 1, "nv", "gr", "sv", "VSS",
-     "narrow stack against wide pull-ups keeps the sense threshold of gr just above VDD/2"),
+     "minimum stack, which trips with gr above mid-rail; the stages after it give the break"),
     ("MNV2", "n", 0.30, 1, "sv", "retb", "VSS", "VSS", ""),
     ("MPV1", "p", 0.90, 1, "nv", "gr", "VDD", "VDD", ""),
     ("MPV2", "p", 0.90, 1, "nv", "retb", "VDD", "VDD", ""),
-    ("MNV3", "n", 0.30, 1, "nvb", "nv", "VSS", "VSS", "two stages after the NAND add the break to the sense margin"),
+    ("MNV3", "n", 0.30, 1, "nvb", "nv", "VSS", "VSS", "with the gate driver, delays gv until gr is at the rail"),
     ("MPV3", "p", 0.90, 1, "nvb", "nv", "VDD", "VDD", ""),
     ("MNV4", "n", 2.25, 1, "gv", "nvb", "VSS", "VSS", "gives the 60 um header gate edges of about 0.2 ns at ss, -40 C"),
     ("MPV4", "p", 4.50, 3, "gv", "nvb", "VDD", "VDD", ""),
 
     # retention header driver
     ("MNR1", "n", 0.30, 1, "nr", "gv", "sr", "VSS",
-     "narrow stack against wide pull-ups keeps the sense threshold of gv just above VDD/2"),
+     "minimum stack, which trips with gv above mid-rail; the stages after it give the break"),
     ("MNR2", "n", 0.30, 1, "sr", "retd", "VSS", "VSS", ""),
     ("MPR1", "p", 0.90, 1, "nr", "gv", "VDD", "VDD", ""),
     ("MPR2", "p", 0.90, 1, "nr", "retd", "VDD", "VDD", ""),
-    ("MNR3", "n", 0.30, 1, "nrb", "nr", "VSS", "VSS", "two stages after the NAND add the break to the sense margin"),
+    ("MNR3", "n", 0.30, 1, "nrb", "nr", "VSS", "VSS", "with the gate driver, delays gr until gv is at the rail"),
     ("MPR3", "p", 0.90, 1, "nrb", "nr", "VDD", "VDD", ""),
     ("MNR4", "n", 1.00, 1, "gr", "nrb", "VSS", "VSS", "the retention header gate is 8 um against 60 um"),
     ("MPR4", "p", 2.00, 1, "gr", "nrb", "VDD", "VDD", ""),
