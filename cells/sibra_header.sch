@@ -77,7 +77,7 @@ C {lab_pin.sym} 820 -230 0 1 {name=l9a lab=nvb}
 C {lab_pin.sym} 780 -200 0 0 {name=l9b lab=nv}
 C {lab_pin.sym} 820 -170 0 1 {name=l9c lab=VSS}
 C {lab_pin.sym} 820 -200 0 1 {name=l9d lab=VSS}
-T {with the gate driver, delays gv until gr is at the rail} 860 -210 0 0 0.15 0.15 {}
+T {with the gate driver, delays gv after the NAND trips} 860 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -60 0 0 {name=MPV3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.306p ad=0.306p ps=2.48u pd=2.48u}
@@ -136,7 +136,7 @@ C {lab_pin.sym} 1520 -230 0 1 {name=l17a lab=nrb}
 C {lab_pin.sym} 1480 -200 0 0 {name=l17b lab=nr}
 C {lab_pin.sym} 1520 -170 0 1 {name=l17c lab=VSS}
 C {lab_pin.sym} 1520 -200 0 1 {name=l17d lab=VSS}
-T {with the gate driver, delays gr until gv is at the rail} 1560 -210 0 0 0.15 0.15 {}
+T {with the gate driver, delays gr after the NAND trips} 1560 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1500 -60 0 0 {name=MPR3 l=0.13u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.306p ad=0.306p ps=2.48u pd=2.48u}
