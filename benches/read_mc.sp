@@ -1,6 +1,7 @@
-* SIBRA read under mismatch
+* SIBRA column slice read
 
-* vdd comes from the corner and row that run this deck (1.08 V for read_mismatch)
+* Two benches run this deck: read_mc with the mismatch samples of its rows and column at the
+* nominal point. vdd comes from the row (1.08 V for both).
 
 .include ../build/cells/sibra_bitcell.spice
 .include ../build/cells/sibra_inv.spice
@@ -271,7 +272,7 @@ echo q_margin_mV = $&q_margin_mV
 echo cell_margin_mV = $&cell_margin_mV
 echo t_sae_ns = $&t_sae_ns
 echo t_clk_q_ns = $&t_clk_q_ns
-echo figure source: schematic
+echo figure source: schematic column slice with extracted bit cells and the wire loads of the drawn tile
 rusage time
 
 * print the CPU time of this ngspice; the shell line avoids quotes and braces, which ngspice strips
