@@ -17,6 +17,7 @@ SOURCES = {
     "pattern": "schematic periphery, routed controller, extracted array",
     "power": "schematic periphery, routed controller, extracted array",
     "read_mc": "schematic slice, extracted cells, tile wire loads",
+    "column": "schematic slice, extracted cells, tile wire loads",
     "qcrit_active": "extracted cell",
     "qcrit_retention": "extracted cell",
     "snm": "extracted cell",
