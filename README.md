@@ -39,7 +39,9 @@ run. doc/datasheet.md gives every row at every corner with its margin.
 The macro benches (access, wake, leak, pattern, power) run the schematic periphery, the
 controller as the OpenROAD flow routed it (clock tree, port buffers and the wiring capacitance
 of its SPEF) and the extracted 16 x 16 array. The bit cell rows run on the extracted tile.
-read_mc runs one schematic column slice with extracted cells and the tile's wire loads.
+read_mc runs one schematic column slice with extracted cells and the tile's wire loads. The
+column bench runs the same deck without mismatch, one run a corner, and the planted faults of
+the read path are aimed at its rows (doc/notes/planted-faults.rst).
 
 | row | limit | worst figure | where | netlist | bench, CPU a run |
 |---|---|---|---|---|---|
