@@ -25,8 +25,8 @@ build/cells/%.spice: cells/%.sch
 	@test -s $@
 	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
 
-# Draw the bit cell and the array in Magic
-LAYOUTS := build/layout/sibra_bitcell.gds build/layout/sibra_array.gds
+# Draw the bit cell, the array and the 3 x 3 block that the cell benches strike, in Magic
+LAYOUTS := build/layout/sibra_bitcell.gds build/layout/sibra_array.gds build/layout/sibra_nbhd.gds
 
 layout: $(LAYOUTS)
 
@@ -144,6 +144,7 @@ typed:
 	$(PYTHON) scripts/type_colcells.py build/typed/cells
 	$(PYTHON) scripts/type_header.py build/typed/cells/sibra_header.sch
 	$(PYTHON) scripts/gen_array.py --out build/typed/spice/sibra_array.sp
+	$(PYTHON) scripts/gen_array.py --rows 3 --columns 3 --name sibra_nbhd --out build/typed/spice/sibra_nbhd.sp
 
 # Controller logic bench around the model, judged by the row logic_bench
 ctrl-tb:

@@ -176,3 +176,34 @@ proc port_label {name layer x0 y0 x1 y1} {
     label $name c $layer
     port make
 }
+
+# Draw rows x columns tiles, mirrored in x on odd columns and in y on odd rows, with
+# the bitlines labelled on row 0, the wordlines on column 0 and the rails on the first tile
+proc draw_array {rows columns} {
+    global tile_width tile_height
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            draw_tile [expr {$column * $tile_width}] [expr {$row * $tile_height}] \
+                [expr {$column % 2}] [expr {$row % 2}]
+        }
+    }
+
+    # Label the bitlines and wordlines
+    for {set column 0} {$column < $columns} {incr column} {
+        tile_frame [expr {$column * $tile_width}] 0 [expr {$column % 2}] 0
+        port_label BL$column m2 0.98 2.50 1.24 2.80
+    }
+    for {set column 0} {$column < $columns} {incr column} {
+        tile_frame [expr {$column * $tile_width}] 0 [expr {$column % 2}] 0
+        port_label BLB$column m2 7.44 2.50 7.70 2.80
+    }
+    for {set row 0} {$row < $rows} {incr row} {
+        tile_frame 0 [expr {$row * $tile_height}] 0 [expr {$row % 2}]
+        port_label WL$row m3 0 1.45 0.40 1.85
+    }
+
+    # Label the rails
+    tile_frame 0 0 0 0
+    port_label VDDA m1 1.60 4.71 2.20 5.38
+    port_label VSS m1 1.60 0 2.20 0.36
+}

@@ -1,4 +1,4 @@
-* SIBRA 16 x 16 array, typed out by scripts/gen_array.py; edit that script, not this file
+* SIBRA sibra_array, 16 x 16 bit cells, typed out by scripts/gen_array.py; edit that script, not this file
 
 .subckt sibra_array BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
