@@ -27,6 +27,7 @@ build/cells/%.spice: cells/%.sch
 
 # Draw the bit cell, the array and the 3 x 3 block that the cell benches strike, in Magic
 LAYOUTS := build/layout/sibra_bitcell.gds build/layout/sibra_array.gds build/layout/sibra_nbhd.gds
+CELL_EXTRACTED := build/extracted/sibra_bitcell.spice build/extracted/sibra_nbhd.spice
 
 layout: $(LAYOUTS)
 
@@ -49,9 +50,9 @@ build/plots/sibra_array.png: build/layout/sibra_array.gds scripts/plot_layout.py
 	@mkdir -p build/plots
 	$(PYTHON_EXE) scripts/plot_layout.py $< $@
 
-build/plots/offset_sweep.png: build/extracted/sibra_bitcell.spice sibra/offset.py sibra/qcrit.py sibra/netlist.py
+build/plots/offset_sweep.png: $(CELL_EXTRACTED) sibra/offset.py sibra/qcrit.py sibra/netlist.py
 	@mkdir -p build/plots
-	$(PYTHON) -m sibra.offset --corner typ --netlist $< --folder build/offset/plot-typ --plot $@
+	$(PYTHON) -m sibra.offset --corner typ --netlist $(CELL_EXTRACTED) --folder build/offset/plot-typ --plot $@
 
 doc-plots: $(PLOTS)
 	cp $(PLOTS) doc/plots/
@@ -86,25 +87,28 @@ build/ctrl/sibra_ctrl_routed.v: $(FLOW_INPUTS)
 build/ctrl/sibra_ctrl_routed.spice: build/ctrl/sibra_ctrl_routed.v scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py --ports "$(CTRL_PORTS)" --spef build/ctrl/sibra_ctrl_routed.spef $< $@
 
-# Critical charge, offset sweep and rate estimate
-qcrit: build/extracted/sibra_bitcell.spice
-	$(PYTHON) -m sibra.qcrit --mode $(MODE) --corner $(CORNER) --netlist $<
+# Critical charge, offset sweep and rate estimate, on the centre tile of the drawn 3 x 3 block
+qcrit: $(CELL_EXTRACTED)
+	$(PYTHON) -m sibra.qcrit --mode $(MODE) --corner $(CORNER) --netlist $(CELL_EXTRACTED)
 
-# The drawn cell as signoff extracts it, the netlist that its rows simulate
+# The drawn cell and block as signoff extracts them, the netlists that the cell rows simulate
 build/extracted/sibra_bitcell.spice: build/cells/sibra_bitcell.spice build/layout/sibra_bitcell.gds
 	signoff extract signoff/sibra_array.toml sibra_bitcell
 
-offset-sweep: build/extracted/sibra_bitcell.spice
+build/extracted/sibra_nbhd.spice: build/cells/sibra_bitcell.spice spice/sibra_nbhd.sp build/layout/sibra_nbhd.gds
+	signoff extract signoff/sibra_array.toml sibra_nbhd
+
+offset-sweep: $(CELL_EXTRACTED)
 	@mkdir -p build/plots
-	$(PYTHON) -m sibra.offset --corner $(CORNER) --netlist $< --plot build/plots/offset_sweep-$(CORNER).png
+	$(PYTHON) -m sibra.offset --corner $(CORNER) --netlist $(CELL_EXTRACTED) --plot build/plots/offset_sweep-$(CORNER).png
 
 # The rate takes the worse critical charge of the two temperatures of its corner
 RATE_CORNER ?= slow
 RATE_TEMPS := -40 85
 RATE_RESULTS := $(foreach temp,$(RATE_TEMPS),build/qcrit/retention-$(RATE_CORNER)-$(temp)C/result.json)
 
-build/qcrit/retention-$(RATE_CORNER)-%C/result.json: build/extracted/sibra_bitcell.spice sibra/qcrit.py
-	$(PYTHON) -m sibra.qcrit --mode retention --corner $(RATE_CORNER) --temp $* --netlist $<
+build/qcrit/retention-$(RATE_CORNER)-%C/result.json: $(CELL_EXTRACTED) sibra/qcrit.py
+	$(PYTHON) -m sibra.qcrit --mode retention --corner $(RATE_CORNER) --temp $* --netlist $(CELL_EXTRACTED)
 
 rate: $(if $(QC_FC),,$(RATE_RESULTS))
 	$(PYTHON) -m sibra.rate --area-um2 $(AREA_UM2) --depth-um $(DEPTH_UM) $(if $(QC_FC),--qc-fc $(QC_FC),$(addprefix --from ,$(RATE_RESULTS)))

@@ -4,15 +4,35 @@ import re
 from pathlib import Path
 
 CELL = "sibra_bitcell"
+NEIGHBOURHOOD = "sibra_nbhd"
 MIM_MODEL = "cap_cmim"
+
+# Nodes of an element line by its first letter; a subcircuit takes all but its last word
+ELEMENT_NODES = {"r": 2, "c": 2, "l": 2, "d": 2, "v": 2, "i": 2, "f": 2, "h": 2, "b": 2,
+                 "s": 4, "w": 2, "e": 4, "g": 4, "m": 4}
 
 
 class NetlistError(ValueError):
     pass
 
 
-def read_cell(path):
+def read_cell(path, name=CELL):
     """The netlist text with xschem's commented subcircuit markers restored, continuations joined and .end dropped."""
+    return read_netlist([path], name)
+
+
+def read_netlist(paths, name=CELL):
+    """read_cell over one or more files, joined in order; the result must define subcircuit name."""
+    lines = []
+    for path in paths:
+        lines += netlist_lines(path)
+    text = "\n".join(lines) + "\n"
+    if not re.search(rf"(?im)^\s*\.subckt\s+{name}\b", text):
+        raise NetlistError(f"{', '.join(str(path) for path in paths)} defines no subcircuit {name}")
+    return text
+
+
+def netlist_lines(path):
     path = Path(path)
     if not path.is_file():
         raise NetlistError(f"cell netlist {path} is missing")
@@ -26,10 +46,7 @@ def read_cell(path):
             continue
         else:
             lines.append(line)
-    text = "\n".join(lines) + "\n"
-    if not re.search(rf"(?im)^\s*\.subckt\s+{CELL}\b", text):
-        raise NetlistError(f"{path} defines no subcircuit {CELL}")
-    return text
+    return lines
 
 
 def device(line):
@@ -66,18 +83,112 @@ def remove_mims(text):
     return "\n".join(kept) + "\n", removed
 
 
-def cell_ports(text):
-    match = re.search(rf"(?im)^\s*\.subckt\s+{CELL}\s+(.*)$", text)
+def cell_ports(text, cell=CELL):
+    match = re.search(rf"(?im)^\s*\.subckt\s+{cell}\s+(.*)$", text)
     if not match:
-        raise NetlistError(f"no subcircuit {CELL}")
+        raise NetlistError(f"no subcircuit {cell}")
     return [port for port in match[1].split() if "=" not in port]
 
 
-def edit_cell(text, name, port, edit):
+def subcircuit(text, cell):
+    """The lines of one subcircuit, from its .subckt line to its .ends line."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        if re.match(rf"(?i)^\s*\.subckt\s+{cell}\s", line):
+            inside = True
+        if inside:
+            lines.append(line)
+            if re.match(r"(?i)^\s*\.ends\b", line):
+                return lines
+    raise NetlistError(f"no subcircuit {cell}" if not lines else f"subcircuit {cell} has no .ends")
+
+
+def element_nodes(line):
+    """(name, nodes, the words after the nodes) of an element line, or None for anything else."""
+    words = line.split()
+    if not words or not words[0][0].isalpha():
+        return None
+    kind = words[0][0].lower()
+    if kind == "x":
+        positional = [word for word in words if "=" not in word]
+        if len(positional) < 3:
+            raise NetlistError(f"subcircuit instance without nodes: {line.strip()!r}")
+        count = len(positional) - 2
+    elif kind in ELEMENT_NODES:
+        count = ELEMENT_NODES[kind]
+    else:
+        raise NetlistError(f"element {words[0]} of an unknown kind cannot be flattened")
+    if len(words) < count + 1:
+        raise NetlistError(f"element {words[0]} has fewer than {count} nodes")
+    return words[0], words[1:count + 1], words[count + 1:]
+
+
+def without(text, cell):
+    """The netlist with subcircuit cell taken out, if it holds one."""
+    try:
+        block = subcircuit(text, cell)
+    except NetlistError:
+        return text
+    lines = text.splitlines()
+    start = lines.index(block[0])
+    return "\n".join(lines[:start] + lines[start + len(block):]) + "\n"
+
+
+def replace_subcircuit(text, cell, new):
+    """The netlist with subcircuit cell replaced by the text new."""
+    block = subcircuit(text, cell)
+    lines = text.splitlines()
+    start = lines.index(block[0])
+    return "\n".join(lines[:start] + new.rstrip("\n").splitlines() + lines[start + len(block):]) + "\n"
+
+
+def flatten(text, cell=NEIGHBOURHOOD, leaf=CELL):
+    """Subcircuit cell with every instance of leaf replaced by the leaf's elements, and whether it held any.
+
+    An inner node of instance xr1c1 becomes xr1c1_q, as in the extracted layout, and its elements
+    take the instance's name after their first letter (XMN1 becomes Xxr1c1_MN1). A cell that is
+    already flat comes back as it is.
+    """
+    block = subcircuit(text, cell)
+    instances = []
+    for line in block[1:-1]:
+        found = device(line)
+        if found and line.split()[0][0].lower() == "x" and found[2] == leaf:
+            instances.append(line)
+    if not instances:
+        return "\n".join(block) + "\n", False
+
+    ports = [port.lower() for port in cell_ports(text, leaf)]
+    body = subcircuit(text, leaf)[1:-1]
+
+    # Keep the leaf's own models and parameters, once
+    lines = [block[0]] + [line for line in body if line.lstrip().startswith(".")]
+    for line in block[1:-1]:
+        if line not in instances:
+            lines.append(line)
+            continue
+        found = device(line)
+        instance, nets = found[0], found[1]
+        if len(nets) != len(ports):
+            raise NetlistError(f"{instance} has {len(nets)} nodes for the {len(ports)} ports of {leaf}")
+        mapping = dict(zip(ports, nets))
+        lines.append(f"* {instance}")
+        for element in body:
+            parsed = element_nodes(element)
+            if parsed is None:
+                continue
+            name, nodes, rest = parsed
+            nodes = [mapping.get(node.lower(), f"{instance}_{node}") for node in nodes]
+            lines.append(" ".join([f"{name[0]}{instance}_{name[1:]}", *nodes, *rest]))
+    lines.append(block[-1])
+    return "\n".join(lines) + "\n", True
+
+
+def edit_cell(text, name, port, edit, cell=CELL):
     """The cell renamed to name with port added last, each of its device lines replaced by edit(line, device(line))."""
     lines, inside = [], False
     for line in text.splitlines():
-        header = re.match(rf"(?i)^(\s*\.subckt\s+){CELL}(\s+.*)$", line)
+        header = re.match(rf"(?i)^(\s*\.subckt\s+){cell}(\s+.*)$", line)
         if header:
             inside = True
             lines.append(f"{header[1]}{name}{header[2].rstrip()} {port}")
@@ -91,7 +202,7 @@ def edit_cell(text, name, port, edit):
     return "\n".join(lines) + "\n"
 
 
-def offset_cell(text, node="q", port="VOFF", name=f"{CELL}_offset"):
+def offset_cell(text, node="q", port="VOFF", name=f"{CELL}_offset", cell=CELL):
     """The cell renamed to name, with the source of the pull-up PMOS on node moved from VDDA to a new port."""
     moved = []
 
@@ -105,7 +216,7 @@ def offset_cell(text, node="q", port="VOFF", name=f"{CELL}_offset"):
         moved.append(element)
         return " ".join(words)
 
-    text = edit_cell(text, name, port, move_source)
+    text = edit_cell(text, name, port, move_source, cell)
     if not moved:
-        raise NetlistError(f"no PMOS joins {node} to VDDA in {CELL}")
+        raise NetlistError(f"no PMOS joins {node} to VDDA in {cell}")
     return text, moved

@@ -46,10 +46,11 @@ def upset_capacitance(points):
     return -slope, intercept, rms
 
 
-def sweep(folder, header, mode, text, offsets, label):
-    """Critical charge of the q1 case at each offset of the pull-up source on q."""
-    cell_text, moved = netlist.offset_cell(text, node="q", port=PORT)
-    name = f"{netlist.CELL}_offset"
+def sweep(folder, header, mode, text, offsets, label, block=None):
+    """Critical charge of the q1 case of the block's centre tile at each offset of the pull-up source on q."""
+    block = block or qcrit.Neighbourhood()
+    name = f"{block.cell}_offset"
+    cell_text, moved = netlist.offset_cell(text, node=block.centre_node("q"), port=PORT, name=name, cell=block.cell)
     path = Path(folder) / f"{label}_offset_cell.spice"
     path.write_text(cell_text)
     print(f"{label}: pull-up {', '.join(moved)} moved onto its own source", flush=True)
@@ -60,7 +61,7 @@ def sweep(folder, header, mode, text, offsets, label):
         source = f"{{{rail}-{offset:.6g}}}"
         targets[offset] = qcrit.Target(STRUCK, name, ports=("voff#",), lines=(f"vvoff# voff# 0 {source}",),
                                        levels=(source, "0"))
-    bench = qcrit.Bench(Path(folder) / label, header, mode, includes=(path,))
+    bench = qcrit.Bench(Path(folder) / label, header, mode, includes=(path,), neighbourhood=block)
     charges = qcrit.measure(bench, targets)
     for offset in offsets:
         print(f"{label}: offset {1000 * offset:g} mV, qcrit {charges[offset]:.4g} fC", flush=True)
@@ -99,7 +100,10 @@ def main(argv=None):
     parser.add_argument("--points", type=int, default=7)
     parser.add_argument("--plot", help="PNG to write")
     parser.add_argument("--folder", help="run folder (default build/offset/MODE-CORNER)")
-    parser.add_argument("--netlist", help="bit cell netlist to sweep (default: the schematic's)")
+    parser.add_argument("--netlist", nargs="+", help="netlists that define sibra_nbhd "
+                        "(default: the schematic bit cell and spice/sibra_nbhd.sp)")
+    parser.add_argument("--neighbours", choices=qcrit.NEIGHBOUR_DATA, default=qcrit.WORST_DATA,
+                        help=f"data on the neighbours' q nodes (default: {qcrit.WORST_DATA})")
     args = parser.parse_args(argv)
 
     try:
@@ -107,17 +111,19 @@ def main(argv=None):
             raise FitError("the sweep needs at least two points")
         offsets = [round(index * args.step_mv / 1000, 6) for index in range(args.points)]
         folder = Path(args.folder or ROOT / "build" / "offset" / f"{args.mode}-{args.corner}")
-        folder, header, cell_netlist, where = qcrit.prepare(args.mode, args.corner, folder, netlist_path=args.netlist)
-        source = qcrit.figure_source(cell_netlist)
+        folder, header, paths, where = qcrit.prepare(args.mode, args.corner, folder, netlist_paths=args.netlist)
+        block = qcrit.Neighbourhood(data=args.neighbours)
+        text, source = qcrit.read_neighbourhood(paths, block)
         print(f"offset sweep {args.mode}: {where}, offsets 0 to {1000 * offsets[-1]:g} mV", flush=True)
+        print(f"struck tile: xr{block.centre[0]}c{block.centre[1]} of {block.cell}, neighbours' q nodes {args.neighbours}",
+              flush=True)
         print(f"figure source: {source}" + (" (the cell is not drawn yet)" if source == "schematic" else ""), flush=True)
 
-        # hardened cell, then the same netlist without its MIMs
-        text = netlist.read_cell(cell_netlist)
-        hardened, bench = sweep(folder, header, args.mode, text, offsets, "hardened")
+        # hardened block, then the same netlist without its MIMs
+        hardened, bench = sweep(folder, header, args.mode, text, offsets, "hardened", block)
         bare_text, removed = netlist.remove_mims(text)
-        print(f"bare: {len(removed)} cap_cmim removed ({', '.join(removed)})", flush=True)
-        bare, bare_bench = sweep(folder, header, args.mode, bare_text, offsets, "bare")
+        print(f"bare: {len(removed)} cap_cmim removed from the {block.rows * block.columns} tiles", flush=True)
+        bare, bare_bench = sweep(folder, header, args.mode, bare_text, offsets, "bare", block)
 
         fit = upset_capacitance(hardened)
         bare_fit = upset_capacitance(bare)
@@ -134,7 +140,8 @@ def main(argv=None):
     cpu_s = bench.runner.cpu_s + bare_bench.runner.cpu_s + own.ru_utime + own.ru_stime
     print(f"ngspice_runs = {bench.runner.runs + bare_bench.runner.runs}")
     print(f"cpu_s = {cpu_s:.1f}")
-    result = {"mode": args.mode, "where": where, "source": source, "netlist": str(cell_netlist),
+    result = {"mode": args.mode, "where": where, "source": source, "netlist": [str(path) for path in paths],
+              "neighbours": args.neighbours,
               "hardened": hardened, "bare": bare, "c_upset_fF": fit[0], "qcrit_fit0_fC": fit[1],
               "c_upset_bare_fF": bare_fit[0], "qcrit_bare_fit0_fC": bare_fit[1], "cpu_s": cpu_s}
     (folder / "result.json").write_text(json.dumps(result, indent=2) + "\n")

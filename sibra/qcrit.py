@@ -5,6 +5,7 @@ import dataclasses
 import json
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -14,6 +15,7 @@ from sibra import corners, netlist, ngspice
 
 ROOT = Path(__file__).resolve().parent.parent
 SCHEMATIC = ROOT / "build" / "cells" / "sibra_bitcell.spice"
+NEIGHBOURHOOD_SCHEMATIC = ROOT / "spice" / "sibra_nbhd.sp"
 
 PULSE_S = 200e-12
 PEAK_AT_S = 100e-12
@@ -28,6 +30,14 @@ DECIDED_SHARE = 0.5
 MAX_STEP_S = 200e-12
 PULSE_POINTS = 20
 MODES = {"active": "vdd", "retention": "vret"}
+
+# Data of the eight neighbours, on their q nodes: each of them low or high, or the same as or the
+# opposite of the centre's q. The plates of the neighbours' q nodes face the centre's q, and
+# those of their qb nodes its qb. All four were tried at fast, -40 C: the gain is the same, and
+# the same data gives the highest critical charge of the capacitor-free block in every case, so
+# it is the default (doc/notes/retention-gain-neighbourhood.rst).
+NEIGHBOUR_DATA = ("low", "high", "same", "opposite")
+WORST_DATA = "same"
 
 
 class QcritError(RuntimeError):
@@ -58,6 +68,48 @@ CASES = {
 
 
 @dataclasses.dataclass(frozen=True)
+class Neighbourhood:
+    """The centre tile of a block of rows x columns tiles, whose neighbours hold data."""
+    cell: str = netlist.NEIGHBOURHOOD
+    rows: int = 3
+    columns: int = 3
+    data: str = WORST_DATA
+
+    def __post_init__(self):
+        if self.data not in NEIGHBOUR_DATA:
+            raise QcritError(f"neighbour data {self.data!r} is not one of {', '.join(NEIGHBOUR_DATA)}")
+        if self.rows < 1 or self.columns < 1 or self.rows % 2 == 0 or self.columns % 2 == 0:
+            raise QcritError(f"a {self.rows} x {self.columns} block has no centre tile")
+
+    @property
+    def centre(self):
+        return self.rows // 2, self.columns // 2
+
+    @staticmethod
+    def node(row, column, side):
+        """A storage node of the flat block, named as in the extracted layout."""
+        return f"xr{row}c{column}_{side}"
+
+    def centre_node(self, side):
+        return self.node(*self.centre, side)
+
+    def neighbours(self):
+        return [(row, column) for row in range(self.rows) for column in range(self.columns)
+                if (row, column) != self.centre]
+
+    def neighbour_q_high(self, case):
+        """Whether every neighbour's q rests high while the centre is struck in case."""
+        centre_q_high = case.stores_one == (case.node == "q")
+        return {"low": False, "high": True, "same": centre_q_high, "opposite": not centre_q_high}[self.data]
+
+    def lines(self, index):
+        """Bitline and wordline nodes of probe index, in port order."""
+        return ([f"bl{index}_{column}" for column in range(self.columns)],
+                [f"blb{index}_{column}" for column in range(self.columns)],
+                [f"wl{index}_{row}" for row in range(self.rows)])
+
+
+@dataclasses.dataclass(frozen=True)
 class Target:
     """A cell and a case to bisect.
 
@@ -65,7 +117,7 @@ class Target:
     levels overrides the initial (struck, partner) voltages.
     """
     case: str
-    cell: str = netlist.CELL
+    cell: str = None
     ports: tuple = ()
     lines: tuple = ()
     levels: tuple = None
@@ -95,6 +147,9 @@ class Bench:
     # Source value of the shared wordline, and a capacitance that floats the bitlines from the rail
     wordline: str = "0"
     bitline_load_f: float = None
+
+    # Block of tiles whose centre is struck, or None for a lone cell
+    neighbourhood: Neighbourhood = None
 
     def __post_init__(self):
         if self.mode not in MODES:
@@ -152,16 +207,26 @@ def deck_text(bench, probes, window_s, title="sibra qcrit step"):
     if bench.mode == "active":
         lines.append("vbl bl_drive 0 {vdd}")
 
-    # one cell for each probe
+    # one cell, or one block of tiles, for each probe
+    block = bench.neighbourhood
     ic, saved, measures = [], ["v(vdda)"], []
     for index, probe in enumerate(probes):
         instance = f"xp{index}"
-        bitline, bitline_bar, wordline = f"bl{index}", f"blb{index}", f"wl{index}"
+        case = probe.case
         own = [item.replace("#", str(index)) for item in probe.target.ports]
-        ports = [bitline, bitline_bar, wordline, "vdda", "vss", *own]
-        lines.append(f"{instance} {' '.join(ports)} {probe.target.cell}")
-        lines.append(f"rwl{index} {wordline} wl_drive {SOURCE_OHM}")
-        for line in (bitline, bitline_bar):
+        if block:
+            bitlines, bitlines_bar, wordlines = block.lines(index)
+            cell = probe.target.cell or block.cell
+            struck, partner = (f"{instance}.{block.centre_node(side)}" for side in (case.node, case.partner))
+        else:
+            bitlines, bitlines_bar, wordlines = [f"bl{index}"], [f"blb{index}"], [f"wl{index}"]
+            cell = probe.target.cell or netlist.CELL
+            struck, partner = f"{instance}.{case.node}", f"{instance}.{case.partner}"
+        ports = [*bitlines, *bitlines_bar, *wordlines, "vdda", "vss", *own]
+        lines.append(f"{instance} {' '.join(ports)} {cell}")
+        for wordline in wordlines:
+            lines.append(f"r{wordline} {wordline} wl_drive {SOURCE_OHM}")
+        for line in (*bitlines, *bitlines_bar):
             if bench.bitline_load_f is not None:
                 lines.append(f"c{line} {line} vss {bench.bitline_load_f:g}")
                 ic.append(f"v({line})={bench.rail}")
@@ -171,11 +236,17 @@ def deck_text(bench, probes, window_s, title="sibra qcrit step"):
                 lines.append(f"c{line} {line} vss {BITLINE_LOAD_F:g}")
         lines += [line.replace("#", str(index)) for line in probe.target.lines]
 
-        case = probe.case
-        struck, partner = f"{instance}.{case.node}", f"{instance}.{case.partner}"
         lines.append(strike_source(f"istrike{index}", struck, probe.charge_fc, case.stores_one, SETTLE_S))
         struck_level, partner_level = probe.target.levels or case.initial(bench.rail)
         ic += [f"v({struck})={struck_level}", f"v({partner})={partner_level}"]
+
+        # set the neighbours' data
+        if block:
+            high = block.neighbour_q_high(case)
+            q_level, qb_level = (bench.rail, "0") if high else ("0", bench.rail)
+            for row, column in block.neighbours():
+                ic += [f"v({instance}.{block.node(row, column, 'q')})={q_level}",
+                       f"v({instance}.{block.node(row, column, 'qb')})={qb_level}"]
         saved += [f"v({struck})", f"v({partner})"]
         for label, node in (("a", struck), ("b", partner)):
             measures.append(f"meas tran p{index}_mid_{label} find v({node}) at={middle:.6e}")
@@ -328,13 +399,76 @@ def figure_source(path, schematic=SCHEMATIC):
     return "schematic" if same else "extracted"
 
 
+def device_key(line, rename=None):
+    """A device line as a comparable tuple without its name, drain and source in either order."""
+    found = netlist.device(line)
+    if not found or not found[2]:
+        return None
+    nodes = [(rename or {}).get(node, node) for node in found[1]]
+    settings = dict(word.lower().split("=", 1) for word in line.split() if "=" in word)
+    if len(nodes) == 4 and "mos" in found[2]:
+        ends = sorted([(nodes[0], settings.pop("ad", ""), settings.pop("pd", "")),
+                       (nodes[2], settings.pop("as", ""), settings.pop("ps", ""))])
+        nodes = [nodes[1], nodes[3], *ends]
+    return found[2], tuple(nodes), tuple(sorted(settings.items()))
+
+
+def cell_devices(text, cell=netlist.CELL):
+    """Sorted device keys of one subcircuit."""
+    keys = (device_key(line) for line in netlist.subcircuit(text, cell)[1:-1])
+    return sorted(key for key in keys if key)
+
+
+def centre_devices(flat, block):
+    """Sorted device keys of the block's centre tile, its nodes named as in the lone cell."""
+    row, column = block.centre
+    prefix = f"xr{row}c{column}_"
+    rename = {f"bl{column}": "bl", f"blb{column}": "blb", f"wl{row}": "wl"}
+    keys = []
+    for line in netlist.subcircuit(flat, block.cell)[1:-1]:
+        found = netlist.device(line)
+        if not found or not found[2] or not any(node.startswith(prefix) for node in found[1]):
+            continue
+        local = dict(rename, **{node: node[len(prefix):] for node in found[1] if node.startswith(prefix)})
+        keys.append(device_key(line, local))
+    if not keys:
+        raise QcritError(f"{block.cell} holds no devices of its centre tile xr{row}c{column}")
+    return sorted(keys)
+
+
+def read_neighbourhood(paths, block, schematic=None):
+    """(netlist with the block flat and without the lone bit cell, figure source) from netlists that define the block.
+
+    A block typed out of bit cell instances is flattened here, so that its nodes carry the extracted
+    layout's names, and its figures are the schematic's when its bit cell is. A flat block is an
+    extracted layout, and when the netlists also define the lone bit cell, its centre tile must hold
+    exactly that cell's devices.
+    """
+    schematic = schematic or SCHEMATIC
+    text = netlist.read_netlist(paths, block.cell)
+    block_text, typed = netlist.flatten(text, block.cell)
+    flat = netlist.without(netlist.replace_subcircuit(text, block.cell, block_text), netlist.CELL)
+    if typed:
+        row, column = block.centre
+        if not re.search(rf"(?im)^\*\s+xr{row}c{column}$", flat):
+            raise QcritError(f"{block.cell} has no centre tile xr{row}c{column}")
+        if not Path(schematic).is_file():
+            raise QcritError(f"{schematic} is missing, so the figure source cannot be told")
+        same = cell_devices(text) == cell_devices(netlist.read_cell(schematic))
+        return flat, "schematic" if same else "extracted tile in a typed-out neighbourhood"
+    centre = centre_devices(flat, block)
+    if re.search(rf"(?im)^\s*\.subckt\s+{netlist.CELL}\b", text) and centre != cell_devices(text):
+        raise QcritError(f"the centre tile of {block.cell} does not hold the devices of {netlist.CELL}")
+    return flat, "extracted"
+
+
 def setting(name):
     value = os.environ.get(name)
     return value if value else None
 
 
-def prepare(mode, corner_name, folder=None, vdd=None, temp=None, netlist_path=None):
-    """(folder, header, cell netlist, description) for signoff or for a standalone run."""
+def prepare(mode, corner_name, folder=None, vdd=None, temp=None, netlist_paths=None):
+    """(folder, header, cell netlists, description) for signoff or for a standalone run."""
     header, cell_netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
     if header or cell_netlist:
         if not (header and cell_netlist):
@@ -346,7 +480,7 @@ def prepare(mode, corner_name, folder=None, vdd=None, temp=None, netlist_path=No
         for path in (header, cell_netlist):
             if not Path(path).is_file():
                 raise QcritError(f"{path} is missing")
-        return folder.resolve(), Path(header).resolve(), Path(cell_netlist).resolve(), where
+        return folder.resolve(), Path(header).resolve(), [Path(cell_netlist).resolve()], where
 
     # write our own header for a standalone run
     label = f"{mode}-{corner_name}"
@@ -361,12 +495,13 @@ def prepare(mode, corner_name, folder=None, vdd=None, temp=None, netlist_path=No
     if temp is not None:
         corner = dataclasses.replace(corner, temp=temp)
     header.write_text(f"* models for corner {corner_name}\n" + "\n".join(corners.header_lines(corner)) + "\n")
-    cell_netlist = Path(netlist_path) if netlist_path else SCHEMATIC
-    if not cell_netlist.is_file():
-        raise QcritError(f"{cell_netlist} is missing: run make {cell_netlist.resolve().relative_to(ROOT)}")
+    paths = [Path(path) for path in netlist_paths] if netlist_paths else [SCHEMATIC, NEIGHBOURHOOD_SCHEMATIC]
+    for path in paths:
+        if not path.is_file():
+            raise QcritError(f"{path} is missing: run make {path.resolve().relative_to(ROOT)}")
     rail = corner.vdd if mode == "active" else corner.vret
     where = f"corner {corner_name}, {MODES[mode]} {rail:g} V, {corner.temp:g} C"
-    return folder.resolve(), header.resolve(), cell_netlist.resolve(), where
+    return folder.resolve(), header.resolve(), [path.resolve() for path in paths], where
 
 
 def write_netlist(folder, name, text):
@@ -382,27 +517,35 @@ def report(label, values):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m sibra.qcrit", description="Bisect the critical charge of the bit cell.")
+    parser = argparse.ArgumentParser(prog="python3 -m sibra.qcrit",
+                                     description="Bisect the critical charge of the centre tile of a 3 x 3 block.")
     parser.add_argument("--mode", choices=sorted(MODES), required=True)
     parser.add_argument("--corner", default="typ", help="corner of signoff/sibra.limits.toml for a standalone run")
     parser.add_argument("--vdd", type=float, help="supply of a standalone run in V (default: the corner's)")
     parser.add_argument("--temp", type=float, help="temperature of a standalone run in C (default: the corner's)")
     parser.add_argument("--folder", help="run folder of a standalone run")
-    parser.add_argument("--netlist", help="cell netlist of a standalone run (default: the schematic)")
+    parser.add_argument("--netlist", nargs="+", help="netlists of a standalone run that define sibra_nbhd "
+                        "(default: the schematic bit cell and spice/sibra_nbhd.sp)")
+    parser.add_argument("--neighbours", choices=NEIGHBOUR_DATA, default=WORST_DATA,
+                        help=f"data on the neighbours' q nodes (default: {WORST_DATA})")
     args = parser.parse_args(argv)
     started = time.time()
 
     try:
-        folder, header, cell_netlist, where = prepare(args.mode, args.corner, args.folder, args.vdd, args.temp, args.netlist)
-        source = figure_source(cell_netlist)
+        folder, header, paths, where = prepare(args.mode, args.corner, args.folder, args.vdd, args.temp, args.netlist)
+        block = Neighbourhood(data=args.neighbours)
+        flat, source = read_neighbourhood(paths, block)
         print(f"qcrit {args.mode}: {where}", flush=True)
-        print(f"cell netlist: {cell_netlist}", flush=True)
+        print(f"cell netlist: {', '.join(str(path) for path in paths)}", flush=True)
+        print(f"struck tile: xr{block.centre[0]}c{block.centre[1]}, the centre of {block.cell} "
+              f"({block.rows} x {block.columns} tiles)", flush=True)
+        print(f"neighbours: q nodes {args.neighbours}" + (" to the centre's q" if args.neighbours in ("same", "opposite") else ""),
+              flush=True)
         print(f"figure source: {source}" + (" (the cell is not drawn yet)" if source == "schematic" else ""), flush=True)
 
-        # hardened cell
-        text = netlist.read_cell(cell_netlist)
-        hardened_path = write_netlist(folder, "cell.spice", text)
-        bench = Bench(folder, header, args.mode, includes=(hardened_path,))
+        # hardened block
+        hardened_path = write_netlist(folder, "block.spice", flat)
+        bench = Bench(folder, header, args.mode, includes=(hardened_path,), neighbourhood=block)
         print(f"bisecting 4 cases, {STEPS} steps, bracket {BRACKET_FC[0]:g} to {BRACKET_FC[1]:g} fC "
               f"(final width {100 * resolution():.2f}%)", flush=True)
         hardened = measure(bench)
@@ -410,15 +553,16 @@ def main(argv=None):
         worst_case, worst_value = worst(hardened)
         print(f"qcrit_min_fC = {worst_value:.4g}")
         print(f"worst case: {worst_case}")
-        result = {"mode": args.mode, "where": where, "source": source, "netlist": str(cell_netlist),
-                  "qcrit_fC": hardened, "qcrit_min_fC": worst_value, "worst_case": worst_case}
+        result = {"mode": args.mode, "where": where, "source": source, "netlist": [str(path) for path in paths],
+                  "neighbours": args.neighbours, "qcrit_fC": hardened, "qcrit_min_fC": worst_value,
+                  "worst_case": worst_case}
 
-        # same netlist without its MIM capacitors
+        # same block without any of its MIM capacitors
         if args.mode == "retention":
-            bare_text, removed = netlist.remove_mims(text)
-            print(f"bare cell: {len(removed)} cap_cmim removed ({', '.join(removed)})", flush=True)
-            bare_path = write_netlist(folder, "cell_bare.spice", bare_text)
-            bare_bench = Bench(folder / "bare", header, args.mode, includes=(bare_path,))
+            bare_text, removed = netlist.remove_mims(flat)
+            print(f"bare cell: {len(removed)} cap_cmim removed from the {block.rows * block.columns} tiles", flush=True)
+            bare_path = write_netlist(folder, "block_bare.spice", bare_text)
+            bare_bench = Bench(folder / "bare", header, args.mode, includes=(bare_path,), neighbourhood=block)
             bare = measure(bare_bench)
             report("bare_", bare)
             bare_case, bare_value = worst(bare)

@@ -10,6 +10,7 @@ ROOT = TESTS.parent
 CASES = TESTS / "cases" / "qcrit"
 NGSPICE_CASES = TESTS / "cases" / "ngspice"
 CELL_NETLIST = ROOT / "build" / "cells" / "sibra_bitcell.spice"
+NEIGHBOURHOOD = ROOT / "spice" / "sibra_nbhd.sp"
 
 # bit cell as xschem netlists it
 BITCELL = """** sch_path: cells/sibra_bitcell.sch
@@ -38,3 +39,10 @@ def cell_netlist():
         print(f"netlisting {CELL_NETLIST.relative_to(ROOT)}")
         subprocess.run(["make", str(CELL_NETLIST.relative_to(ROOT))], cwd=ROOT, check=True)
     return CELL_NETLIST
+
+
+def joined(folder, *paths):
+    """One netlist of several files, as signoff hands it to a bench that lists several cells."""
+    target = Path(folder) / "cells.spice"
+    target.write_text("\n".join(Path(path).read_text() for path in paths))
+    return target

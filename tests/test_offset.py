@@ -7,7 +7,7 @@ import pytest
 
 from sibra import netlist, offset, qcrit
 
-from conftest import BITCELL, CASES
+from conftest import BITCELL, CASES, NEIGHBOURHOOD, joined
 
 
 def test_fit_recovers_a_typed_line():
@@ -96,7 +96,7 @@ RC_TRIP_V = 0.199
 def rc_environment(monkeypatch, folder):
     """signoff's settings pointing at the RC case, which also stands in for the schematic."""
     monkeypatch.setenv("SIGNOFF_HEADER", str(CASES / "rc_header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASES / "rc_pullup_cell.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(joined(folder, CASES / "rc_pullup_cell.spice", NEIGHBOURHOOD)))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
     monkeypatch.setattr(qcrit, "SCHEMATIC", CASES / "rc_pullup_cell.spice")
 

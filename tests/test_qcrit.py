@@ -8,7 +8,7 @@ import pytest
 
 from sibra import netlist, qcrit
 
-from conftest import BITCELL, CASES as CASE_DIR
+from conftest import BITCELL, CASES as CASE_DIR, NEIGHBOURHOOD, joined
 
 
 def pwl_points(line):
@@ -228,7 +228,7 @@ def test_rc_with_the_pulse_reversed_never_trips(tmp_path, monkeypatch):
 def test_command_fails_on_undecided_search(tmp_path, monkeypatch, capsys):
     """Under signoff's settings, a cell that holds one of its states against any charge exits non-zero."""
     monkeypatch.setenv("SIGNOFF_HEADER", str(CASE_DIR / "rc_header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(CASE_DIR / "rc_threshold_cell.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(joined(tmp_path, CASE_DIR / "rc_threshold_cell.spice", NEIGHBOURHOOD)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     monkeypatch.setattr(qcrit, "SCHEMATIC", CASE_DIR / "rc_threshold_cell.spice")
@@ -256,12 +256,12 @@ def test_bare_netlist_loses_only_its_mims():
 def test_retention_run_gives_the_known_gain(tmp_path, monkeypatch, capsys):
     """Retention at 0.8 V on the pulled-up RC case: 40 fF with its plates, 20 fF bare, so a gain of 2.
 
-    That case rests with q high, so only q1 is bisected; the bare cell comes from the same netlist
-    with its cap_cmim instances removed, as in a signoff run.
+    That case rests with q high, so only q1 is bisected, on the centre of nine RC cells; the bare
+    block comes from the same netlist with all its cap_cmim instances removed, as in a signoff run.
     """
     cell = CASE_DIR / "rc_pullup_cell.spice"
     monkeypatch.setenv("SIGNOFF_HEADER", str(CASE_DIR / "rc_header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cell))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(joined(tmp_path, cell, NEIGHBOURHOOD)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setattr(qcrit, "SCHEMATIC", cell)
     monkeypatch.setattr(qcrit, "CASES", {"q1": qcrit.CASES["q1"]})
@@ -269,7 +269,7 @@ def test_retention_run_gives_the_known_gain(tmp_path, monkeypatch, capsys):
     output = capsys.readouterr().out
     print(output)
     figures = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", output)}
-    assert "bare cell: 2 cap_cmim removed (XC1, XC2)" in output
+    assert "bare cell: 18 cap_cmim removed from the 9 tiles" in output
     assert figures["qcrit_q1_fC"] == pytest.approx(40.0 * (0.8 - 0.199), rel=0.05)
     assert figures["qcrit_bare_q1_fC"] == pytest.approx(20.0 * (0.8 - 0.199), rel=0.05)
     assert figures["gain"] == pytest.approx(2.0, rel=0.05)

@@ -8,7 +8,7 @@ import pytest
 from sibra import snm
 from sibra.netlist import NetlistError
 
-from conftest import BITCELL, ROOT
+from conftest import BITCELL, NEIGHBOURHOOD, ROOT, joined
 
 RAIL = 0.8
 EDGE = 0.002
@@ -212,7 +212,7 @@ def test_sample_names_its_seed(cell_netlist, tmp_path, monkeypatch, capsys):
     header = tmp_path / "header.spice"
     header.write_text("* typ sample 3\n" + "\n".join(lines) + "\n.option seed=3\n")
     monkeypatch.setenv("SIGNOFF_HEADER", str(header))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(cell_netlist))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(joined(tmp_path, cell_netlist, NEIGHBOURHOOD)))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert snm.main([]) == 0
     output = capsys.readouterr().out
