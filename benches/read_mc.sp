@@ -81,9 +81,9 @@ xc1r14 bl1 blb1 vss vdd vss sibra_bitcell
 xc1r15 bl1 blb1 vss vdd vss sibra_bitcell
 
 * The bitline wiring comes with the 16 extracted tiles of each column (1.33 fF a tile).
-* The other 14 tiles of row 5 load the wordline with 2.03 fF of extracted wiring and two
+* The other 14 tiles of row 5 load the wordline with 2.07 fF of extracted wiring and two
 * access gates each.
-cwl5 wl5 vss 35f
+cwl5 wl5 vss 36f
 
 * the gates that the row path drives in sibra_rowdec: 3 more gating NAND2 on WLEN, 3 more row NAND2 on pb1
 cgate wlen vss 5f

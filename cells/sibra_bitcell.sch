@@ -8,7 +8,7 @@ T {SIBRA bit cell, 6T with a MIM on each storage node} 0 -380 0 0 0.4 0.4 {}
 T {pull-up ratio 0.75 against the access device so a write wins at sf} 60 -230 0 0 0.2 0.2 {}
 T {cell ratio 1.5 over the access device keeps a read from flipping the cell at ff} 60 200 0 0 0.2 0.2 {}
 T {access at 0.20 um gives about 20 uA of read current at ss, 1.08 V} -300 60 0 0 0.2 0.2 {}
-T {2.8 x 2.8 um cap_cmim, 12.2 fF, keeps the retention gain near 3 with the wiring of the drawn tile; top plate on VSS} 200 380 0 0 0.2 0.2 {}
+T {2.8 x 3.4 um cap_cmim, 14.8 fF, for a retention gain of at least 2.5 on a tile in the array (2.67 at fast, -40 C); top plate on VSS} 200 380 0 0 0.2 0.2 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=BL}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=BLB}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=WL}
@@ -56,9 +56,9 @@ C {lab_pin.sym} 720 -30 0 1 {name=l21 lab=BLB}
 C {lab_pin.sym} 680 0 0 0 {name=l22 lab=WL}
 C {lab_pin.sym} 720 30 0 1 {name=l23 lab=qb}
 C {lab_pin.sym} 720 0 0 1 {name=l24 lab=VSS}
-C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C1 model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 300 0 0 {name=C1 model=cap_cmim w=2.8u l=3.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 300 270 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 300 330 0 1 {name=l26 lab=q}
-C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C2 model=cap_cmim w=2.8u l=2.8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 300 0 0 {name=C2 model=cap_cmim w=2.8u l=3.4u m=1 spiceprefix=X}
 C {lab_pin.sym} 600 270 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 600 330 0 1 {name=l28 lab=qb}

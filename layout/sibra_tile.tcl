@@ -8,7 +8,9 @@
 # Wiring on a storage node stays when the MIM is removed, so it lowers the retention gain.
 # The 1.64 um gap between the plates keeps their coupling low, and TopMetal1 covers only
 # a band over both TopVia1 fields and a neck down to the VSS island, 0.60 um clear of the
-# MIM edges beside it (MIM.e).
+# MIM edges beside it (MIM.e). The plates are centred in the tile's height, 0.78 um from
+# those of the rows above and below in the array, since a plate 0.12 um from the tile's
+# edge coupled 0.82 fF into the plate of the mirrored row.
 # In the array the tile is mirrored in x on odd columns and in y on odd rows, so that
 # rails, wells, taps and the VSS island are shared along every tile edge.
 
@@ -16,6 +18,13 @@ set core_width 8.68
 set core_shift 0.70
 set tile_width [expr {$core_width + 2 * $core_shift}]
 set tile_height 5.38
+
+# MIM and plate
+set mim_width 2.80
+set mim_height 3.40
+set mim_enclosure 0.60
+set via_enclosure 0.58
+set plate_bottom [expr {($tile_height - $mim_height) / 2 - $mim_enclosure}]
 
 # Map a tile box to the array frame
 proc tile_box {x0 y0 x1 y1} {
@@ -74,7 +83,7 @@ proc tile_frame {x y flip_x flip_y} {
 
 # Draw one tile
 proc draw_tile {x y flip_x flip_y} {
-    global tile_width tile_height
+    global tile_width tile_height mim_width mim_height mim_enclosure via_enclosure plate_bottom
     tile_frame $x $y $flip_x $flip_y
     set w $tile_width
     set h $tile_height
@@ -156,17 +165,26 @@ proc draw_tile {x y flip_x flip_y} {
     tile_pair via1 0.35 4.90 0.55 5.10
     tile_paint via4 4.24 0.11 4.44 0.31
 
+    # Place the MIM, its TopVia1 field and its plate
+    set mim_x0 0.82
+    set mim_x1 [expr {$mim_x0 + $mim_width}]
+    set mim_y0 [expr {$plate_bottom + $mim_enclosure}]
+    set mim_y1 [expr {$mim_y0 + $mim_height}]
+    set field_y0 [expr {$mim_y0 + $via_enclosure}]
+    set field_y1 [expr {$mim_y1 - $via_enclosure}]
+
     # Draw the bottom plates on Metal5 with their via tabs, and the VSS island
-    tile_outer_pair m5 0.22 1.26 4.22 5.26
+    tile_outer_pair m5 [expr {$mim_x0 - $mim_enclosure}] $plate_bottom \
+        [expr {$mim_x1 + $mim_enclosure}] [expr {$mim_y1 + $mim_enclosure}]
     tile_pair m5 3.26 0.55 3.66 1.26
     tile_paint m5 4.03 0 4.65 0.94
 
     # Draw the VSS band and neck on TopMetal1, its TopVia1 and both MIM capacitors
-    tile_outer m6 1.40 2.44 [expr {$w - 1.40}] 4.08
-    tile_paint m6 3.52 0 5.16 2.44
+    tile_outer m6 [expr {$mim_x0 + $via_enclosure}] $field_y0 [expr {$w - $mim_x0 - $via_enclosure}] $field_y1
+    tile_paint m6 3.52 0 5.16 $field_y0
     tile_paint via5 4.03 0.32 4.65 0.94
-    tile_outer_pair mimcap 0.82 1.86 3.62 4.66
-    tile_outer_pair mimcc 1.40 2.44 3.04 4.08
+    tile_outer_pair mimcap $mim_x0 $mim_y0 $mim_x1 $mim_y1
+    tile_outer_pair mimcc [expr {$mim_x0 + $via_enclosure}] $field_y0 [expr {$mim_x1 - $via_enclosure}] $field_y1
 }
 
 # Label one port on a layer, in the array frame
