@@ -3,31 +3,38 @@ Bit cell and array layout
 
 The drawn core of SIBRA is the 6T bit cell with its two MIM capacitors, tiled into the
 16 x 16 array. Both are drawn by short Magic Tcl scripts in ``layout/``:
-``sibra_tile.tcl`` holds the tile as one procedure, ``sibra_bitcell.tcl`` draws it once
-with its port labels, and ``sibra_array.tcl`` draws it 256 times, mirrored in x on odd
-columns and in y on odd rows, and labels the array's ports. The array is drawn flat, so
-its only labels are its own ports. Build both with::
+``sibra_tile.tcl`` holds the tile and the array as procedures, ``sibra_bitcell.tcl`` draws
+the tile once with its port labels, and ``sibra_array.tcl`` draws it 256 times, mirrored
+in x on odd columns and in y on odd rows, and labels the array's ports. The array is drawn
+flat, so its only labels are its own ports. ``sibra_nbhd.tcl`` draws a 3 x 3 corner of the
+same array (sibra_nbhd), whose centre tile is mirrored in both axes as every tile of an odd
+row and column is. The cell benches strike that centre tile, so that the plates of its
+neighbours load it as they do in the array (doc/notes/retention-gain-neighbourhood.rst).
+Build all three with::
 
-    make layout          # build/layout/sibra_bitcell.gds, build/layout/sibra_array.gds
+    make layout          # build/layout/sibra_bitcell.gds, sibra_array.gds and sibra_nbhd.gds
     make doc-plots       # doc/plots/sibra_tile.png, sibra_array.png and offset_sweep.png
 
 .. image:: ../plots/sibra_tile.png
 
 The schematic ``cells/sibra_bitcell.sch`` is the LVS reference of the tile, and
-``spice/sibra_array.sp`` that of the array. Device sizes are those of the schematic.
+``spice/sibra_array.sp`` and ``spice/sibra_nbhd.sp`` those of the array and the block,
+both typed out by ``scripts/gen_array.py``. Device sizes are those of the schematic.
 
 Tile
 ----
 
-=====================  ==============================================
+=====================  ====================================================
 tile                   10.08 x 5.38 um, 54.23 um2
 array                  161.28 x 86.08 um, 13,883 um2
-q and qb plates        Metal5, 4.0 x 4.0 um, 1.64 um apart
-MIM capacitors         cap_cmim 2.8 x 2.8 um, 0.6 um inside each plate
-=====================  ==============================================
+3 x 3 block            30.24 x 16.14 um, 488.1 um2
+q and qb plates        Metal5, 4.0 x 4.6 um, 1.64 um apart
+plates of other tiles  0.44 um to the next column, 0.78 um to the next row
+MIM capacitors         cap_cmim 2.8 x 3.4 um (14.8 fF), 0.6 um inside each plate
+=====================  ====================================================
 
 signoff reports the area of the drawn shapes' bounding box, which the N-well and
-implants make slightly larger (54.53 um2 and 13,893 um2).
+implants make slightly larger (54.53 um2, 13,893 um2 and 488.98 um2).
 
 The devices sit in a core 8.68 um wide in the middle of the tile. The pull-down and
 access devices share one N+ strip along the wordline, with the VSS source contact in the
@@ -53,7 +60,8 @@ Plates
 ------
 
 Each storage node is the bottom plate (Metal5) of its MIM. A via stack from Metal1 to
-Metal4 lands on a tab below the plate, 0.81 um clear of the MIM as MIM.i asks. The top
+Metal4 lands on a tab at the plate's inner lower corner, outside the MIM, whose edge is
+0.49 um away. The top
 plates (the device's first terminal) are joined by a TopMetal1 band over both TopVia1
 fields, and a TopMetal1 neck runs from the band down to a Metal5 island in the middle of
 the bottom edge, which a stack from the VSS rail reaches. The neck is 0.60 um clear of
@@ -61,21 +69,25 @@ both MIMs (MIM.e).
 
 Wiring on a storage node stays when the MIM is removed and raises the critical charge of
 the capacitor-free cell, so the tile is wider than the devices need: the plates are
-1.64 um apart, and TopMetal1 does not cover the Metal5 ring around each MIM.
-doc/notes/retention-gain-wiring.rst describes the first tile, whose gain was too low.
+1.64 um apart, and TopMetal1 does not cover the Metal5 ring around each MIM. The plates
+are centred in the tile's height, so that the plates of the mirrored rows above and below
+are 0.78 um away on both sides. doc/notes/retention-gain-wiring.rst describes the first
+tile, and doc/notes/retention-gain-neighbourhood.rst the plates of the second, which sat
+0.24 um from those of the next row.
 
 Sign-off
 --------
 
-signoff/sibra_array.toml is the configuration of kind analog for both cells. It holds
+signoff/sibra_array.toml is the configuration of kind analog for the three cells. It holds
 the typ, slow and fast corners of signoff/sibra.limits.toml and the array's leakage row.
 Run it, or extract one cell while drawing::
 
     signoff run signoff/sibra_array.toml
-    signoff extract signoff/sibra_array.toml sibra_bitcell
+    signoff extract signoff/sibra_array.toml sibra_nbhd
 
-Both cells have no violation in the kit's KLayout rules and match their schematics
-(8 devices for the tile, 2,048 for the array). Density and antenna rules are not run.
+The three cells have no violation in the kit's KLayout rules and match their schematics
+(8 devices for the tile, 72 for the block, 2,048 for the array). Density and antenna rules
+are not run.
 Magic's own rule check flags MIM.e where the TopMetal1 band crosses a MIM edge, while
 the kit's KLayout deck, which signoff runs, does not.
 
@@ -92,46 +104,58 @@ the q side, so the q MIM's top plate floats in every tile. LVS of the array catc
 Extracted figures
 -----------------
 
-Magic extracts capacitance only. The tile has 9.74 fF of wiring and the array 2,482 fF.
-The q node of the tile carries the following wiring:
+Magic extracts capacitance only. The tile has 9.86 fF of wiring, the 3 x 3 block 86.4 fF
+and the array 2,426 fF. The storage nodes of a tile inside the array carry the wiring below,
+in fF, the same for the centre tile of the block and for cell xr7c7 of the array. The
+nodes of the lone tile carry 2.63 fF each, since they see no other plates.
+doc/notes/retention-gain-neighbourhood.rst gives every net, before and after the plates were
+centred.
 
-=========  ========
-to         fF
-=========  ========
-VSS        1.46
-qb         0.49
-VDDA       0.33
-WL         0.21
-BL         0.09
-=========  ========
+==================================  ========  ========
+to                                  q         qb
+==================================  ========  ========
+VSS                                 1.19      1.23
+same node of the next column        0.55      0.55
+the other node of the tile          0.48      0.48
+VDDA                                0.35      0.31
+same node of the row beyond         0.32      0.32
+same node of the next row           0.27      0.27
+own wordline                        0.23      0.23
+own bitline                         0.09      0.09
+total                               3.51      3.51
+==================================  ========  ========
 
-The figures below come from the extracted tile or array, except where the schematic is
-named. CPU seconds are those that the bench prints.
+The figures below strike the centre tile of the extracted block, with the neighbours'
+nodes that face the struck node at its own level, except where the schematic is named.
+CPU seconds are those that the bench prints for one corner and temperature.
 
 ==========================  =============================  ===========  =========
 figure                      run                            value        cpu_s
 ==========================  =============================  ===========  =========
-retention gain, -40 C       qcrit_retention, fast          2.53         16.6
-retention gain, 85 C        qcrit_retention, fast          2.67         16.4
-retention qcrit, -40 C      qcrit_retention, fast          14.19 fC
-retention qcrit, 85 C       qcrit_retention, fast          13.97 fC
-bare cell qcrit, -40 C      qcrit_retention, fast          5.61 fC
-active qcrit, -40 C         qcrit_active, typ              21.24 fC     5.2
-active qcrit, 85 C          qcrit_active, typ              20.58 fC     4.8
+retention gain, -40 C       qcrit_retention, fast          2.667        59.5
+retention gain, 85 C        qcrit_retention, fast          2.777        58.0
+retention qcrit, -40 C      qcrit_retention, fast          16.80 fC
+retention qcrit, 85 C       qcrit_retention, fast          16.54 fC
+bare cell qcrit, -40 C      qcrit_retention, fast          6.30 fC
+retention qcrit, worst      qcrit_retention, slow, -40 C   15.78 fC     62.5
+active qcrit, -40 C         qcrit_active, slow             22.75 fC     17.9
+active qcrit, 85 C          qcrit_active, slow             22.33 fC     17.6
+hold SNM, 50 samples        snm, typ, 85 C                 307.6 mV     1.3
 array retention leakage     leak_array, typ                2.33 nA
 ==========================  =============================  ===========  =========
 
 The retention gain at -40 C, the lower of its two temperatures at every corner, is
-2.80 at typ, 2.78 at slow, 2.89 at sf and 2.75 at fs, from the same bench at each
+2.965 at typ, 2.938 at slow, 3.088 at sf and 2.892 at fs, from the same bench at each
 corner. The commands were::
 
-    signoff sim signoff/sibra.toml qcrit_retention --corner fast
-    signoff sim signoff/sibra.toml qcrit_active --corner typ
+    signoff sim signoff/sibra.toml qcrit_retention --corner typ,slow,fast,sf,fs
+    signoff sim signoff/sibra.toml qcrit_active --corner slow
+    signoff sim signoff/sibra.toml snm --corner typ
     signoff run signoff/sibra_array.toml
 
-The schematic cell gives a retention gain of 3.38 at fast, -40 C in the same bench with
-``--schematic``. The extracted cell keeps a gain of at least 2.5, which leaves room for
-the wiring that the schematic benches leave out.
+The schematic block, whose tiles have no wiring, gives a retention gain of 3.89 at fast,
+-40 C in the same bench with ``--schematic`` (13.84 fC against 3.56 fC). The extracted block
+keeps a gain of at least 2.5 at every corner and temperature.
 
 The leakage bench ``benches/leak_array.sp`` holds VDDA at 0.8 V from an ideal source,
 every wordline at VSS and every bitline at 0.8 V from a second ideal source, which is
@@ -144,24 +168,21 @@ the bitlines further through the off precharge devices, which this bench leaves 
 Array in the macro benches
 --------------------------
 
-signoff/sibra.toml simulates the extracted bit cell in every row that holds it. The
-array stays schematic there, with its estimated wire loads in spice/sibra_macro.sp,
-because the macro decks preload nets inside the array by their schematic names, which
-signoff does not rename in a cell instantiated below the deck's top level.
+signoff/sibra.toml gives the array its layout key, so every deck that holds the array
+(access, wake, leak, power, pattern, header) simulates the extracted array, flat with its
+256 cells. The decks preload and check the storage nodes by the net names of the extracted
+netlist (``xdut.xarray.xr0c0_q``). The column bench read_mc holds 32 extracted tiles of its
+own, and the model's block runs hold the extracted array. spice/sibra_macro.sp
+keeps estimated loads only for what the extraction leaves out: the periphery lines that
+run across all 16 columns (cpre, csae, cwlen, ccol0, ccol1 and cwen, 161 um at about
+0.2 fF/um) and the array's N-well on VDDA (cvdda). The access bench reads every bit
+correctly on the array of the present tile:
 
-The extracted array itself runs in the access bench. A copy of ``benches/access.sp``
-whose preload names the extracted nets (``xdut.xarray.xrRcC_q``), run with ``signoff
-sim ... access --corner typ`` and the array's layout key, read every bit correctly:
+==========================================  ==============  ========
+access bench at typ, extracted array        t_access_ns     cpu_s
+==========================================  ==============  ========
+1.08 V (the row's supply)                   2.013           385
+1.2 V                                       1.584           372
+==========================================  ==============  ========
 
-================================================  ==============  ========
-array in the access bench at typ, 1.08 V          t_access_ns     cpu_s
-================================================  ==============  ========
-extracted, estimated loads still in the macro     1.75            242
-extracted, cwl, cbl, cblb and cvdda removed       1.72            235
-================================================  ==============  ========
-
-Once the macro decks preload the array by names that reach the extracted netlist, the
-array gets its layout key in signoff/sibra.toml and those estimated loads go. The loads
-that run across all columns (cpre, csae, cwlen, ccol0, ccol1, cwen) stay, and were
-estimated for a 110 um array, against 161 um now.
-
+The command was ``signoff sim signoff/sibra.toml access --corner typ``.
