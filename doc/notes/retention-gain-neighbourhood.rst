@@ -56,22 +56,27 @@ Node capacitance
 The wiring of the centre tile's storage nodes in the extracted block, before (plates
 0.12 um from the top edge, MIM 2.8 x 2.8 um) and after (plates centred in the tile's
 height, MIM 2.8 x 3.4 um), from ``signoff extract signoff/sibra_array.toml sibra_nbhd``,
-in fF. Nets under 0.005 fF are left out of the rows but counted in the totals.
+in fF. Every net that the extraction couples to the node is listed. For qb, the column
+"net of q" names the mirrored net (BLB1 for BL1, xr1c0_qb for xr1c2_q).
 
-===================================  ==========  =========  ==========  =========
-to                                   q before    q after    qb before   qb after
-===================================  ==========  =========  ==========  =========
-VSS                                  1.155       1.187      1.198       1.229
-same node of the next row (r0c1)     0.822       0.270      0.822       0.270
-same node of the next column         0.474       0.545      0.474       0.545
-the other node of the tile           0.486       0.478      0.486       0.478
-same node of the row beyond (r2c1)   0.149       0.324      0.150       0.324
-VDDA                                 0.349       0.349      0.305       0.305
-own wordline (WL1)                   0.210       0.231      0.211       0.232
-own bitline                          0.088       0.094      0.088       0.094
-other wordlines                      0.021       0.032      0.021       0.032
-total                                3.759       3.512      3.760       3.512
-===================================  ==========  =========  ==========  =========
+======================  ======================================  ========  =======  =========  ========
+net of q                what it is                              q before  q after  qb before  qb after
+======================  ======================================  ========  =======  =========  ========
+VSS                     ground, TopMetal1 band and rails        1.155     1.187    1.198      1.229
+xr0c1_q                 same node of the next row               0.822     0.270    0.822      0.270
+xr1c2_q                 same node of the next column            0.474     0.545    0.474      0.545
+xr1c1_qb                other node of the tile                  0.486     0.478    0.486      0.478
+xr2c1_q                 same node of the row beyond             0.149     0.324    0.150      0.324
+VDDA                    array rail                              0.349     0.349    0.305      0.305
+WL1                     own wordline                            0.210     0.231    0.211      0.232
+BL1                     own bitline                             0.088     0.094    0.088      0.094
+WL0                     wordline of the next row                0.018     0.016    0.018      0.016
+WL2                     wordline of the row beyond              0.004     0.016    0.004      0.016
+BLB1                    other bitline of the column             0.002     0.002    0.002      0.002
+BL2                     bitline of the next column              0.002     0.000    0.002      0.000
+xr1c0_qb, xr1c2_qb      other nodes of the columns beside       0.002     0.002    0.002      0.002
+total                                                           3.759     3.512    3.760      3.512
+======================  ======================================  ========  =======  =========  ========
 
 The lone tile carries 2.57 fF on each node before and 2.63 fF after. Its plates see no
 other plates, so 0.9 to 1.4 fF of each node's wiring exists only in the array.
