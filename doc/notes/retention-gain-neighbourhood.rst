@@ -45,10 +45,10 @@ low                            8.531       8.504        8.347       8.347       
 high                           8.504       8.531        8.347       8.373        2.339, 2.667
 =============================  ==========  ===========  ==========  ===========  ===============
 
-The data moves no figure by more than the bisection's resolution of 0.31%. A neighbour whose
-facing node holds the same level as the struck node gives the highest figure of the
-capacitor-free block in every case, before and after, so the benches set the same data by
-default and print it.
+The data moves no figure by more than the last step of the bisection (0.32%). A neighbour
+whose facing node holds the same level as the struck node gives the highest figure of the
+capacitor-free block, or one equal to it, in every case before and after, so the benches set
+the same data by default and print it.
 
 Node capacitance
 ----------------
