@@ -34,8 +34,8 @@ MODES = {"active": "vdd", "retention": "vret"}
 # Data of the eight neighbours, on their q nodes: each of them low or high, or the same as or the
 # opposite of the centre's q. The plates of the neighbours' q nodes face the centre's q, and
 # those of their qb nodes its qb. All four were tried at fast, -40 C: the gain is the same, and
-# the same data gives the highest critical charge of the capacitor-free block in every case, so
-# it is the default (doc/notes/retention-gain-neighbourhood.rst).
+# the same data gives the highest critical charge of the capacitor-free block, or an equal one,
+# in every case, so it is the default (doc/notes/retention-gain-neighbourhood.rst).
 NEIGHBOUR_DATA = ("low", "high", "same", "opposite")
 WORST_DATA = "same"
 
