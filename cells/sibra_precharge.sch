@@ -17,7 +17,7 @@ C {lab_pin.sym} 120 -230 0 1 {name=l1a lab=VDD}
 C {lab_pin.sym} 80 -200 0 0 {name=l1b lab=PRE_N}
 C {lab_pin.sym} 120 -170 0 1 {name=l1c lab=BL}
 C {lab_pin.sym} 120 -200 0 1 {name=l1d lab=VDD}
-T {restores 25 fF from 0 V in about 0.2 ns at ss} 160 -210 0 0 0.15 0.15 {}
+T {restores a bitline of the extracted array from 0 V, 10 to 90% in 253 to 322 ps at slow} 160 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=MP2 l=0.13u w=1.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.34p ad=0.34p ps=2.68u pd=2.68u}

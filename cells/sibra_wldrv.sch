@@ -25,4 +25,4 @@ C {lab_pin.sym} 120 -90 0 1 {name=l2a lab=VDD}
 C {lab_pin.sym} 80 -60 0 0 {name=l2b lab=A}
 C {lab_pin.sym} 120 -30 0 1 {name=l2c lab=Y}
 C {lab_pin.sym} 120 -60 0 1 {name=l2d lab=VDD}
-T {32 access gates and 110 um of wire, about 30 fF, in under 0.15 ns at ss} 160 -70 0 0 0.15 0.15 {}
+T {32 access gates and 161 um of Metal3; the extracted line rises 10 to 90% in 218 to 223 ps at slow} 160 -70 0 0 0.15 0.15 {}

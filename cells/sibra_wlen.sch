@@ -220,7 +220,7 @@ C {lab_pin.sym} 2220 330 0 1 {name=l29a lab=WLEN}
 C {lab_pin.sym} 2180 360 0 0 {name=l29b lab=wlen_n}
 C {lab_pin.sym} 2220 390 0 1 {name=l29c lab=VSS}
 C {lab_pin.sym} 2220 360 0 1 {name=l29d lab=VSS}
-T {drives 4 predecode gates, 8 write drivers, the SAE chain and 100 um of wire} 2260 350 0 0 0.15 0.15 {}
+T {drives 4 predecode gates, 8 write drivers, the SAE chain and 161 um of wire} 2260 350 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2200 500 0 0 {name=MPWD l=0.13u w=4.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}
@@ -475,7 +475,7 @@ C {lab_pin.sym} 5720 -230 0 1 {name=l65a lab=PRE_N}
 C {lab_pin.sym} 5680 -200 0 0 {name=l65b lab=pre}
 C {lab_pin.sym} 5720 -170 0 1 {name=l65c lab=VSS}
 C {lab_pin.sym} 5720 -200 0 1 {name=l65d lab=VSS}
-T {48 precharge gates and 110 um of wire} 5760 -210 0 0 0.15 0.15 {}
+T {48 precharge gates and 161 um of wire} 5760 -210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 5700 -60 0 0 {name=MPPD l=0.13u w=4.00u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.36p ad=1.36p ps=8.68u pd=8.68u}

@@ -12,7 +12,7 @@ SAE_STAGES = 10
 
 def precharge_devices():
     return [
-        Mosfet("MP1", "p", "1.00u", "BL", "PRE_N", "VDD", "restores 25 fF from 0 V in about 0.2 ns at ss"),
+        Mosfet("MP1", "p", "1.00u", "BL", "PRE_N", "VDD", "restores a bitline of the extracted array from 0 V, 10 to 90% in 253 to 322 ps at slow"),
         Mosfet("MP2", "p", "1.00u", "BLB", "PRE_N", "VDD"),
         Mosfet("MP3", "p", "0.50u", "BL", "PRE_N", "BLB", "equalizes the pair; half the restore width is enough"),
     ]

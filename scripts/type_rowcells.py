@@ -20,7 +20,7 @@ NAND2 = [
 ]
 WLDRV = [
     Mosfet("MN1", "n", "1.00u", "Y", "A", "VSS", "pulls the wordline down fast, so it closes before precharge"),
-    Mosfet("MP1", "p", "2.00u", "Y", "A", "VDD", "32 access gates and 110 um of wire, about 30 fF, in under 0.15 ns at ss"),
+    Mosfet("MP1", "p", "2.00u", "Y", "A", "VDD", "32 access gates and 161 um of Metal3; the extracted line rises 10 to 90% in 218 to 223 ps at slow"),
 ]
 
 
@@ -37,7 +37,7 @@ def wlen_devices():
 
     # wordline enable
     devices += nand("W", ["CLK", "clkd", "EN"], "wlen_n", "0.90u", "0.45u", "CLK in the stack so WLEN falls with CLK")
-    devices += inverter("WD", "wlen_n", "WLEN", "2.00u", "4.00u", "drives 4 predecode gates, 8 write drivers, the SAE chain and 100 um of wire")
+    devices += inverter("WD", "wlen_n", "WLEN", "2.00u", "4.00u", "drives 4 predecode gates, 8 write drivers, the SAE chain and 161 um of wire")
 
     # precharge release after the wordline falls
     delay = ["WLEN"] + [f"d{k}" for k in range(1, 15)]
@@ -45,7 +45,7 @@ def wlen_devices():
         devices += inverter(f"D{k + 1}", delay[k], delay[k + 1],
                             note="14 stages: ten left 82 ps from the wordline below 0.3 V to PRE_N at ff" if k == 0 else "")
     devices += nor("P", ["CLK", "d14", "ISO"], "pre", "0.30u", "1.35u", "precharge on only with CLK, delayed WLEN and ISO all low")
-    devices += inverter("PD", "pre", "PRE_N", "2.00u", "4.00u", "48 precharge gates and 110 um of wire")
+    devices += inverter("PD", "pre", "PRE_N", "2.00u", "4.00u", "48 precharge gates and 161 um of wire")
     return devices
 
 
