@@ -205,3 +205,11 @@ split larger than 100 mV, as it does at typ, so it can read long there. The
 critical charges of the read and half-select phases hold for a strike as the
 wordline opens and are applied over the whole wordline pulse, which is
 pessimistic later in the pulse.
+
+The block runs strike the extracted tile alone, while the rows qcrit_active and
+qcrit_retention strike the centre tile of the extracted 3 x 3 block
+(doc/notes/retention-gain-neighbourhood.rst). The read and half-select phases open one
+wordline, which the block's three rows would need as separate sources, so the model keeps the
+lone tile. With the centred plates, ``signoff sim signoff/sibra.toml model --corner typ`` gave
+16.65 fC in retention on the lone tile at 27 C, and the qcrit_retention bench 17.39 fC at
+-40 C and 17.28 fC at 85 C on the block at typ, so the model's retention figure is the lower one.
