@@ -315,3 +315,138 @@ the runs that cover each.
      - Rows wlen_after_address (139.8 ps at fast) and wlen_idle (3.0 mV),
        and every macro row again at every corner in the CI run of 7f5b901.
        The pattern runs grew to 1880 to 2248 s (FC10).
+
+Review of the drawn core
+------------------------
+
+The drawn core (bit cell and array extracted, model, logic, flow and datasheet) was run
+again in a clean clone and read as netlists, layout and waveforms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - DC1
+     - The power bench printed errors = 8 with the data inputs of slices 0
+       and 1 swapped, while its row was met: no row judged the wrong bits
+       of the power, access and leak benches.
+     - serious
+     - Own rows on every count of wrong bits that a bench prints, in the
+       runs that the bench already makes.
+     - Rows power_errors, access_errors, access_errors_1v08 and
+       leak_errors. The planted fault slice_data_swap (slices 0 and 1 take
+       each other's write data) fails power_errors with 8 bits at typ
+       (``signoff sim`` on a patched copy). Fixed.
+   * - DC2
+     - The cell benches struck a tile extracted alone. In the array the
+       plates of the next row sat 0.24 um away, and the centre tile of a
+       3 x 3 block gave a retention gain of 2.34 at fast, -40 C against
+       2.53 for the lone tile.
+     - serious
+     - The cell benches strike the centre tile of sibra_nbhd, a drawn
+       3 x 3 block signed off with the array, with the neighbours at the
+       data worst for the gain. The plates are centred in the tile's
+       height and the MIM is 2.8 x 3.4 um, so the next row's plate is
+       0.78 um away. The tile keeps its 10.08 x 5.38 um.
+     - qcrit_retention_gain on the block at every corner and both
+       temperatures: 2.667 worst, at fast, -40 C
+       (doc/notes/retention-gain-neighbourhood.rst). Fixed.
+   * - DC3
+     - CI took 61 to 68 minutes. Two faults reran read_mc's 150 runs and
+       the pattern runs set the length.
+     - moderate
+     - The read-path faults aim at the column bench (the read_mc deck at
+       the nominal point, one run a corner) with its own rows; the pattern
+       rows start first.
+     - Rows column_errors and column_split; sae_in_write fails
+       column_errors (4 bits) and sae_chain_short column_split (55.5 to
+       79.0 mV) at every corner. CI's time and each bench's CPU in the
+       README.
+   * - DC4
+     - With reltol = 2e-3 and trtol = 20 the pattern deck read a bit of Q0
+       wrong, and nothing said why.
+     - moderate
+     - CAUSE_DC4
+     - doc/notes/sense-latch-tolerance.rst, with the runs at four
+       tolerances; TOLERANCE_DC4
+   * - DC5
+     - In retention VDD reaches the array along the bitlines through the
+       off precharge devices and column gates, 327.8 nA at fast, 85 C
+       against the 250 nA stretch row.
+     - moderate
+     - Planned: the periphery that touches the bitlines moves onto a
+       switched supply, VDDP, with the wordlines clamped from the
+       always-on domain.
+     - Not built yet: leak_retention_hot stays unmet and listed
+       (signoff/pending, leak-hot-stretch).
+   * - DC6
+     - Records: layout.rst called the array schematic in the macro
+       benches, read_mc printed "figure source: schematic", and the
+       wordline driver, bitline restore and header NAND comments gave
+       wrong figures or reasons.
+     - moderate
+     - Each corrected. The wordline driver's and the precharge device's
+       comments give the extracted array's 10 to 90% times at slow (218 to
+       223 ps and 253 to 322 ps, ``signoff sim signoff/sibra.toml access
+       --corner slow``).
+     - Reading the records. Fixed.
+
+Review of the SIBRA-64 plan
+---------------------------
+
+The plan of the 64 x 64 macro was reviewed before it was built. SIBRA-64 is not built yet
+(signoff/pending, sibra64), so its cases are open except where sibra already covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - RP1
+     - A wordline open until CLK falls swings all 64 bitlines of a row
+       fully, 525 to 600 uW against the 250 uW row.
+     - serious
+     - A self-timed wordline that falls after SAE in reads and after a
+       write-tracking delay in writes, power measured by part.
+     - Not built yet: the sibra64 power row and a write-margin row.
+   * - RP2
+     - The CPU table did not add up: the sibra64 benches by device count
+       and sibra's measured benches overran CI.
+     - serious
+     - Budgets from device count times iterations, the reduced array,
+       faults off read_mc, sibra's pattern made cheaper first, pattern
+       rows first in the locked files.
+     - For sibra: faults on the column and power benches, the pattern
+       rows first (CI time in the README). SIBRA-64's budgets are not
+       measured yet.
+   * - RP3
+     - A load cell with its VDDA wiring alone puts 41 pF on VDDA against
+       93 pF for the whole array, so a header sized on it settles late.
+     - serious
+     - Load cells keep the pull-up and node capacitance of the side that
+       stores one; the header bench holds the whole array's load.
+     - Not built yet: the reduced-against-whole comparison and the leak
+       and wake error rows of sibra64.
+   * - RP4
+     - At sleep entry VDDA gives 2.9 pC (sibra) and 46 pC (sibra64) into
+       VRET, so a row that VRET never sinks would fail.
+     - moderate
+     - The VRET row is judged over the settled window; the entry charge is
+       stated in the port table.
+     - Not built yet: comes with the VDDP stage.
+   * - RP5
+     - With the output latch on VDDP, Q would decay in sleep.
+     - moderate
+     - The output latch and the Q drivers stay on VDD, and the sense
+       amplifier's outputs are gated by ISO.
+     - Not built yet: a wake-bench check that Q holds, with the VDDP
+       stage.
