@@ -50,7 +50,7 @@ def test_margins_to_max_and_min(files):
     print(text)
     assert "| read_access | slow vdd=1.08 | 2.25 ns | at most 4 ns | 1.75 ns | schematic periphery, routed " \
            "controller, extracted array |" in text
-    assert "| qcrit_retention | slow | 13.5 fC | at least 4 fC | 9.5 fC | extracted cell |" in text
+    assert "| qcrit_retention | slow | 13.5 fC | at least 4 fC | 9.5 fC | centre tile of the extracted 3 x 3 block |" in text
 
 
 def test_missed_stretch_row_has_negative_margin(files):
