@@ -172,11 +172,11 @@ so it starts together with the flip-flops that launch the address and EN
 | command | what it does |
 |---|---|
 | `make` | netlists the xschem cells, places and routes the controller with the OpenROAD flow and converts its final netlist (clock tree and wiring capacitance) to SPICE, draws the bit cell and array, types the bench include files and the test logs |
-| `make layout`, `make doc-plots` | draws build/layout/sibra_bitcell.gds and sibra_array.gds in Magic; copies the plots of both layouts and of the offset sweep at typ into doc/plots |
+| `make layout`, `make doc-plots` | draws build/layout/sibra_bitcell.gds, sibra_nbhd.gds (the 3 x 3 block) and sibra_array.gds in Magic; copies the plots of both layouts and of the offset sweep at typ into doc/plots |
 | `make lub [LUB_GDS=...]` | the project's LU.b check on the drawn array |
-| `make qcrit MODE=active\|retention CORNER=typ` | critical charge of each node and state on the extracted cell, worst case named |
-| `make offset-sweep CORNER=typ` | critical charge against pull-up offset on the extracted cell, with and without its MIM capacitors, upset capacitance, build/plots/offset_sweep-typ.png |
-| `make rate AREA_UM2=... DEPTH_UM=... [RATE_CORNER=slow] [QC_FC=...]` | Petersen upset rate estimate and threshold LET, from the extracted cell at the worse of -40 C and 85 C |
+| `make qcrit MODE=active\|retention CORNER=typ` | critical charge of each node and state on the centre tile of the extracted 3 x 3 block, worst case named |
+| `make offset-sweep CORNER=typ` | critical charge against pull-up offset on the centre tile of the extracted 3 x 3 block, with and without the block's MIM capacitors, upset capacitance, build/plots/offset_sweep-typ.png |
+| `make rate AREA_UM2=... DEPTH_UM=... [RATE_CORNER=slow] [QC_FC=...]` | Petersen upset rate estimate and threshold LET, from the centre tile of the extracted 3 x 3 block at the worse of -40 C and 85 C |
 | `make snm CORNER=...` | hold noise margin, labelled nominal or with its seed |
 | `make access`, `wake`, `pattern`, `power`, `leak`, `header` `CORNER=...` | one bench at one corner through `signoff sim` |
 | `make power-up CORNER=...` | VRET ramped before VDD on the macro, current drawn from VRET (doc/notes/power-up.rst) |
@@ -198,8 +198,8 @@ so it starts together with the flip-flops that launch the address and EN
 | folder | contents |
 |---|---|
 | cells/ | xschem leaf cells (some typed out by scripts/type_*.py) |
-| layout/ | Magic Tcl scripts of the bit cell tile and the 16 x 16 array |
-| spice/ | row decoder, bit slice, array (typed out by scripts/gen_array.py), macro |
+| layout/ | Magic Tcl scripts of the bit cell tile, the 3 x 3 block of the cell benches and the 16 x 16 array |
+| spice/ | row decoder, bit slice, array and 3 x 3 block (typed out by scripts/gen_array.py), macro |
 | rtl/ | controller SystemVerilog |
 | flow/ | OpenROAD flow settings, constraints and the script that runs and times it |
 | model/ | real-number SystemVerilog model of the macro core and its testbenches |
