@@ -1,0 +1,90 @@
+Sense latch misread under loose tolerances
+==========================================
+
+With ``reltol=2e-3`` and ``trtol=20`` the first 20 cycles of the pattern deck at typ read
+Q0 wrong. The read is the one at edge 1 (CLK at 30 ns), which reads word 1 (row 0,
+column 1, preloaded 0x00) while Q still holds its power-up level of 1.2 V. The cause is an
+integration error: one 174 ps time step spans the whole decision of slice 0's sense latch.
+The circuit reads correctly, with a margin, whenever the integrator takes that decision in
+steps shorter than the decision itself, so no circuit change was made.
+
+Runs
+----
+
+Each run is the pattern deck that ``signoff sim signoff/sibra.toml pattern --corner typ``
+writes (extracted array, periphery schematic, routed controller, one ngspice thread), cut by
+``scripts/cut_pattern.sh`` to 410 ns (20 cycles) with the read path of bit 0 saved, and run
+by hand with ``ngspice -b`` beside one other run. ``scripts/read_steps.py`` reads the waves.
+The deck's own options are ``method=gear klu``, so ``reltol`` is 1e-3 and ``trtol`` 7 unless
+set.
+
+=====================  ========  ========  ==========  =======  ===================
+options                accepted  rejected  iterations  cpu_s    Q0 at edge 1
+=====================  ========  ========  ==========  =======  ===================
+as signoff sets them   2620      592       14997       312.4    falls at 31.643 ns
+``reltol=2e-3``        2058      333       11903       300.1    falls at 31.593 ns
+``reltol=2e-3``,       1471      74        8472        180.5    stays at 1.2 V
+``trtol=20``
+``reltol=1e-4``,       807       260       4026        88.8     falls at 31.605 ns
+first 60 ns only
+=====================  ========  ========  ==========  =======  ===================
+
+The CPU times come from ``/usr/bin/time`` while other jobs shared the machine, and vary by
+about 15% between runs of the same deck. The counts of points and iterations do not.
+
+Read path at edge 1
+-------------------
+
+The times are crossings of VDD/2. The splits are taken where SAE crosses VDD/2. The decision
+runs from SAE at 0.3 V, where the latch's tail device starts to conduct, to the first of
+the sense nodes (``sa``, ``sab``) at VDD/2.
+
+=====================  =======  =======  =======  ========  ========  ===================
+options                WLEN     WL0      SAE      DL - DLB  sa - sab  steps over the
+                       (ns)     (ns)     (ns)     (mV)      (mV)      decision (ps)
+=====================  =======  =======  =======  ========  ========  ===================
+``reltol=1e-4``        30.735   31.037   31.264   -223      -139      8, 15 to 20
+as signoff sets them   30.758   31.068   31.306   -235      -162      4, 40 to 61
+``reltol=2e-3``        30.762   31.073   31.296   -207      -145      3, 69 to 88
+``reltol=2e-3``,       30.770   31.095   31.250   -146      +34       1, 174
+``trtol=20``
+=====================  =======  =======  =======  ========  ========  ===================
+
+With both tolerances loosened the error bound is 5.7 times that of the default. The
+integrator took a 175 ps step from 30.964 to 31.139 ns, over the rise of WL0, and a 174 ps
+step from 31.139 to 31.313 ns, over the rise of SAE from 0.27 to 0.79 V. At 31.139 ns the
+sense nodes still had the right sign (``sa`` 1.213 V, ``sab`` 1.245 V) and the data lines a
+split of 39 mV in the right direction. At 31.313 ns both sense nodes had fallen together, to
+0.670 and 0.598 V, the wrong way round. ``sab_hit`` rose, ``set_n`` fell at 31.409 ns and
+the output latch kept Q0 high. The first long step also moved WL0 late against SAE, from
+227 ps to 156 ps, and left 146 mV on the data lines at SAE.
+
+Cause
+-----
+
+SAE is an internal edge and sets no breakpoint, so the integrator meets it with the step
+that the quiet nodes before it allowed. The latch takes about 125 ps to decide. A step
+longer than that solves one implicit equation for the whole regeneration, and its solution
+need not follow the sign of the input. ngspice accepted the step.
+
+This is not a race in the circuit. In every run whose steps over the decision are under
+90 ps the read is right, every edge of the read path lies within 45 ps of the
+``reltol=1e-4`` run, the data lines carry 207 to 235 mV at SAE and the sense nodes 139 to
+162 mV of the right sign. The latch's tail starts before the input devices have turned off
+(SAE at 0.3 V against about 0.8 V), so the losing sense node dips with the data lines, to
+0.75 V at ``reltol=1e-4``. The low-threshold taps stay at or below 7 mV over that dip, so only one
+side of the output latch is set. The split itself is held by the read_split row, which
+read_mc takes with ``reltol=1e-4`` and mismatch at every corner.
+
+Tolerances of the long benches
+------------------------------
+
+The pattern bench counts wrong bits, and a count stays right as long as every latch
+decision is taken in several steps. It now sets ``reltol=2e-3`` in its deck and keeps
+``trtol`` at its default. That takes each decision in three steps, places the edges of the
+read path as close to the ``reltol=1e-4`` run as the default does, and saves 21% of the
+iterations. ``trtol=20`` is not used, since it lets one step span the decision.
+
+The wake, power and leak benches keep the default tolerance. Their rows judge analog
+figures (the wake time, the VDDA error in mV, the power and the retention currents), which
+the tolerance moves, and this answer covers only reads that come out right.
