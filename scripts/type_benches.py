@@ -16,6 +16,10 @@ BITS = 8
 
 INCLUDE_DIR = "build/benches"
 
+# Between the edges of a cycle only leakage moves, so the pattern bench lets the step grow to
+# 5 ns there; the edges themselves are taken in steps of 15 to 80 ps.
+PATTERN_MAX_STEP_NS = 5.0
+
 # Retention state
 # A sleep of 1 s lets the floating bitlines settle at every corner; at slow, -40 C, they still
 # fell by 8 mV over the last 10 ms of a 100 ms sleep. With the clock stopped nothing switches,
@@ -392,7 +396,12 @@ def pattern(includes):
     lines = deck_head("SIBRA pattern bench", stimulus, clock_source(stimulus.edges))
     lines += ["", "* inverse checkerboard preloaded",
               include("checkerboard_inverse.inc", preload(inverse=True), includes)]
-    lines += control(["VDD"] + OUTPUTS, stop_ns, body, ["errors"])
+
+    # Loosen reltol to 2e-3 with trtol at its default, which still takes each sense latch's
+    # decision in three steps. Adding trtol = 20 let one 175 ps step span the decision and
+    # misread Q0 (doc/notes/sense-latch-tolerance.rst).
+    lines += ["", ".options reltol=2e-3"]
+    lines += control(["VDD"] + OUTPUTS, stop_ns, body, ["errors"], max_step_ns=PATTERN_MAX_STEP_NS)
     return lines
 
 
