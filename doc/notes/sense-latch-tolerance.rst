@@ -12,22 +12,21 @@ Runs
 ----
 
 Each run is the pattern deck that ``signoff sim signoff/sibra.toml pattern --corner typ``
-writes (extracted array, periphery schematic, routed controller, one ngspice thread), cut by
-``scripts/cut_pattern.sh`` to 410 ns (20 cycles) with the read path of bit 0 saved, and run
-by hand with ``ngspice -b`` beside one other run. ``scripts/read_steps.py`` reads the waves.
-The deck's own options are ``method=gear klu``, so ``reltol`` is 1e-3 and ``trtol`` 7 unless
-set.
+wrote on commit 9e0d742, before the deck set a tolerance of its own (extracted array,
+periphery schematic, routed controller, one ngspice thread). ``scripts/cut_pattern.sh`` cut
+it to 410 ns (20 cycles) with the read path of bit 0 saved and the options of the table
+added, and it was run by hand with ``ngspice -b`` beside one other run.
+``scripts/read_steps.py`` reads the waves. The header that signoff writes sets
+``method=gear klu``, so ``reltol`` is 1e-3 and ``trtol`` 7 unless the table sets them.
 
-=====================  ========  ========  ==========  =======  ===================
-options                accepted  rejected  iterations  cpu_s    Q0 at edge 1
-=====================  ========  ========  ==========  =======  ===================
-as signoff sets them   2620      592       14997       312.4    falls at 31.643 ns
-``reltol=2e-3``        2058      333       11903       300.1    falls at 31.593 ns
-``reltol=2e-3``,       1471      74        8472        180.5    stays at 1.2 V
-``trtol=20``
-``reltol=1e-4``,       807       260       4026        88.8     falls at 31.605 ns
-first 60 ns only
-=====================  ========  ========  ==========  =======  ===================
+==============================  ========  ========  ==========  =======  ==================
+options                         accepted  rejected  iterations  cpu_s    Q0 at edge 1
+==============================  ========  ========  ==========  =======  ==================
+as signoff sets them            2620      592       14997       312.4    falls at 31.643 ns
+reltol 2e-3                     2058      333       11903       300.1    falls at 31.593 ns
+reltol 2e-3, trtol 20           1471      74        8472        180.5    stays at 1.2 V
+reltol 1e-4, first 60 ns only   807       260       4026        88.8     falls at 31.605 ns
+==============================  ========  ========  ==========  =======  ==================
 
 The CPU times come from ``/usr/bin/time`` while other jobs shared the machine, and vary by
 about 15% between runs of the same deck. The counts of points and iterations do not.
@@ -39,16 +38,15 @@ The times are crossings of VDD/2. The splits are taken where SAE crosses VDD/2. 
 runs from SAE at 0.3 V, where the latch's tail device starts to conduct, to the first of
 the sense nodes (``sa``, ``sab``) at VDD/2.
 
-=====================  =======  =======  =======  ========  ========  ===================
-options                WLEN     WL0      SAE      DL - DLB  sa - sab  steps over the
-                       (ns)     (ns)     (ns)     (mV)      (mV)      decision (ps)
-=====================  =======  =======  =======  ========  ========  ===================
-``reltol=1e-4``        30.735   31.037   31.264   -223      -139      8, 15 to 20
-as signoff sets them   30.758   31.068   31.306   -235      -162      4, 40 to 61
-``reltol=2e-3``        30.762   31.073   31.296   -207      -145      3, 69 to 88
-``reltol=2e-3``,       30.770   31.095   31.250   -146      +34       1, 174
-``trtol=20``
-=====================  =======  =======  =======  ========  ========  ===================
+======================  =======  =======  =======  ========  ========  ==============
+options                 WLEN     WL0      SAE      DL - DLB  sa - sab  steps over the
+                        (ns)     (ns)     (ns)     (mV)      (mV)      decision (ps)
+======================  =======  =======  =======  ========  ========  ==============
+reltol 1e-4             30.735   31.037   31.264   -223      -139      8, 15 to 20
+as signoff sets them    30.758   31.068   31.306   -235      -162      4, 40 to 61
+reltol 2e-3             30.762   31.073   31.296   -207      -145      3, 69 to 88
+reltol 2e-3, trtol 20   30.770   31.095   31.250   -146      +34       1, 174
+======================  =======  =======  =======  ========  ========  ==============
 
 With both tolerances loosened the error bound is 5.7 times that of the default. The
 integrator took a 175 ps step from 30.964 to 31.139 ns, over the rise of WL0, and a 174 ps
