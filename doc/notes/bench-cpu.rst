@@ -74,9 +74,9 @@ typ after the cut against 1532.5 s before it, with three other runs beside it, s
 points at the edges of the 130 cycles, not the step between them or the saved vectors, set
 its length. The pattern bench stays the longest run of CI.
 
-========  ===========================================  ==========
+========  ============================================  ==========
 bench     run (schematic, ``signoff sim``, one thread)  cpu_s
-========  ===========================================  ==========
+========  ============================================  ==========
 pattern   typ, deck before the cut                      1532.5
 pattern   typ, deck after the cut                       1552.4
 access    typ, and typ at 1.08 V                        255.4, 259.7
@@ -85,7 +85,7 @@ leak      typ                                           34.9
 wake      typ (14-stage chain)                          103.1
 power     typ (14-stage chain)                          168.5
 leak      fast                                          35.3
-========  ===========================================  ==========
+========  ============================================  ==========
 
 With the extracted bit cells in the array, the 14-stage precharge chain and the column gates
 closed in retention, ``bash .ci/run`` on a clean clone of commit c27a2cf took 46 minutes on
@@ -123,3 +123,67 @@ over the 45 minutes again (signoff/pending, ci-time).
 
 The same command on 9abaa8f, which changes documents and the datasheet's table script only,
 took 62 minutes (3740 s, spec 2752 s, faults 911 s) with the same figures in every row.
+
+Where the pattern bench spends its time points
+----------------------------------------------
+
+The first 20 cycles (410 ns) of the pattern deck at typ, cut by ``scripts/cut_pattern.sh``
+from the deck that ``signoff sim signoff/sibra.toml pattern --corner typ`` wrote on commit
+9e0d742 and run by hand with ``rusage all`` (extracted array, one thread, beside one other
+run of the same kind),
+took 2620 accepted and 592 rejected time points and 14997 iterations: 128 points and about
+730 iterations a 20 ns cycle, 4.7 iterations a point. The accepted points of cycles 2 to 18
+fall around the edges of the clock as follows, as points a cycle:
+
+=====================  ==================================================  =======  ===========
+time after CLK rises   what switches                                       default     reltol 2e-3,
+                                                                                       5 ns step
+=====================  ==================================================  =======  ===========
+0 to 0.1 ns            CLK ramp, a breakpoint at each end                  4.8      3.9
+0.1 to 0.5 ns          clock tree, flip-flops, inputs launched at 0.2 ns   26.8     21.4
+0.5 to 1 ns            EN, COL, PRE_N released, WLEN replica, WLEN         18.0     12.5
+1 to 2 ns              wordline, write driver or SAE chain and latch, Q    10.3     7.3
+2 to 10 ns             leakage only                                        11.9     7.6
+10 to 10.1 ns          CLK ramp                                            4.9      3.9
+10.1 to 10.5 ns        clock tree, WLEN falls                              18.2     14.2
+10.5 to 11 ns          wordline and SAE fall, precharge delay chain        11.0     7.1
+11 to 12 ns            precharge on, bitlines and data lines restored      13.0     9.9
+12 to 20 ns            leakage only                                        9.8      5.8
+=====================  ==================================================  =======  ===========
+
+Within the edges the step is 15 to 80 ps, set by the error bound of the chains and latches
+that switch one after another, and each breakpoint (CLK at 0, 0.1, 10 and 10.1 ns, the inputs
+at 0.2 and 0.3 ns) restarts it at a few ps for three or four points. The points between the
+edges come from the 1 ns largest step.
+
+Changes were tried on the first 100 ns and on the first 20 cycles at typ in the same way
+(accepted points):
+
+======================================  ======  ==========  =======  ==========
+change                                  points  iterations  cpu_s    kept
+======================================  ======  ==========  =======  ==========
+100 ns, default                         635     3542        96.9
+100 ns, 5 ns largest step               599     3459        94.3     yes
+100 ns, inputs as B sources             594     3683        90.0     no
+100 ns, ``method=trap``                 489     2882        70.6     no
+100 ns, ``abstol=1e-10``                635     3533        86.1     no
+100 ns, ``vntol=1e-5``                  635     3482        88.6     no
+20 cycles, default                      2620    14997       312.4
+20 cycles, reltol 2e-3                  2058    11903       300.1    yes
+20 cycles, reltol 2e-3, 5 ns step       1909    11523       272.3    yes
+======================================  ======  ==========  =======  ==========
+
+The B sources gave the inputs the same edges without breakpoints. The input breakpoints cost little: without them the integrator met the input edges with
+rejected steps instead, and the iterations rose. Merging them with the clock's breakpoints
+would need the inputs to change at the clock's corners, which moves them inside the 0.2 ns
+of input delay that the controller's flow was closed against. The trapezoidal rule took
+fewer points but put SAE 109 ps after the ``reltol=1e-4`` run (the default puts it 42 ps
+after). The pattern deck now sets ``reltol=2e-3`` (doc/notes/sense-latch-tolerance.rst) and a
+5 ns largest step, and still saves only VDD and Q. The CPU times above come from
+``/usr/bin/time`` with other jobs on the machine and vary by about 15% between runs of the
+same deck, so the counts of points and iterations are the measure of a change.
+
+With these settings on commit db66ba2, ``signoff sim signoff/sibra.toml pattern --corner typ``
+gave 0 errors in 1799.8 s, and ``--corner slow`` 0 errors in 2112.8 s (extracted array,
+periphery schematic, routed controller, the two runs side by side with six to eight other
+simulations on the machine).
