@@ -100,7 +100,7 @@ if fails eq 0
 else
   echo error: $&fails measures found nothing so no figure is printed
 end
-echo figure source: periphery schematic with estimated wire loads and array extracted (C only)
+echo figure source: periphery schematic with estimated wire loads, array extracted (C only) and controller routed (kit standard cells, SPEF wiring capacitance to VSS, no wire resistance)
 set cpu = `python3 -c "import os; d = '/proc/' + str(os.getppid()); d = d if open(d + '/comm').read().startswith('ngspice') else '/proc/' + open(d + '/stat').read().split(')')[-1].split()[1]; print(round(int(open(d + '/schedstat').read().split()[0]) / 1e9, 2))"`
 echo cpu_s = $cpu
 .endc

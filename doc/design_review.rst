@@ -371,9 +371,15 @@ again in a clean clone and read as netlists, layout and waveforms.
      - With reltol = 2e-3 and trtol = 20 the pattern deck read a bit of Q0
        wrong, and nothing said why.
      - moderate
-     - CAUSE_DC4
+     - No race in the circuit: one 174 ps time step spanned the sense
+       latch's decision of about 125 ps, and the step's solution went the
+       wrong way. Every run whose steps over the decision are under 90 ps
+       reads right, with 207 to 235 mV on the data lines at SAE.
      - doc/notes/sense-latch-tolerance.rst, with the runs at four
-       tolerances; TOLERANCE_DC4
+       tolerances. The pattern deck runs at ``reltol=2e-3`` with the
+       default ``trtol`` and a 5 ns largest step (each decision in at
+       least three steps, 0 errors at typ and slow); wake, power and leak
+       keep the default tolerance, access and read_mc ``reltol=1e-4``.
    * - DC5
      - In retention VDD reaches the array along the bitlines through the
        off precharge devices and column gates, 327.8 nA at fast, 85 C

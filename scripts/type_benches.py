@@ -280,7 +280,8 @@ def control(save, stop_ns, body, figures, step_ns=1.0, max_step_ns=None):
         body + ["", "* print the figures only if every measure found its value",
                 "if fails eq 0", f"  print {' '.join(figures)}", "else",
                 "  echo error: $&fails measures found nothing so no figure is printed", "end",
-                "echo figure source: periphery schematic with estimated wire loads and array extracted (C only)",
+                ("echo figure source: periphery schematic with estimated wire loads, array extracted (C only) "
+                 "and controller routed (kit standard cells, SPEF wiring capacitance to VSS, no wire resistance)"),
                 CPU_TIME, "echo cpu_s = $cpu", ".endc", ".end"]
 
 
