@@ -81,8 +81,6 @@ rsleep sleep_src SLEEP 100
 * inverse checkerboard preloaded
 .include ../build/benches/checkerboard_inverse.inc
 
-.options reltol=2e-3
-
 .control
 set num_threads=1
 save VDD Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7

@@ -376,9 +376,11 @@ again in a clean clone and read as netlists, layout and waveforms.
        wrong way. Every run whose steps over the decision are under 90 ps
        reads right, with 207 to 235 mV on the data lines at SAE.
      - doc/notes/sense-latch-tolerance.rst, with the runs at four
-       tolerances. The pattern deck runs at ``reltol=2e-3`` with the
-       default ``trtol`` and a 5 ns largest step (each decision in at
-       least three steps, 0 errors at typ and slow); wake, power and leak
+       tolerances at typ and three at fs. ``reltol=2e-3`` read 16 bits
+       wrong at fs in the CI run of f740e89, by the same error: two steps
+       of 94 and 143 ps over a decision of 149 ps. The pattern deck keeps
+       the default tolerance (each decision in three or four steps of at
+       most 72 ps at fs) with a 5 ns largest step; wake, power and leak
        keep the default tolerance, access and read_mc ``reltol=1e-4``.
    * - DC5
      - In retention VDD reaches the array along the bitlines through the

@@ -23,21 +23,21 @@ def crossing(time, wave, level, rising, after):
     return None
 
 
-def report(path, edge_ns, vdd):
+def report(path, edge_ns, vdd, row=0):
     time, waves = load(path)
     half = vdd / 2
     node = {name: waves[f"v({name})"] for name in
-            ("xdut.wlen", "xdut.wl0", "xdut.sae", "q0", "xdut.xslice0.dl", "xdut.xslice0.dlb",
+            ("xdut.wlen", f"xdut.wl{row}", "xdut.sae", "q0", "xdut.xslice0.dl", "xdut.xslice0.dlb",
              "xdut.xslice0.xsa.sa", "xdut.xslice0.xsa.sab")}
     print(f"{path}: {len(time)} accepted points to {time[-1]:.1f} ns")
 
     # edges of the read
     wlen = crossing(time, node["xdut.wlen"], half, True, edge_ns)
-    wordline = crossing(time, node["xdut.wl0"], half, True, edge_ns)
+    wordline = crossing(time, node[f"xdut.wl{row}"], half, True, edge_ns)
     sae = crossing(time, node["xdut.sae"], half, True, edge_ns)
     if None in (wlen, wordline, sae):
-        raise SystemExit(f"{path}: WLEN, WL0 or SAE does not rise after {edge_ns} ns")
-    print(f"  WLEN {wlen:.3f} ns, WL0 {wordline:.3f} ns, SAE {sae:.3f} ns, WL0 to SAE {1000 * (sae - wordline):.0f} ps")
+        raise SystemExit(f"{path}: WLEN, WL{row} or SAE does not rise after {edge_ns} ns")
+    print(f"  WLEN {wlen:.3f} ns, WL{row} {wordline:.3f} ns, SAE {sae:.3f} ns, WL{row} to SAE {1000 * (sae - wordline):.0f} ps")
 
     # splits at SAE
     level = {name: float(np.interp(sae, time, wave)) for name, wave in node.items()}
@@ -71,6 +71,7 @@ if __name__ == "__main__":
     parser.add_argument("waves", nargs="+")
     parser.add_argument("--edge", type=float, default=30.0, help="clock edge of the read in ns")
     parser.add_argument("--vdd", type=float, default=1.2)
+    parser.add_argument("--row", type=int, default=0, help="row read at the edge, as cut_pattern.sh saved it")
     args = parser.parse_args()
     for path in args.waves:
-        report(path, args.edge, args.vdd)
+        report(path, args.edge, args.vdd, args.row)

@@ -398,10 +398,10 @@ def pattern(includes):
     lines += ["", "* inverse checkerboard preloaded",
               include("checkerboard_inverse.inc", preload(inverse=True), includes)]
 
-    # Loosen reltol to 2e-3 with trtol at its default, which still takes each sense latch's
-    # decision in three steps. Adding trtol = 20 let one 175 ps step span the decision and
-    # misread Q0 (doc/notes/sense-latch-tolerance.rst).
-    lines += ["", ".options reltol=2e-3"]
+    # The default tolerance (reltol 1e-3, trtol 7) takes each sense latch's decision in three
+    # or four steps of at most 72 ps at fs, -40 C. reltol = 2e-3 took it in two steps of up
+    # to 143 ps there and misread two words, and trtol = 20 misread Q0 at typ
+    # (doc/notes/sense-latch-tolerance.rst), so the deck keeps the default.
     lines += control(["VDD"] + OUTPUTS, stop_ns, body, ["errors"], max_step_ns=PATTERN_MAX_STEP_NS)
     return lines
 

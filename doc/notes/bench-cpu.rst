@@ -178,8 +178,8 @@ rejected steps instead, and the iterations rose. Merging them with the clock's b
 would need the inputs to change at the clock's corners, which moves them inside the 0.2 ns
 of input delay that the controller's flow was closed against. The trapezoidal rule took
 fewer points but put SAE 109 ps after the ``reltol=1e-4`` run (the default puts it 42 ps
-after). The pattern deck now sets ``reltol=2e-3`` (doc/notes/sense-latch-tolerance.rst) and a
-5 ns largest step, and still saves only VDD and Q. The CPU times above come from
+after). The pattern deck then set ``reltol=2e-3`` and a 5 ns largest step, and still saves
+only VDD and Q. The CPU times above come from
 ``/usr/bin/time`` with other jobs on the machine and vary by about 15% between runs of the
 same deck, so the counts of points and iterations are the measure of a change.
 
@@ -187,3 +187,9 @@ With these settings on commit db66ba2, ``signoff sim signoff/sibra.toml pattern 
 gave 0 errors in 1799.8 s, and ``--corner slow`` 0 errors in 2112.8 s (extracted array,
 periphery schematic, routed controller, the two runs side by side with six to eight other
 simulations on the machine).
+
+In ``bash .ci/run`` on a clean clone of f740e89 (40 minutes, 2412 s, on 8 cores) the pattern
+runs took 1558 to 1847 s a corner with ``reltol=2e-3`` and read 16 bits wrong at fs, by an
+integration error over the sense latch's decision (doc/notes/sense-latch-tolerance.rst).
+The deck keeps the 5 ns largest step and has gone back to the default tolerance, which took
+23% more CPU on the first 950 ns at fs (651 s against 530 s, side by side).

@@ -74,14 +74,51 @@ This is not a race in the circuit. In every run whose steps over the decision ar
 side of the output latch is set. The split itself is held by the read_split row, which
 read_mc takes with ``reltol=1e-4`` and mismatch at every corner.
 
+Misread at fs with reltol 2e-3
+------------------------------
+
+The pattern deck set ``reltol=2e-3`` after the runs above, which were made at typ, and it
+read every bit right at typ and slow. In ``bash .ci/run`` on a clean clone of commit
+f740e89 it read 16 bits wrong at fs (1.08 V, -40 C): every bit of word 13 (row 6, column 1)
+at the read of CLK at 930 ns, and of word 29 (row 14, column 1) at 1250 ns, each 0x00 where
+0xFF was written, while the other four corners read every bit right. Both reads follow a
+read of 0x00 from the row before. The fs deck of that run was cut by
+``scripts/cut_pattern.sh`` to 950 ns with the read path of row 6 saved, once as it stood and
+once without its ``reltol`` line, and the two cuts were run by hand side by side; a third cut
+of the same deck to 960 ns, with the decoder and the neighbouring rows saved as well, ran at
+``reltol=1e-4``. ``scripts/read_steps.py --edge 930 --vdd 1.08 --row 6`` reads the waves.
+The accepted points are those of the waves; the rejected points, iterations and CPU come
+from ``rusage all``.
+
+======================  ========  ========  ==========  =====  =========  ========  ========  =============  =============  ============================  ===================
+options                 accepted  rejected  iterations  cpu_s  WLEN (ns)  WL6 (ns)  SAE (ns)  DL - DLB (mV)  sa - sab (mV)  steps over the decision (ps)  Q0 at 930 ns
+======================  ========  ========  ==========  =====  =========  ========  ========  =============  =============  ============================  ===================
+reltol 1e-4, to 960 ns  14560     5246      76791       1357   930.931    931.326   931.611   +227           +121           7, 20 to 26                   rises at 932.096 ns
+default                 5951      1609      36851       651    930.984    931.395   931.700   +244           +131           3, 57 to 64                   rises at 932.183 ns
+reltol 2e-3             4481      861       29846       530    930.992    931.408   931.643   +172           +78            2, 94 and 143                 stays at 0 V
+======================  ========  ========  ==========  =====  =========  ========  ========  =============  =============  ============================  ===================
+
+The wider cut also ran at the default and at ``reltol=2e-3``, and placed every edge of the
+table to the ps as the narrow cuts did. In all three of its runs only WL6 rises at 930 ns,
+the other wordlines of rows 4 to 7 stay at or under 9 mV, and the cell holds its one. With
+``reltol=2e-3`` the data lines carried 172 mV of the right sign at SAE and the sense nodes
+78 mV, and in the 143 ps step from 931.649 to 931.792 ns both sense nodes fell together,
+``sa`` to 0.45 V and ``sab`` to 0.65 V, the wrong way round. It is the error of the typ run
+above: a step that spans most of the latch's decision, which takes
+149 ps at ``reltol=1e-4``. Over the cut's 14 reads ``reltol=2e-3`` took each decision in two
+to four steps, six of them in two, with a largest step of 93 to 143 ps, where at typ it had
+taken three steps of 69 to 88 ps. The default took each in three or four steps of at most
+72 ps and read every bit right, with SAE 89 ps after the ``reltol=1e-4`` run and 244 mV on
+the data lines at SAE.
+
 Tolerances of the long benches
 ------------------------------
 
 The pattern bench counts wrong bits, and a count stays right as long as every latch
-decision is taken in several steps. It now sets ``reltol=2e-3`` in its deck and keeps
-``trtol`` at its default. That takes each decision in three steps, places the edges of the
-read path as close to the ``reltol=1e-4`` run as the default does, and saves 21% of the
-iterations. ``trtol=20`` is not used, since it lets one step span the decision.
+decision is taken in several steps. The deck keeps the default tolerance, which did so at
+typ and at fs, and the 5 ns largest step between the edges (doc/notes/bench-cpu.rst).
+``reltol=2e-3`` saved 21% of the iterations at typ and 19% in the fs cut, but took
+decisions in two steps at fs, and ``trtol=20`` in one at typ, so neither is used.
 
 The wake, power and leak benches keep the default tolerance. Their rows judge analog
 figures (the wake time, the VDDA error in mV, the power and the retention currents), which
