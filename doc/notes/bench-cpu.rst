@@ -193,3 +193,14 @@ runs took 1558 to 1847 s a corner with ``reltol=2e-3`` and read 16 bits wrong at
 integration error over the sense latch's decision (doc/notes/sense-latch-tolerance.rst).
 The deck keeps the 5 ns largest step and has gone back to the default tolerance, which took
 23% more CPU on the first 950 ns at fs (651 s against 530 s, side by side).
+
+``bash .ci/run`` on a clean clone of 1e3c240, with the pattern deck at the default tolerance,
+took 55 minutes on 8 cores (3329 s, rc 0, SIGNOFF PASS for sibra and sibra_array): spec 2999 s,
+faults 196 s. One run of each bench took: pattern 1907 s at fast, 2098 s at typ, 2202 s at fs,
+2252 s at sf and 2342 s at slow, access 294 to 336 s, model 447 s, power 203 s, wake 111 to
+131 s, leak 60 to 62 s, header 20 to 21 s, column 14 to 16 s, read_mc 8 to 16 s a sample,
+qcrit_retention 41 to 56 s and qcrit_active 13 to 15 s (the 3 x 3 block), snm 0.6 to 1.0 s a
+sample. The pattern runs started first and ended 40 to 50 minutes into the run, about 1.2
+times their CPU time, since the runs of both configurations share the 8 cores; the last
+access run ended after them, and the fault check followed. CI stays over the 45 minutes
+that it aims at, by the pattern runs alone (signoff/pending, ci-time).

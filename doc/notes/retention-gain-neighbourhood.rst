@@ -135,6 +135,9 @@ resolution at every corner (2.883 in place of 2.892 at fs, -40 C, and 2.667 at f
 -40 C). The schematic block gives 3.89 at fast, -40 C (``--schematic``), since its tiles
 have no wiring.
 
+The qcrit_retention rows of ``bash .ci/run`` on a clean clone of 1e3c240 gave the same ten
+critical charges and gains as the table's columns after attempt 1.
+
 A run of qcrit_retention takes 50 to 63 s of CPU for one corner and temperature on the
 block, against about 16 s on the lone tile, since each probe holds nine tiles.
 qcrit_active takes 18 s and one sample of snm about 1 s.

@@ -29,37 +29,40 @@ capacitors. The macro wakes to full speed within three clock cycles.
 ## Results
 
 The figures below come from `signoff run signoff/sibra.toml` in `bash .ci/run` on a clean clone
-of commit 7f5b901 (2026-12-25, 68 minutes on 8 cores, rc 0, SIGNOFF PASS for sibra and for
-sibra_array, the four planted faults caught). The stretch row leak_retention_hot is printed as
-missed and gates nothing, so it stays in signoff/pending. Each is the
-worst over the five corners of signoff/sibra.limits.toml (typ, slow, fast, sf, fs) unless the
-row names fewer. CPU is that of one run of the bench in the same CI run, one ngspice thread a
-run. doc/datasheet.md gives every row at every corner with its margin.
+of commit 1e3c240 (2026-12-25, 55 minutes on 8 cores, rc 0, SIGNOFF PASS for sibra and for
+sibra_array, the four planted faults caught: sae_in_write, sae_chain_short, slice_data_swap and
+ready_early). The stretch row leak_retention_hot is printed as missed and gates nothing, so it
+stays in signoff/pending. Each is the worst over the five corners of signoff/sibra.limits.toml
+(typ, slow, fast, sf, fs) unless the row names fewer. CPU is that of one run of the bench in
+the same CI run, one ngspice thread a run. doc/datasheet.md gives every row at every corner
+with its margin.
 
 The macro benches (access, wake, leak, pattern, power) run the schematic periphery, the
 controller as the OpenROAD flow routed it (clock tree, port buffers and the wiring capacitance
-of its SPEF) and the extracted 16 x 16 array. The bit cell rows run on the extracted tile.
+of its SPEF) and the extracted 16 x 16 array. The bit cell rows strike the centre tile of
+sibra_nbhd, a drawn 3 x 3 block of the tile extracted with its wiring, the eight neighbours
+holding the data worst for the retention gain (doc/notes/retention-gain-neighbourhood.rst).
 read_mc runs one schematic column slice with extracted cells and the tile's wire loads. The
 column bench runs the same deck without mismatch, one run a corner, and the planted faults of
 the read path are aimed at its rows (doc/notes/planted-faults.rst).
 
 | row | limit | worst figure | where | netlist | bench, CPU a run |
 |---|---|---|---|---|---|
-| read_access | 4.0 ns at 1.08 V | 2.555 ns | slow | macro, extracted array | access, 301 to 372 s |
-| read_access_stretch | 3.0 ns at 1.08 V | 2.555 ns | slow | macro, extracted array | access |
-| read_mismatch | 0 errors, 30 samples | 0 errors | every corner | slice, extracted cells | read_mc, 9 to 14 s a sample |
-| qcrit_active | 6 fC at 1.08 V | 18.86 fC | slow, 85 C | extracted cell | qcrit_active, 2.5 to 3.0 s |
-| qcrit_retention | 4 fC at 0.8 V | 13.21 fC | slow, -40 C | extracted cell | qcrit_retention, 6.7 to 7.5 s |
-| qcrit_retention_gain | 2x | 2.53x | fast, -40 C | extracted cell | qcrit_retention |
-| hold_snm | 80 mV, 50 samples | 287.5 mV | fs, 85 C, sample 14 | extracted cell | snm, 0.14 to 0.24 s a sample |
-| wake | 60 ns | 42.68 ns, first WLEN at edge 2 | slow | macro, extracted array | wake, 115 to 130 s |
-| wake_intact | 0 bits | 0 bits | every corner | macro, extracted array | wake |
-| leak_retention | 50 nA at typ | 2.44 nA | typ, 27 C | macro, extracted array | leak, 49 s |
-| leak_retention_hot (stretch) | 250 nA | 327.8 nA, unmet | fast, 85 C | macro, extracted array | leak, 51 s |
-| pattern_typical | 0 bits | 0 bits | typ | macro, extracted array | pattern, 1880 to 2248 s |
+| pattern_typical | 0 bits | 0 bits | typ | macro, extracted array | pattern, 1907 to 2342 s |
 | pattern | 0 bits | 0 bits | every corner | macro, extracted array | pattern |
-| power | 250 uW at typ | 161.3 uW | typ, 50 MHz | macro, extracted array | power, 207 s |
-| model_access | 15% at typ | 0.98% (model 1.599 ns, transistors 1.583 ns at 1.2 V) | typ | model | model, 401 s |
+| read_access | 4.0 ns at 1.08 V | 2.554 ns | slow | macro, extracted array | access, 294 to 336 s |
+| read_access_stretch | 3.0 ns at 1.08 V | 2.554 ns | slow | macro, extracted array | access |
+| read_mismatch | 0 errors, 30 samples | 0 errors | every corner | slice, extracted cells | read_mc, 8 to 16 s a sample |
+| qcrit_active | 6 fC at 1.08 V | 22.33 fC | slow, 85 C | 3 x 3 block, extracted | qcrit_active, 13.0 to 14.9 s |
+| qcrit_retention | 4 fC at 0.8 V | 15.78 fC | slow, -40 C and 85 C | 3 x 3 block, extracted | qcrit_retention, 40.9 to 55.7 s |
+| qcrit_retention_gain | 2x | 2.667x | fast, -40 C | 3 x 3 block, extracted | qcrit_retention |
+| hold_snm | 80 mV, 50 samples | 285.1 mV | fast, 85 C, sample 17 | 3 x 3 block, extracted | snm, 0.58 to 0.97 s a sample |
+| wake | 60 ns | 42.67 ns, first WLEN at edge 2 | slow | macro, extracted array | wake, 111 to 131 s |
+| wake_intact | 0 bits | 0 bits | every corner | macro, extracted array | wake |
+| leak_retention | 50 nA at typ | 2.44 nA | typ, 27 C | macro, extracted array | leak, 62 s |
+| leak_retention_hot (stretch) | 250 nA | 327.8 nA, unmet | fast, 85 C | macro, extracted array | leak, 60 s |
+| power | 250 uW at typ | 161.9 uW | typ, 50 MHz | macro, extracted array | power, 203 s |
+| model_access | 15% at typ | 0.97% (model 1.599 ns, transistors 1.584 ns at 1.2 V) | typ | model | model, 447 s |
 | logic_bench | 0 failures | 0 | no corner | RTL with the model | ctrl_tb |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL and gate netlist | ctrl_reset |
 | flow_violations | 0 | 0 | no corner | routed controller | flow |
@@ -75,31 +78,37 @@ array. The project's own rows in the same run:
 |---|---|---|---|
 | leak_retention_vdd, macro current from VDD in retention | 50 nA at typ | 28.37 nA | typ |
 | leak_retention_vret, macro current from VRET in retention | 50 nA at typ | 0.52 nA | typ |
-| wake_vdda_retention, VDDA against VRET in retention | 10 mV | 2.26 mV | slow |
+| wake_vdda_retention, VDDA against VRET in retention | 10 mV | 3.37 mV | slow |
 | wake_vdda_active, VDDA against VDD before edge 2 | 1% | 0.0007% | fast |
-| precharge_after_wordline, last wordline below 0.3 V to PRE_N below VDD - 0.3 V | at least 100 ps | 148.4 ps | fast |
-| wlen_after_address, WLEN after EN and the switching row lines | at least 50 ps | 139.8 ps | fast |
+| precharge_after_wordline, last wordline below 0.3 V to PRE_N below VDD - 0.3 V | at least 100 ps | 147.1 ps | fast |
+| wlen_after_address, WLEN after EN and the switching row lines | at least 50 ps | 139.9 ps | fast |
 | wlen_idle, WLEN in the idle cycle after an access | 300 mV | 3.0 mV | fast |
-| read_split, split at SAE in every read_mc sample | at least 100 mV | 145.6 mV | slow, sample 4 |
+| read_split, split at SAE in every read_mc sample | at least 100 mV | 133.5 mV | slow, sample 3 |
+| power_errors, wrong bits of Q in the power bench's reads of 0xA5 and 0x5A | 0 bits | 0 bits | typ |
+| access_errors, access_errors_1v08, wrong bits of Q in the access bench's reads | 0 bits | 0 bits | every corner |
+| leak_errors, storage nodes off the checkerboard after the leak bench's 1 s sleep | 0 bits | 0 bits | typ, fast |
+| column_errors, wrong Q, wrong cell states and SAE in a write in the column bench | 0 bits | 0 bits | every corner |
+| column_split, split at SAE in the column bench | at least 100 mV | 179.6 mV | sf |
 | header_overlap, both header gates on | 0 ns | 0 ns | every corner |
 | header_float, both header gates off | 2 ns | 0.38 ns | slow |
-| header_settle, RET fall to VDDA within 1% of VDD | 20 ns | 1.87 ns | slow |
-| header_ir_drop, VDDA drop over the macro's writes | 20 mV | 15.9 mV | fast |
+| header_settle, RET fall to VDDA within 1% of VDD | 20 ns | 1.99 ns | slow |
+| header_ir_drop, VDDA drop over the macro's writes | 20 mV | 15.7 mV | fast |
 
-The header bench takes 15 to 19 s a corner. signoff/sibra_array.toml in the same run: the tile
-(54.5 um2 drawn area) and the array (13,893 um2) pass DRC and LVS, and the extracted array
-alone draws leak_array = 2.33 nA at typ (limit 50 nA). The tile and array are described in
-doc/notes/layout.rst.
+The header bench takes 20 to 21 s a corner and the column bench 14 to 16 s; the fault check
+took 196 s. signoff/sibra_array.toml in the same run: the tile
+(54.5 um2 drawn area), the 3 x 3 block of the cell benches (489.0 um2) and the array
+(13,893 um2) pass DRC and LVS, and the extracted array alone draws leak_array = 2.33 nA at typ
+(limit 50 nA). The tile, block and array are described in doc/notes/layout.rst.
 
 ![bit cell tile](doc/plots/sibra_tile.png)
 
-The offset sweep at typ (`make offset-sweep CORNER=typ`, extracted cell, active at 1.2 V,
-27 C, 24 ngspice runs, 14 s of CPU) gives an upset capacitance of 44.40 fF for the hardened
-cell, with 23.52 fC of critical charge at zero offset from the fit, against 18.63 fF and
-8.96 fC for the same extracted netlist with its cap_cmim removed. The slope also contains the
-loss of restoring current as the pull-up source is lowered, so it is larger than the node
-capacitance. `make all` draws the plot at typ, and signoff's rebuilt check compares it with
-the committed one.
+The offset sweep at typ (`make offset-sweep CORNER=typ`, centre tile of the extracted 3 x 3
+block, active at 1.2 V, 27 C; the plot that `make all` drew in the CI run above, 41.9 s of CPU)
+gives an upset capacitance of 51.75 fF for the hardened cell, with 27.70 fC of critical charge
+at zero offset from the fit, against 20.52 fF and 10.05 fC for the same extracted block with
+its cap_cmim removed. The slope also contains the loss of restoring current as the pull-up
+source is lowered, so it is larger than the node capacitance. signoff's rebuilt check compares
+the plot with the committed one.
 
 ![offset sweep](doc/plots/offset_sweep.png)
 
