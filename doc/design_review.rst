@@ -270,8 +270,9 @@ node capacitance and of the retention state. Its findings are FC1 to FC11.
      - CI's own time, in the README. Open: ``bash .ci/run`` ran 44.5
        minutes on 9d4322c and 68 and 62 minutes on 7f5b901 and 9abaa8f, once the macro
        benches ran the routed controller (pattern 1880 to 2248 s a corner)
-       and four planted faults ran (1084 s); 55 minutes on 1e3c240, with
-       the faults on short benches (196 s) (DC3; signoff/pending, ci-time).
+       and four planted faults ran (1084 s); 55 and 41 minutes on 1e3c240
+       and d740516, with the faults on short benches (186 to 196 s) (DC3;
+       signoff/pending, ci-time).
    * - FC11
      - No row held the read split at SAE, and a sense chain two stages
        short still leaves about 80 mV.
@@ -366,10 +367,11 @@ again in a clean clone and read as netlists, layout and waveforms.
        rows start first.
      - Rows column_errors and column_split; sae_in_write fails
        column_errors (4 bits) and sae_chain_short column_split (55.5 to
-       79.0 mV) at every corner; the four faults took 196 s in the CI run
-       of 1e3c240. That run took 55 minutes, over the 45 that CI aims at,
-       set by the pattern runs at the default tolerance (1907 to 2342 s);
-       open (signoff/pending, ci-time). Each bench's CPU is in the README.
+       79.0 mV) at every corner; the four faults took 186 to 196 s. CI
+       took 55 minutes on 1e3c240 and 41 minutes on d740516 with the same
+       benches, set both times by the pattern runs at the default tolerance
+       (1764 to 2342 s); open while it is not under 45 minutes in every
+       run (signoff/pending, ci-time). Each bench's CPU is in the README.
    * - DC4
      - With reltol = 2e-3 and trtol = 20 the pattern deck read a bit of Q0
        wrong, and nothing said why.

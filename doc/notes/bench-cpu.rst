@@ -202,5 +202,14 @@ faults 196 s. One run of each bench took: pattern 1907 s at fast, 2098 s at typ,
 qcrit_retention 41 to 56 s and qcrit_active 13 to 15 s (the 3 x 3 block), snm 0.6 to 1.0 s a
 sample. The pattern runs started first and ended 40 to 50 minutes into the run, about 1.2
 times their CPU time, since the runs of both configurations share the 8 cores; the last
-access run ended after them, and the fault check followed. CI stays over the 45 minutes
-that it aims at, by the pattern runs alone (signoff/pending, ci-time).
+access run ended after them, and the fault check followed.
+
+The same command on a clean clone of d740516, which changes only documents and a plot, took
+41 minutes (2462 s, spec 2174 s, faults 186 s) and wrote the same spec/values.csv. Its runs
+took: pattern 1764 to 2077 s, access 280 to 326 s, model 382 s, power 188 s, wake 113 to
+119 s, leak 49 to 54 s, header 17 to 18 s, column 11 to 14 s, read_mc 9 to 15 s a sample,
+qcrit_retention 40 to 46 s, qcrit_active 9 to 13 s and snm 0.4 to 0.7 s a sample; the pattern
+runs ended 31 to 36 minutes in. The same benches thus took 8 to 15% more CPU a run in the run
+before, on a machine just started, and the whole run 14 minutes more. CI came under the 45
+minutes that it aims at once and over it once, with the pattern runs setting its length both
+times, so the item stays listed with both figures (signoff/pending, ci-time).

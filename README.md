@@ -29,9 +29,10 @@ capacitors. The macro wakes to full speed within three clock cycles.
 ## Results
 
 The figures below come from `signoff run signoff/sibra.toml` in `bash .ci/run` on a clean clone
-of commit 1e3c240 (2026-12-25, 55 minutes on 8 cores, rc 0, SIGNOFF PASS for sibra and for
+of commit d740516 (2026-12-25, 41 minutes on 8 cores, rc 0, SIGNOFF PASS for sibra and for
 sibra_array, the four planted faults caught: sae_in_write, sae_chain_short, slice_data_swap and
-ready_early). The stretch row leak_retention_hot is printed as missed and gates nothing, so it
+ready_early). The run before it, on 1e3c240 with the same circuits and benches, wrote the same
+spec/values.csv and took 55 minutes (doc/notes/bench-cpu.rst). The stretch row leak_retention_hot is printed as missed and gates nothing, so it
 stays in signoff/pending. Each is the worst over the five corners of signoff/sibra.limits.toml
 (typ, slow, fast, sf, fs) unless the row names fewer. CPU is that of one run of the bench in
 the same CI run, one ngspice thread a run. doc/datasheet.md gives every row at every corner
@@ -48,21 +49,21 @@ the read path are aimed at its rows (doc/notes/planted-faults.rst).
 
 | row | limit | worst figure | where | netlist | bench, CPU a run |
 |---|---|---|---|---|---|
-| pattern_typical | 0 bits | 0 bits | typ | macro, extracted array | pattern, 1907 to 2342 s |
+| pattern_typical | 0 bits | 0 bits | typ | macro, extracted array | pattern, 1764 to 2077 s |
 | pattern | 0 bits | 0 bits | every corner | macro, extracted array | pattern |
-| read_access | 4.0 ns at 1.08 V | 2.554 ns | slow | macro, extracted array | access, 294 to 336 s |
+| read_access | 4.0 ns at 1.08 V | 2.554 ns | slow | macro, extracted array | access, 280 to 326 s |
 | read_access_stretch | 3.0 ns at 1.08 V | 2.554 ns | slow | macro, extracted array | access |
-| read_mismatch | 0 errors, 30 samples | 0 errors | every corner | slice, extracted cells | read_mc, 8 to 16 s a sample |
-| qcrit_active | 6 fC at 1.08 V | 22.33 fC | slow, 85 C | 3 x 3 block, extracted | qcrit_active, 13.0 to 14.9 s |
-| qcrit_retention | 4 fC at 0.8 V | 15.78 fC | slow, -40 C and 85 C | 3 x 3 block, extracted | qcrit_retention, 40.9 to 55.7 s |
+| read_mismatch | 0 errors, 30 samples | 0 errors | every corner | slice, extracted cells | read_mc, 9 to 15 s a sample |
+| qcrit_active | 6 fC at 1.08 V | 22.33 fC | slow, 85 C | 3 x 3 block, extracted | qcrit_active, 9.2 to 13.3 s |
+| qcrit_retention | 4 fC at 0.8 V | 15.78 fC | slow, -40 C and 85 C | 3 x 3 block, extracted | qcrit_retention, 40.1 to 45.5 s |
 | qcrit_retention_gain | 2x | 2.667x | fast, -40 C | 3 x 3 block, extracted | qcrit_retention |
-| hold_snm | 80 mV, 50 samples | 285.1 mV | fast, 85 C, sample 17 | 3 x 3 block, extracted | snm, 0.58 to 0.97 s a sample |
-| wake | 60 ns | 42.67 ns, first WLEN at edge 2 | slow | macro, extracted array | wake, 111 to 131 s |
+| hold_snm | 80 mV, 50 samples | 285.1 mV | fast, 85 C, sample 17 | 3 x 3 block, extracted | snm, 0.44 to 0.68 s a sample |
+| wake | 60 ns | 42.67 ns, first WLEN at edge 2 | slow | macro, extracted array | wake, 113 to 119 s |
 | wake_intact | 0 bits | 0 bits | every corner | macro, extracted array | wake |
-| leak_retention | 50 nA at typ | 2.44 nA | typ, 27 C | macro, extracted array | leak, 62 s |
-| leak_retention_hot (stretch) | 250 nA | 327.8 nA, unmet | fast, 85 C | macro, extracted array | leak, 60 s |
-| power | 250 uW at typ | 161.9 uW | typ, 50 MHz | macro, extracted array | power, 203 s |
-| model_access | 15% at typ | 0.97% (model 1.599 ns, transistors 1.584 ns at 1.2 V) | typ | model | model, 447 s |
+| leak_retention | 50 nA at typ | 2.44 nA | typ, 27 C | macro, extracted array | leak, 54 s |
+| leak_retention_hot (stretch) | 250 nA | 327.8 nA, unmet | fast, 85 C | macro, extracted array | leak, 49 s |
+| power | 250 uW at typ | 161.9 uW | typ, 50 MHz | macro, extracted array | power, 188 s |
+| model_access | 15% at typ | 0.97% (model 1.599 ns, transistors 1.584 ns at 1.2 V) | typ | model | model, 382 s |
 | logic_bench | 0 failures | 0 | no corner | RTL with the model | ctrl_tb |
 | logic_reset | 0 unknown outputs | 0 | no corner | RTL and gate netlist | ctrl_reset |
 | flow_violations | 0 | 0 | no corner | routed controller | flow |
@@ -94,8 +95,8 @@ array. The project's own rows in the same run:
 | header_settle, RET fall to VDDA within 1% of VDD | 20 ns | 1.99 ns | slow |
 | header_ir_drop, VDDA drop over the macro's writes | 20 mV | 15.7 mV | fast |
 
-The header bench takes 20 to 21 s a corner and the column bench 14 to 16 s; the fault check
-took 196 s. signoff/sibra_array.toml in the same run: the tile
+The header bench takes 17 to 18 s a corner and the column bench 11 to 14 s; the fault check
+took 186 s. signoff/sibra_array.toml in the same run: the tile
 (54.5 um2 drawn area), the 3 x 3 block of the cell benches (489.0 um2) and the array
 (13,893 um2) pass DRC and LVS, and the extracted array alone draws leak_array = 2.33 nA at typ
 (limit 50 nA). The tile, block and array are described in doc/notes/layout.rst.
@@ -103,7 +104,7 @@ took 196 s. signoff/sibra_array.toml in the same run: the tile
 ![bit cell tile](doc/plots/sibra_tile.png)
 
 The offset sweep at typ (`make offset-sweep CORNER=typ`, centre tile of the extracted 3 x 3
-block, active at 1.2 V, 27 C; the plot that `make all` drew in the CI run above, 41.9 s of CPU)
+block, active at 1.2 V, 27 C; the plot that `make all` drew in the CI run above, 35.3 s of CPU)
 gives an upset capacitance of 51.75 fF for the hardened cell, with 27.70 fC of critical charge
 at zero offset from the fit, against 20.52 fF and 10.05 fC for the same extracted block with
 its cap_cmim removed. The slope also contains the loss of restoring current as the pull-up

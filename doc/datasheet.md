@@ -20,7 +20,7 @@ without the capacitors. The macro wakes to full speed within three clock cycles.
 | critical charge | 15.8 fC worst in retention, 22.3 fC worst active, in the array's neighbourhood |
 | area | tile 54.5 um2, array 13,893 um2 (drawn) |
 
-The figures come from the CI run of commit 1e3c240 that the Characteristics section names,
+The figures come from the CI run of commit d740516 that the Characteristics section names,
 the access at 1.2 V from its model bench, which runs the same transistor access deck.
 
 ## Block diagram
@@ -95,10 +95,11 @@ which lets the bitline split grow past 100 mV first.
 
 The plot below shows bit 7 of a read of word 31 (row 15, the far column of the last slice)
 right after a read of 0x00 from word 30, at typ and 1.2 V. It comes from `make read-plot` on
-the build of the CI run of 1e3c240: the access bench with the schematic periphery, the routed
-controller and the extracted array. Counted from CLK at VDD/2 to each signal at VDD/2 (read
-from the plotted waveforms by linear interpolation), WLEN rises after 0.68 ns, WL15 after
-0.98 ns, SAE after 1.21 ns with 227 mV between the data lines, and Q7 after 1.58 ns.
+the build of the CI run of 1e3c240 (the same circuits and benches): the access bench with the
+schematic periphery, the routed controller and the extracted array. Counted from CLK at VDD/2
+to each signal at VDD/2 (read from the plotted waveforms by linear interpolation), WLEN rises
+after 0.68 ns, WL15 after 0.98 ns, SAE after 1.21 ns with 227 mV between the data lines, and Q7
+after 1.58 ns.
 
 ![read of word 31 at typ](plots/read_typ.png)
 
@@ -154,7 +155,8 @@ Rows marked at vdd=1.08 run the corner at 1.08 V as well.
 ## Characteristics
 
 Every figure in this section comes from `signoff run signoff/sibra.toml` in `bash .ci/run`
-on a clean clone of commit 1e3c240 (2026-12-25, rc 0, SIGNOFF PASS). The table below was typed
+on a clean clone of commit d740516 (2026-12-25, rc 0, SIGNOFF PASS; the run before it, on
+1e3c240 with the same circuits and benches, wrote the same figures). The table below was typed
 out of that run's spec/values.csv by `python3 scripts/type_row_table.py` with the two
 configurations' limits. It gives the worst figure of each row at each corner, the worst sample
 where a row runs mismatch samples, and the margin to the limit. The source column names the
@@ -370,7 +372,7 @@ in retention; it was not run again with the present plates.
 
 `make offset-sweep CORNER=typ` fits the critical charge against a lowered pull-up source on
 the centre tile of the extracted 3 x 3 block (active, 1.2 V, 27 C; the plot that `make all`
-drew in the CI run above, 41.9 s of CPU). The slope gives an upset capacitance of 51.75 fF
+drew in the CI run above, 35.3 s of CPU). The slope gives an upset capacitance of 51.75 fF
 for the hardened cell and 20.52 fF for the same extracted block with its cap_cmim removed, and
 the fit gives 27.70 fC and 10.05 fC of critical charge at zero offset. The slope also holds the
 loss of restoring current as the source is lowered, so it is larger than the node
@@ -417,6 +419,7 @@ signoff/pending lists what is not met or not built:
 - The kit's LU.b rule in signoff's DRC checks less than the rule says. The project's own
   check (`make lub`) stands in for it and finds no violation. The wide-line spacing rules are
   run by signoff's DRC alone.
-- The project's CI, `bash .ci/run`, took 55 minutes on 8 cores in the run that this sheet
-  names, over the 45 minutes that it aims at; the pattern bench sets its length.
+- The project's CI, `bash .ci/run`, took 41 minutes on 8 cores in the run that this sheet
+  names, under the 45 minutes that it aims at, but 55 minutes in the run before it with the
+  same benches, so the item stays listed; the pattern bench sets its length.
 - The 64 x 64 macro from the same cell is not built.
