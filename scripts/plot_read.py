@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-# Read waveform plot
+# Read waveform plot, with the times of the read path counted from CLK
 
 import argparse
 import sys
 from pathlib import Path
+
+from read_steps import crossing
 
 NAMES = ["CLK", "WLEN", "WL15", "BL15", "BLB15", "DL", "DLB", "SAE", "Q7"]
 PANELS = [("clock and row", ["CLK", "WLEN", "WL15"]), ("bitlines", ["BL15", "BLB15"]),
@@ -47,6 +49,35 @@ def window(time, waves, start_ns, stop_ns):
     return [time[index] * 1e9 for index in keep], {name: [wave[index] for index in keep] for name, wave in waves.items()}
 
 
+def read_edges(time_ns, waves, vdd):
+    """Each edge of the read in ns after CLK rises, all at VDD/2, and the data-line split at SAE in mV."""
+    half = vdd / 2
+    clk = crossing(time_ns, waves["CLK"], half, True, time_ns[0])
+    if clk is None:
+        raise WaveError("CLK does not rise in the window")
+    edges = {}
+    for name in ("WLEN", "WL15", "SAE"):
+        at = crossing(time_ns, waves[name], half, True, clk)
+        if at is None:
+            raise WaveError(f"{name} does not rise after CLK in the window")
+        edges[name] = at - clk
+    moves = [at for at in (crossing(time_ns, waves["Q7"], half, rising, clk) for rising in (True, False))
+             if at is not None]
+    if not moves:
+        raise WaveError("Q7 does not move after CLK in the window")
+    edges["Q7"] = min(moves) - clk
+    sae = clk + edges["SAE"]
+    split = abs(interpolate(time_ns, waves["DL"], sae) - interpolate(time_ns, waves["DLB"], sae))
+    return edges, 1000 * split
+
+
+def interpolate(time_ns, wave, at):
+    for k in range(len(time_ns) - 1):
+        if time_ns[k] <= at <= time_ns[k + 1]:
+            return wave[k] + (at - time_ns[k]) / (time_ns[k + 1] - time_ns[k]) * (wave[k + 1] - wave[k])
+    raise WaveError(f"{at:g} ns is outside the window")
+
+
 def plot(time_ns, waves, title, output):
     import matplotlib
     matplotlib.use("Agg")
@@ -74,14 +105,19 @@ def main(argv=None):
     parser.add_argument("--start-ns", type=float, required=True)
     parser.add_argument("--stop-ns", type=float, required=True)
     parser.add_argument("--title", default="read of word 31")
+    parser.add_argument("--vdd", type=float, default=1.2, help="supply of the run, for the VDD/2 crossings")
     args = parser.parse_args(argv)
     try:
         print(f"plot_read: reading {args.waves}")
         time, waves = read_waves(args.waves)
         time_ns, shown = window(time, waves, args.start_ns, args.stop_ns)
+        edges, split_mV = read_edges(time_ns, shown, args.vdd)
     except WaveError as error:
         print(f"plot_read: error: {error}", file=sys.stderr)
         return 1
+    for name, after in edges.items():
+        print(f"plot_read: {name} at VDD/2 {after:.3f} ns after CLK")
+    print(f"plot_read: DL - DLB at SAE {split_mV:.1f} mV")
     plot(time_ns, shown, args.title, args.output)
     return 0
 

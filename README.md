@@ -200,7 +200,7 @@ so it starts together with the flip-flops that launch the address and EN
 | `make ctrl-equiv` | the sequencer against the previous RTL in lockstep and by proof, outside CI (doc/notes/sequencer.rst) |
 | `make model-check` | the model bench at typ: block runs, the model in Icarus, the transistor access deck (doc/notes/model.rst) |
 | `make strikes [MODEL_RUN=...]` | strike campaign on the model of one model run, outside CI (doc/notes/model-strikes.rst) |
-| `make read-plot` | the access bench at typ and the plot of its read of word 31, doc/plots/read_typ.png |
+| `make read-plot` | the access bench at typ, the plot of its read of word 31 (doc/plots/read_typ.png) and the times of WLEN, WL15, SAE and Q7 after CLK with the split at SAE |
 | `python3 scripts/type_row_table.py RUN/spec/values.csv signoff/sibra.limits.toml signoff/sibra.toml` | the datasheet's table of every row at every corner, with margin and source, from a signoff run |
 
 ## Files

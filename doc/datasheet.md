@@ -97,7 +97,7 @@ The plot below shows bit 7 of a read of word 31 (row 15, the far column of the l
 right after a read of 0x00 from word 30, at typ and 1.2 V. It comes from `make read-plot` on
 the build of the CI run of 1e3c240 (the same circuits and benches): the access bench with the
 schematic periphery, the routed controller and the extracted array. Counted from CLK at VDD/2
-to each signal at VDD/2 (read from the plotted waveforms by linear interpolation), WLEN rises
+to each signal at VDD/2, as scripts/plot_read.py prints them from the plotted waveforms, WLEN rises
 after 0.68 ns, WL15 after 0.98 ns, SAE after 1.21 ns with 227 mV between the data lines, and Q7
 after 1.58 ns.
 
