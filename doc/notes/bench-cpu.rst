@@ -213,3 +213,10 @@ runs ended 31 to 36 minutes in. The same benches thus took 8 to 15% more CPU a r
 before, on a machine just started, and the whole run 14 minutes more. CI came under the 45
 minutes that it aims at once and over it once, with the pattern runs setting its length both
 times, so the item stays listed with both figures (signoff/pending, ci-time).
+
+One simulation runs twice in CI: the model bench runs benches/access.sp at typ (375 to 382 s
+in the two runs above) for the transistor side of model_access, and the access bench runs the
+same deck at typ for read_access's twin rows. signoff runs each bench in its own folder with no
+order between them, so the model bench cannot take the access bench's result; the repeat is
+not on the path that sets CI's length (the model run ended 42 minutes into the 1e3c240 run,
+before the last pattern run).

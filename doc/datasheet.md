@@ -345,11 +345,11 @@ A stretch row gates nothing, and leak_retention_hot misses its goal (see open it
 ### Critical charge
 
 The critical charge is the smallest charge of a current pulse into a storage node that flips
-the cell. The model bench at typ (1.2 V active, 0.8 V retention, 27 C, run of the CI above)
-gives each node and stored level in each phase of a cycle. It strikes the drawn tile extracted
-alone, whose plates have less wiring beside them than in the array, so its figures are a
-little below those of the centre tile of the 3 x 3 block (16.65 fC against 17.28 fC in
-retention at typ, 85 C):
+the cell. The model bench at typ (1.2 V active, 0.8 V retention, 27 C, run of the CI above,
+extracted tile) gives each node and stored level in each phase of a cycle. It strikes the drawn
+tile extracted alone, whose plates have less wiring beside them than in the array, so its
+figures are a little below those of the centre tile of the 3 x 3 block (16.65 fC at 27 C against 17.28
+and 17.39 fC at 85 C and -40 C, in retention at typ):
 
 | phase | q holds 1 | q holds 0 | qb holds 1 | qb holds 0 |
 |---|---|---|---|---|
@@ -384,7 +384,8 @@ capacitance.
 
 These are estimates from the Petersen figure of merit, not measurements. They take the
 retention critical charge of the centre tile of the extracted 3 x 3 block at slow (15.78 fC,
-the node storing one, the worse of -40 C and 85 C, run on the build of the CI above), the whole tile area (54.5 um2) as the sensitive area, and a charge
+the node storing one, the worse of -40 C and 85 C, `make rate` run on the build of the CI run
+of 1e3c240, extracted), the whole tile area (54.5 um2) as the sensitive area, and a charge
 collection depth that the formula needs and the models do not give:
 
 | collection depth | upset rate | threshold LET |
