@@ -84,7 +84,8 @@ at the read of CLK at 930 ns, and of word 29 (row 14, column 1) at 1250 ns, each
 0xFF was written, while the other four corners read every bit right. Both reads follow a
 read of 0x00 from the row before. The fs deck of that run was cut by
 ``scripts/cut_pattern.sh`` to 950 ns with the read path of row 6 saved, once as it stood and
-once without its ``reltol`` line, and the two cuts were run by hand side by side; a third cut
+once without its ``reltol`` line, and the two cuts were run by hand side by side (extracted array, periphery schematic,
+routed controller, one ngspice thread each); a third cut
 of the same deck to 960 ns, with the decoder and the neighbouring rows saved as well, ran at
 ``reltol=1e-4``. ``scripts/read_steps.py --edge 930 --vdd 1.08 --row 6`` reads the waves.
 The accepted points are those of the waves; the rejected points, iterations and CPU come
