@@ -1,24 +1,26 @@
 // SIBRA access and sleep controller
 
 module sibra_ctrl #(
-    parameter int SETTLE_CYCLES = 1
+    parameter int SETTLE_CYCLES = 1,
+    parameter int ROW_BITS = 4,
+    parameter int COLUMN_BITS = 1
 ) (
-    input  logic       CLK,
-    input  logic       RST_N,
-    input  logic       CS,
-    input  logic       WE,
-    input  logic [4:0] A,
-    input  logic [7:0] D,
-    input  logic       SLEEP,
-    output logic [4:1] AR,
-    output logic       EN,
-    output logic [1:0] COL,
-    output logic [7:0] DW,
-    output logic       WEN,
-    output logic       ISO,
-    output logic       RET,
-    output logic       READY,
-    output logic       CLK_WL
+    input  logic                                      CLK,
+    input  logic                                      RST_N,
+    input  logic                                      CS,
+    input  logic                                      WE,
+    input  logic [ROW_BITS+COLUMN_BITS-1:0]           A,
+    input  logic [7:0]                                D,
+    input  logic                                      SLEEP,
+    output logic [ROW_BITS+COLUMN_BITS-1:COLUMN_BITS] AR,
+    output logic                                      EN,
+    output logic [2**COLUMN_BITS-1:0]                 COL,
+    output logic [7:0]                                DW,
+    output logic                                      WEN,
+    output logic                                      ISO,
+    output logic                                      RET,
+    output logic                                      READY,
+    output logic                                      CLK_WL
 );
 
     // Sequencer states, encoded as {RET, ISO, READY}
@@ -40,6 +42,7 @@ module sibra_ctrl #(
 
     initial begin
         if (SETTLE_CYCLES < 1) $fatal(1, "sibra_ctrl: SETTLE_CYCLES must be at least 1");
+        if (ROW_BITS < 1 || COLUMN_BITS < 1) $fatal(1, "sibra_ctrl: ROW_BITS and COLUMN_BITS must be at least 1");
     end
 
     // Register address and data
@@ -49,7 +52,7 @@ module sibra_ctrl #(
             column <= 1'b0;
             DW     <= '0;
         end else begin
-            AR     <= A[4:1];
+            AR     <= A[ROW_BITS+COLUMN_BITS-1:COLUMN_BITS];
             column <= A[0];
             DW     <= D;
         end
@@ -92,9 +95,26 @@ module sibra_ctrl #(
     // flip-flops and the replica starts when they do.
     assign CLK_WL = CLK;
 
-    // Close both column gates while ISO is high, so the sense amplifiers' pull-ups
-    // never reach a floating bitline in retention
-    assign COL = ISO ? 2'b00 : {column, ~column};
+    // Select one column of each group, none while ISO is high
+    // Every column gate stays closed while ISO is high, so the sense amplifiers' pull-ups never
+    // reach a floating bitline in retention. ISO is low exactly in the active state, so both
+    // forms below give the same COL at every edge.
+    if (COLUMN_BITS == 1) begin : column_gate
+        // Keep sibra's gate behind the column flip-flop, the logic of its routed netlist
+        assign COL = ISO ? 2'b00 : {column, ~column};
+    end else begin : column_decode
+        // Decode ahead of the flip-flops, so every select of the long COL lines comes straight
+        // from a flip-flop and the decoder's delay stays out of the output budget
+        always_ff @(posedge CLK or negedge RST_N) begin
+            if (!RST_N) begin
+                COL <= '0;
+            end else begin
+                COL <= '0;
+                if (next_state == ACTIVE)
+                    COL[A[COLUMN_BITS-1:0]] <= 1'b1;
+            end
+        end
+    end
 
     // Take an access
     // READY here is its value before the edge, so the edge that raises READY takes no access.
