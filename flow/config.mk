@@ -1,11 +1,12 @@
 # SIBRA controller on ihp-sg13g2
 
-export DESIGN_NAME = sibra_ctrl
+# Take the design (sibra_ctrl or sibra64_ctrl) and its RTL files from run_flow.sh
+export DESIGN_NAME = $(SIBRA_DESIGN)
 export PLATFORM = ihp-sg13g2
 
 # Read the RTL in place and the constraints from this run's own copy
-export VERILOG_FILES = $(SIBRA_ROOT)/rtl/sibra_ctrl.sv
-export SDC_FILE = $(FLOW_DESIGN_DIR)/sibra_ctrl.sdc
+export VERILOG_FILES = $(SIBRA_SOURCES)
+export SDC_FILE = $(FLOW_DESIGN_DIR)/$(SIBRA_DESIGN).sdc
 
 # Repair at both corners
 # The flow repairs without the 5% derate of the final timing, so both margins are set to

@@ -3,8 +3,7 @@
 set -euo pipefail
 
 root="$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)"
-work="$root/build/flow"
-design="$work/design"
+top="${1:-sibra_ctrl}"
 threads="${FLOW_THREADS:-2}"
 derate_pct=5
 
@@ -13,24 +12,45 @@ fail() {
   exit 1
 }
 
+test $# -le 1 || fail "usage: run_flow.sh [sibra_ctrl | sibra64_ctrl]"
+
+# Choose the design, its RTL and its own work folder
+# Each design has a folder of its own, so the flows of both macros can run side by side.
+case "$top" in
+  sibra_ctrl)
+    work="$root/build/flow"
+    sources=("$root/rtl/sibra_ctrl.sv")
+    ;;
+  sibra64_ctrl)
+    work="$root/build/flow-sibra64"
+    sources=("$root/rtl/sibra_ctrl.sv" "$root/rtl/sibra64_ctrl.sv")
+    ;;
+  *)
+    fail "unknown design '$top', expected sibra_ctrl or sibra64_ctrl"
+    ;;
+esac
+design="$work/design"
+
 # Check the tools and the flow
 test -n "${FLOW_HOME:-}" || fail "FLOW_HOME is not set"
 test -f "$FLOW_HOME/Makefile" || fail "no OpenROAD flow Makefile under $FLOW_HOME"
 for tool in openroad yosys klayout make; do
   command -v "$tool" >/dev/null || fail "$tool is missing"
 done
-test -f "$root/rtl/sibra_ctrl.sv" || fail "rtl/sibra_ctrl.sv is missing"
+for source in "${sources[@]}" "$root/flow/$top.sdc"; do
+  test -f "$source" || fail "${source#"$root"/} is missing"
+done
 
 # Start from an empty work folder with this run's copy of the flow settings
-echo "run_flow: work folder $work"
+echo "run_flow: design $top, work folder $work"
 rm -rf "$work"
 mkdir -p "$design"
-cp "$root"/flow/config.mk "$root"/flow/sibra_ctrl.sdc "$root"/flow/make_tracks.tcl \
+cp "$root"/flow/config.mk "$root/flow/$top.sdc" "$root"/flow/make_tracks.tcl \
    "$root"/flow/fastroute.tcl "$root"/flow/fill.tcl "$design"/
 
 # Run the stock flow from synthesis to the final report
 echo "run_flow: synthesis, floorplan, placement, clock tree, routing and final report on $threads threads"
-export SIBRA_ROOT="$root" FLOW_DESIGN_DIR="$design"
+export SIBRA_ROOT="$root" FLOW_DESIGN_DIR="$design" SIBRA_DESIGN="$top" SIBRA_SOURCES="${sources[*]}"
 if ! make --no-print-directory -C "$work" --file="$FLOW_HOME/Makefile" \
     DESIGN_CONFIG="$design/config.mk" WORK_HOME="$work" NUM_CORES="$threads" finish \
     > "$work/flow.log" 2>&1; then
@@ -39,8 +59,8 @@ if ! make --no-print-directory -C "$work" --file="$FLOW_HOME/Makefile" \
 fi
 
 # Check that the flow left its results
-results="$work/results/ihp-sg13g2/sibra_ctrl/base"
-reports="$work/reports/ihp-sg13g2/sibra_ctrl/base"
+results="$work/results/ihp-sg13g2/$top/base"
+reports="$work/reports/ihp-sg13g2/$top/base"
 for file in "$results/6_final.odb" "$results/6_final.spef" "$reports/5_route_drc.rpt"; do
   test -f "$file" || fail "the flow left no $file"
 done
@@ -62,7 +82,7 @@ session() {
   openroad -no_init -no_splash -threads 1 -exit "$script" > "$log" 2>&1 \
     || { tail -n 20 "$log" >&2; fail "$script failed, see $log"; }
 }
-export FLOW_RESULTS="$results" FLOW_REPORTS="$reports" FLOW_SDC="$design/sibra_ctrl.sdc" DERATE_PCT="$derate_pct"
+export FLOW_RESULTS="$results" FLOW_REPORTS="$reports" FLOW_SDC="$design/$top.sdc" DERATE_PCT="$derate_pct"
 
 # Count DRC markers, antenna violations and placement failures of the final layout
 echo "run_flow: layout checks"
@@ -77,7 +97,7 @@ echo "run_flow: $drc DRC markers, $antennas antenna violations, $placement place
 # Time the routed design with one corner's Liberty at a time, the files that the flow read
 declare -A setup hold derate
 for corner in slow fast; do
-  CORNER_LIBS="$(sed -n "s/^read_liberty -corner $corner //p" "$work/logs/ihp-sg13g2/sibra_ctrl/base/6_report.log" | tr '\n' ' ' | sed 's/ $//')"
+  CORNER_LIBS="$(sed -n "s/^read_liberty -corner $corner //p" "$work/logs/ihp-sg13g2/$top/base/6_report.log" | tr '\n' ' ' | sed 's/ $//')"
   test -n "$CORNER_LIBS" || fail "the final report read no Liberty at $corner"
   export CORNER_LIBS
   echo "run_flow: timing at $corner ($CORNER_LIBS), derate $derate_pct %"

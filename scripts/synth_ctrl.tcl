@@ -1,17 +1,33 @@
 # Controller synthesis to SG13G2 standard cells
 
+# Take the top from CTRL_TOP: sibra_ctrl, or a macro's own top around it (sibra64_ctrl)
+set top sibra_ctrl
+if {[info exists ::env(CTRL_TOP)] && $::env(CTRL_TOP) ne ""} {
+  set top $::env(CTRL_TOP)
+}
+set sources [list rtl/sibra_ctrl.sv]
+if {$top ne "sibra_ctrl"} {
+  lappend sources rtl/$top.sv
+}
+foreach source $sources {
+  if {![file exists $source]} {
+    error "synth_ctrl: $source is missing"
+  }
+}
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
-set output build/ctrl/sibra_ctrl_gates.v
+set output build/ctrl/${top}_gates.v
 file mkdir build/ctrl
 
 # Read the cells and the design
 # read_slang puts the ports in another order, so the plain reader is used.
 yosys read_liberty -lib $liberty
-yosys read_verilog -sv rtl/sibra_ctrl.sv
-yosys hierarchy -check -top sibra_ctrl
+foreach source $sources {
+  yosys read_verilog -sv $source
+}
+yosys hierarchy -check -top $top
 
 # Generic synthesis
-yosys synth -top sibra_ctrl -flatten
+yosys synth -top $top -flatten
 
 # Map flip-flops and logic
 yosys dfflibmap -liberty $liberty
@@ -26,6 +42,6 @@ yosys opt_clean -purge
 yosys check -assert -noinit -mapped
 
 # Report and write
-yosys tee -o build/ctrl/sibra_ctrl_stat.txt stat -liberty $liberty
+yosys tee -o build/ctrl/${top}_stat.txt stat -liberty $liberty
 yosys write_verilog -noattr -noexpr -nohex -nodec $output
 puts "synth_ctrl: wrote $output"
