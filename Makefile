@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 SCHEMATICS := $(wildcard cells/*.sch)
 CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 
-.PHONY: read-plot all cells layout plots doc-plots leak-array-preload benches typed ctrl qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
+.PHONY: read-plot all cells layout plots doc-plots leak-array-preload benches typed ctrl ctrl64 qcrit offset-sweep rate snm header leak pattern wake access power power-up lub test-cases ctrl-tb test signoff check model-check crossings clean
 
 all: cells ctrl layout plots leak-array-preload benches typed test-cases
 
@@ -63,11 +63,16 @@ leak-array-preload: build/benches/checkerboard_ic.sp
 build/benches/checkerboard_ic.sp: scripts/type_checkerboard.py scripts/type_benches.py
 	$(PYTHON) scripts/type_checkerboard.py --out $@
 
-# Build the controller: its synthesised gates for the reset test, its routed netlist for the macro benches
-ctrl: build/ctrl/sibra_ctrl_gates.v build/ctrl/sibra_ctrl_routed.spice
+# Build the controllers: their synthesised gates for the reset test, their routed netlists for the macro benches
+ctrl: build/ctrl/sibra_ctrl_gates.v build/ctrl/sibra_ctrl_routed.spice ctrl64
+
+ctrl64: build/ctrl/sibra64_ctrl_gates.v build/ctrl/sibra64_ctrl_routed.spice
 
 build/ctrl/sibra_ctrl_gates.v: rtl/sibra_ctrl.sv scripts/synth_ctrl.tcl
 	yosys -q -c scripts/synth_ctrl.tcl
+
+build/ctrl/sibra64_ctrl_gates.v: rtl/sibra_ctrl.sv rtl/sibra64_ctrl.sv scripts/synth_ctrl.tcl
+	CTRL_TOP=sibra64_ctrl yosys -q -c scripts/synth_ctrl.tcl
 
 # Place and route the controller and turn its final netlist into SPICE for the macro benches
 # The final netlist holds the clock tree and the flow's buffers. The flow writes it without
@@ -76,16 +81,29 @@ build/ctrl/sibra_ctrl_gates.v: rtl/sibra_ctrl.sv scripts/synth_ctrl.tcl
 # The port order is the one that spice/sibra_macro.sp connects.
 CTRL_PORTS := CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP AR1 AR2 AR3 AR4 EN COL0 COL1 \
   DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 WEN ISO RET READY CLK_WL
-FLOW_INPUTS := rtl/sibra_ctrl.sv $(wildcard flow/*.mk flow/*.sdc flow/*.tcl flow/*.sh)
+FLOW_INPUTS := rtl/sibra_ctrl.sv $(wildcard flow/*.mk flow/*.tcl flow/*.sh)
 
-build/ctrl/sibra_ctrl_routed.v: $(FLOW_INPUTS)
-	bash flow/run_flow.sh
+build/ctrl/sibra_ctrl_routed.v: $(FLOW_INPUTS) flow/sibra_ctrl.sdc
+	bash flow/run_flow.sh sibra_ctrl
 	@mkdir -p build/ctrl
 	cp build/flow/results/ihp-sg13g2/sibra_ctrl/base/6_final.v $@
 	cp build/flow/results/ihp-sg13g2/sibra_ctrl/base/6_final.spef build/ctrl/sibra_ctrl_routed.spef
 
 build/ctrl/sibra_ctrl_routed.spice: build/ctrl/sibra_ctrl_routed.v scripts/gates_to_spice.py
 	$(PYTHON) scripts/gates_to_spice.py --ports "$(CTRL_PORTS)" --spef build/ctrl/sibra_ctrl_routed.spef $< $@
+
+# The SIBRA-64 controller the same way, into a flow folder of its own
+CTRL64_PORTS := CLK RST_N CS WE A0 A1 A2 A3 A4 A5 A6 A7 A8 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP AR3 AR4 AR5 AR6 AR7 AR8 EN \
+  COL0 COL1 COL2 COL3 COL4 COL5 COL6 COL7 DW0 DW1 DW2 DW3 DW4 DW5 DW6 DW7 WEN ISO RET READY CLK_WL
+
+build/ctrl/sibra64_ctrl_routed.v: $(FLOW_INPUTS) rtl/sibra64_ctrl.sv flow/sibra64_ctrl.sdc
+	bash flow/run_flow.sh sibra64_ctrl
+	@mkdir -p build/ctrl
+	cp build/flow-sibra64/results/ihp-sg13g2/sibra64_ctrl/base/6_final.v $@
+	cp build/flow-sibra64/results/ihp-sg13g2/sibra64_ctrl/base/6_final.spef build/ctrl/sibra64_ctrl_routed.spef
+
+build/ctrl/sibra64_ctrl_routed.spice: build/ctrl/sibra64_ctrl_routed.v scripts/gates_to_spice.py
+	$(PYTHON) scripts/gates_to_spice.py --ports "$(CTRL64_PORTS)" --spef build/ctrl/sibra64_ctrl_routed.spef $< $@
 
 # Critical charge, offset sweep and rate estimate, on the centre tile of the drawn 3 x 3 block
 qcrit: $(CELL_EXTRACTED)
