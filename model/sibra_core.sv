@@ -3,6 +3,12 @@
 `timescale 1ns / 1fs
 
 module sibra_core #(
+    parameter int ROWS = 16,
+    parameter int COLUMNS = 16,
+    localparam int BITS = 8,
+    localparam int MUX = COLUMNS / BITS,
+    localparam int ROW_BITS = $clog2(ROWS),
+    localparam int COLUMN_BITS = $clog2(MUX),
     parameter real VDD_V = 1.2,
     parameter real VRET_V = 0.8,
     parameter real T_WLEN_NS = 0.47,
@@ -33,20 +39,16 @@ module sibra_core #(
     parameter real QCRIT_RETENTION_QB1_FC = 12.0,
     parameter real QCRIT_RETENTION_QB0_FC = 12.0
 ) (
-    input  logic       CLK,
-    input  logic [4:1] AR,
-    input  logic       EN,
-    input  logic [1:0] COL,
-    input  logic [7:0] DW,
-    input  logic       WEN,
-    input  logic       ISO,
-    input  logic       RET,
-    output logic [7:0] Q
+    input  logic                                      CLK,
+    input  logic [ROW_BITS+COLUMN_BITS-1:COLUMN_BITS] AR,
+    input  logic                                      EN,
+    input  logic [MUX-1:0]                            COL,
+    input  logic [BITS-1:0]                           DW,
+    input  logic                                      WEN,
+    input  logic                                      ISO,
+    input  logic                                      RET,
+    output logic [BITS-1:0]                           Q
 );
-
-    localparam int ROWS = 16;
-    localparam int COLUMNS = 16;
-    localparam int BITS = 8;
 
     // Phases of a cell, as a strike finds it
     localparam int IDLE = 0;
@@ -55,13 +57,14 @@ module sibra_core #(
     localparam int RETENTION = 3;
     localparam int DRIVEN = 4;
 
-    // q of every cell; bit k of word w sits in row w / 2, column 2k + w % 2
+    // q of every cell; bit k of word w sits in row w / MUX, column MUX k + w % MUX
     logic stored [0:ROWS-1][0:COLUMNS-1];
 
     logic             wlen;
     logic [ROWS-1:0]  wl;
     int               row;
-    logic             column;
+    logic [MUX-1:0]   selected;
+    int               column;
     logic             writing;
     logic             reading;
     real              vdda;
@@ -72,6 +75,8 @@ module sibra_core #(
     int               faults;
 
     initial begin
+        if (ROWS < 2 || 2 ** ROW_BITS != ROWS || COLUMNS != BITS * MUX || MUX < 2 || 2 ** COLUMN_BITS != MUX)
+            $fatal(1, "sibra_core: %0d rows and %0d columns are not a power of two of each and 8 groups", ROWS, COLUMNS);
         wlen = 1'b0;
         wl = '0;
         Q = 'x;
@@ -103,13 +108,22 @@ module sibra_core #(
     end
 
     // Take the access: the decoder opens the wordline, a write lands at once, and a read is sensed
-    // when both the data-line split and SAE are there
+    // when both the data-line split and SAE are there. A column select that is not one-hot is an
+    // error, after which a write still lands in every selected column and a read senses unknowns.
     always @(posedge wlen) begin : access
         real wait_ns;
         row = AR;
-        column = COL[1];
+        selected = COL;
+        column = -1;
+        for (int m = 0; m < MUX; m++)
+            if (selected === MUX'(1) << m)
+                column = m;
         writing = WEN;
         reading = !WEN && !ISO;
+        if (column < 0) begin
+            $display("sibra_core: error: column select %b at %0.3f ns is not one-hot", selected, $realtime);
+            faults++;
+        end
         #(T_WL_NS);
         if (!wlen)
             disable access;
@@ -120,7 +134,9 @@ module sibra_core #(
         end
         if (writing)
             for (int k = 0; k < BITS; k++)
-                stored[row][2 * k + column] = DW[k];
+                for (int m = 0; m < MUX; m++)
+                    if (selected[m] === 1'b1)
+                        stored[row][MUX * k + m] = DW[k];
         if (reading) begin
             wait_ns = max_real(C_BL_FF * V_SPLIT_V / I_READ_UA, T_SAE_NS - T_WL_NS);
             #(wait_ns);
@@ -128,7 +144,7 @@ module sibra_core #(
                 disable access;
             split = I_READ_UA * wait_ns / C_BL_FF;
             for (int k = 0; k < BITS; k++)
-                sense(k, stored[row][2 * k + column]);
+                sense(k, column < 0 ? 1'bx : stored[row][MUX * k + column]);
         end
     end
 
@@ -150,7 +166,7 @@ module sibra_core #(
             return RETENTION;
         if (!wl[r])
             return IDLE;
-        if (c % 2 != column)
+        if (selected[c % MUX] !== 1'b1)
             return HALF;
         return writing ? DRIVEN : READ;
     endfunction

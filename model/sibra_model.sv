@@ -3,6 +3,8 @@
 `timescale 1ns / 1fs
 
 module sibra_model #(
+    parameter int ROW_BITS = 4,
+    parameter int COLUMN_BITS = 1,
     parameter real VDD_V = 1.2,
     parameter real VRET_V = 0.8,
     parameter real T_WLEN_NS = 0.47,
@@ -33,31 +35,41 @@ module sibra_model #(
     parameter real QCRIT_RETENTION_QB1_FC = 12.0,
     parameter real QCRIT_RETENTION_QB0_FC = 12.0
 ) (
-    input  logic       CLK,
-    input  logic       RST_N,
-    input  logic       CS,
-    input  logic       WE,
-    input  logic [4:0] A,
-    input  logic [7:0] D,
-    input  logic       SLEEP,
-    output logic [7:0] Q,
-    output logic       READY
+    input  logic                            CLK,
+    input  logic                            RST_N,
+    input  logic                            CS,
+    input  logic                            WE,
+    input  logic [ROW_BITS+COLUMN_BITS-1:0] A,
+    input  logic [7:0]                      D,
+    input  logic                            SLEEP,
+    output logic [7:0]                      Q,
+    output logic                            READY
 );
 
-    logic [4:1] ar;
-    logic       en;
-    logic [1:0] col;
-    logic [7:0] dw;
-    logic       wen;
-    logic       iso;
-    logic       ret;
+    logic [ROW_BITS+COLUMN_BITS-1:COLUMN_BITS] ar;
+    logic                                      en;
+    logic [2**COLUMN_BITS-1:0]                 col;
+    logic [7:0]                                dw;
+    logic                                      wen;
+    logic                                      iso;
+    logic                                      ret;
 
-    sibra_ctrl ctrl (
-        .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D), .SLEEP(SLEEP),
-        .AR(ar), .EN(en), .COL(col), .DW(dw), .WEN(wen), .ISO(iso), .RET(ret), .READY(READY)
-    );
+    // Take the macro's own controller top where it has one, so its wiring is simulated too
+    if (ROW_BITS == 6 && COLUMN_BITS == 3) begin : sibra64
+        sibra64_ctrl ctrl (
+            .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D), .SLEEP(SLEEP),
+            .AR(ar), .EN(en), .COL(col), .DW(dw), .WEN(wen), .ISO(iso), .RET(ret), .READY(READY)
+        );
+    end else begin : sibra
+        sibra_ctrl #(.ROW_BITS(ROW_BITS), .COLUMN_BITS(COLUMN_BITS)) ctrl (
+            .CLK(CLK), .RST_N(RST_N), .CS(CS), .WE(WE), .A(A), .D(D), .SLEEP(SLEEP),
+            .AR(ar), .EN(en), .COL(col), .DW(dw), .WEN(wen), .ISO(iso), .RET(ret), .READY(READY)
+        );
+    end
 
     sibra_core #(
+        .ROWS(2 ** ROW_BITS),
+        .COLUMNS(8 * 2 ** COLUMN_BITS),
         .VDD_V(VDD_V),
         .VRET_V(VRET_V),
         .T_WLEN_NS(T_WLEN_NS),
