@@ -11,10 +11,17 @@ from pathlib import Path
 from ctrl_tb import BenchError, run
 
 TESTBENCH = Path("benches/ctrl_reset.sv")
+TOP = "ctrl_reset_tb"
 RTL = Path("rtl/sibra_ctrl.sv")
 GATES = Path("build/ctrl/sibra_ctrl_gates.v")
 SYNTHESIS_INPUTS = (RTL, Path("scripts/synth_ctrl.tcl"))
 COUNT = re.compile(r"^unknown_outputs = (\d+)$", re.M)
+
+# Controller top of each macro, with its row and column address bits
+MACROS = {
+    "sibra": ("sibra_ctrl", 4, 1),
+    "sibra64": ("sibra64_ctrl", 6, 3),
+}
 
 
 def cell_models():
@@ -29,19 +36,28 @@ def cell_models():
     return models
 
 
-def gate_netlist():
-    if not GATES.is_file():
-        raise BenchError(f"{GATES} is missing; make ctrl builds it")
-    for source in SYNTHESIS_INPUTS:
-        if source.stat().st_mtime > GATES.stat().st_mtime:
-            raise BenchError(f"{GATES} is older than {source}; make ctrl builds it again")
-    return [GATES]
+def rtl_sources(macro):
+    top = MACROS[macro][0]
+    return [RTL] if top == RTL.stem else [RTL, RTL.with_name(f"{top}.sv")]
 
 
-def simulate(name, sources, folder):
+def gate_netlist(macro):
+    top = MACROS[macro][0]
+    gates = GATES if top == RTL.stem else GATES.with_name(f"{top}_gates.v")
+    if not gates.is_file():
+        raise BenchError(f"{gates} is missing; make ctrl builds it")
+    for source in SYNTHESIS_INPUTS + tuple(rtl_sources(macro)[1:]):
+        if source.stat().st_mtime > gates.stat().st_mtime:
+            raise BenchError(f"{gates} is older than {source}; make ctrl builds it again")
+    return [gates]
+
+
+def simulate(name, sources, folder, macro="sibra"):
+    _, row_bits, column_bits = MACROS[macro]
     image = folder / f"{name}.vvp"
     print(f"ctrl_reset: {name}: compiling {' '.join(str(source) for source in sources)}", flush=True)
-    compiled = run(["iverilog", "-g2012", "-o", str(image), *map(str, sources), str(TESTBENCH)],
+    sizes = ["-P", f"{TOP}.ROW_BITS={row_bits}", "-P", f"{TOP}.COLUMN_BITS={column_bits}"]
+    compiled = run(["iverilog", "-g2012", "-s", TOP, *sizes, "-o", str(image), *map(str, sources), str(TESTBENCH)],
                    folder / f"{name}_iverilog.log")
     # Icarus ignores the kit models' edge-sensitive ifnone paths, which carry only timing
     ignored = [line for line in compiled.splitlines() if "ifnone with an edge-sensitive path" in line]
@@ -65,14 +81,18 @@ def simulate(name, sources, folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Check the controller's outputs for X and Z through reset, on the RTL and the gate netlist.")
-    parser.add_argument("--out", help="folder for the logs (default: $SIGNOFF_DIR, else build/ctrl/reset)")
+    parser.add_argument("--macro", choices=sorted(MACROS), default="sibra", help="macro whose controller is run (default: sibra)")
+    parser.add_argument("--out", help="folder for the logs (default: $SIGNOFF_DIR, else build/ctrl/reset for sibra "
+                                      "and build/ctrl/reset-<macro> for the others)")
     options = parser.parse_args(argv)
-    folder = Path(options.out or os.environ.get("SIGNOFF_DIR") or "build/ctrl/reset")
+    default = "build/ctrl/reset" if options.macro == "sibra" else f"build/ctrl/reset-{options.macro}"
+    folder = Path(options.out or os.environ.get("SIGNOFF_DIR") or default)
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        rtl = simulate("rtl", [RTL], folder)
-        gates = simulate("gates", cell_models() + gate_netlist(), folder)
+        print(f"ctrl_reset: {options.macro}, top {MACROS[options.macro][0]}", flush=True)
+        rtl = simulate("rtl", rtl_sources(options.macro), folder, options.macro)
+        gates = simulate("gates", cell_models() + gate_netlist(options.macro), folder, options.macro)
     except BenchError as error:
         print(f"ctrl_reset: error: {error}", file=sys.stderr)
         return 1

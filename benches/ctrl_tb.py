@@ -12,6 +12,12 @@ TESTBENCH = Path("benches/ctrl_tb.sv")
 INCLUDES = Path("benches")
 SOURCES = (Path("rtl/sibra_ctrl.sv"), Path("model/sibra_core.sv"), Path("model/sibra_model.sv"), TESTBENCH)
 TOP = "ctrl_tb"
+
+# Row and column address bits of each macro, and its own controller top
+MACROS = {
+    "sibra": (4, 1, ()),
+    "sibra64": (6, 3, (Path("rtl/sibra64_ctrl.sv"),)),
+}
 GUARD_S = 300
 COUNT = re.compile(r"^failures = (\d+)$")
 
@@ -46,14 +52,23 @@ def run(command, log):
     return result.stdout
 
 
-def simulate(folder):
-    for source in SOURCES + (INCLUDES / "ctrl_tb_parameters.svh",):
+def sources(macro):
+    """The RTL, the model and the bench of one macro."""
+    return SOURCES[:1] + MACROS[macro][2] + SOURCES[1:]
+
+
+def simulate(folder, macro="sibra"):
+    row_bits, column_bits, _ = MACROS[macro]
+    files = sources(macro)
+    for source in files + (INCLUDES / "ctrl_tb_parameters.svh",):
         if not source.is_file():
             raise BenchError(f"{source} is missing")
     image = folder / f"{TOP}.vvp"
 
-    print(f"ctrl_tb: compiling {' '.join(str(source) for source in SOURCES)}", flush=True)
-    compiled = run(["iverilog", "-g2012", "-I", str(INCLUDES), "-s", TOP, "-o", str(image), *map(str, SOURCES)],
+    print(f"ctrl_tb: {macro}, {2 ** row_bits} rows, {2 ** column_bits}:1 column mux", flush=True)
+    print(f"ctrl_tb: compiling {' '.join(str(source) for source in files)}", flush=True)
+    sizes = ["-P", f"{TOP}.ROW_BITS={row_bits}", "-P", f"{TOP}.COLUMN_BITS={column_bits}"]
+    compiled = run(["iverilog", "-g2012", "-I", str(INCLUDES), "-s", TOP, *sizes, "-o", str(image), *map(str, files)],
                    folder / "iverilog.log")
     for line in compiled.splitlines():
         print(f"ctrl_tb: iverilog: {line}")
@@ -68,13 +83,16 @@ def simulate(folder):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Run the controller RTL with the model as its array and count the failed checks.")
-    parser.add_argument("--out", help="folder for the logs (default: $SIGNOFF_DIR, else build/ctrl/tb)")
+    parser.add_argument("--macro", choices=sorted(MACROS), default="sibra", help="macro whose controller and array are run (default: sibra)")
+    parser.add_argument("--out", help="folder for the logs (default: $SIGNOFF_DIR, else build/ctrl/tb for sibra "
+                                      "and build/ctrl/tb-<macro> for the others)")
     options = parser.parse_args(argv)
-    folder = Path(options.out or os.environ.get("SIGNOFF_DIR") or "build/ctrl/tb")
+    default = "build/ctrl/tb" if options.macro == "sibra" else f"build/ctrl/tb-{options.macro}"
+    folder = Path(options.out or os.environ.get("SIGNOFF_DIR") or default)
     folder.mkdir(parents=True, exist_ok=True)
 
     try:
-        failures = simulate(folder)
+        failures = simulate(folder, options.macro)
     except BenchError as error:
         print(f"ctrl_tb: error: {error}", file=sys.stderr)
         return 1

@@ -5,10 +5,17 @@
 
 module ctrl_tb;
 
+    // sibra by default; ROW_BITS = 6 and COLUMN_BITS = 3 make sibra64
+    parameter int ROW_BITS = 4;
+    parameter int COLUMN_BITS = 1;
+
+    localparam int ADDRESS_BITS = ROW_BITS + COLUMN_BITS;
+    localparam int WORDS = 2 ** ADDRESS_BITS;
+    localparam int MUX = 2 ** COLUMN_BITS;
+    localparam int CONTROLS = ROW_BITS + MUX + 13;
     localparam real PERIOD_NS = 20.0;
     localparam real STROBE_NS = 9.0;
-    localparam real GUARD_NS = 20000.0;
-    localparam int WORDS = 32;
+    localparam real GUARD_NS = 20000.0 * WORDS / 32;
     localparam int STOPPED_PERIODS = 10;
 
     typedef enum int {NONE, READ, WRITE} access_t;
@@ -17,7 +24,7 @@ module ctrl_tb;
     logic       rst_n;
     logic       cs = 1'b0;
     logic       we = 1'b0;
-    logic [4:0] a = '0;
+    logic [ADDRESS_BITS-1:0] a = '0;
     logic [7:0] d = '0;
     logic       sleep = 1'b0;
     wire  [7:0] q;
@@ -31,10 +38,10 @@ module ctrl_tb;
     int         checks = 0;
     int         taken_reads = 0;
     int         taken_writes = 0;
-    logic [4:1] taken_row;
-    logic [1:0] taken_column;
+    logic [ADDRESS_BITS-1:COLUMN_BITS] taken_row;
+    logic [MUX-1:0] taken_column;
 
-    sibra_model #(`SIBRA_PARAMETERS) dut (
+    sibra_model #(`SIBRA_PARAMETERS, .ROW_BITS(ROW_BITS), .COLUMN_BITS(COLUMN_BITS)) dut (
         .CLK(clk), .RST_N(rst_n), .CS(cs), .WE(we), .A(a), .D(d), .SLEEP(sleep), .Q(q), .READY(ready)
     );
 
@@ -57,21 +64,44 @@ module ctrl_tb;
     end
 
     // Watch the controller outputs and READY from reset on, and Q from the first read on
-    wire [18:0] controls = {dut.ar, dut.en, dut.col, dut.dw, dut.wen, dut.iso, dut.ret, ready};
-    string control_names [19] = '{"AR[4]", "AR[3]", "AR[2]", "AR[1]", "EN", "COL[1]", "COL[0]",
-                                  "DW[7]", "DW[6]", "DW[5]", "DW[4]", "DW[3]", "DW[2]", "DW[1]", "DW[0]",
-                                  "WEN", "ISO", "RET", "READY"};
-    logic        watching = 1'b0;
-    logic        watching_q = 1'b0;
-    logic [18:0] unknown_controls = '0;
-    logic [7:0]  unknown_q = '0;
+    wire [CONTROLS-1:0] controls = {dut.ar, dut.en, dut.col, dut.dw, dut.wen, dut.iso, dut.ret, ready};
+    string              control_names [CONTROLS];
+    logic               watching = 1'b0;
+    logic               watching_q = 1'b0;
+    logic [CONTROLS-1:0] unknown_controls = '0;
+    logic [7:0]         unknown_q = '0;
+
+    // Name the control bits, most significant first
+    initial begin
+        int index;
+        index = 0;
+        for (int b = ADDRESS_BITS - 1; b >= COLUMN_BITS; b--) begin
+            control_names[index] = $sformatf("AR[%0d]", b);
+            index++;
+        end
+        control_names[index] = "EN";
+        index++;
+        for (int b = MUX - 1; b >= 0; b--) begin
+            control_names[index] = $sformatf("COL[%0d]", b);
+            index++;
+        end
+        for (int b = 7; b >= 0; b--) begin
+            control_names[index] = $sformatf("DW[%0d]", b);
+            index++;
+        end
+        control_names[index] = "WEN";
+        control_names[index + 1] = "ISO";
+        control_names[index + 2] = "RET";
+        control_names[index + 3] = "READY";
+    end
 
     always @(controls or watching) begin
         if (watching)
-            for (int index = 0; index < 19; index++)
+            for (int index = 0; index < CONTROLS; index++)
                 if (controls[index] !== 1'b0 && controls[index] !== 1'b1 && !unknown_controls[index]) begin
                     unknown_controls[index] = 1'b1;
-                    $display("ctrl_tb: FAIL %s is %b at %0.3f ns", control_names[18 - index], controls[index], $realtime);
+                    $display("ctrl_tb: FAIL %s is %b at %0.3f ns", control_names[CONTROLS - 1 - index], controls[index],
+                             $realtime);
                 end
     end
 
@@ -84,8 +114,13 @@ module ctrl_tb;
                 end
     end
 
+    // Give each word data unlike that of every word one address bit away
     function automatic logic [7:0] pattern(input int word);
-        return 8'(word * 29) ^ 8'hC6;
+        return 8'(word * 29) ^ 8'hC6 ^ (word >= 256 ? 8'h5A : 8'h00);
+    endfunction
+
+    function automatic logic [MUX-1:0] column_select(input logic [ADDRESS_BITS-1:0] word);
+        return MUX'(1) << word[COLUMN_BITS-1:0];
     endfunction
 
     task automatic fail(input string message);
@@ -105,28 +140,29 @@ module ctrl_tb;
             fail($sformatf("%s: Q is %h, expected %h", step_name, q, expect_q));
     endtask
 
-    task automatic check_taken(input string step_name, input access_t access, input logic [4:0] word,
+    task automatic check_taken(input string step_name, input access_t access, input logic [ADDRESS_BITS-1:0] word,
                                input int reads, input int writes);
         checks++;
         if (reads != (access == READ ? 1 : 0) || writes != (access == WRITE ? 1 : 0))
             fail($sformatf("%s: %0d reads and %0d writes taken, expected %s", step_name, reads, writes, access.name()));
-        else if (access != NONE && (taken_row !== word[4:1] || taken_column !== {word[0], ~word[0]}))
+        else if (access != NONE && (taken_row !== word[ADDRESS_BITS-1:COLUMN_BITS] ||
+                                    taken_column !== column_select(word)))
             fail($sformatf("%s: row %0d column select %b opened, expected row %0d and %b", step_name,
-                           taken_row, taken_column, word[4:1], {word[0], ~word[0]}));
+                           taken_row, taken_column, word[ADDRESS_BITS-1:COLUMN_BITS], column_select(word)));
     endtask
 
-    // Expect ISO high exactly while READY is low, and both column gates closed while it is high
+    // Expect ISO high exactly while READY is low, and every column gate closed while it is high
     task automatic check_isolation(input string step_name, input logic expected);
         check_level(step_name, "ISO", dut.iso, expected);
         checks++;
-        if (dut.iso === 1'b1 && dut.col !== 2'b00)
+        if (dut.iso === 1'b1 && dut.col !== '0)
             fail($sformatf("%s: COL is %b with ISO high", step_name, dut.col));
     endtask
 
     // Drive the inputs of the next edge now, then check that edge at the strobe
-    task automatic step(input string step_name, input logic select, input logic write, input logic [4:0] word,
-                        input logic [7:0] data, input logic sleep_request, input access_t access,
-                        input logic ready_after, input logic ret_after);
+    task automatic step(input string step_name, input logic select, input logic write,
+                        input logic [ADDRESS_BITS-1:0] word, input logic [7:0] data, input logic sleep_request,
+                        input access_t access, input logic ready_after, input logic ret_after);
         int reads_before;
         int writes_before;
         cs = select;
