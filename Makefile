@@ -279,6 +279,18 @@ MODEL_RUN ?= build/signoff/sim-model/spec/model/typ
 model-check: all
 	signoff sim signoff/sibra.toml model --corner typ --out build/signoff/sim-model
 
+# Checkerboard and its inverse over every word of SIBRA-64, on the model with the logic bench's parameters
+.PHONY: model-pattern
+
+MODEL_PATTERN_SOURCES := rtl/sibra_ctrl.sv rtl/sibra64_ctrl.sv model/sibra_core.sv model/sibra_model.sv model/pattern_tb.sv
+
+model-pattern: $(MODEL_PATTERN_SOURCES) benches/ctrl_tb_parameters.svh
+	@mkdir -p build/model-pattern
+	iverilog -g2012 -I benches -s pattern_tb -P pattern_tb.ROW_BITS=6 -P pattern_tb.COLUMN_BITS=3 \
+	  -o build/model-pattern/pattern_tb.vvp $(MODEL_PATTERN_SOURCES)
+	set -o pipefail; vvp -n build/model-pattern/pattern_tb.vvp | tee build/model-pattern/pattern_tb.log
+	grep -qx 'errors = 0' build/model-pattern/pattern_tb.log
+
 # Strike campaign on the parameters of one model run, outside CI
 strikes:
 	$(PYTHON) -m sibra.strikes --run $(MODEL_RUN)
