@@ -198,6 +198,8 @@ so it starts together with the flip-flops that launch the address and EN
 | `make flow` | the controller through the stock OpenROAD flow, timed at slow and fast with a 5% derate (doc/notes/controller-flow.rst) |
 | `make ctrl-reset` | the reset test of the controller RTL and gate netlist in Icarus |
 | `make ctrl-equiv` | the sequencer against the previous RTL in lockstep and by proof, outside CI (doc/notes/sequencer.rst) |
+| `make ctrl64` | the SIBRA-64 controller (rtl/sibra64_ctrl.sv): its gates, and its routed netlist as SPICE from `bash flow/run_flow.sh sibra64_ctrl`; `make ctrl` builds it too |
+| `make model-pattern` | the checkerboard and its inverse over all 512 words of SIBRA-64 on the model (doc/notes/model-pattern.rst) |
 | `make model-check` | the model bench at typ: block runs, the model in Icarus, the transistor access deck (doc/notes/model.rst) |
 | `make strikes [MODEL_RUN=...]` | strike campaign on the model of one model run, outside CI (doc/notes/model-strikes.rst) |
 | `make read-plot` | the access bench at typ, the plot of its read of word 31 (doc/plots/read_typ.png) and the times of WLEN, WL15, SAE and Q7 after CLK with the split at SAE |
