@@ -62,6 +62,38 @@ def test_bench_counts_the_planted_fault(tmp_path, monkeypatch, capsys):
     assert int(printed.splitlines()[-1].removeprefix("failures = ")) > 0
 
 
+def test_sibra64_bench_passes_on_the_rtl(tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(ROOT)
+    assert ctrl_tb.main(["--macro", "sibra64", "--out", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "ctrl_tb: sibra64, 64 rows, 8:1 column mux" in printed
+    assert "rtl/sibra64_ctrl.sv" in printed
+    assert printed.splitlines()[-1] == "failures = 0"
+
+
+def test_sibra64_bench_counts_a_wrong_column(tmp_path, monkeypatch, capsys):
+    """A column select decoded from the inverted address opens the wrong column of each group."""
+    rtl = tmp_path / "sibra_ctrl.sv"
+    text = (ROOT / "rtl" / "sibra_ctrl.sv").read_text()
+    assert "COL[A[COLUMN_BITS-1:0]] <= 1'b1;" in text
+    print("decoding COL from the inverted column address in a copy of the RTL")
+    rtl.write_text(text.replace("COL[A[COLUMN_BITS-1:0]] <= 1'b1;", "COL[~A[COLUMN_BITS-1:0]] <= 1'b1;"))
+    monkeypatch.setattr(ctrl_tb, "SOURCES", (rtl,) + ctrl_tb.SOURCES[1:])
+    monkeypatch.chdir(ROOT)
+    assert ctrl_tb.main(["--macro", "sibra64", "--out", str(tmp_path / "run")]) == 0
+    printed = capsys.readouterr().out
+    print("\n".join(printed.splitlines()[-5:]))
+    assert "FAIL write of word 0: row 0 column select 10000000 opened, expected row 0 and 00000001" in printed
+    assert int(printed.splitlines()[-1].removeprefix("failures = ")) > 0
+
+
+def test_unknown_macro_is_refused(tmp_path, capsys):
+    with pytest.raises(SystemExit):
+        ctrl_tb.main(["--macro", "sibra128", "--out", str(tmp_path)])
+    assert "invalid choice" in capsys.readouterr().err
+
+
 def test_bench_fails_without_a_source(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(ctrl_tb, "SOURCES", (tmp_path / "missing.sv",) + ctrl_tb.SOURCES[1:])
     monkeypatch.chdir(ROOT)
