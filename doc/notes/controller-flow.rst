@@ -179,3 +179,37 @@ derate_pct            5.00
 
 The same script on commit 9d4322c, without CLK_WL, gave 0.0249 ns of setup
 slack at slow, against the 0.0444 ns of af5ff4b above.
+
+SIBRA-64 controller
+-------------------
+
+The SIBRA-64 controller (rtl/sibra64_ctrl.sv) is the same RTL with 6 row and
+3 column address bits. Its eight column selects are decoded ahead of their
+flip-flops, so no output of this controller has a gate after its flip-flop.
+You run its flow with::
+
+    bash flow/run_flow.sh sibra64_ctrl
+
+The script works in build/flow-sibra64, so both flows can run side by side,
+and takes its constraints from flow/sibra64_ctrl.sdc. These differ from those
+of sibra in one line: COL and WEN are loaded with 150 fF, because they run
+645 um across the 64 columns to the eight slices. ``make ctrl`` (or ``make
+ctrl64``) runs this flow and converts the result into
+build/ctrl/sibra64_ctrl_routed.spice, subcircuit sibra64_ctrl.
+
+The routed block is 122 x 122 um and holds 27 flip-flops (2,212 um2 of cells).
+The run at commit 3fa6c81 took 62.4 s of CPU and gave these figures:
+
+====================  ==========  ===================================
+figure                value       worst path
+====================  ==========  ===================================
+violations            0
+setup_slack_slow_ns   0.0504      state flip-flop to RET
+hold_slack_slow_ns    0.0783      A[8] to its address flip-flop
+setup_slack_fast_ns   0.5365      state flip-flop to RET
+hold_slack_fast_ns    0.1450      A[8] to its address flip-flop
+derate_pct            5.00
+====================  ==========  ===================================
+
+The flow of sibra gave the figures of the table above unchanged on the same
+commit.
