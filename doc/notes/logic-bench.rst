@@ -101,3 +101,22 @@ edge 1                      a write taken, expected none
 edge 2                      Q is d4 (the data of edge 1), expected 2b
 reads of word 17 (two)      Q is d4, expected 2b
 ==========================  ============================================
+
+SIBRA-64
+--------
+
+The same bench runs the SIBRA-64 controller (rtl/sibra64_ctrl.sv) with the model sized to
+64 x 64 cells and an 8:1 mux::
+
+    python3 benches/ctrl_tb.py --macro sibra64
+
+The logs go to build/ctrl/tb-sibra64 unless ``--out`` or ``$SIGNOFF_DIR`` names another folder.
+Every case of the table above is run on all 512 words, COL must be the one-hot select of the
+address's three low bits, and the controller has 25 output bits. The upper 256 words take their
+data XOR 0x5A, so every word differs from each word one address bit away. The model keeps the
+parameters of the 16 x 16 array, as no check depends on them.
+
+On the RTL of commit 957e333 the bench gave ``failures = 0`` with 12,466 checks passed, 1,542
+reads and 515 writes taken. With its column select decoded from the inverted address bits it
+gave ``failures = 2057``, starting with the write of word 0, which opened column select
+10000000 instead of 00000001 (a test in tests/test_ctrl_tb.py).

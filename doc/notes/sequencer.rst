@@ -82,6 +82,10 @@ You can run it with ``make ctrl-reset`` or through signoff with
 8 unknown outputs on an RTL whose DW register had lost its reset, and 1 on a gate netlist whose
 RET flip-flop was reset from CS.
 
+For SIBRA-64, ``python3 benches/ctrl_reset.py --macro sibra64`` runs the same test on
+rtl/sibra64_ctrl.sv and build/ctrl/sibra64_ctrl_gates.v (``make ctrl`` builds it), with its
+25 output bits, and gave 0 unknown outputs on both at commit 957e333.
+
 Logic bench
 -----------
 
