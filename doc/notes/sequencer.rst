@@ -84,7 +84,7 @@ RET flip-flop was reset from CS.
 
 For SIBRA-64, ``python3 benches/ctrl_reset.py --macro sibra64`` runs the same test on
 rtl/sibra64_ctrl.sv and build/ctrl/sibra64_ctrl_gates.v (``make ctrl`` builds it), with its
-25 output bits, and gave 0 unknown outputs on both at commit 957e333.
+27 output bits, and gave 0 unknown outputs on both at commit 957e333.
 
 Logic bench
 -----------
