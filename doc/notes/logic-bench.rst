@@ -112,9 +112,9 @@ The same bench runs the SIBRA-64 controller (rtl/sibra64_ctrl.sv) with the model
 
 The logs go to build/ctrl/tb-sibra64 unless ``--out`` or ``$SIGNOFF_DIR`` names another folder.
 Every case of the table above is run on all 512 words, COL must be the one-hot select of the
-address's three low bits, and the controller has 27 output bits (READY among them). The upper 256 words take their
-data XOR 0x5A, so every word differs from each word one address bit away. The model keeps the
-parameters of the 16 x 16 array, as no check depends on them.
+address's three low bits, and the controller has 27 output bits (READY among them). The upper 256
+words take their data XOR 0x5A, so every word differs from each word one address bit away. The
+model keeps the parameters of the 16 x 16 array, as no check depends on them.
 
 On the RTL of commit 957e333 the bench gave ``failures = 0`` with 12,466 checks passed, 1,542
 reads and 515 writes taken. With its column select decoded from the inverted address bits it
