@@ -17,13 +17,15 @@ CELL_NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 all: cells ctrl layout plots leak-array-preload benches typed test-cases
 
 # Netlist the leaf cells
+# xschem writes a top cell's .subckt line, its continuation lines and .ends as comments, so
+# they are uncommented here to make each netlist a subcircuit.
 cells: $(CELL_NETLISTS)
 
 build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/cells $<
 	@test -s $@
-	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*\*\.ends/.ends/' $@
+	sed -i 's/^\*\*\.subckt/.subckt/; s/^\*+ /+ /; s/^\*\*\.ends/.ends/' $@
 
 # Draw the bit cell, the array and the 3 x 3 block that the cell benches strike, in Magic
 LAYOUTS := build/layout/sibra_bitcell.gds build/layout/sibra_array.gds build/layout/sibra_nbhd.gds
@@ -139,8 +141,15 @@ header: cells
 	signoff sim signoff/sibra.toml header --corner $(CORNER)
 
 # Whole-macro benches: the decks and their preload and check lists
-benches:
+benches: build/benches/sibra64_array_reduced.sp
 	$(PYTHON) scripts/type_benches.py --out build/benches --includes build/benches
+	$(PYTHON) scripts/type_benches64.py --out build/benches --includes build/benches
+
+# SIBRA-64 reduced array from the schematic netlists, for running its decks by hand; the
+# signoff benches build their own from the netlists that signoff hands them
+build/benches/sibra64_array_reduced.sp: sibra/reduced.py spice/sibra64_array.sp build/extracted/sibra_bitcell.spice
+	@mkdir -p $(@D)
+	$(PYTHON) -m sibra.reduced --out $@ build/extracted/sibra_bitcell.spice spice/sibra64_array.sp
 
 leak pattern wake access power: all
 	signoff sim signoff/sibra.toml $@ --corner $(CORNER)
@@ -167,6 +176,10 @@ typed:
 	$(PYTHON) scripts/type_header.py build/typed/cells/sibra_header.sch
 	$(PYTHON) scripts/gen_array.py --out build/typed/spice/sibra_array.sp
 	$(PYTHON) scripts/gen_array.py --rows 3 --columns 3 --name sibra_nbhd --out build/typed/spice/sibra_nbhd.sp
+	$(PYTHON) scripts/type_cells64.py build/typed/cells
+	$(PYTHON) scripts/type_header.py build/typed/cells/sibra64_header.sch sibra64
+	$(PYTHON) scripts/type_rowdec64.py --out build/typed/spice/sibra64_rowdec.sp
+	$(PYTHON) scripts/gen_array.py --rows 64 --columns 64 --name sibra64_array --out build/typed/spice/sibra64_array.sp
 
 # Controller logic bench around the model, judged by the row logic_bench
 ctrl-tb:

@@ -7,7 +7,6 @@ from pathlib import Path
 from xschem_cells import Mosfet, schematic
 
 SCRIPT = f"scripts/{Path(__file__).name}"
-TITLE = "SIBRA header pair"
 NOTES = ["each gate falls only after the NAND senses the other gate high, so the headers never conduct together"]
 PINS = ["VDD", "VRET", "VDDA", "RET", "VSS"]
 
@@ -49,12 +48,31 @@ DEVICES = [
 ]
 
 
-def devices():
-    return [Mosfet(name, kind, f"{width:g}u", drain, gate, source, note, fingers=fingers, bulk=bulk)
-            for name, kind, width, fingers, drain, gate, source, bulk, note in DEVICES]
+# SIBRA-64: the same pair on a VDDA of about 93 pF, its drivers scaled with the header gates
+WIDE = {
+    "MNV4": (4.5, 3, "sized by hand for edges of about 0.2 ns on the 120 um header gate at ss, -40 C"),
+    "MPV4": (9.0, 6, ""),
+    "MNR4": (2.0, 1, "the retention header gate is 48 um against 120 um"),
+    "MPR4": (4.0, 2, ""),
+    "MPH1": (120.0, 60, "sized by hand to charge 93 pF of VDDA from VRET to within 1% of VDD in about 15 ns at ss, -40 C"),
+    "MPH2": (48.0, 24, "sized by hand to take the 46 pC of VDDA above VRET at sleep entry in about 100 ns at ss, -40 C"),
+}
+SIZES = {"sibra": ("SIBRA header pair", {}), "sibra64": ("SIBRA-64 header pair", WIDE)}
+
+
+def devices(changes=None):
+    changes = changes or {}
+    result = []
+    for name, kind, width, fingers, drain, gate, source, bulk, note in DEVICES:
+        if name in changes:
+            width, fingers, note = changes[name]
+        result.append(Mosfet(name, kind, f"{width:g}u", drain, gate, source, note, fingers=fingers, bulk=bulk))
+    return result
 
 
 if __name__ == "__main__":
     target = Path(sys.argv[1] if len(sys.argv) > 1 else "cells/sibra_header.sch")
-    print(f"writing {target}, {len(DEVICES)} devices")
-    target.write_text(schematic(TITLE, SCRIPT, PINS, devices(), NOTES))
+    size = sys.argv[2] if len(sys.argv) > 2 else "sibra"
+    title, changes = SIZES[size]
+    print(f"writing {target}, {len(DEVICES)} devices, {size} sizes")
+    target.write_text(schematic(title, SCRIPT, PINS, devices(changes), NOTES))

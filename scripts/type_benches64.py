@@ -1,0 +1,342 @@
+#!/usr/bin/env python3
+# SIBRA-64 bench typist
+
+import argparse
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from sibra import reduced  # noqa: E402
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 10.0
+LAUNCH_NS = 0.2
+EDGE_NS = 0.1
+SOURCE_OHM = 100
+LOAD_FF = 10
+BITS = 8
+ADDRESS_BITS = 9
+MUX = reduced.MUX
+SCRIPT = "scripts/type_benches64.py"
+
+INCLUDE_DIR = "build/benches"
+ARRAY_INCLUDE = f"../{INCLUDE_DIR}/sibra64_array_reduced.sp"
+
+# Between the edges only leakage moves, so the step may grow to 5 ns there, as in sibra's
+# pattern bench.
+MAX_STEP_NS = 5.0
+
+INPUTS = ["RST_N", "CS", "WE"] + [f"A{i}" for i in range(ADDRESS_BITS)] + [f"D{i}" for i in range(BITS)] + ["SLEEP"]
+OUTPUTS = [f"Q{i}" for i in range(BITS)]
+
+# Read the CPU time of this ngspice from /proc, as sibra's decks do
+CPU_TIME = ("set cpu = `python3 -c \"import os; d = '/proc/' + str(os.getppid()); "
+            "d = d if open(d + '/comm').read().startswith('ngspice') else "
+            "'/proc/' + open(d + '/stat').read().split(')')[-1].split()[1]; "
+            "print(round(int(open(d + '/schedstat').read().split()[0]) / 1e9, 2))\"`")
+
+INCLUDES = [
+    "../build/ctrl/sibra64_ctrl_routed.spice",
+    "../build/cells/sibra_inv.spice",
+    "../build/cells/sibra_nand2.spice",
+    "../build/cells/sibra64_nand3.spice",
+    "../build/cells/sibra64_pdrv.spice",
+    "../build/cells/sibra64_wldrv.spice",
+    "../build/cells/sibra64_wlen.spice",
+    "../build/cells/sibra64_sadly.spice",
+    "../build/cells/sibra_precharge.spice",
+    "../build/cells/sibra64_mux.spice",
+    "../build/cells/sibra_sa.spice",
+    "../build/cells/sibra64_header.spice",
+    ARRAY_INCLUDE,
+    "../spice/sibra64_rowdec.sp",
+    "../spice/sibra64_colio.sp",
+    "../spice/sibra64_macro.sp"]
+
+# Supplies of the parts, as the macro names its 0 V sources
+PARTS = [("control", "controller and clock"), ("timing", "timing chains"), ("row", "wordline and decoder"),
+         ("bitline", "bitlines"), ("column", "sense and write"), ("array", "array and header")]
+
+
+def location(word):
+    """(row, column select) of a word: A[8:3] is the row, A[2:0] the column of each group of eight."""
+    return divmod(word, MUX)
+
+
+def cell_state(row, column, inverse=False):
+    return ((row + column) % 2 == 1) != inverse
+
+
+def checkerboard(word, inverse=False):
+    """Word data that puts a checkerboard on the array: bit k of word w sits in column 8k + w % 8."""
+    row, select = location(word)
+    return 0xFF if cell_state(row, select, inverse) else 0x00
+
+
+def edge_ns(edge):
+    return FIRST_EDGE_NS + edge * PERIOD_NS
+
+
+class Stimulus:
+    """Input levels cycle by cycle: each access is launched just after the edge before the one that takes it."""
+
+    def __init__(self):
+        self.levels = {name: [(0.0, 0)] for name in INPUTS}
+        self.levels["RST_N"] = [(0.0, 0), (5.0, 1)]
+        self.edges = 0
+        self.reads = []
+        self.writes = []
+
+    def set(self, name, level, at_ns):
+        if self.levels[name][-1][1] != level:
+            self.levels[name].append((at_ns, level))
+
+    def cycle(self, cs=0, we=0, word=0, data=0, expect=None):
+        launch = max(edge_ns(self.edges - 1) + LAUNCH_NS, 6.0)
+        self.set("CS", cs, launch)
+        self.set("WE", we, launch)
+        for bit in range(ADDRESS_BITS):
+            self.set(f"A{bit}", (word >> bit) & 1, launch)
+        for bit in range(BITS):
+            self.set(f"D{bit}", (data >> bit) & 1, launch)
+        edge = self.edges
+        if expect is not None:
+            self.reads.append((edge, word, expect))
+        if cs and we:
+            self.writes.append((edge, word, data))
+        self.edges += 1
+        return edge
+
+    def write(self, word, data):
+        return self.cycle(cs=1, we=1, word=word, data=data)
+
+    def read(self, word, expect):
+        return self.cycle(cs=1, we=0, word=word, expect=expect)
+
+    def sources(self):
+        lines = []
+        for name in INPUTS:
+            points = ["0 0"]
+            for at_ns, level in self.levels[name][1:]:
+                before = "0" if level else "{vdd}"
+                after = "{vdd}" if level else "0"
+                points.append(f"{at_ns:.12g}n {before} {at_ns + EDGE_NS:.12g}n {after}")
+            lines.append(f"v{name.lower()} {name.lower()}_src 0 pwl({' '.join(points)})")
+            lines.append(f"r{name.lower()} {name.lower()}_src {name} {SOURCE_OHM}")
+        return lines
+
+
+def storage_node(row, column, side="q"):
+    """A storage node as the decks name it: the array is a schematic of bit cell instances, so the names are hierarchical."""
+    return f"xdut.xarray.xr{row}c{column}.{side}"
+
+
+def preload(inverse=False, level="{vdd}"):
+    """.ic lines for every storage node that the reduced array keeps.
+
+    Whole cells take the checkerboard (or its inverse). Every load holds one on the node of the
+    side that stores one, as sibra/reduced.py builds it; the lumped column loads have one such node.
+    """
+    lines = []
+    for row, column in sorted(reduced.whole_cells()):
+        one = cell_state(row, column, inverse)
+        q, qb = (level, "0") if one else ("0", level)
+        lines.append(f".ic v({storage_node(row, column, 'q')})={q} v({storage_node(row, column, 'qb')})={qb}")
+    for row in reduced.ACCESSED_ROWS:
+        for column in range(reduced.COLUMNS):
+            if (row, column) not in reduced.whole_cells():
+                lines.append(f".ic v({storage_node(row, column, 'qb')})={level}")
+    lines += [f".ic v(xdut.xarray.xcl{column}.qb)={level}" for column in range(reduced.COLUMNS)]
+    return lines
+
+
+def include(name, lines, includes):
+    """Put a typed-out list into an include file and return the line of the deck that reads it."""
+    includes[name] = [f"* typed out by {SCRIPT}"] + lines
+    return f".include ../{INCLUDE_DIR}/{name}"
+
+
+def deck_head(title, stimulus):
+    # No .param for vdd or vret: signoff writes the corner's supply ahead of the deck.
+    lines = [title, f"* typed out by {SCRIPT}; edit that script, not this deck", "",
+             "* vdd and vret come from the corner that runs this deck. sibra/macro64.py runs it with the",
+             "* array that sibra/reduced.py builds from the signed-off netlists in place of the include below."]
+    lines += [f".include {path}" for path in INCLUDES]
+    lines += ["", "* supplies", "vdd VDD 0 {vdd}", "vret VRET 0 {vret}", "vss VSS 0 0", "vssa VSSA 0 0", "",
+              "* macro with its output loads",
+              "xdut CLK RST_N CS WE A0 A1 A2 A3 A4 A5 A6 A7 A8 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP",
+              "+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS VSSA sibra64_macro"]
+    lines += [f"cq{bit} Q{bit} VSS {LOAD_FF}f" for bit in range(BITS)]
+    lines += ["cready READY VSS 10f", "", "* clock and inputs through their source resistance",
+              f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS:.12g}n {EDGE_NS:.12g}n {EDGE_NS:.12g}n "
+              f"{PERIOD_NS / 2 - EDGE_NS:.12g}n {PERIOD_NS:.12g}n)", f"rclk clk_src CLK {SOURCE_OHM}"]
+    lines += stimulus.sources()
+
+    # Start from initial conditions without an operating point, as sibra's decks do
+    lines += ["", "* initial conditions of the active state",
+              ".ic v(xdut.VDDA)={vdd} v(xdut.xheader.gv)=0 v(xdut.xheader.gr)={vdd}"]
+    return lines
+
+
+def read_checks(stimulus, strobe_ns):
+    """Control lines that count wrong Q bits of every read, strobed strobe_ns after its edge."""
+    lines = []
+    for edge, word, expect in stimulus.reads:
+        at_ns = edge_ns(edge) + strobe_ns
+        lines.append(f"* word {word} read at edge {edge}, expected 0x{expect:02X}")
+        for bit in range(BITS):
+            level = "vd" if (expect >> bit) & 1 else "0"
+            lines += ["let qv = -1", f"meas tran qv find v(Q{bit}) at={at_ns:.12g}n",
+                      "if qv eq -1", "  let fails = fails + 1", "end",
+                      f"let errors = errors + (abs(qv - {level}) gt vd / 2)"]
+    return lines
+
+
+def measure(name, command):
+    """Control lines for one measure, counted in fails when it finds nothing."""
+    return [f"let {name} = -1", f"meas tran {name} {command}", f"if {name} eq -1",
+            f"  echo measure {name} found nothing", "  let fails = fails + 1", "end"]
+
+
+def write_margins(stimulus):
+    """Control lines for the shortest time from a written cell's nodes crossing to its wordline falling below VDD/2.
+
+    Each write of the bench flips every cell of its word (the data is the inverse of what the
+    cell held). The crossing is that of q and qb, taken as the first time that q - qb changes sign.
+    """
+    lines = ["let margin = 1"]
+    for edge, word, data in stimulus.writes:
+        row, select = location(word)
+        window = f"from={edge_ns(edge):.12g}n to={edge_ns(edge) + PERIOD_NS / 2:.12g}n"
+        lines += measure(f"twl{edge}", f"when v(xdut.WL{row})=$&vh fall=1 {window}")
+        for bit in range(BITS):
+            column = MUX * bit + select
+            name = f"tflip{edge}_{bit}"
+            kind = "rise" if (data >> bit) & 1 else "fall"
+            lines += measure(name, f"when v({storage_node(row, column, 'q')})=v({storage_node(row, column, 'qb')}) "
+                                   f"{kind}=1 {window}")
+            lines.append(f"let margin = min(margin, twl{edge} - {name})")
+    lines += [f"echo write margin: taken on {len(stimulus.writes)} writes of {BITS} cells",
+              "let t_write_margin_ps = margin * 1e12"]
+    return lines
+
+
+def control(save, stop_ns, body, figures, source, max_step_ns=MAX_STEP_NS):
+    """The control block: the transient from initial conditions, body, then the figures if every measure ran."""
+    return ["", ".control", "set num_threads=1", f"save {' '.join(save)}",
+            f"tran 1n {stop_ns:.12g}n 0 {max_step_ns:.12g}n uic", "let vd = v(VDD)[0]", "let vh = vd / 2",
+            "let errors = 0", "let fails = 0"] + body + [
+        "", "* print the figures only if every measure found its value",
+        "if fails eq 0", "  echo figures follow", f"  print {' '.join(figures)}", "else",
+        "  echo error: $&fails measures found nothing so no figure is printed", "end",
+        f"echo figure source: {source}", "rusage traniter tranpoints", CPU_TIME, "echo cpu_s = $cpu",
+        "echo SIBRA_RUN_COMPLETE", ".endc", ".end"]
+
+
+SOURCE = ("periphery schematic with estimated wire loads, reduced array from the extracted bit cell and the schematic "
+          "64 x 64 array (sibra/reduced.py) and controller routed (kit standard cells, SPEF wiring capacitance to VSS)")
+
+
+def pattern(includes):
+    stimulus = Stimulus()
+    stimulus.cycle()
+
+    # Q set opposite to the first read of the pattern, from the preloaded inverse
+    words = reduced.whole_words()
+    first = words[0]
+    stimulus.read(first, checkerboard(first, inverse=True))
+    last = checkerboard(first, inverse=True)
+    for inverse in (False, True):
+
+        # write every whole word
+        for word in words:
+            stimulus.write(word, checkerboard(word, inverse))
+
+        # read every whole word with Q holding the opposite data where it can
+        left = list(words)
+        while left:
+            word = next((w for w in left if checkerboard(w, inverse) != last), left[0])
+            left.remove(word)
+            last = checkerboard(word, inverse)
+            stimulus.read(word, last)
+
+    stop_ns = edge_ns(stimulus.edges - 1) + 16
+    rows = sorted({location(word)[0] for word in words})
+    save = ["VDD"] + OUTPUTS + [f"xdut.WL{row}" for row in rows] + sorted(
+        {storage_node(*position, side) for position in reduced.whole_cells() for side in ("q", "qb")
+         if position[0] in rows})
+    body = [include("sibra64_pattern_reads.inc", read_checks(stimulus, 15.0), includes),
+            f"echo reads checked: {len(stimulus.reads)} of {BITS} bits",
+            include("sibra64_pattern_margins.inc", write_margins(stimulus), includes)]
+    lines = deck_head("SIBRA-64 pattern bench", stimulus)
+    lines += ["", "* inverse checkerboard on the whole cells, ones on the loads",
+              include("sibra64_checkerboard_inverse.inc", preload(inverse=True), includes)]
+    lines += control(save, stop_ns, body, ["errors", "t_write_margin_ps"], SOURCE)
+    return lines
+
+
+def power(includes):
+    """Alternating reads and writes of whole words at 50 MHz, the power of each part over the access cycles."""
+    stimulus = Stimulus()
+    stimulus.cycle()
+    words = [reduced.CRITICAL_ROW * MUX + select for select in range(MUX)]
+
+    # Q set from the preloaded checkerboard, then write and read of distinct bits in turn
+    stimulus.read(words[1], checkerboard(words[1]))
+    data = [0xA5, 0x5A]
+    start = stimulus.edges
+    for index, word in enumerate(words):
+        value = data[index % 2]
+        stimulus.write(word, value)
+        stimulus.read(word, value)
+    stop_edge = stimulus.edges
+    window = f"from={edge_ns(start):.12g}n to={edge_ns(stop_edge):.12g}n"
+
+    body = [include("sibra64_power_reads.inc", read_checks(stimulus, 15.0), includes),
+            f"echo reads checked: {len(stimulus.reads)} of {BITS} bits",
+            f"echo power window: {stop_edge - start} cycles, {len(words)} writes and {len(words)} reads"]
+    body += measure("i_vdd", f"avg i(vdd) {window}")
+    body += measure("i_vret", f"avg i(vret) {window}")
+    body += ["let p_uW = -1e6 * vd * i_vdd - 1e6 * v(VRET)[0] * i_vret"]
+    figures = ["errors", "p_uW"]
+    for part, _ in PARTS:
+        body += measure(f"i_{part}", f"avg i(v.xdut.v{part}) {window}")
+        body.append(f"let p_{part}_uW = 1e6 * vd * i_{part}")
+        figures.append(f"p_{part}_uW")
+    body += ["let p_parts_uW = " + " + ".join(f"p_{part}_uW" for part, _ in PARTS)]
+    figures.append("p_parts_uW")
+
+    save = ["VDD", "VRET"] + OUTPUTS + ["vdd#branch", "vret#branch"] + [f"v.xdut.v{part}#branch" for part, _ in PARTS]
+    lines = deck_head("SIBRA-64 power bench", stimulus)
+    lines += ["", "* checkerboard on the whole cells, ones on the loads",
+              include("sibra64_checkerboard.inc", preload(), includes)]
+    lines += control(save, edge_ns(stop_edge) + 1, body, figures, SOURCE)
+    return lines
+
+
+BENCHES = {"sibra64_pattern.sp": pattern, "sibra64_power.sp": power}
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Type out the SIBRA-64 macro decks and their include files.")
+    parser.add_argument("--out", default="benches", help="folder for the decks")
+    parser.add_argument("--includes", default=INCLUDE_DIR, help="folder for the include files")
+    arguments = parser.parse_args()
+
+    includes = {}
+    out = Path(arguments.out)
+    out.mkdir(parents=True, exist_ok=True)
+    for name, build in BENCHES.items():
+        lines = build(includes)
+        (out / name).write_text("\n".join(lines) + "\n")
+        print(f"wrote {out / name}, {len(lines)} lines")
+    folder = Path(arguments.includes)
+    folder.mkdir(parents=True, exist_ok=True)
+    for name, lines in includes.items():
+        (folder / name).write_text("\n".join(lines) + "\n")
+        print(f"wrote {folder / name}, {len(lines)} lines")
+
+
+if __name__ == "__main__":
+    main()

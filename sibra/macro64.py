@@ -1,0 +1,102 @@
+# SIBRA-64 macro bench runner
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+from sibra import netlist, ngspice, reduced
+from sibra.model import ModelError, kit_stdcells
+
+ROOT = Path(__file__).resolve().parent.parent
+ARRAY_FILE = "sibra64_array_reduced.sp"
+FIGURES_MARKER = "figures follow"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def deck_for_run(deck, header, array_path):
+    """The deck with the header and the kit's standard cells ahead of its body, its includes made absolute and its array swapped for array_path."""
+    lines = deck.read_text().splitlines()
+    if not lines:
+        raise BenchError(f"{deck} is empty")
+    out = [lines[0], f".include {header}", f".include {kit_stdcells()}"]
+    swapped = 0
+    for line in lines[1:]:
+        match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
+        if match and Path(match[1]).name == ARRAY_FILE:
+            out.append(f".include {array_path}")
+            swapped += 1
+        elif match and not Path(match[1]).is_absolute():
+            out.append(f".include {(deck.parent / match[1]).resolve()}")
+        else:
+            out.append(line)
+    if swapped != 1:
+        raise BenchError(f"{deck} includes {ARRAY_FILE} {swapped} times, not once")
+    return "\n".join(out) + "\n"
+
+
+def figures(log):
+    """Every 'name = number' line after the marker that the deck echoes ahead of its figures."""
+    if FIGURES_MARKER not in log:
+        raise BenchError("the deck printed no figures: a measure found nothing or the run stopped early")
+    found = ngspice.parse_values(log.split(FIGURES_MARKER, 1)[1])
+    if not found:
+        raise BenchError("the deck printed its marker but no figure after it")
+    return found
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m sibra.macro64",
+                                     description="Run a SIBRA-64 macro deck on the reduced array built from the signed-off netlists.")
+    parser.add_argument("deck", help="deck typed out by scripts/type_benches64.py")
+    parser.add_argument("--minutes", type=float, default=60, help="guard on the ngspice run")
+    arguments = parser.parse_args(argv)
+
+    header, cells = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ".").resolve()
+    deck = (ROOT / arguments.deck) if not Path(arguments.deck).is_absolute() else Path(arguments.deck)
+    try:
+        if not (header and cells):
+            raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST are not set: run it through signoff sim")
+        for path in (header, cells, deck):
+            if not Path(path).is_file():
+                raise BenchError(f"{path} is missing")
+        print(f"macro64: {deck.name}, corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, in {folder}", flush=True)
+
+        # Build the reduced array from the signed-off bit cell and array
+        text = netlist.read_netlist([cells], reduced.ARRAY)
+        array_text = reduced.reduce(text)
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ARRAY_FILE).write_text(array_text)
+        print(f"macro64: {array_text.splitlines()[0].lstrip('* ')}", flush=True)
+
+        # Run the deck
+        run_deck = folder / deck.name
+        run_deck.write_text(deck_for_run(deck, header, folder / ARRAY_FILE))
+        simulator = ngspice.Ngspice(folder, timeout_s=arguments.minutes * 60)
+        log = simulator.run(run_deck)
+        found = figures(log)
+    except (BenchError, ModelError, netlist.NetlistError, ngspice.SimulationError) as error:
+        print(f"macro64 failed: {error}", file=sys.stderr)
+        return 1
+
+    # Print the figures, the run's size and where they come from
+    for name, values in found.items():
+        print(f"{name} = {values[-1]:.6g}")
+    for label, name in (("Transient iterations", "iterations"), ("Transient timepoints", "timepoints")):
+        match = re.search(rf"^{label}\s*=\s*(\d+)", log, re.MULTILINE)
+        if match:
+            print(f"{name} = {match[1]}")
+    for line in log.splitlines():
+        if line.startswith(("figure source:", "reads checked:", "write margin:", "power window:")):
+            print(line)
+    print(f"cpu_s = {simulator.cpu_s:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
