@@ -412,8 +412,10 @@ again in a clean clone and read as netlists, layout and waveforms.
 Review of the SIBRA-64 plan
 ---------------------------
 
-The plan of the 64 x 64 macro was reviewed before it was built. SIBRA-64 is not built yet
-(signoff/pending, sibra64), so its cases are open except where sibra already covers them.
+The plan of the 64 x 64 macro was reviewed before it was built. SIBRA-64 is now built at
+transistor level with its pattern, power and logic benches (signoff/sibra64.toml); its
+access, read_mc, wake, leak and model benches are not built yet (signoff/pending), so the
+cases that need them are still open.
 
 .. list-table::
    :header-rows: 1
@@ -430,7 +432,13 @@ The plan of the 64 x 64 macro was reviewed before it was built. SIBRA-64 is not 
      - serious
      - A self-timed wordline that falls after SAE in reads and after a
        write-tracking delay in writes, power measured by part.
-     - Not built yet: the sibra64 power row and a write-margin row.
+     - cells/sibra64_wlen.sch stops WLEN five gates after SAE in a read and
+       after a 16-stage chain in a write. The write_margin row of
+       signoff/sibra64.toml measures every write of the pattern bench:
+       787 ps at typ (``signoff sim signoff/sibra64.toml pattern --corner
+       typ``). The power row reads 505 uW at typ, 299 uW of it bitlines
+       (doc/notes/sibra64-power.rst), and stands in signoff/pending; the
+       split bitlines are not built yet.
    * - RP2
      - The CPU table did not add up: the sibra64 benches by device count
        and sibra's measured benches overran CI.
@@ -439,16 +447,20 @@ The plan of the 64 x 64 macro was reviewed before it was built. SIBRA-64 is not 
        faults off read_mc, sibra's pattern made cheaper first, pattern
        rows first in the locked files.
      - For sibra: faults on the column and power benches, the pattern
-       rows first (CI time in the README). SIBRA-64's budgets are not
-       measured yet.
+       rows first (CI time in the README). For SIBRA-64 the pattern and
+       power benches are measured with their device count and iterations
+       (doc/notes/sibra64-bench-cpu.rst); the other benches are not built.
    * - RP3
      - A load cell with its VDDA wiring alone puts 41 pF on VDDA against
        93 pF for the whole array, so a header sized on it settles late.
      - serious
      - Load cells keep the pull-up and node capacitance of the side that
        stores one; the header bench holds the whole array's load.
-     - Not built yet: the reduced-against-whole comparison and the leak
-       and wake error rows of sibra64.
+     - sibra/reduced.py keeps the pull-up, node and MIM capacitor of the
+       side that stores one in every load, lumped or not
+       (tests/test_reduced.py, doc/notes/sibra64-reduced-array.rst). Not
+       built yet: the reduced-against-whole comparison, the header run on
+       93 pF and the leak and wake error rows of sibra64.
    * - RP4
      - At sleep entry VDDA gives 2.9 pC (sibra) and 46 pC (sibra64) into
        VRET, so a row that VRET never sinks would fail.

@@ -94,7 +94,6 @@ def main(argv=None):
     for line in log.splitlines():
         if line.startswith(("figure source:", "reads checked:", "write margin:", "power window:")):
             print(line)
-    print(f"cpu_s = {simulator.cpu_s:.1f}")
     return 0
 
 

@@ -113,6 +113,62 @@ the plot with the committed one.
 
 ![offset sweep](doc/plots/offset_sweep.png)
 
+## SIBRA-64
+
+SIBRA-64 is the larger macro built from the same drawn bit cell: 4,096 bits as 512 words of
+8 bits, in 64 rows of 64 columns with an 8:1 column mux, behind the same byte-wide port with
+A[8:0]. A[8:3] selects the row and A[2:0] the column of each group of eight, so bit k of
+every word sits in columns 8k to 8k + 7 and neighbouring cells of a row belong to different
+words. The controller is the same RTL with its address widths as parameters
+(rtl/sibra64_ctrl.sv), through the same flow. The wordline is self-timed: WLEN falls a few
+gates after SAE in a read, and after a chain that outlasts the cell's flip in a write, so the
+bitlines of the 56 unselected columns are not held open until CLK falls.
+
+```
+            A[8:3]                          CLK CS WE A[2:0] D[7:0] SLEEP RST_N
+              |                                          |
+   +----------v-----------+     +------------------------v----------------------+
+   | 3 x 2-to-4 predecode |<----| sibra64_ctrl (same RTL, kit standard cells)   |
+   | NAND3 + WL driver    |A, EN| COL[7:0] one-hot, all low while ISO is high    |
+   +----------+-----------+     +--+--------+---------+---------+--------+-------+
+              | WL[63:0]           | CLK_WL | COL[7:0]| D WE    | ISO    | RET
+   +----------v-----------+     +--v--------------+   |         |        |
+   | 64 x 64 bit cells    |     | self-timed WLEN,|   |         |        +-> header pair
+   | (drawn tile), VDDA   |     | SAE chain,      |   |         |            VDD / VRET -> VDDA
+   +----------+-----------+     | precharge timing|   |         |            (about 93 pF)
+              | BL[63:0] BLB[63:0]  +--------------+   |         |
+   +----------v-------------------------------------v-------------------------+
+   | precharge and equalize, 8:1 mux + write driver + data-line keeper,       |
+   | latch sense amplifier and output latch, 8 bit slices of 8 columns        |
+   +----------+---------------------------------------------------------------+
+              v Q[7:0]                                                   READY
+```
+
+SIBRA-64 is a first cut. The figures below come from `signoff sim` runs of one bench at one
+corner, with the circuits of commit bc0137d. Its rows are judged in signoff/sibra64.toml
+against the locked signoff/sibra64.limits.toml, and those without a bench yet stand in
+signoff/pending with what is missing. The macro benches run the schematic periphery, the controller as routed and
+a reduced array that sibra/reduced.py builds from the extracted bit cell and the schematic
+64 x 64 array: row 63 and column select 7 of rows 0, 1, 31 and 62 are whole cells, every
+other cell is its load, and the loads of the rows that no bench accesses are lumped by column
+and by row (doc/notes/sibra64-reduced-array.rst). The 64 x 64 array is not drawn yet.
+
+| row | limit | figure | run | netlist |
+|---|---|---|---|---|
+| pattern_typical | 0 bits | 0 bits | typ, `signoff sim signoff/sibra64.toml pattern --corner typ`, 1875 s | macro, reduced array, schematic |
+| pattern | 0 bits | 0 bits at every corner | the same bench at slow, fast, sf and fs, 1799 to 2062 s | macro, reduced array, schematic |
+| write_margin | at least 100 ps | 551.2 ps | fast; the same runs, 24 writes of 8 cells | macro, reduced array, schematic |
+| power | at most 250 uW | 505.1 uW, not met | typ, `signoff sim signoff/sibra64.toml power --corner typ`, 708 s | macro, reduced array, schematic |
+| logic_bench | 0 failures | 0 | `signoff sim signoff/sibra64.toml ctrl_tb` | RTL around the model |
+| logic_reset | 0 unknown outputs | 0 | `signoff sim signoff/sibra64.toml ctrl_reset` | RTL and gate netlist |
+| flow_violations | 0 | 0 | `bash flow/run_flow.sh sibra64_ctrl` | routed controller |
+| flow setup and hold slack, slow and fast | at least 0 ns | 0.0504, 0.0783, 0.5365, 0.1450 ns | the same flow run | routed controller |
+| model checkerboard, all 512 words | 0 errors | 0 | `make model-pattern` | model |
+
+The power by part, and why the bitlines take most of it, are in doc/notes/sibra64-power.rst.
+The CPU of each bench, with its device count and the solver settings that it needs, is in
+doc/notes/sibra64-bench-cpu.rst.
+
 ## Set-up and run
 
 On a fresh machine with the tools of the chip kind (the IHP kit under `$PDK_ROOT`, ngspice,
@@ -125,10 +181,12 @@ make test             # the measurement code's tests alone (pytest)
 
 The project needs `signoff`, the sign-off tool installed on these machines. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list, signoff/pending, which `.ci/run` prints. Two configurations are
-signed off: signoff/sibra.toml (kind models, the specification's rows on the macro and its
+failed is on the pending list, signoff/pending, which `.ci/run` prints. Three configurations
+are run: signoff/sibra.toml (kind models, the specification's rows on the macro and its
 blocks) and signoff/sibra_array.toml (kind analog, DRC, LVS and extraction of the drawn bit
-cell and array, with the array's own leakage row).
+cell and array, with the array's own leakage row), both signed off, and
+signoff/sibra64.toml (kind models, the rows of SIBRA-64), which stays open until every row
+in signoff/pending is built and met.
 
 signoff's DRC runs the kit's KLayout rules. Two of them are listed in signoff/pending. The
 kit's LU.b flags only an N+ area that lies wholly beyond 20 um of a substrate tie, so the
@@ -199,6 +257,7 @@ so it starts together with the flip-flops that launch the address and EN
 | `make ctrl-reset` | the reset test of the controller RTL and gate netlist in Icarus |
 | `make ctrl-equiv` | the sequencer against the previous RTL in lockstep and by proof, outside CI (doc/notes/sequencer.rst) |
 | `make ctrl64` | the SIBRA-64 controller (rtl/sibra64_ctrl.sv): its gates, and its routed netlist as SPICE from `bash flow/run_flow.sh sibra64_ctrl`; `make ctrl` builds it too |
+| `make build/benches/sibra64_array_reduced.sp` | the reduced SIBRA-64 array from the schematic netlists, for running its decks by hand (doc/notes/sibra64-reduced-array.rst) |
 | `make model-pattern` | the checkerboard and its inverse over all 512 words of SIBRA-64 on the model (doc/notes/model-pattern.rst) |
 | `make model-check` | the model bench at typ: block runs, the model in Icarus, the transistor access deck (doc/notes/model.rst) |
 | `make strikes [MODEL_RUN=...]` | strike campaign on the model of one model run, outside CI (doc/notes/model-strikes.rst) |
@@ -211,12 +270,12 @@ so it starts together with the flip-flops that launch the address and EN
 |---|---|
 | cells/ | xschem leaf cells (some typed out by scripts/type_*.py) |
 | layout/ | Magic Tcl scripts of the bit cell tile, the 3 x 3 block of the cell benches and the 16 x 16 array |
-| spice/ | row decoder, bit slice, array and 3 x 3 block (typed out by scripts/gen_array.py), macro |
+| spice/ | row decoders, bit slices, arrays and 3 x 3 block (typed out by scripts/gen_array.py and scripts/type_rowdec64.py), macros of SIBRA and SIBRA-64 |
 | rtl/ | controller SystemVerilog |
 | flow/ | OpenROAD flow settings, constraints and the script that runs and times it |
 | model/ | real-number SystemVerilog model of the macro core and its testbenches |
-| benches/ | ngspice decks; the macro decks are typed out by scripts/type_benches.py, their preload and check lists into build/benches |
-| sibra/ | measurement code: ngspice runner, critical charge, offset sweep, rate, hold SNM, power-up, model parameters, strike campaigns |
+| benches/ | ngspice decks; the macro decks are typed out by scripts/type_benches.py (SIBRA) and scripts/type_benches64.py (SIBRA-64), their preload and check lists into build/benches |
+| sibra/ | measurement code: ngspice runner, critical charge, offset sweep, rate, hold SNM, power-up, model parameters, strike campaigns, the SIBRA-64 reduced array and the runner of its macro decks |
 | signoff/ | sign-off configurations, locked limits, pending list |
 | tests/ | pytest suite; tests/cases holds the project's own test inputs, tests/faults the planted faults |
 | doc/ | datasheet, design review, design notes, plots |
