@@ -3,6 +3,7 @@
 import argparse
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
@@ -53,7 +54,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sibra.macro64",
                                      description="Run a SIBRA-64 macro deck on the reduced array built from the signed-off netlists.")
     parser.add_argument("deck", help="deck typed out by scripts/type_benches64.py")
-    parser.add_argument("--minutes", type=float, default=60, help="guard on the ngspice run")
+    parser.add_argument("--cpu-minutes", type=float, default=60, help="CPU time that the ngspice run may take")
     arguments = parser.parse_args(argv)
 
     header, cells = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -77,8 +78,17 @@ def main(argv=None):
         # Run the deck
         run_deck = folder / deck.name
         run_deck.write_text(deck_for_run(deck, header, folder / ARRAY_FILE))
-        simulator = ngspice.Ngspice(folder, timeout_s=arguments.minutes * 60)
-        log = simulator.run(run_deck)
+        # Guard the run by its CPU time, which does not grow when other runs share the cores
+        # as the wall time does; signoff's own time-out of the bench bounds the wall time.
+        cpu_s = int(arguments.cpu_minutes * 60)
+        resource.setrlimit(resource.RLIMIT_CPU, (cpu_s, cpu_s + 10))
+        simulator = ngspice.Ngspice(folder, timeout_s=10 * cpu_s)
+        try:
+            log = simulator.run(run_deck)
+        except ngspice.SimulationError as error:
+            if simulator.cpu_s >= cpu_s:
+                raise BenchError(f"ngspice was stopped at its limit of {cpu_s} s of CPU ({error})") from None
+            raise
         found = figures(log)
     except (BenchError, ModelError, netlist.NetlistError, ngspice.SimulationError) as error:
         print(f"macro64 failed: {error}", file=sys.stderr)

@@ -57,6 +57,12 @@ CI
 CI runs the three configurations side by side. SIBRA alone took 41 to 55
 minutes on 8 cores. SIBRA-64 adds five pattern runs of 30 to 34 minutes each,
 the power run of 12 minutes and its logic benches, about 175 minutes of CPU;
-its own signoff run took 34 minutes on 8 cores. With the access, read_mc, wake,
-leak and model benches still to come, the pattern deck must get cheaper before
-they are added. The item ci-time in signoff/pending keeps the CI time.
+its own signoff run took 34 minutes on 8 cores. In the CI run of e565ea7 the
+three configurations ran side by side, ten pattern runs on 8 cores, and three of
+SIBRA-64's pattern runs had not finished after the 60 minutes of wall time that
+the bench then allowed, at 31 to 33 minutes of CPU each. The bench now allows
+110 minutes of wall time, and sibra/macro64.py stops a run by its CPU time
+(``--cpu-minutes``, 60 for the pattern), which does not grow when the cores are
+shared. With the access, read_mc, wake, leak and model benches still to come,
+the pattern deck must get cheaper before they are added. The item ci-time in
+signoff/pending keeps the CI time.
