@@ -29,7 +29,11 @@ RETENTION_NS = 1e9
 RETENTION_MAX_STEP_NS = 2e6
 LEAK_WINDOW_NS = 100e6
 
-INPUTS = ["RST_N", "CS", "WE"] + [f"A{i}" for i in range(5)] + [f"D{i}" for i in range(BITS)] + ["SLEEP"]
+def input_names(address_bits):
+    return ["RST_N", "CS", "WE"] + [f"A{i}" for i in range(address_bits)] + [f"D{i}" for i in range(BITS)] + ["SLEEP"]
+
+
+INPUTS = input_names(5)
 OUTPUTS = [f"Q{i}" for i in range(BITS)]
 # Read the CPU time of this ngspice from /proc. The shell command sees ngspice as its parent
 # or grandparent, and a "$" would be taken by ngspice, so the walk is spelled without one.
@@ -72,14 +76,22 @@ def edge_ns(edge):
 
 
 class Stimulus:
-    """Input levels cycle by cycle: each access is launched just after the edge before the one that takes it."""
+    """Input levels cycle by cycle: each access is launched just after the edge before the one that takes it.
+
+    A[0] picks the column of each bit pair (MUX = 2) and the address bits above it the row.
+    """
+
+    ADDRESS_BITS = 5
+    MUX = 2
 
     def __init__(self):
-        self.levels = {name: [(0.0, 0)] for name in INPUTS}
+        self.inputs = input_names(self.ADDRESS_BITS)
+        self.levels = {name: [(0.0, 0)] for name in self.inputs}
         self.levels["RST_N"] = [(0.0, 0), (5.0, 1)]
         self.edges = 0
         self.reads = []
         self.writes = []
+        self.written = []
         self.accesses = []
         self.rows = []
 
@@ -94,7 +106,7 @@ class Stimulus:
         self.set("CS", cs, launch)
         self.set("WE", we, launch)
         self.set("SLEEP", sleep, launch)
-        for bit in range(5):
+        for bit in range(self.ADDRESS_BITS):
             self.set(f"A{bit}", (word >> bit) & 1, launch)
         for bit in range(BITS):
             self.set(f"D{bit}", (data >> bit) & 1, launch)
@@ -102,10 +114,11 @@ class Stimulus:
         if expect is not None:
             self.reads.append((edge, word, expect))
         if cs and not sleep:
-            self.accesses.append((edge, word // 2))
+            self.accesses.append((edge, word // self.MUX))
             if we:
                 self.writes.append(edge)
-        self.rows.append(word // 2)
+                self.written.append((edge, word, data))
+        self.rows.append(word // self.MUX)
         self.edges += 1
         return edge
 
@@ -125,7 +138,7 @@ class Stimulus:
 
     def sources(self):
         lines = []
-        for name in INPUTS:
+        for name in self.inputs:
             points = ["0 0"]
             for at_ns, level in self.levels[name][1:]:
                 before = "0" if level else "{vdd}"
@@ -186,16 +199,19 @@ def include(name, lines, includes):
     return f".include ../{INCLUDE_DIR}/{name}"
 
 
-def deck_head(title, stimulus, clock_lines):
+MACRO = ["xdut CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP",
+         "+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS VSSA sibra_macro"]
+
+
+def deck_head(title, stimulus, clock_lines, script="scripts/type_benches.py", notes=None, includes=INCLUDES,
+              macro=MACRO):
     # No .param for vdd or vret: signoff writes the corner's (or the row's) supply before and
     # after the deck, so a value here would never be the one simulated.
-    lines = [title, "* typed out by scripts/type_benches.py; edit that script, not this deck", "",
-             "* vdd and vret come from the corner that runs this deck"]
-    lines += [f".include {path}" for path in INCLUDES]
+    lines = [title, f"* typed out by {script}; edit that script, not this deck", ""]
+    lines += notes or ["* vdd and vret come from the corner that runs this deck"]
+    lines += [f".include {path}" for path in includes]
     lines += ["", "* supplies", "vdd VDD 0 {vdd}", "vret VRET 0 {vret}", "vss VSS 0 0", "vssa VSSA 0 0", "",
-              "* macro with its output loads",
-              "xdut CLK RST_N CS WE A0 A1 A2 A3 A4 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP",
-              "+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS VSSA sibra_macro"]
+              "* macro with its output loads"] + macro
     lines += [f"cq{bit} Q{bit} VSS {LOAD_FF}f" for bit in range(BITS)]
     lines += ["cready READY VSS 10f", "", "* clock and inputs through their source resistance"]
     lines += clock_lines + stimulus.sources()

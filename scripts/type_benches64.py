@@ -8,15 +8,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sibra import reduced  # noqa: E402
+from type_benches import (BITS, CPU_TIME, OUTPUTS, PERIOD_NS, cell_state, clock_source, edge_ns,  # noqa: E402
+                          measure, read_checks)
+from type_benches import Stimulus as MacroStimulus, deck_head as macro_head  # noqa: E402
 
-PERIOD_NS = 20.0
-FIRST_EDGE_NS = 10.0
-LAUNCH_NS = 0.2
-EDGE_NS = 0.1
-SOURCE_OHM = 100
-LOAD_FF = 10
-BITS = 8
-ADDRESS_BITS = 9
 MUX = reduced.MUX
 SCRIPT = "scripts/type_benches64.py"
 
@@ -26,15 +21,6 @@ ARRAY_INCLUDE = f"../{INCLUDE_DIR}/sibra64_array_reduced.sp"
 # Between the edges only leakage moves, so the step may grow to 5 ns there, as in sibra's
 # pattern bench.
 MAX_STEP_NS = 5.0
-
-INPUTS = ["RST_N", "CS", "WE"] + [f"A{i}" for i in range(ADDRESS_BITS)] + [f"D{i}" for i in range(BITS)] + ["SLEEP"]
-OUTPUTS = [f"Q{i}" for i in range(BITS)]
-
-# Read the CPU time of this ngspice from /proc, as sibra's decks do
-CPU_TIME = ("set cpu = `python3 -c \"import os; d = '/proc/' + str(os.getppid()); "
-            "d = d if open(d + '/comm').read().startswith('ngspice') else "
-            "'/proc/' + open(d + '/stat').read().split(')')[-1].split()[1]; "
-            "print(round(int(open(d + '/schedstat').read().split()[0]) / 1e9, 2))\"`")
 
 INCLUDES = [
     "../build/ctrl/sibra64_ctrl_routed.spice",
@@ -64,67 +50,17 @@ def location(word):
     return divmod(word, MUX)
 
 
-def cell_state(row, column, inverse=False):
-    return ((row + column) % 2 == 1) != inverse
-
-
 def checkerboard(word, inverse=False):
     """Word data that puts a checkerboard on the array: bit k of word w sits in column 8k + w % 8."""
     row, select = location(word)
     return 0xFF if cell_state(row, select, inverse) else 0x00
 
 
-def edge_ns(edge):
-    return FIRST_EDGE_NS + edge * PERIOD_NS
+class Stimulus(MacroStimulus):
+    """sibra's stimulus with A[8:0]: A[2:0] picks the column of each group of eight."""
 
-
-class Stimulus:
-    """Input levels cycle by cycle: each access is launched just after the edge before the one that takes it."""
-
-    def __init__(self):
-        self.levels = {name: [(0.0, 0)] for name in INPUTS}
-        self.levels["RST_N"] = [(0.0, 0), (5.0, 1)]
-        self.edges = 0
-        self.reads = []
-        self.writes = []
-
-    def set(self, name, level, at_ns):
-        if self.levels[name][-1][1] != level:
-            self.levels[name].append((at_ns, level))
-
-    def cycle(self, cs=0, we=0, word=0, data=0, expect=None):
-        launch = max(edge_ns(self.edges - 1) + LAUNCH_NS, 6.0)
-        self.set("CS", cs, launch)
-        self.set("WE", we, launch)
-        for bit in range(ADDRESS_BITS):
-            self.set(f"A{bit}", (word >> bit) & 1, launch)
-        for bit in range(BITS):
-            self.set(f"D{bit}", (data >> bit) & 1, launch)
-        edge = self.edges
-        if expect is not None:
-            self.reads.append((edge, word, expect))
-        if cs and we:
-            self.writes.append((edge, word, data))
-        self.edges += 1
-        return edge
-
-    def write(self, word, data):
-        return self.cycle(cs=1, we=1, word=word, data=data)
-
-    def read(self, word, expect):
-        return self.cycle(cs=1, we=0, word=word, expect=expect)
-
-    def sources(self):
-        lines = []
-        for name in INPUTS:
-            points = ["0 0"]
-            for at_ns, level in self.levels[name][1:]:
-                before = "0" if level else "{vdd}"
-                after = "{vdd}" if level else "0"
-                points.append(f"{at_ns:.12g}n {before} {at_ns + EDGE_NS:.12g}n {after}")
-            lines.append(f"v{name.lower()} {name.lower()}_src 0 pwl({' '.join(points)})")
-            lines.append(f"r{name.lower()} {name.lower()}_src {name} {SOURCE_OHM}")
-        return lines
+    ADDRESS_BITS = 9
+    MUX = MUX
 
 
 def storage_node(row, column, side="q"):
@@ -158,45 +94,12 @@ def include(name, lines, includes):
 
 
 def deck_head(title, stimulus):
-    # No .param for vdd or vret: signoff writes the corner's supply ahead of the deck.
-    lines = [title, f"* typed out by {SCRIPT}; edit that script, not this deck", "",
-             "* vdd and vret come from the corner that runs this deck. sibra/macro64.py runs it with the",
+    """sibra's deck head with SIBRA-64's netlists and macro."""
+    notes = ["* vdd and vret come from the corner that runs this deck. sibra/macro64.py runs it with the",
              "* array that sibra/reduced.py builds from the signed-off netlists in place of the include below."]
-    lines += [f".include {path}" for path in INCLUDES]
-    lines += ["", "* supplies", "vdd VDD 0 {vdd}", "vret VRET 0 {vret}", "vss VSS 0 0", "vssa VSSA 0 0", "",
-              "* macro with its output loads",
-              "xdut CLK RST_N CS WE A0 A1 A2 A3 A4 A5 A6 A7 A8 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP",
-              "+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS VSSA sibra64_macro"]
-    lines += [f"cq{bit} Q{bit} VSS {LOAD_FF}f" for bit in range(BITS)]
-    lines += ["cready READY VSS 10f", "", "* clock and inputs through their source resistance",
-              f"vclk clk_src 0 pulse(0 {{vdd}} {FIRST_EDGE_NS:.12g}n {EDGE_NS:.12g}n {EDGE_NS:.12g}n "
-              f"{PERIOD_NS / 2 - EDGE_NS:.12g}n {PERIOD_NS:.12g}n)", f"rclk clk_src CLK {SOURCE_OHM}"]
-    lines += stimulus.sources()
-
-    # Start from initial conditions without an operating point, as sibra's decks do
-    lines += ["", "* initial conditions of the active state",
-              ".ic v(xdut.VDDA)={vdd} v(xdut.xheader.gv)=0 v(xdut.xheader.gr)={vdd}"]
-    return lines
-
-
-def read_checks(stimulus, strobe_ns):
-    """Control lines that count wrong Q bits of every read, strobed strobe_ns after its edge."""
-    lines = []
-    for edge, word, expect in stimulus.reads:
-        at_ns = edge_ns(edge) + strobe_ns
-        lines.append(f"* word {word} read at edge {edge}, expected 0x{expect:02X}")
-        for bit in range(BITS):
-            level = "vd" if (expect >> bit) & 1 else "0"
-            lines += ["let qv = -1", f"meas tran qv find v(Q{bit}) at={at_ns:.12g}n",
-                      "if qv eq -1", "  let fails = fails + 1", "end",
-                      f"let errors = errors + (abs(qv - {level}) gt vd / 2)"]
-    return lines
-
-
-def measure(name, command):
-    """Control lines for one measure, counted in fails when it finds nothing."""
-    return [f"let {name} = -1", f"meas tran {name} {command}", f"if {name} eq -1",
-            f"  echo measure {name} found nothing", "  let fails = fails + 1", "end"]
+    macro = ["xdut CLK RST_N CS WE A0 A1 A2 A3 A4 A5 A6 A7 A8 D0 D1 D2 D3 D4 D5 D6 D7 SLEEP",
+             "+ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 READY VDD VRET VSS VSSA sibra64_macro"]
+    return macro_head(title, stimulus, clock_source(stimulus.edges), SCRIPT, notes, INCLUDES, macro)
 
 
 def write_margins(stimulus):
@@ -206,7 +109,7 @@ def write_margins(stimulus):
     cell held). The crossing is that of q and qb, taken as the first time that q - qb changes sign.
     """
     lines = ["let margin = 1"]
-    for edge, word, data in stimulus.writes:
+    for edge, word, data in stimulus.written:
         row, select = location(word)
         window = f"from={edge_ns(edge):.12g}n to={edge_ns(edge) + PERIOD_NS / 2:.12g}n"
         lines += measure(f"twl{edge}", f"when v(xdut.WL{row})=$&vh fall=1 {window}")
@@ -217,7 +120,7 @@ def write_margins(stimulus):
             lines += measure(name, f"when v({storage_node(row, column, 'q')})=v({storage_node(row, column, 'qb')}) "
                                    f"{kind}=1 {window}")
             lines.append(f"let margin = min(margin, twl{edge} - {name})")
-    lines += [f"echo write margin: taken on {len(stimulus.writes)} writes of {BITS} cells",
+    lines += [f"echo write margin: taken on {len(stimulus.written)} writes of {BITS} cells",
               "let t_write_margin_ps = margin * 1e12"]
     return lines
 

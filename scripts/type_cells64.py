@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+from type_colcells import column_gate, keepers, write_data
 from xschem_cells import Mosfet, inverter, nand, nor, schematic
 
 SCRIPT = f"scripts/{Path(__file__).name}"
@@ -82,23 +83,12 @@ def mux_devices():
 
     # select complements and transmission gates onto the data lines
     for column in range(COLUMNS):
-        first = column == 0
-        select, select_n = f"COL{column}", f"col{column}_n"
-        devices += inverter(f"C{column}", select, select_n, note="local complement of the registered select" if first else "")
-        devices += [
-            Mosfet(f"MNT{column}A", "n", "1.00u", f"BL{column}", select, "DL",
-                   "carries the write low level; 5x the access device" if first else ""),
-            Mosfet(f"MPT{column}A", "p", "1.00u", f"BL{column}", select_n, "DL",
-                   "carries the read split near VDD" if first else ""),
-            Mosfet(f"MNT{column}B", "n", "1.00u", f"BLB{column}", select, "DLB"),
-            Mosfet(f"MPT{column}B", "p", "1.00u", f"BLB{column}", select_n, "DLB"),
-        ]
+        note = "local complement of the registered select" if column == 0 else ""
+        devices += inverter(f"C{column}", f"COL{column}", f"col{column}_n", note=note)
+        devices += column_gate(column)
 
-    # write enable and data
-    devices += nand("E", ["WE", "WLEN"], "wen_n", "0.60u", "0.45u", "write only while WLEN is high")
-    devices += inverter("D", "D", "d_n", note="drives one NOR input")
-    devices += nor("L", ["D", "wen_n"], "pull_dl", "0.60u", "1.80u", "gate of the DL pull-down")
-    devices += nor("R", ["d_n", "wen_n"], "pull_dlb", "0.60u", "1.80u", "gate of the DLB pull-down")
+    # write enable and data, NORs twice the 2:1 mux's for the wider pull-downs
+    devices += write_data("0.60u", "1.80u")
 
     # write pull-downs
     devices += [
@@ -111,12 +101,7 @@ def mux_devices():
     devices += nor("NA", ["COL0", "COL1", "COL2", "COL3"], "none_a", "0.30u", "0.90u", "low while a select of 0 to 3 is high")
     devices += nor("NB", ["COL4", "COL5", "COL6", "COL7"], "none_b", "0.30u", "0.90u")
     devices += nand("K", ["none_a", "none_b"], "selected", "0.30u", "0.45u", "high while any gate is on")
-    devices += [
-        Mosfet("MK1", "p", "0.30u", "DL", "selected", "VDD",
-               "holds DL at VDD in retention; a floating DL drifts to mid-rail at slow and opens the sense inverters"),
-        Mosfet("MK2", "p", "0.30u", "DLB", "selected", "VDD"),
-    ]
-    return devices
+    return devices + keepers()
 
 
 def sae_devices(stages=SAE_STAGES):

@@ -18,6 +18,38 @@ def precharge_devices():
     ]
 
 
+def column_gate(column):
+    """Transmission gates of one column onto the data lines, opened by COLn and its local complement."""
+    select, select_n = f"COL{column}", f"col{column}_n"
+    first = column == 0
+    return [
+        Mosfet(f"MNT{column}A", "n", "1.00u", f"BL{column}", select, "DL",
+               "carries the write low level; 5x the access device" if first else ""),
+        Mosfet(f"MPT{column}A", "p", "1.00u", f"BL{column}", select_n, "DL",
+               "carries the read split near VDD" if first else ""),
+        Mosfet(f"MNT{column}B", "n", "1.00u", f"BLB{column}", select, "DLB"),
+        Mosfet(f"MPT{column}B", "p", "1.00u", f"BLB{column}", select_n, "DLB"),
+    ]
+
+
+def write_data(nor_n, nor_p):
+    """Write enable and data: the gates of the two write pull-downs, sized by their NOR devices."""
+    devices = nand("E", ["WE", "WLEN"], "wen_n", "0.60u", "0.45u", "write only while WLEN is high")
+    devices += inverter("D", "D", "d_n", note="drives one NOR input")
+    devices += nor("L", ["D", "wen_n"], "pull_dl", nor_n, nor_p, "gate of the DL pull-down")
+    devices += nor("R", ["d_n", "wen_n"], "pull_dlb", nor_n, nor_p, "gate of the DLB pull-down")
+    return devices
+
+
+def keepers():
+    """Data-line keepers, on while no column gate is (node selected low)."""
+    return [
+        Mosfet("MK1", "p", "0.30u", "DL", "selected", "VDD",
+               "holds DL at VDD in retention; a floating DL drifts to mid-rail at slow and opens the sense inverters"),
+        Mosfet("MK2", "p", "0.30u", "DLB", "selected", "VDD"),
+    ]
+
+
 def mux_devices():
     devices = []
 
@@ -27,22 +59,10 @@ def mux_devices():
 
     # transmission gates onto the data lines
     for column in (0, 1):
-        select, select_n = f"COL{column}", f"col{column}_n"
-        first = column == 0
-        devices += [
-            Mosfet(f"MNT{column}A", "n", "1.00u", f"BL{column}", select, "DL",
-                   "carries the write low level; 5x the access device" if first else ""),
-            Mosfet(f"MPT{column}A", "p", "1.00u", f"BL{column}", select_n, "DL",
-                   "carries the read split near VDD" if first else ""),
-            Mosfet(f"MNT{column}B", "n", "1.00u", f"BLB{column}", select, "DLB"),
-            Mosfet(f"MPT{column}B", "p", "1.00u", f"BLB{column}", select_n, "DLB"),
-        ]
+        devices += column_gate(column)
 
     # write enable and data
-    devices += nand("E", ["WE", "WLEN"], "wen_n", "0.60u", "0.45u", "write only while WLEN is high")
-    devices += inverter("D", "D", "d_n", note="drives one NOR input")
-    devices += nor("L", ["D", "wen_n"], "pull_dl", "0.30u", "0.90u", "gate of the DL pull-down")
-    devices += nor("R", ["d_n", "wen_n"], "pull_dlb", "0.30u", "0.90u", "gate of the DLB pull-down")
+    devices += write_data("0.30u", "0.90u")
 
     # write pull-downs
     devices += [
@@ -52,12 +72,7 @@ def mux_devices():
 
     # data-line keepers while both gates are off
     devices += nand("K", ["col0_n", "col1_n"], "selected", "0.30u", "0.45u", "high while either gate is on")
-    devices += [
-        Mosfet("MK1", "p", "0.30u", "DL", "selected", "VDD",
-               "holds DL at VDD in retention; a floating DL drifts to mid-rail at slow and opens the sense inverters"),
-        Mosfet("MK2", "p", "0.30u", "DLB", "selected", "VDD"),
-    ]
-    return devices
+    return devices + keepers()
 
 
 def sense_devices():

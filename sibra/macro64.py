@@ -3,7 +3,6 @@
 import argparse
 import os
 import re
-import resource
 import sys
 from pathlib import Path
 
@@ -81,14 +80,8 @@ def main(argv=None):
         # Guard the run by its CPU time, which does not grow when other runs share the cores
         # as the wall time does; signoff's own time-out of the bench bounds the wall time.
         cpu_s = int(arguments.cpu_minutes * 60)
-        resource.setrlimit(resource.RLIMIT_CPU, (cpu_s, cpu_s + 10))
-        simulator = ngspice.Ngspice(folder, timeout_s=10 * cpu_s)
-        try:
-            log = simulator.run(run_deck)
-        except ngspice.SimulationError as error:
-            if simulator.cpu_s >= cpu_s:
-                raise BenchError(f"ngspice was stopped at its limit of {cpu_s} s of CPU ({error})") from None
-            raise
+        simulator = ngspice.Ngspice(folder, timeout_s=10 * cpu_s, cpu_limit_s=cpu_s)
+        log = simulator.run(run_deck)
         found = figures(log)
     except (BenchError, ModelError, netlist.NetlistError, ngspice.SimulationError) as error:
         print(f"macro64 failed: {error}", file=sys.stderr)

@@ -4,6 +4,7 @@ import os
 import re
 import resource
 import shutil
+import signal
 import subprocess
 from pathlib import Path
 
@@ -103,9 +104,10 @@ def check_log(text, where="ngspice log"):
 class Ngspice:
     """Runs decks in one folder and keeps the CPU time that ngspice used."""
 
-    def __init__(self, folder, timeout_s=120):
+    def __init__(self, folder, timeout_s=120, cpu_limit_s=None):
         self.folder = Path(folder)
         self.timeout_s = timeout_s
+        self.cpu_limit_s = cpu_limit_s
         self.cpu_s = 0.0
         self.runs = 0
         self.environment = prepare_folder(self.folder)
@@ -127,7 +129,8 @@ class Ngspice:
         try:
             with log.open("w") as output:
                 done = subprocess.run(["ngspice", "-b", str(deck)], cwd=self.folder, env=self.environment,
-                                      stdout=output, stderr=subprocess.STDOUT, timeout=self.timeout_s)
+                                      stdout=output, stderr=subprocess.STDOUT, timeout=self.timeout_s,
+                                      preexec_fn=self.limit_cpu if self.cpu_limit_s else None)
         except subprocess.TimeoutExpired:
             raise SimulationError(f"ngspice ran past its guard of {self.timeout_s} s on {deck}") from None
         except FileNotFoundError:
@@ -136,6 +139,10 @@ class Ngspice:
             after = resource.getrusage(resource.RUSAGE_CHILDREN)
             self.cpu_s += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
             self.runs += 1
+
+        # A CPU limit stops ngspice with SIGXCPU, or SIGKILL at the hard limit
+        if self.cpu_limit_s and done.returncode in (-signal.SIGXCPU, -signal.SIGKILL):
+            raise SimulationError(f"ngspice was stopped at its limit of {self.cpu_limit_s} s of CPU on {deck}")
 
         # accept only a complete, clean log, naming the first error if there is one
         if log.is_file():
@@ -146,6 +153,11 @@ class Ngspice:
         if done.returncode != 0:
             raise SimulationError(f"ngspice exited with code {done.returncode} on {deck}")
         return text
+
+
+    def limit_cpu(self):
+        """Set in the child before ngspice starts, so that only ngspice is limited."""
+        resource.setrlimit(resource.RLIMIT_CPU, (self.cpu_limit_s, self.cpu_limit_s + 10))
 
 
 def run(deck, folder, timeout_s=120):

@@ -80,40 +80,44 @@ def storage_nodes(cell_lines):
     return found["bl"], found["blb"]
 
 
-def load_cell(cell_lines, zero_side="q"):
-    """The load of one cell: both access devices, the pull-up and node of the side that stores one.
+def load_devices(cell_lines, zero_side="q", wordline_low=False, factor=1):
+    """The element lines of a load: both access devices, the pull-up and node of the side that stores one.
 
     The side that stores zero is tied to VSS, so its access device leaks its bitline as a cell
-    with that data does. Every capacitor of the cell stays, with the zero node on VSS.
+    with that data does, and with wordline_low the wordline is tied to VSS as well. Every
+    capacitor of the cell stays. A factor above one makes the lines that many loads in one.
     """
     q, qb = storage_nodes(cell_lines)
     zero, one = (q, qb) if zero_side == "q" else (qb, q)
-    names = ports(cell_lines)
-    for port in ("bl", "blb", "wl", "vdda", "vss"):
-        if port not in names:
-            raise netlist.NetlistError(f"the bit cell has no port {port}")
-
-    kept = [f".subckt {LOAD} {' '.join(cell_lines[0].split()[2:])}",
-            f"* load of a bit cell storing {'0' if zero_side == 'q' else '1'} on q, made by sibra/reduced.py "
-            f"from the bit cell netlist"]
+    low = {zero, "wl"} if wordline_low else {zero}
+    lines = []
     for line in cell_lines[1:-1]:
         device = netlist.device(line)
         if not device:
             continue
         name, nodes, model = device
-        mos = len(nodes) == 4 and name.lower().startswith(("x", "m")) and "mos" in model
-        if mos:
+        if len(nodes) == 4 and name.lower().startswith(("x", "m")) and "mos" in model:
             drain, gate, source, _ = nodes
-            access = gate == "wl"
             pull_up = "pmos" in model and one in (drain, source) and "vdda" in (drain, source)
-            if not (access or pull_up):
+            if not (gate == "wl" or pull_up):
                 continue
-        mapped = [("vss" if node == zero else node) for node in nodes]
+        mapped = [("vss" if node in low else node) for node in nodes]
         if len(set(mapped)) == 1:
             continue
-        kept.append(rename_nodes(line, nodes, mapped))
-    kept.append(f".ends {LOAD}")
-    return kept
+        lines.append(rename_nodes(line, nodes, mapped) if factor == 1 else scaled(line, nodes, mapped, factor, model))
+    return lines
+
+
+def load_cell(cell_lines, zero_side="q"):
+    """The load of one cell, as a subcircuit with the bit cell's ports."""
+    names = ports(cell_lines)
+    for port in ("bl", "blb", "wl", "vdda", "vss"):
+        if port not in names:
+            raise netlist.NetlistError(f"the bit cell has no port {port}")
+    return ([f".subckt {LOAD} {' '.join(cell_lines[0].split()[2:])}",
+             f"* load of a bit cell storing {'0' if zero_side == 'q' else '1'} on q, made by sibra/reduced.py "
+             f"from the bit cell netlist"]
+            + load_devices(cell_lines, zero_side) + [f".ends {LOAD}"])
 
 
 def scaled(line, nodes, mapped, factor, model):
@@ -131,30 +135,10 @@ def scaled(line, nodes, mapped, factor, model):
 
 
 def column_load(cell_lines, rows, zero_side="q"):
-    """The loads of rows cells of one column whose wordlines stay low, as one cell load rows times as strong.
-
-    Each access device sits with its gate on VSS, and every capacitor to the wordline goes to VSS.
-    """
-    q, qb = storage_nodes(cell_lines)
-    zero, one = (q, qb) if zero_side == "q" else (qb, q)
-    lines = [f".subckt {COLUMN_LOAD} BL BLB VDDA VSS",
+    """The loads of rows cells of one column whose wordlines stay low, as one load rows times as strong."""
+    return ([f".subckt {COLUMN_LOAD} BL BLB VDDA VSS",
              f"* loads of {rows} cells of a column with their wordlines low, made by sibra/reduced.py from the bit cell netlist"]
-    for line in cell_lines[1:-1]:
-        device = netlist.device(line)
-        if not device:
-            continue
-        name, nodes, model = device
-        if len(nodes) == 4 and "mos" in model:
-            drain, gate, source, _ = nodes
-            pull_up = "pmos" in model and one in (drain, source) and "vdda" in (drain, source)
-            if not (gate == "wl" or pull_up):
-                continue
-        mapped = [("vss" if node in (zero, "wl") else node) for node in nodes]
-        if len(set(mapped)) == 1:
-            continue
-        lines.append(scaled(line, nodes, mapped, rows, model))
-    lines.append(f".ends {COLUMN_LOAD}")
-    return lines
+            + load_devices(cell_lines, zero_side, wordline_low=True, factor=rows) + [f".ends {COLUMN_LOAD}"])
 
 
 def row_load(cell_lines, columns):

@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from sibra import macro64, netlist, reduced
+from sibra import macro64, netlist, ngspice, reduced
 
 from conftest import BITCELL, ROOT
 
@@ -127,3 +127,13 @@ def test_runner_takes_figures_only_after_the_marker():
 def test_runner_without_figures_fails():
     with pytest.raises(macro64.BenchError, match="no figures"):
         macro64.figures("qv = 1.2\nerror: 2 measures found nothing so no figure is printed\n")
+
+
+def test_ngspice_is_stopped_at_its_cpu_limit(tmp_path):
+    deck = tmp_path / "long.sp"
+    deck.write_text("long run\nv1 a 0 sin(0 1 1g)\nr1 a b 1k\nc1 b 0 1p\n.control\nset num_threads=1\n"
+                    "tran 1p 20u\necho SIBRA_RUN_COMPLETE\n.endc\n.end\n")
+    simulator = ngspice.Ngspice(tmp_path, timeout_s=60, cpu_limit_s=1)
+    with pytest.raises(ngspice.SimulationError, match="limit of 1 s of CPU"):
+        simulator.run(deck)
+    assert simulator.cpu_s < 30
