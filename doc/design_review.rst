@@ -436,7 +436,8 @@ cases that need them are still open.
        after a 16-stage chain in a write. The write_margin row of
        signoff/sibra64.toml measures every write of the pattern bench:
        787 ps at typ (``signoff sim signoff/sibra64.toml pattern --corner
-       typ``). The power row reads 505 uW at typ, 299 uW of it bitlines
+       typ``, schematic periphery, reduced array). The power row reads
+       505 uW at typ on the same netlists, 299 uW of it bitlines
        (doc/notes/sibra64-power.rst), and stands in signoff/pending; the
        split bitlines are not built yet.
    * - RP2

@@ -7,8 +7,9 @@ array: 4,700 PSP devices (1,558 in the array, 1,236 in the routed controller,
 the header) and 16,618 equations. Loading the devices costs about 32 ms an
 iteration, so a bench costs its iterations. The table gives one run at each
 corner, one ngspice thread a run, from ``signoff run signoff/sibra64.toml`` on
-commit bc0137d, which ran the five pattern corners and the power bench side by
-side on 8 cores and took 34 minutes.
+commit bc0137d (schematic periphery, routed controller, reduced array from the
+extracted bit cell), which ran the five pattern corners and the power bench side
+by side on 8 cores and took 34 minutes.
 
 ==========  ========  =====  ==========  ===========  =============================
 bench       corner    cpu_s  iterations  time points  content
@@ -38,7 +39,10 @@ Solver settings
 ---------------
 
 SIBRA runs KLU, which cut its factorisation time. SIBRA-64 runs ngspice's own
-sparse solver: on the first 50 ns of the pattern deck at typ KLU took 8,013
+sparse solver. The runs below are of the pattern deck at typ as signoff wrote it
+from the working tree that became bc0137d (the same schematic netlists), cut
+short and run by hand in ngspice. On
+its first 50 ns KLU took 8,013
 Newton iterations and 230 s against 1,804 and 70 s with the sparse solver, for
 the same 16,618 equations (``rusage all``).
 

@@ -41,7 +41,8 @@ falling bitline of an unselected column is at 0.36 V, a swing of 0.84 V, and
 precharge restores it after CLK falls. In a write the wordline is open from 1.3
 to 2.55 ns. These times come from a scratch run of five accesses built with the
 functions of scripts/type_benches64.py (reads and writes of words 511 and 510,
-the same netlists), which the project does not keep.
+the same schematic periphery and reduced array), which the project does not
+keep.
 
 The parts other than the bitlines already add up to 205 uW. Even a bitline
 swing held to the 100 mV that the sense amplifier needs would leave little of
@@ -70,3 +71,12 @@ The next attempt is the one that the plan gives: the bitlines split into two
 32-cell halves with their own precharge, which halves the capacitance that every
 access swings. The controller's clock tree and the timing chains are the next
 largest parts after that.
+
+A bench fault on the way
+------------------------
+
+The first run of the power bench read eight wrong bits: the deck preloads the
+checkerboard, but its first read, which only sets Q, expected the inverse
+checkerboard, as the pattern deck's does. The expectation now follows the
+preload, and the run above reads every word right. The power figures of the two
+runs are the same.

@@ -54,7 +54,8 @@ lumped, by row       118          59
 
 With the lumped loads the pattern deck at typ holds 4,700 PSP devices in all
 (1,558 of them in the array and 1,236 in the routed controller) and 16,618
-equations (``rusage all`` on the first 92 ns of the pattern deck at typ). The
+equations (``rusage all`` on the first 92 ns of the pattern deck at typ, run by
+hand on the schematic periphery and this reduced array). The
 whole cells also hold 192 MIM capacitors, which are not PSP devices. An early
 scratch deck of eight accesses, with ideal sources in place of the controller,
 ran its 211 ns in 133 s of CPU with the loads lumped, and had reached only 52 ns
