@@ -67,6 +67,8 @@ SIBRA-64's pattern runs had not finished after the 60 minutes of wall time that
 the bench then allowed, at 31 to 33 minutes of CPU each. The bench now allows
 110 minutes of wall time, and sibra/macro64.py stops a run by its CPU time
 (``--cpu-minutes``, 60 for the pattern), which does not grow when the cores are
-shared. With the access, read_mc, wake, leak and model benches still to come,
+shared. The clean-clone CI run of 4f9dde1 then passed in 72 minutes (4321 s),
+with the same figures and iterations as above and 2020 to 2354 s of CPU for
+each pattern run, more than alone because the ten pattern runs shared the cores. With the access, read_mc, wake, leak and model benches still to come,
 the pattern deck must get cheaper before they are added. The item ci-time in
 signoff/pending keeps the CI time.
