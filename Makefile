@@ -141,7 +141,7 @@ header: cells
 	signoff sim signoff/sibra.toml header --corner $(CORNER)
 
 # Whole-macro benches: the decks and their preload and check lists
-benches: build/benches/sibra64_array_reduced.sp
+benches: build/benches/sibra64_array_reduced.sp build/benches/sibra64_wordlines_reduced.sp
 	$(PYTHON) scripts/type_benches.py --out build/benches --includes build/benches
 	$(PYTHON) scripts/type_benches64.py --out build/benches --includes build/benches
 
@@ -150,6 +150,11 @@ benches: build/benches/sibra64_array_reduced.sp
 build/benches/sibra64_array_reduced.sp: sibra/reduced.py spice/sibra64_array.sp build/extracted/sibra_bitcell.spice
 	@mkdir -p $(@D)
 	$(PYTHON) -m sibra.reduced --out $@ build/extracted/sibra_bitcell.spice spice/sibra64_array.sp
+
+# SIBRA-64 reduced wordline bank, likewise
+build/benches/sibra64_wordlines_reduced.sp: sibra/reduced.py spice/sibra64_wordlines.sp build/cells/sibra64_lwl.spice
+	@mkdir -p $(@D)
+	$(PYTHON) -m sibra.reduced --wordlines --out $@ build/cells/sibra64_lwl.spice spice/sibra64_wordlines.sp
 
 leak pattern wake access power: all
 	signoff sim signoff/sibra.toml $@ --corner $(CORNER)
@@ -178,8 +183,8 @@ typed:
 	$(PYTHON) scripts/gen_array.py --rows 3 --columns 3 --name sibra_nbhd --out build/typed/spice/sibra_nbhd.sp
 	$(PYTHON) scripts/type_cells64.py build/typed/cells
 	$(PYTHON) scripts/type_header.py build/typed/cells/sibra64_header.sch sibra64
-	$(PYTHON) scripts/type_rowdec64.py --out build/typed/spice/sibra64_rowdec.sp
-	$(PYTHON) scripts/gen_array.py --rows 64 --columns 64 --name sibra64_array --out build/typed/spice/sibra64_array.sp
+	$(PYTHON) scripts/type_rowdec64.py --out build/typed/spice
+	$(PYTHON) scripts/gen_array.py --rows 64 --columns 64 --words 8 --name sibra64_array --out build/typed/spice/sibra64_array.sp
 
 # Controller logic bench around the model, judged by the row logic_bench
 ctrl-tb:

@@ -4,19 +4,23 @@ SIBRA-64 power bench
 * vdd and vret come from the corner that runs this deck. sibra/macro64.py runs it with the
 * array that sibra/reduced.py builds from the signed-off netlists in place of the include below.
 .include ../build/ctrl/sibra64_ctrl_routed.spice
-.include ../build/cells/sibra_inv.spice
-.include ../build/cells/sibra_nand2.spice
+.include ../build/cells/sibra64_ainv.spice
+.include ../build/cells/sibra64_pnand2.spice
 .include ../build/cells/sibra64_nand3.spice
 .include ../build/cells/sibra64_pdrv.spice
-.include ../build/cells/sibra64_wldrv.spice
+.include ../build/cells/sibra64_rsdrv.spice
+.include ../build/cells/sibra64_cwdrv.spice
+.include ../build/cells/sibra64_lwl.spice
 .include ../build/cells/sibra64_wlen.spice
 .include ../build/cells/sibra64_sadly.spice
-.include ../build/cells/sibra_precharge.spice
+.include ../build/cells/sibra64_predrv.spice
+.include ../build/cells/sibra64_precharge.spice
 .include ../build/cells/sibra64_mux.spice
 .include ../build/cells/sibra_sa.spice
 .include ../build/cells/sibra64_header.spice
 .include ../build/benches/sibra64_array_reduced.sp
 .include ../spice/sibra64_rowdec.sp
+.include ../spice/sibra64_wordlines.sp
 .include ../spice/sibra64_colio.sp
 .include ../spice/sibra64_macro.sp
 
@@ -158,11 +162,221 @@ if i_array eq -1
 end
 let p_array_uW = 1e6 * vd * i_array
 let p_parts_uW = p_control_uW + p_timing_uW + p_row_uW + p_bitline_uW + p_column_uW + p_array_uW
+let q_vdd2 = -1
+meas tran q_vdd2 integ i(vdd) from=50n to=70n
+if q_vdd2 eq -1
+  echo measure q_vdd2 found nothing
+  let fails = fails + 1
+end
+let q_vret2 = -1
+meas tran q_vret2 integ i(vret) from=50n to=70n
+if q_vret2 eq -1
+  echo measure q_vret2 found nothing
+  let fails = fails + 1
+end
+let e2 = -vd * q_vdd2 - v(VRET)[0] * q_vret2
+let q_vdd3 = -1
+meas tran q_vdd3 integ i(vdd) from=70n to=90n
+if q_vdd3 eq -1
+  echo measure q_vdd3 found nothing
+  let fails = fails + 1
+end
+let q_vret3 = -1
+meas tran q_vret3 integ i(vret) from=70n to=90n
+if q_vret3 eq -1
+  echo measure q_vret3 found nothing
+  let fails = fails + 1
+end
+let e3 = -vd * q_vdd3 - v(VRET)[0] * q_vret3
+let q_vdd4 = -1
+meas tran q_vdd4 integ i(vdd) from=90n to=110n
+if q_vdd4 eq -1
+  echo measure q_vdd4 found nothing
+  let fails = fails + 1
+end
+let q_vret4 = -1
+meas tran q_vret4 integ i(vret) from=90n to=110n
+if q_vret4 eq -1
+  echo measure q_vret4 found nothing
+  let fails = fails + 1
+end
+let e4 = -vd * q_vdd4 - v(VRET)[0] * q_vret4
+let q_vdd5 = -1
+meas tran q_vdd5 integ i(vdd) from=110n to=130n
+if q_vdd5 eq -1
+  echo measure q_vdd5 found nothing
+  let fails = fails + 1
+end
+let q_vret5 = -1
+meas tran q_vret5 integ i(vret) from=110n to=130n
+if q_vret5 eq -1
+  echo measure q_vret5 found nothing
+  let fails = fails + 1
+end
+let e5 = -vd * q_vdd5 - v(VRET)[0] * q_vret5
+let q_vdd6 = -1
+meas tran q_vdd6 integ i(vdd) from=130n to=150n
+if q_vdd6 eq -1
+  echo measure q_vdd6 found nothing
+  let fails = fails + 1
+end
+let q_vret6 = -1
+meas tran q_vret6 integ i(vret) from=130n to=150n
+if q_vret6 eq -1
+  echo measure q_vret6 found nothing
+  let fails = fails + 1
+end
+let e6 = -vd * q_vdd6 - v(VRET)[0] * q_vret6
+let q_vdd7 = -1
+meas tran q_vdd7 integ i(vdd) from=150n to=170n
+if q_vdd7 eq -1
+  echo measure q_vdd7 found nothing
+  let fails = fails + 1
+end
+let q_vret7 = -1
+meas tran q_vret7 integ i(vret) from=150n to=170n
+if q_vret7 eq -1
+  echo measure q_vret7 found nothing
+  let fails = fails + 1
+end
+let e7 = -vd * q_vdd7 - v(VRET)[0] * q_vret7
+let q_vdd8 = -1
+meas tran q_vdd8 integ i(vdd) from=170n to=190n
+if q_vdd8 eq -1
+  echo measure q_vdd8 found nothing
+  let fails = fails + 1
+end
+let q_vret8 = -1
+meas tran q_vret8 integ i(vret) from=170n to=190n
+if q_vret8 eq -1
+  echo measure q_vret8 found nothing
+  let fails = fails + 1
+end
+let e8 = -vd * q_vdd8 - v(VRET)[0] * q_vret8
+let q_vdd9 = -1
+meas tran q_vdd9 integ i(vdd) from=190n to=210n
+if q_vdd9 eq -1
+  echo measure q_vdd9 found nothing
+  let fails = fails + 1
+end
+let q_vret9 = -1
+meas tran q_vret9 integ i(vret) from=190n to=210n
+if q_vret9 eq -1
+  echo measure q_vret9 found nothing
+  let fails = fails + 1
+end
+let e9 = -vd * q_vdd9 - v(VRET)[0] * q_vret9
+let q_vdd10 = -1
+meas tran q_vdd10 integ i(vdd) from=210n to=230n
+if q_vdd10 eq -1
+  echo measure q_vdd10 found nothing
+  let fails = fails + 1
+end
+let q_vret10 = -1
+meas tran q_vret10 integ i(vret) from=210n to=230n
+if q_vret10 eq -1
+  echo measure q_vret10 found nothing
+  let fails = fails + 1
+end
+let e10 = -vd * q_vdd10 - v(VRET)[0] * q_vret10
+let q_vdd11 = -1
+meas tran q_vdd11 integ i(vdd) from=230n to=250n
+if q_vdd11 eq -1
+  echo measure q_vdd11 found nothing
+  let fails = fails + 1
+end
+let q_vret11 = -1
+meas tran q_vret11 integ i(vret) from=230n to=250n
+if q_vret11 eq -1
+  echo measure q_vret11 found nothing
+  let fails = fails + 1
+end
+let e11 = -vd * q_vdd11 - v(VRET)[0] * q_vret11
+let q_vdd12 = -1
+meas tran q_vdd12 integ i(vdd) from=250n to=270n
+if q_vdd12 eq -1
+  echo measure q_vdd12 found nothing
+  let fails = fails + 1
+end
+let q_vret12 = -1
+meas tran q_vret12 integ i(vret) from=250n to=270n
+if q_vret12 eq -1
+  echo measure q_vret12 found nothing
+  let fails = fails + 1
+end
+let e12 = -vd * q_vdd12 - v(VRET)[0] * q_vret12
+let q_vdd13 = -1
+meas tran q_vdd13 integ i(vdd) from=270n to=290n
+if q_vdd13 eq -1
+  echo measure q_vdd13 found nothing
+  let fails = fails + 1
+end
+let q_vret13 = -1
+meas tran q_vret13 integ i(vret) from=270n to=290n
+if q_vret13 eq -1
+  echo measure q_vret13 found nothing
+  let fails = fails + 1
+end
+let e13 = -vd * q_vdd13 - v(VRET)[0] * q_vret13
+let q_vdd14 = -1
+meas tran q_vdd14 integ i(vdd) from=290n to=310n
+if q_vdd14 eq -1
+  echo measure q_vdd14 found nothing
+  let fails = fails + 1
+end
+let q_vret14 = -1
+meas tran q_vret14 integ i(vret) from=290n to=310n
+if q_vret14 eq -1
+  echo measure q_vret14 found nothing
+  let fails = fails + 1
+end
+let e14 = -vd * q_vdd14 - v(VRET)[0] * q_vret14
+let q_vdd15 = -1
+meas tran q_vdd15 integ i(vdd) from=310n to=330n
+if q_vdd15 eq -1
+  echo measure q_vdd15 found nothing
+  let fails = fails + 1
+end
+let q_vret15 = -1
+meas tran q_vret15 integ i(vret) from=310n to=330n
+if q_vret15 eq -1
+  echo measure q_vret15 found nothing
+  let fails = fails + 1
+end
+let e15 = -vd * q_vdd15 - v(VRET)[0] * q_vret15
+let q_vdd16 = -1
+meas tran q_vdd16 integ i(vdd) from=330n to=350n
+if q_vdd16 eq -1
+  echo measure q_vdd16 found nothing
+  let fails = fails + 1
+end
+let q_vret16 = -1
+meas tran q_vret16 integ i(vret) from=330n to=350n
+if q_vret16 eq -1
+  echo measure q_vret16 found nothing
+  let fails = fails + 1
+end
+let e16 = -vd * q_vdd16 - v(VRET)[0] * q_vret16
+let q_vdd17 = -1
+meas tran q_vdd17 integ i(vdd) from=350n to=370n
+if q_vdd17 eq -1
+  echo measure q_vdd17 found nothing
+  let fails = fails + 1
+end
+let q_vret17 = -1
+meas tran q_vret17 integ i(vret) from=350n to=370n
+if q_vret17 eq -1
+  echo measure q_vret17 found nothing
+  let fails = fails + 1
+end
+let e17 = -vd * q_vdd17 - v(VRET)[0] * q_vret17
+let e_write_pJ = 1e12 * (e2 + e4 + e6 + e8 + e10 + e12 + e14 + e16) / 8
+let e_read_pJ = 1e12 * (e3 + e5 + e7 + e9 + e11 + e13 + e15 + e17) / 8
 
 * print the figures only if every measure found its value
 if fails eq 0
   echo figures follow
-  print errors p_uW p_control_uW p_timing_uW p_row_uW p_bitline_uW p_column_uW p_array_uW p_parts_uW
+  print errors p_uW p_control_uW p_timing_uW p_row_uW p_bitline_uW p_column_uW p_array_uW p_parts_uW e_write_pJ e_read_pJ
 else
   echo error: $&fails measures found nothing so no figure is printed
 end

@@ -476,3 +476,87 @@ cases that need them are still open.
        amplifier's outputs are gated by ISO.
      - Not built yet: a wake-bench check that Q holds, with the VDDP
        stage.
+
+Review of the SIBRA-64 first cut
+--------------------------------
+
+The first cut of SIBRA-64 (one wordline a row, a self-timed WLEN) was read as netlists and
+run on short decks of the reduced array and once on the whole 64 x 64 array. Its findings
+are S1 to S6. The rows named below are those of signoff/sibra64.toml, run by
+``signoff sim signoff/sibra64.toml pattern`` or ``power`` at each corner on the schematic
+periphery and the reduced array; the figures are in the README's SIBRA-64 table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 25 25
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - S1
+     - The wordline stayed above VDD/2 for 1.37 to 2.19 ns after SAE, through an
+       eleven-gate path from SAE, so the 56 half-selected columns swung 0.67 to
+       0.84 V.
+     - serious
+     - A wordline per word, gated at its last stage: WLEN reaches it through
+       three gates (the word's AND, the local NAND2 and its driver). One stop
+       latch, set by the SAE chain's request, ends WLEN and raises SAE through a
+       matching chain, so SAE keeps its own width.
+     - Rows wl_after_sae (at most 200 ps from SAE to the local wordline below
+       VDD/2, every read) and split_at_sae (at least 100 mV, every read) at
+       every corner of the pattern bench.
+   * - S2
+     - Split bitlines save only about 28%, because a half-selected column loses
+       a charge set by its cell current and the wordline's open time.
+     - serious
+     - Eight local wordlines a row, each on the eight cells of one word; no
+       column is half-selected.
+     - The power row at typ by part (doc/notes/sibra64-power.rst): bitlines
+       299.4 to 47.2 uW, macro 505.1 to 244.8 uW, met; the 200 uW aim is not
+       reached.
+   * - S3
+     - Parts other than the bitlines took 205 uW, PRE_N alone about 31 uW.
+     - moderate
+     - A precharge line for each column select, so an access switches 24
+       precharge gates; precharge devices half as wide. The controller's clock
+       is not gated: in the power bench every cycle is an access, only the three
+       sequencer flip-flops hold, and a clock gate for them would save about
+       0.24 uW (doc/notes/sibra64-power.rst).
+     - The power bench by part: timing chains 68.1 to 52.7 uW, controller and
+       clock 89.3 to 89.2 uW.
+   * - S4
+     - The pattern cost 1,200 iterations a cycle under trtol = 3, set for every
+       SIBRA-64 bench after one time-step failure at the falling WLEN.
+     - serious
+     - The rebuilt wordline path, and local gates of the rows that no bench
+       accesses kept as their loads on the CW and row select lines, built by
+       sibra/reduced.py. The cause of the failure was found: a Newton attempt
+       after a rejected step across the fast edge diverged, and every shorter
+       attempt started from it. At the default tolerance the rebuilt path ran
+       at four corners and stopped the same way at sf, so trtol 3 stays.
+     - The CPU table of doc/notes/sibra64-bench-cpu.rst, by bench and corner,
+       with the failing run and the hand runs of the cause.
+   * - S5
+     - In an idle cycle EN fell only 96 ps before the replica clock at fast,
+       and SIBRA-64 had no row on it.
+     - moderate
+     - The same rows as sibra; the replica is ten stages. The first runs of the
+       rebuilt path gave -33 to -69 ps on wlen_after_address, because the
+       select of the row left behind fell after WLEN rose; the decoder is now
+       sized for both edges with every address bit moving
+       (doc/notes/sibra64-wordline-per-word.rst).
+     - Rows wlen_after_address (at least 50 ps from the later of EN and the
+       switching row and column selects to WLEN) and wlen_idle (WLEN at most
+       300 mV in an idle cycle after an access, address moving) at every corner
+       of the pattern bench, which now holds two such idle cycles.
+   * - S6
+     - Load cells tied the inner node of the BL side to VSS, so a load row whose
+       wordline rose overstated the swing of its columns by a third.
+     - moderate
+     - With a wordline per word no load ever sees its wordline rise, and every
+       load is lumped by column with its access gates on VSS.
+     - Row cell_errors (every whole cell, the unaccessed words of row 63 among
+       them, holds its data after every access). The reduced-against-whole
+       comparison is not built yet (signoff/pending, sibra64-reduced-check).

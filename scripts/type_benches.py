@@ -330,15 +330,17 @@ def switching_lines(stimulus, edge, row):
     return lines
 
 
-def wlen_margin(stimulus):
-    """Control lines for the shortest time from the latest of EN and the switching row lines to WLEN, and the nodes they read.
+def wlen_margin(stimulus, switching_of=None, moving="a row line"):
+    """Control lines for the shortest time from the latest of EN and the switching lines to WLEN, and the nodes they read.
 
     Each line is taken at its last crossing of VDD/2 in the first half of the cycle, WLEN at its
-    first. Accesses in which nothing switches have no race and are not measured.
+    first. Accesses in which nothing switches have no race and are not measured. switching_of
+    gives the lines of an access from its edge and row, the row lines of this macro by default.
     """
+    switching_of = switching_of or (lambda edge, row: switching_lines(stimulus, edge, row))
     lines, nodes, measured = ["let margin = 1"], {"xdut.WLEN"}, 0
     for edge, row in stimulus.accesses:
-        switching = switching_lines(stimulus, edge, row)
+        switching = switching_of(edge, row)
         if not switching:
             continue
         window = f"from={edge_ns(edge):.12g}n to={edge_ns(edge) + PERIOD_NS / 2:.12g}n"
@@ -352,8 +354,8 @@ def wlen_margin(stimulus):
         lines += [f"let margin = min(margin, twlen{edge} - tsettled{edge})"]
         measured += 1
     if not measured:
-        raise ValueError("no access of the bench switches EN or a row line, so the WLEN margin has nothing to measure")
-    lines += [f"echo wlen margin: taken on {measured} accesses that switch EN or a row line",
+        raise ValueError(f"no access of the bench switches EN or {moving}, so the WLEN margin has nothing to measure")
+    lines += [f"echo wlen margin: taken on {measured} accesses that switch EN or {moving}",
               "let t_wlen_margin_ps = margin * 1e12"]
     return lines, sorted(nodes)
 
@@ -373,7 +375,7 @@ def wlen_idle(stimulus):
         window = f"from={edge_ns(edge):.12g}n to={edge_ns(edge) + PERIOD_NS:.12g}n"
         lines += measure(f"wlen_max{edge}", f"max v(xdut.WLEN) {window}")
         lines += [f"let wlen_idle = max(wlen_idle, wlen_max{edge})"]
-    return lines + ["let wlen_idle_peak_mV = 1000 * wlen_idle"]
+    return lines + [f"echo wlen idle: taken on {len(edges)} cycle{'s' if len(edges) > 1 else ''} without an access", "let wlen_idle_peak_mV = 1000 * wlen_idle"]
 
 
 def write_drop(stimulus):

@@ -9,8 +9,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from sibra import reduced  # noqa: E402
 from type_benches import (BITS, CPU_TIME, OUTPUTS, PERIOD_NS, cell_state, clock_source, edge_ns,  # noqa: E402
-                          measure, read_checks)
-from type_benches import Stimulus as MacroStimulus, deck_head as macro_head  # noqa: E402
+                          latest, measure, read_checks)
+from type_benches import Stimulus as MacroStimulus, deck_head as macro_head, wlen_idle  # noqa: E402
+from type_benches import wlen_margin as macro_wlen_margin  # noqa: E402
 
 MUX = reduced.MUX
 SCRIPT = "scripts/type_benches64.py"
@@ -22,21 +23,30 @@ ARRAY_INCLUDE = f"../{INCLUDE_DIR}/sibra64_array_reduced.sp"
 # pattern bench.
 MAX_STEP_NS = 5.0
 
+# The pattern stops 16 ns after its last edge, the read strobe is 15 ns after an edge and the
+# cell check 15.5 ns, so every measure of the last cycle falls inside the transient.
+STOP_AFTER_EDGE_NS = 16.0
+CELL_CHECK_NS = 15.5
+
 INCLUDES = [
     "../build/ctrl/sibra64_ctrl_routed.spice",
-    "../build/cells/sibra_inv.spice",
-    "../build/cells/sibra_nand2.spice",
+    "../build/cells/sibra64_ainv.spice",
+    "../build/cells/sibra64_pnand2.spice",
     "../build/cells/sibra64_nand3.spice",
     "../build/cells/sibra64_pdrv.spice",
-    "../build/cells/sibra64_wldrv.spice",
+    "../build/cells/sibra64_rsdrv.spice",
+    "../build/cells/sibra64_cwdrv.spice",
+    "../build/cells/sibra64_lwl.spice",
     "../build/cells/sibra64_wlen.spice",
     "../build/cells/sibra64_sadly.spice",
-    "../build/cells/sibra_precharge.spice",
+    "../build/cells/sibra64_predrv.spice",
+    "../build/cells/sibra64_precharge.spice",
     "../build/cells/sibra64_mux.spice",
     "../build/cells/sibra_sa.spice",
     "../build/cells/sibra64_header.spice",
     ARRAY_INCLUDE,
     "../spice/sibra64_rowdec.sp",
+    "../spice/sibra64_wordlines.sp",
     "../spice/sibra64_colio.sp",
     "../spice/sibra64_macro.sp"]
 
@@ -62,6 +72,18 @@ class Stimulus(MacroStimulus):
     ADDRESS_BITS = 9
     MUX = MUX
 
+    def __init__(self):
+        super().__init__()
+        self.words = []
+
+    def cycle(self, cs=0, we=0, word=0, data=0, sleep=0, expect=None, launch_edge=None):
+        self.words.append(word)
+        return super().cycle(cs, we, word, data, sleep, expect, launch_edge)
+
+    def pause(self, cycles):
+        self.words += self.words[-1:] * cycles
+        super().pause(cycles)
+
 
 def storage_node(row, column, side="q"):
     """A storage node as the decks name it: the array is a schematic of bit cell instances, so the names are hierarchical."""
@@ -71,18 +93,14 @@ def storage_node(row, column, side="q"):
 def preload(inverse=False, level="{vdd}"):
     """.ic lines for every storage node that the reduced array keeps.
 
-    Whole cells take the checkerboard (or its inverse). Every load holds one on the node of the
-    side that stores one, as sibra/reduced.py builds it; the lumped column loads have one such node.
+    Whole cells take the checkerboard (or its inverse). The loads of each column are lumped
+    into one, as sibra/reduced.py builds them, whose node of the side that stores one is held high.
     """
     lines = []
     for row, column in sorted(reduced.whole_cells()):
         one = cell_state(row, column, inverse)
         q, qb = (level, "0") if one else ("0", level)
         lines.append(f".ic v({storage_node(row, column, 'q')})={q} v({storage_node(row, column, 'qb')})={qb}")
-    for row in reduced.ACCESSED_ROWS:
-        for column in range(reduced.COLUMNS):
-            if (row, column) not in reduced.whole_cells():
-                lines.append(f".ic v({storage_node(row, column, 'qb')})={level}")
     lines += [f".ic v(xdut.xarray.xcl{column}.qb)={level}" for column in range(reduced.COLUMNS)]
     return lines
 
@@ -112,7 +130,7 @@ def write_margins(stimulus):
     for edge, word, data in stimulus.written:
         row, select = location(word)
         window = f"from={edge_ns(edge):.12g}n to={edge_ns(edge) + PERIOD_NS / 2:.12g}n"
-        lines += measure(f"twl{edge}", f"when v(xdut.WL{row})=$&vh fall=1 {window}")
+        lines += measure(f"twl{edge}", f"when v(xdut.WL{word})=$&vh fall=1 {window}")
         for bit in range(BITS):
             column = MUX * bit + select
             name = f"tflip{edge}_{bit}"
@@ -123,6 +141,83 @@ def write_margins(stimulus):
     lines += [f"echo write margin: taken on {len(stimulus.written)} writes of {BITS} cells",
               "let t_write_margin_ps = margin * 1e12"]
     return lines
+
+
+def sense_timing(stimulus):
+    """Control lines for the local wordline's fall after SAE and the data-line split at SAE, over every read.
+
+    Each read's SAE is taken at its rise through VDD/2, the split on the data lines of every
+    slice at that crossing, and the accessed word's local wordline at its fall through VDD/2.
+    The split is found at the crossing itself (find ... when), since a time passed through a
+    vector as $& keeps six digits, 10 ps a microsecond into the bench.
+    """
+    lines = [f"let split_{bit} = v(xdut.xslice{bit}.dl) - v(xdut.xslice{bit}.dlb)" for bit in range(BITS)]
+    lines += ["let wl_late = -1", "let split = 10"]
+    for edge, word, _ in stimulus.reads:
+        window = f"from={edge_ns(edge):.12g}n to={edge_ns(edge) + PERIOD_NS / 2:.12g}n"
+        lines += measure(f"tsae{edge}", f"when v(xdut.SAE)=$&vh rise=1 {window}")
+        lines += measure(f"twl{edge}", f"when v(xdut.WL{word})=$&vh fall=1 {window}")
+        lines.append(f"let wl_late = max(wl_late, twl{edge} - tsae{edge})")
+        for bit in range(BITS):
+            name = f"split{edge}_{bit}"
+            lines += measure(name, f"find split_{bit} when v(xdut.SAE)=$&vh rise=1 {window}")
+            lines.append(f"let split = min(split, abs({name}))")
+    lines += [f"echo sense timing: taken on {len(stimulus.reads)} reads of {BITS} slices",
+              "let t_wl_after_sae_ps = wl_late * 1e12", "let split_min_mV = split * 1e3"]
+    return lines
+
+
+def switching_lines(stimulus, edge, word):
+    """Nodes that an access at edge switches, each with the way it moves.
+
+    EN rises when the edge before took no access. The controller registers the address at
+    every edge and decodes the column select from it in the active state, so a row select moves
+    when the row changes and a column select when the column changes: the old line falls and
+    the new one rises.
+    """
+    accessed = {access for access, _ in stimulus.accesses}
+    before = stimulus.words[edge - 1] if edge > 0 else 0
+    lines = [] if edge - 1 in accessed else [("EN", "rise")]
+    old_row, old_select = location(before)
+    row, select = location(word)
+    if old_row != row:
+        lines += [(f"RS{old_row}", "fall"), (f"RS{row}", "rise")]
+    if old_select != select:
+        lines += [(f"COL{old_select}", "fall"), (f"COL{select}", "rise")]
+    return lines
+
+
+def wlen_margin(stimulus):
+    """Control lines for the shortest time from the latest switching select line or EN to WLEN rising, and the nodes they read."""
+    return macro_wlen_margin(stimulus, lambda edge, _: switching_lines(stimulus, edge, stimulus.words[edge]),
+                             "a select line")
+
+
+def cell_checks(stimulus, inverse):
+    """Control lines that count whole cells off their expected data late in every access cycle.
+
+    A cell starts from the preload and takes the data of each write to its word. Each cycle is
+    checked CELL_CHECK_NS after its edge, when the access and the precharge after it are over,
+    and within the transient after the last edge.
+    """
+    state = {position: cell_state(*position, inverse) for position in reduced.whole_cells()}
+    writes = {edge: (word, data) for edge, word, data in stimulus.written}
+    lines = ["let cell_errors = 0"]
+    checks = 0
+    for edge, _ in stimulus.accesses:
+        if edge in writes:
+            word, data = writes[edge]
+            row, select = location(word)
+            for bit in range(BITS):
+                if (row, MUX * bit + select) in state:
+                    state[(row, MUX * bit + select)] = bool((data >> bit) & 1)
+        at_ns = edge_ns(edge) + CELL_CHECK_NS
+        for (row, column), one in sorted(state.items()):
+            lines += ["let qv = -1", f"meas tran qv find v({storage_node(row, column)}) at={at_ns:.12g}n",
+                      "if qv eq -1", "  let fails = fails + 1", "end",
+                      f"let cell_errors = cell_errors + (abs(qv - vd * {int(one)}) gt vd / 2)"]
+            checks += 1
+    return lines + [f"echo cell checks: {len(state)} whole cells after each of {len(stimulus.accesses)} accesses, {checks} in all"]
 
 
 def control(save, stop_ns, body, figures, source, max_step_ns=MAX_STEP_NS):
@@ -156,6 +251,9 @@ def pattern(includes):
         for word in words:
             stimulus.write(word, checkerboard(word, inverse))
 
+        # idle with the address moving to another row and column, where a late EN would open a wordline
+        stimulus.idle(word=0)
+
         # read every whole word with Q holding the opposite data where it can
         left = list(words)
         while left:
@@ -164,18 +262,23 @@ def pattern(includes):
             last = checkerboard(word, inverse)
             stimulus.read(word, last)
 
-    stop_ns = edge_ns(stimulus.edges - 1) + 16
+    stop_ns = edge_ns(stimulus.edges - 1) + STOP_AFTER_EDGE_NS
+    margin, margin_nodes = wlen_margin(stimulus)
     rows = sorted({location(word)[0] for word in words})
-    save = ["VDD"] + OUTPUTS + [f"xdut.WL{row}" for row in rows] + sorted(
-        {storage_node(*position, side) for position in reduced.whole_cells() for side in ("q", "qb")
-         if position[0] in rows})
+    save = (["VDD", "xdut.SAE"] + OUTPUTS + margin_nodes + [f"xdut.WL{word}" for word in words]
+            + [f"xdut.xslice{bit}.{line}" for bit in range(BITS) for line in ("dl", "dlb")]
+            + sorted({storage_node(*position, side) for position in reduced.whole_cells() for side in ("q", "qb")
+                      if position[0] in rows}))
     body = [include("sibra64_pattern_reads.inc", read_checks(stimulus, 15.0), includes),
             f"echo reads checked: {len(stimulus.reads)} of {BITS} bits",
-            include("sibra64_pattern_margins.inc", write_margins(stimulus), includes)]
+            include("sibra64_pattern_margins.inc", write_margins(stimulus), includes),
+            include("sibra64_pattern_timing.inc", sense_timing(stimulus) + margin + wlen_idle(stimulus), includes),
+            include("sibra64_pattern_cells.inc", cell_checks(stimulus, inverse=True), includes)]
     lines = deck_head("SIBRA-64 pattern bench", stimulus)
     lines += ["", "* inverse checkerboard on the whole cells, ones on the loads",
               include("sibra64_checkerboard_inverse.inc", preload(inverse=True), includes)]
-    lines += control(save, stop_ns, body, ["errors", "t_write_margin_ps"], SOURCE)
+    lines += control(save, stop_ns, body, ["errors", "t_write_margin_ps", "t_wl_after_sae_ps", "split_min_mV",
+                                           "t_wlen_margin_ps", "wlen_idle_peak_mV", "cell_errors"], SOURCE)
     return lines
 
 
@@ -209,6 +312,19 @@ def power(includes):
         figures.append(f"p_{part}_uW")
     body += ["let p_parts_uW = " + " + ".join(f"p_{part}_uW" for part, _ in PARTS)]
     figures.append("p_parts_uW")
+
+    # energy of each access cycle from both supplies, averaged over the reads and over the writes
+    writes = set(stimulus.writes)
+    totals = {True: [], False: []}
+    for edge in range(start, stop_edge):
+        cycle = f"from={edge_ns(edge):.12g}n to={edge_ns(edge + 1):.12g}n"
+        body += measure(f"q_vdd{edge}", f"integ i(vdd) {cycle}")
+        body += measure(f"q_vret{edge}", f"integ i(vret) {cycle}")
+        body.append(f"let e{edge} = -vd * q_vdd{edge} - v(VRET)[0] * q_vret{edge}")
+        totals[edge in writes].append(f"e{edge}")
+    for name, is_write in (("e_write_pJ", True), ("e_read_pJ", False)):
+        body.append(f"let {name} = 1e12 * ({' + '.join(totals[is_write])}) / {len(totals[is_write])}")
+        figures.append(name)
 
     save = ["VDD", "VRET"] + OUTPUTS + ["vdd#branch", "vret#branch"] + [f"v.xdut.v{part}#branch" for part, _ in PARTS]
     lines = deck_head("SIBRA-64 power bench", stimulus)

@@ -9,8 +9,8 @@ from xschem_cells import Mosfet, inverter, nand, nor, schematic
 
 SCRIPT = f"scripts/{Path(__file__).name}"
 COLUMNS = 8
-SAE_STAGES = 24
-SAE_HOLD_STAGES = 5
+SAE_STAGES = 4
+SAE_MATCH_STAGES = 15
 WRITE_STAGES = 16
 
 
@@ -29,52 +29,63 @@ def chain(tag, start, stages, note):
     return devices, nodes[-1]
 
 
-NAND3 = nand("", ["A", "B", "C"], "Y", "1.20u", "0.60u",
+# The select of the row left behind must fall, and the new one rise, before WLEN rises, even
+# when every address bit moves, so the decode path is sized for both edges
+ADDRESS_COMPLEMENT = inverter("1", "A", "Y", "1.20u", "2.40u", "two predecode NAND2 inputs, about 9 fF")
+PREDECODE_NAND = nand("", ["A", "B"], "Y", "2.40u", "1.60u", "the 16 um predecode driver, about 18 fF")
+PREDECODE = driver("1", "A", "Y", "6.00u", "10.00u", 4, 6,
+                   "16 NAND3 inputs and 344 um of predecode line, about 130 fF")
+NAND3 = nand("", ["A", "B", "C"], "Y", "2.00u", "1.60u",
              "three in the stack; A nearest the output takes the latest input")
-PREDECODE = driver("1", "A", "Y", "1.50u", "3.00u", 1, 2,
-                   "16 NAND3 inputs and 344 um of predecode line, about 90 fF")
-WLDRV = driver("1", "A", "Y", "3.00u", "8.00u", 2, 4,
-               "128 access gates and 645 um of Metal3, about 170 fF; PMOS 4x that of the 16-column driver")
+ROW_SELECT = inverter("1", "A", "Y", "2.00u", "3.60u", "eight local gates beside it, about 15 fF, settled ahead of WLEN")
+
+# CW is the AND of the column select and WLEN, the first of the three gates from WLEN to a
+# local wordline; WLEN takes the NAND input nearest the output, as it arrives last.
+WORD_ENABLE = (nand("N", ["WLEN", "COL"], "cw_n", "1.50u", "1.50u", "drives the line driver alone")
+               + driver("D", "cw_n", "CW", "3.00u", "10.00u", 2, 5,
+                        "64 local gates and 344 um of CW line, about 220 fF"))
+LOCAL_WORDLINE = (nand("G", ["CW", "RS"], "wl_n", "0.80u", "0.80u",
+                       "CW arrives last, so it takes the device nearest the output; 64 on each CW line")
+                  + driver("D", "wl_n", "WL", "2.50u", "6.00u", 2, 3,
+                           "16 access gates, 8 tiles and the 645 um track, about 130 fF"))
+PRECHARGE = [
+    Mosfet("MP1", "p", "0.50u", "BL", "PRE_N", "VDD",
+           "restores a written bitline within the low half of the clock; only accessed columns move"),
+    Mosfet("MP2", "p", "0.50u", "BLB", "PRE_N", "VDD"),
+    Mosfet("MP3", "p", "0.30u", "BL", "PRE_N", "BLB", "equalizes the pair"),
+]
+REPLICA_STAGES = 10
 
 
 def wlen_devices():
     devices = []
 
-    # replica of flip-flop clock-to-Q and predecode
-    replica, last = chain("R", "CLK", 8, "replica of the flip-flop clock-to-Q path")
+    # replica of flip-flop clock-to-Q and row decode
+    replica, last = chain("R", "CLK", REPLICA_STAGES, "replica of the flip-flop clock-to-Q path")
     devices += replica
-    devices += nand("RN", [last, "VDD"], "r9", "0.60u", "0.45u", "replica of the predecode NAND2")
-    devices += inverter("RI", "r9", "clkd", note="replica of the predecode inverter")
+    devices += nand("RN", [last, "VDD"], "r_nand", "0.60u", "0.45u", "replica of the predecode NAND2")
+    devices += inverter("RI", "r_nand", "clkd", note="replica of the predecode driver")
 
-    # wordline enable, cut by the stop latch
-    devices += nand("E", ["CLK", "clkd", "EN", "kill_n"], "wlen_n", "1.20u", "0.45u",
-                    "CLK in the stack so WLEN still falls with CLK")
-    devices += driver("WD", "wlen_n", "WLEN", "3.00u", "6.00u", 2, 3,
-                      "4 predecode gates, 8 write drivers, both timing chains and 645 um of wire")
+    # enable, cut by the stop latch
+    devices += nand("E", ["CLK", "clkd", "EN", "kill_n"], "wlen_n", "2.00u", "2.00u",
+                    "CLK in the stack so the enable still ends with CLK")
+    devices += driver("WD", "wlen_n", "WLEN", "4.00u", "8.00u", 2, 4,
+                      "8 CW gates, 8 write drivers, both timing chains and 645 um of wire")
 
-    # stop requests: SAE a few gates late in a read, a write-tracking delay in a write
-    delayed, last = chain("H", "SAE", SAE_HOLD_STAGES,
-                          f"{SAE_HOLD_STAGES} stages keep SAE high until the output latch has taken the data")
-    devices += delayed
+    # write tracking, then the stop latch set by either request and cleared while CLK is low
     written, wlen_late = chain("T", "WLEN", WRITE_STAGES,
                                f"{WRITE_STAGES} stages outlast the wordline rise and the cell's flip in a write")
     devices += written
     devices += nand("WT", ["WEN", wlen_late], "write_done_n", "0.30u", "0.45u", "write tracking only in writes")
-
-    # stop latch: set by either request, cleared while CLK is low
-    devices += nand("SB", [last, "write_done_n", "kill_n"], "stop", "0.30u", "0.45u",
+    devices += nand("SB", ["RREQ_N", "write_done_n", "kill_n"], "STOP", "0.60u", "0.45u",
                     "high on a request and held by kill")
-    devices += nand("SK", ["CLK", "stop"], "kill_n", "0.60u", "0.45u", "releases WLEN only after CLK falls")
+    devices += nand("SK", ["CLK", "STOP"], "kill_n", "1.20u", "1.20u", "releases the enable only after CLK falls")
 
-    # precharge after the wordline falls, only while CLK is low
+    # precharge window, after the wordline falls and a clock-to-Q after CLK rises
     release, last = chain("D", "WLEN", 4, "keeps precharge off until the wordline has fallen")
     devices += release
-    devices += nor("P", ["CLK", last, "ISO"], "pre", "0.30u", "1.35u",
-                   "precharge on only with CLK, delayed WLEN and ISO all low")
-    devices += inverter("B1", "pre", "pre_1", "0.60u", "1.20u")
-    devices += inverter("B2", "pre_1", "pre_2", "1.50u", "3.00u")
-    devices += driver("B3", "pre_2", "PRE_N", "4.00u", "10.00u", 2, 5,
-                      "192 precharge gates and 645 um of wire, about 300 fF")
+    devices += nor("P", ["r6", last, "ISO"], "PRE", "0.30u", "1.35u",
+                   "ends a clock-to-Q after CLK rises, once the column selects have moved")
     return devices
 
 
@@ -110,27 +121,53 @@ def sae_devices(stages=SAE_STAGES):
     # read enable
     devices += nor("EN", ["WE", "ISO"], "read", "0.30u", "0.90u", "SAE only in read cycles")
 
-    # delay chain
-    delay, last = chain("D", "WLEN", stages, f"{stages} stages cover the 645 um wordline and a 64-cell bitline")
+    # delay chain and the read request that stops the wordline
+    delay, last = chain("D", "WLEN", stages, f"{stages} stages cover the local wordline and a 64-cell bitline")
     devices += delay
+    devices += nand("G", ["WLEN", last, "read"], "RREQ_N", "0.60u", "0.45u", "a request in reads only")
 
-    # gate and drive
-    devices += nand("G", ["WLEN", last, "read"], "sae_n", "0.90u", "0.45u", "WLEN in the stack so SAE falls with WLEN")
-    devices += driver("S", "sae_n", "SAE", "3.00u", "6.00u", 2, 3, "8 sense amplifiers and 645 um of wire")
+    # SAE from the stop latch, held until CLK falls and delayed to meet the wordline's fall
+    devices += nand("A", ["STOP", "read"], "sae_n", "0.60u", "0.45u",
+                    "the same latch closes the wordline, so SAE keeps its width")
+    match, last = chain("M", "sae_n", SAE_MATCH_STAGES,
+                        "matches the six gates from the latch to the falling wordline")
+    devices += match
+    devices += inverter("S1", last, "sae_1", "0.60u", "1.20u")
+    devices += driver("S", "sae_1", "SAE", "3.00u", "6.00u", 2, 3, "8 sense amplifiers and 645 um of wire")
+    return devices
+
+
+def precharge_driver_devices():
+    devices = []
+
+    # precharge off only for the selected columns, inside the window
+    devices += nor("I", ["COL", "ISO"], "idle", "0.30u", "0.90u", "unselected columns stay precharged")
+    devices += nor("N", ["PRE", "idle"], "off", "0.30u", "0.90u")
+    devices += inverter("B1", "off", "off_n", "0.60u", "1.20u")
+    devices += driver("B2", "off_n", "PRE_N", "1.50u", "3.00u", 1, 2, "24 precharge gates and 645 um of wire, about 145 fF")
     return devices
 
 
 CELLS = {
+    "sibra64_ainv": ("SIBRA-64 address complement", ["A", "Y", "VDD", "VSS"], ADDRESS_COMPLEMENT),
+    "sibra64_pnand2": ("SIBRA-64 predecode NAND2", ["A", "B", "Y", "VDD", "VSS"], PREDECODE_NAND),
     "sibra64_nand3": ("SIBRA-64 decoder NAND3", ["A", "B", "C", "Y", "VDD", "VSS"], NAND3),
     "sibra64_pdrv": ("SIBRA-64 predecode line driver", ["A", "Y", "VDD", "VSS"], PREDECODE),
-    "sibra64_wldrv": ("SIBRA-64 wordline driver", ["A", "Y", "VDD", "VSS"], WLDRV),
+    "sibra64_rsdrv": ("SIBRA-64 row select driver", ["A", "Y", "VDD", "VSS"], ROW_SELECT),
+    "sibra64_cwdrv": ("SIBRA-64 word enable", ["COL", "WLEN", "CW", "VDD", "VSS"], WORD_ENABLE),
+    "sibra64_lwl": ("SIBRA-64 local wordline gate and driver", ["RS", "CW", "WL", "VDD", "VSS"], LOCAL_WORDLINE),
     "sibra64_wlen": ("SIBRA-64 self-timed wordline enable and precharge timing",
-                     ["CLK", "EN", "WEN", "ISO", "SAE", "WLEN", "PRE_N", "VDD", "VSS"], wlen_devices()),
+                     ["CLK", "EN", "WEN", "ISO", "RREQ_N", "WLEN", "STOP", "PRE", "VDD", "VSS"],
+                     wlen_devices()),
+    "sibra64_precharge": ("SIBRA-64 bitline precharge and equalize", ["BL", "BLB", "PRE_N", "VDD"], PRECHARGE),
+    "sibra64_predrv": ("SIBRA-64 precharge driver of one column select",
+                       ["PRE", "COL", "ISO", "PRE_N", "VDD", "VSS"], precharge_driver_devices()),
     "sibra64_mux": ("SIBRA-64 8:1 column mux, write driver and data-line keeper",
                     [f"BL{c}" for c in range(COLUMNS)] + [f"BLB{c}" for c in range(COLUMNS)]
                     + [f"COL{c}" for c in range(COLUMNS)] + ["D", "WE", "WLEN", "DL", "DLB", "VDD", "VSS"],
                     mux_devices()),
-    "sibra64_sadly": ("SIBRA-64 sense enable timing", ["WLEN", "WE", "ISO", "SAE", "VDD", "VSS"], sae_devices()),
+    "sibra64_sadly": ("SIBRA-64 sense enable timing", ["WLEN", "WE", "ISO", "STOP", "RREQ_N", "SAE", "VDD", "VSS"],
+                      sae_devices()),
 }
 
 if __name__ == "__main__":

@@ -11,6 +11,9 @@ from sibra.model import ModelError, kit_stdcells
 
 ROOT = Path(__file__).resolve().parent.parent
 ARRAY_FILE = "sibra64_array_reduced.sp"
+WORDLINES_SOURCE = ROOT / "spice" / "sibra64_wordlines.sp"
+WORDLINES_FILE = "sibra64_wordlines_reduced.sp"
+LOCAL_WORDLINE_NETLIST = ROOT / "build" / "cells" / "sibra64_lwl.spice"
 FIGURES_MARKER = "figures follow"
 
 
@@ -18,24 +21,26 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck_for_run(deck, header, array_path):
-    """The deck with the header and the kit's standard cells ahead of its body, its includes made absolute and its array swapped for array_path."""
+def deck_for_run(deck, header, array_path, wordlines_path):
+    """The deck with the header and the kit's standard cells ahead of its body, its includes made absolute, and its array and wordline bank swapped for the reduced ones."""
     lines = deck.read_text().splitlines()
     if not lines:
         raise BenchError(f"{deck} is empty")
+    swaps = {ARRAY_FILE: array_path, WORDLINES_SOURCE.name: wordlines_path}
+    swapped = dict.fromkeys(swaps, 0)
     out = [lines[0], f".include {header}", f".include {kit_stdcells()}"]
-    swapped = 0
     for line in lines[1:]:
         match = re.match(r"^\s*\.include\s+(\S+)\s*$", line, re.IGNORECASE)
-        if match and Path(match[1]).name == ARRAY_FILE:
-            out.append(f".include {array_path}")
-            swapped += 1
+        if match and Path(match[1]).name in swaps:
+            out.append(f".include {swaps[Path(match[1]).name]}")
+            swapped[Path(match[1]).name] += 1
         elif match and not Path(match[1]).is_absolute():
             out.append(f".include {(deck.parent / match[1]).resolve()}")
         else:
             out.append(line)
-    if swapped != 1:
-        raise BenchError(f"{deck} includes {ARRAY_FILE} {swapped} times, not once")
+    for name, count in swapped.items():
+        if count != 1:
+            raise BenchError(f"{deck} includes {name} {count} times, not once")
     return "\n".join(out) + "\n"
 
 
@@ -65,6 +70,8 @@ def main(argv=None):
         for path in (header, cells, deck):
             if not Path(path).is_file():
                 raise BenchError(f"{path} is missing")
+        if not LOCAL_WORDLINE_NETLIST.is_file():
+            raise BenchError(f"{LOCAL_WORDLINE_NETLIST} is missing: make all builds it")
         print(f"macro64: {deck.name}, corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, in {folder}", flush=True)
 
         # Build the reduced array from the signed-off bit cell and array
@@ -74,9 +81,15 @@ def main(argv=None):
         (folder / ARRAY_FILE).write_text(array_text)
         print(f"macro64: {array_text.splitlines()[0].lstrip('* ')}", flush=True)
 
+        # Build the reduced wordline bank from the local wordline cell
+        text = netlist.read_netlist([LOCAL_WORDLINE_NETLIST, WORDLINES_SOURCE], reduced.WORDLINES)
+        wordlines_text = reduced.reduce_wordlines(text)
+        (folder / WORDLINES_FILE).write_text(wordlines_text)
+        print(f"macro64: {wordlines_text.splitlines()[0].lstrip('* ')}", flush=True)
+
         # Run the deck
         run_deck = folder / deck.name
-        run_deck.write_text(deck_for_run(deck, header, folder / ARRAY_FILE))
+        run_deck.write_text(deck_for_run(deck, header, folder / ARRAY_FILE, folder / WORDLINES_FILE))
         # Guard the run by its CPU time, which does not grow when other runs share the cores
         # as the wall time does; signoff's own time-out of the bench bounds the wall time.
         cpu_s = int(arguments.cpu_minutes * 60)
@@ -95,7 +108,8 @@ def main(argv=None):
         if match:
             print(f"{name} = {match[1]}")
     for line in log.splitlines():
-        if line.startswith(("figure source:", "reads checked:", "write margin:", "power window:")):
+        if line.startswith(("figure source:", "reads checked:", "write margin:", "power window:", "sense timing:",
+                            "wlen margin:", "wlen idle:", "cell checks:")):
             print(line)
     return 0
 

@@ -9,6 +9,8 @@ from sibra import netlist
 
 ARRAY = "sibra64_array"
 LOAD = "sibra64_load"
+WORDLINES = "sibra64_wordlines"
+LOCAL_WORDLINE = "sibra64_lwl"
 ROWS = 64
 COLUMNS = 64
 MUX = 8
@@ -19,15 +21,15 @@ CRITICAL_ROW = 63
 CRITICAL_SELECT = 7
 WORD_ROWS = (0, 1, 31, 62)
 
-# Rows that some bench accesses. Their load cells stay one by one, since their access devices
-# open onto the bitlines with the wordline; the loads of every other row never see their
-# wordline rise, so each column's share of them is lumped into one wider cell load, and each
-# such row's share into one wordline load.
+# Rows that some bench accesses. Each cell sits on the local wordline of its own word, so only
+# the whole cells ever see their wordline rise, and every other cell of a column is lumped
+# into one load. The tracks and local gates of all eight words of these rows stay whole.
 ACCESSED_ROWS = (CRITICAL_ROW,) + WORD_ROWS
 COLUMN_LOAD = "sibra64_column_load"
-ROW_LOAD = "sibra64_row_load"
 
 INSTANCE = re.compile(r"^x[rR](\d+)[cC](\d+)\s", re.IGNORECASE)
+GATE = re.compile(r"^xl(\d+)\s", re.IGNORECASE)
+WORDLINE_NET = re.compile(r"wl(\d+)")
 
 
 def whole_cells():
@@ -130,30 +132,17 @@ def scaled(line, nodes, mapped, factor, model):
     if model == netlist.MIM_MODEL:
         rest = [f"w={float(word[2:].rstrip('u')) * factor:.6g}u" if word.lower().startswith("w=") else word for word in rest]
         return " ".join(head + rest)
+    multiplier = [int(word[2:]) for word in rest if word.lower().startswith("m=")]
     rest = [word for word in rest if not word.lower().startswith("m=")]
-    return " ".join(head + rest + [f"m={factor}"])
+    return " ".join(head + rest + [f"m={factor * (multiplier[0] if multiplier else 1)}"])
 
 
 def column_load(cell_lines, rows, zero_side="q"):
     """The loads of rows cells of one column whose wordlines stay low, as one load rows times as strong."""
-    return ([f".subckt {COLUMN_LOAD} BL BLB VDDA VSS",
+    name = f"{COLUMN_LOAD}{rows}"
+    return ([f".subckt {name} BL BLB VDDA VSS",
              f"* loads of {rows} cells of a column with their wordlines low, made by sibra/reduced.py from the bit cell netlist"]
-            + load_devices(cell_lines, zero_side, wordline_low=True, factor=rows) + [f".ends {COLUMN_LOAD}"])
-
-
-def row_load(cell_lines, columns):
-    """The wordline load of a row that stays low: its access gates and its capacitors to the wordline, the far nodes on VSS."""
-    lines = [f".subckt {ROW_LOAD} WL VSS",
-             f"* wordline load of {columns} cells, made by sibra/reduced.py from the bit cell netlist"]
-    for line in cell_lines[1:-1]:
-        device = netlist.device(line)
-        if not device or "wl" not in device[1]:
-            continue
-        name, nodes, model = device
-        mapped = [(node if node == "wl" else "vss") for node in nodes]
-        lines.append(scaled(line, nodes, mapped, columns, model))
-    lines.append(f".ends {ROW_LOAD}")
-    return lines
+            + load_devices(cell_lines, zero_side, wordline_low=True, factor=rows) + [f".ends {name}"])
 
 
 def rename_nodes(line, nodes, mapped):
@@ -164,46 +153,194 @@ def rename_nodes(line, nodes, mapped):
 def reduce(text, zero_side="q", lumped=True):
     """Netlist text with the bit cell, its loads and the reduced sibra64_array, from a netlist holding both.
 
-    With lumped, the loads of the rows that no bench accesses become one load a column and one a row.
+    With lumped, the cells that are not whole become one load a column, and only the tracks of
+    the local wordlines of the accessed rows stay; without, each becomes its own load on its
+    own wordline.
     """
     cell = subcircuit(text, netlist.CELL)
     array = subcircuit(text, ARRAY)
     keep = whole_cells()
-    quiet_rows = [row for row in range(ROWS) if lumped and row not in ACCESSED_ROWS]
-    lines = [f"* {ARRAY} reduced by sibra/reduced.py: {len(keep)} whole cells, {ROWS * COLUMNS - len(keep)} loads"
-             + (f", those of the {len(quiet_rows)} rows that no bench accesses lumped by column and by row"
-                if quiet_rows else ""), ""]
-    lines += cell + [""] + load_cell(cell, zero_side) + [""]
-    if quiet_rows:
-        lines += column_load(cell, len(quiet_rows), zero_side) + [""] + row_load(cell, COLUMNS) + [""]
+    wordline_port = ports(cell).index("wl")
+    loads = {column: ROWS - sum(1 for _, whole_column in keep if whole_column == column) for column in range(COLUMNS)}
 
-    # the array's own lines, with each cell that is not kept whole turned into its load
-    seen = set()
+    # Keep the whole cells, and turn the others into loads or drop them into their column's load
+    body, seen, tracks, dropped = [], set(), 0, 0
     for line in joined(array):
         match = INSTANCE.match(line)
         if not match:
-            lines.append(line)
+            wordline = track(line)
+            if lumped and wordline is not None and wordline // MUX not in ACCESSED_ROWS:
+                dropped += 1
+                continue
+            tracks += wordline is not None
+            body.append(line)
             continue
         row, column = int(match[1]), int(match[2])
         seen.add((row, column))
         words = line.split()
         if words[-1].lower() != netlist.CELL:
             raise netlist.NetlistError(f"array instance {words[0]} is not a {netlist.CELL}")
-        if row in quiet_rows:
+        if (row, column) in keep:
+            local = WORDLINE_NET.fullmatch(words[1 + wordline_port].lower())
+            if lumped and not (local and int(local[1]) // MUX in ACCESSED_ROWS):
+                raise netlist.NetlistError(f"whole cell {words[0]} sits on {words[1 + wordline_port]}, "
+                                           f"not a local wordline of rows {', '.join(map(str, ACCESSED_ROWS))}")
+            body.append(line)
             continue
-        if (row, column) not in keep:
+        if not lumped:
             words[-1] = LOAD
-        lines.append(" ".join(words))
+            body.append(" ".join(words))
     if len(seen) != ROWS * COLUMNS:
         raise netlist.NetlistError(f"{ARRAY} holds {len(seen)} cells, not {ROWS * COLUMNS}")
 
-    # lumped loads, ahead of the .ends
-    if quiet_rows:
-        ends = lines.pop()
-        lines += [f"xcl{column} BL{column} BLB{column} VDDA VSS {COLUMN_LOAD}" for column in range(COLUMNS)]
-        lines += [f"xrl{row} WL{row} VSS {ROW_LOAD}" for row in quiet_rows]
-        lines.append(ends)
-    return "\n".join(lines) + "\n"
+    # Put the column loads ahead of the .ends
+    if lumped:
+        ends = body.pop()
+        body += [f"xcl{column} BL{column} BLB{column} VDDA VSS {COLUMN_LOAD}{loads[column]}" for column in range(COLUMNS)]
+        body.append(ends)
+
+    # Write the summary, the bit cell and its loads ahead of the array
+    lines = [f"* {ARRAY} reduced by sibra/reduced.py: {len(keep)} whole cells, {ROWS * COLUMNS - len(keep)} loads"
+             + (f" lumped into {COLUMNS} column loads, the tracks of the {tracks} local wordlines of rows "
+                f"{', '.join(map(str, ACCESSED_ROWS))} kept and {dropped} dropped" if lumped else ""), ""]
+    lines += cell + [""]
+    if lumped:
+        for rows in sorted(set(loads.values())):
+            lines += column_load(cell, rows, zero_side) + [""]
+    else:
+        lines += load_cell(cell, zero_side) + [""]
+    return "\n".join(lines + body) + "\n"
+
+
+def track(line):
+    """The number of the local wordline that a capacitor line loads, or None."""
+    device = netlist.device(line)
+    if not device or device[0][0].lower() != "c":
+        return None
+    numbers = [int(local[1]) for local in map(WORDLINE_NET.fullmatch, device[1]) if local]
+    return numbers[0] if numbers else None
+
+
+def gate_roles(gate_lines):
+    """(inputs, output) of the local wordline cell: the ports that gate a device, and the one inner node that does."""
+    names = ports(gate_lines)
+    for port in ("vdd", "vss"):
+        if port not in names:
+            raise netlist.NetlistError(f"{LOCAL_WORDLINE} has no port {port}")
+    gates = set()
+    for line in gate_lines[1:-1]:
+        device = netlist.device(line)
+        if device is None:
+            if line.strip() and not line.lstrip().startswith(("*", ".")):
+                raise netlist.NetlistError(f"{LOCAL_WORDLINE} line {line.strip()!r} is not an element")
+            continue
+        name, nodes, model = device
+        if name[0].lower() == "c":
+            continue
+        if name[0].lower() not in "xm" or len(nodes) != 4 or "mos" not in model:
+            raise netlist.NetlistError(f"{LOCAL_WORDLINE} element {name} is neither a MOSFET on four nodes nor a capacitor")
+        gates.add(nodes[1])
+    inputs = [port for port in names if port in gates and port not in ("vdd", "vss")]
+    outputs = sorted(gates - set(names))
+    if not inputs:
+        raise netlist.NetlistError(f"{LOCAL_WORDLINE} has no port that gates a device")
+    if len(outputs) != 1:
+        raise netlist.NetlistError(f"{LOCAL_WORDLINE} has {len(outputs)} inner nodes that gate a device, not one gate output")
+    return inputs, outputs[0]
+
+
+def gate_load(gate_lines, port, factor):
+    """The devices of the local wordline cell gated by port, and its capacitors on port, as one load factor times as strong.
+
+    The gate output sits at VDD, as in a row whose select stays low, and every other inner node
+    at VSS, except under a device that joins it to the output.
+    """
+    inputs, output = gate_roles(gate_lines)
+    names = ports(gate_lines)
+    name = f"{LOCAL_WORDLINE}_{port}_load{factor}"
+    original = {word.lower(): word for word in gate_lines[0].split()[2:]}
+    lines = [f".subckt {name} {original[port]} {original['vdd']} {original['vss']}",
+             f"* inputs of {factor} local wordline gates whose row select stays low, made by sibra/reduced.py "
+             f"from the {LOCAL_WORDLINE} netlist"]
+    for line in gate_lines[1:-1]:
+        device = netlist.device(line)
+        if not device:
+            continue
+        element, nodes, model = device
+        is_mos = element[0].lower() != "c"
+        if (nodes[1] != port) if is_mos else (port not in nodes):
+            continue
+
+        # Map the nodes to their levels in a quiet row
+        mapped = []
+        for node in nodes:
+            if node in inputs and node != port:
+                raise netlist.NetlistError(f"{LOCAL_WORDLINE} element {element} on {port} also touches {node}, "
+                                           "so its load cannot stand alone")
+            mapped.append("vdd" if node == output else node if node in (port, "vdd", "vss") else "vss")
+
+        # Put both channel ends of a device from the output to an inner node on VDD. In a quiet
+        # row the RS device below is off and the inner node charges towards the output; on VSS
+        # the lumped device would short VDD to VSS each time its line rises.
+        far_end = {nodes[0], nodes[2]} - {output}
+        if is_mos and output in (nodes[0], nodes[2]) and far_end and not far_end & set(names):
+            mapped[0] = mapped[2] = "vdd"
+        lines.append(scaled(line, nodes, mapped, factor, model if is_mos else ""))
+    if len(lines) == 2:
+        raise netlist.NetlistError(f"{LOCAL_WORDLINE} has no device on {port}")
+    lines.append(f".ends {name}")
+    return lines
+
+
+def reduce_wordlines(text):
+    """Netlist text with the gate loads and the reduced sibra64_wordlines, from a netlist holding it and sibra64_lwl.
+
+    The local gates of the accessed rows stay whole. Those of every other row never switch
+    their output, so their drivers go and each line into them gets one load of their inputs.
+    """
+    gate = joined(subcircuit(text, LOCAL_WORDLINE))
+    bank = subcircuit(text, WORDLINES)
+    inputs, _ = gate_roles(gate)
+    names = ports(gate)
+
+    # Keep the gates of the accessed rows, and count the others on each net of each input
+    body, seen, quiet, loads = [], set(), 0, {}
+    for line in joined(bank):
+        match = GATE.match(line)
+        if not match:
+            body.append(line)
+            continue
+        number = int(match[1])
+        seen.add(number)
+        words = line.split()
+        if words[-1].lower() != LOCAL_WORDLINE or len(words) != len(names) + 2:
+            raise netlist.NetlistError(f"bank instance {words[0]} is not a {LOCAL_WORDLINE} on {len(names)} nets")
+        if number // MUX in ACCESSED_ROWS:
+            body.append(line)
+            continue
+        quiet += 1
+        nets = dict(zip(names, words[1:-1]))
+        for port in inputs:
+            key = (port, nets[port], nets["vdd"], nets["vss"])
+            loads[key] = loads.get(key, 0) + 1
+    if len(seen) != ROWS * MUX:
+        raise netlist.NetlistError(f"{WORDLINES} holds {len(seen)} local wordline gates, not {ROWS * MUX}")
+
+    # Put one load a net ahead of the .ends
+    ends = body.pop()
+    models = {}
+    for (port, net, vdd, vss), count in sorted(loads.items(), key=lambda item: inputs.index(item[0][0])):
+        model = models.setdefault((port, count), gate_load(gate, port, count))[0].split()[1]
+        body.append(f"xload_{net.lower()} {net} {vdd} {vss} {model}")
+    body.append(ends)
+
+    # Write the summary and the loads ahead of the bank
+    counts = " and ".join(f"{sum(1 for key in loads if key[0] == port)} {port.upper()} loads" for port in inputs)
+    lines = [f"* {WORDLINES} reduced by sibra/reduced.py: {len(seen) - quiet} whole local wordline gates, "
+             f"{quiet} lumped into {counts}", ""]
+    for load in models.values():
+        lines += load + [""]
+    return "\n".join(lines + body) + "\n"
 
 
 def joined(lines):
@@ -218,14 +355,20 @@ def joined(lines):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sibra.reduced",
-                                     description="Write the reduced SIBRA-64 array from netlists that hold the bit cell and the whole array.")
+                                     description="Write the reduced SIBRA-64 array, or its reduced wordline bank, from the netlists of the whole one and its cell.")
     parser.add_argument("netlists", nargs="+", help="netlist files, read in order")
-    parser.add_argument("--out", required=True, help="reduced array to write")
+    parser.add_argument("--out", required=True, help="reduced netlist to write")
     parser.add_argument("--whole-loads", action="store_true", help="keep every load cell on its own, none lumped")
+    parser.add_argument("--wordlines", action="store_true",
+                        help=f"reduce the wordline bank {WORDLINES} with the cell {LOCAL_WORDLINE} instead of the array")
     arguments = parser.parse_args(argv)
+    if arguments.wordlines and arguments.whole_loads:
+        parser.error("--whole-loads applies to the array alone")
     try:
-        text = netlist.read_netlist(arguments.netlists, ARRAY)
-        result = reduce(text, lumped=not arguments.whole_loads)
+        if arguments.wordlines:
+            result = reduce_wordlines(netlist.read_netlist(arguments.netlists, WORDLINES))
+        else:
+            result = reduce(netlist.read_netlist(arguments.netlists, ARRAY), lumped=not arguments.whole_loads)
     except netlist.NetlistError as error:
         print(f"reduced: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-# SIBRA-64 reduced array and its bench runner
+# SIBRA-64 reduced array, reduced wordline bank and their bench runner
 
 import re
 
@@ -9,6 +9,26 @@ from sibra import macro64, netlist, ngspice, reduced
 from conftest import BITCELL, ROOT
 
 ARRAY = (ROOT / "spice" / "sibra64_array.sp").read_text()
+BANK = (ROOT / "spice" / "sibra64_wordlines.sp").read_text()
+
+# local wordline cell as xschem netlists it
+LOCAL_WORDLINE = """** sch_path: cells/sibra64_lwl.sch
+.subckt sibra64_lwl RS CW WL VDD VSS
+*.iopin RS
+*.iopin CW
+*.iopin WL
+*.iopin VDD
+*.iopin VSS
+XMNGa wl_n CW sG_0 VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMNGb sG_0 RS VSS VSS sg13_lv_nmos w=0.80u l=0.13u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPGa wl_n CW VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPGb wl_n RS VDD VDD sg13_lv_pmos w=0.60u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMND WL wl_n VSS VSS sg13_lv_nmos w=2.00u l=0.13u ng=2 m=1 as=0.68p ad=0.38p ps=5.36u pd=2.76u
+XMPD WL wl_n VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+.ends
+.end
+"""
+ACCESSED_WORDLINES = {8 * row + word for row in (63, 0, 1, 31, 62) for word in range(8)}
 
 
 def cell_lines():
@@ -17,6 +37,10 @@ def cell_lines():
 
 def instances(text, model):
     return re.findall(rf"(?im)^x\S+ .* {model}$", text)
+
+
+def port_list(text, name):
+    return reduced.ports(reduced.joined(reduced.subcircuit(text, name)))
 
 
 # whole cells and words
@@ -49,16 +73,10 @@ def test_load_keeps_both_access_devices_and_the_pull_up_of_the_one():
 def test_column_load_is_rows_times_one_load_with_its_gates_on_vss():
     load = "\n".join(reduced.column_load(cell_lines(), 59))
     print(load)
+    assert load.startswith(".subckt sibra64_column_load59 BL BLB VDDA VSS")
     assert "XMA1 bl vss vss vss sg13_lv_nmos" in load and load.count("m=59") == 3
     assert "XMA2 blb vss qb vss sg13_lv_nmos" in load
     assert "XC2 vss qb cap_cmim w=118u l=2u" in load
-
-
-def test_row_load_holds_the_gates_of_every_column():
-    load = "\n".join(reduced.row_load(cell_lines(), 64))
-    print(load)
-    assert load.count("m=64") == 2
-    assert "XMA1 vss wl vss vss" in load and "XMA2 vss wl vss vss" in load
 
 
 def test_cell_without_access_devices_is_refused():
@@ -69,53 +87,199 @@ def test_cell_without_access_devices_is_refused():
 
 # the reduced array
 
-def test_reduced_array_counts_its_cells_and_lumped_loads():
+def test_reduced_array_lumps_every_load_by_column():
     text = reduced.reduce(BITCELL + ARRAY)
+    print(text.splitlines()[0])
+    assert port_list(text, "sibra64_array") == port_list(ARRAY, "sibra64_array")
     assert len(instances(text, "sibra_bitcell")) == 96
-    assert len(instances(text, "sibra64_load")) == 5 * 64 - 96
-    assert len(instances(text, "sibra64_column_load")) == 64
-    assert len(instances(text, "sibra64_row_load")) == 59
-    assert "xr63c7 BL7 BLB7 WL63 VDDA VSS sibra_bitcell" in text
-    assert "xr2c0" not in text
+    assert len(instances(text, "sibra64_load")) == 0 and ".subckt sibra64_load" not in text
+    assert len(instances(text, "sibra64_column_load59")) == 8
+    assert len(instances(text, "sibra64_column_load63")) == 56
+    assert "xcl7 BL7 BLB7 VDDA VSS sibra64_column_load59" in text
+    assert "xcl0 BL0 BLB0 VDDA VSS sibra64_column_load63" in text
+    assert "xr63c7 BL7 BLB7 WL511 VDDA VSS sibra_bitcell" in text
+    assert "xr0c15 BL15 BLB15 WL7 VDDA VSS sibra_bitcell" in text
+    assert "xr2c0 " not in text and "xr0c6 " not in text
 
 
-def test_reduced_array_without_lumping_keeps_every_load():
+def test_reduced_array_keeps_the_tracks_of_the_accessed_rows_alone():
+    text = reduced.reduce(BITCELL + ARRAY)
+    tracks = {int(number) for number in re.findall(r"(?m)^cwl(\d+) WL\1 VSS ", text)}
+    print(f"{len(tracks)} tracks kept")
+    assert tracks == ACCESSED_WORDLINES and len(tracks) == 40
+
+
+def test_reduced_array_without_lumping_keeps_every_load_on_its_wordline():
     text = reduced.reduce(BITCELL + ARRAY, lumped=False)
     assert len(instances(text, "sibra64_load")) == 4096 - 96
+    assert "xr2c3 BL3 BLB3 WL19 VDDA VSS sibra64_load" in text
+    assert len(re.findall(r"(?m)^cwl\d+ ", text)) == 512
     assert "sibra64_column_load" not in text
 
 
 def test_array_short_of_a_cell_is_refused():
-    short = ARRAY.replace("xr17c5 BL5 BLB5 WL17 VDDA VSS sibra_bitcell\n", "")
+    short = ARRAY.replace("xr17c5 BL5 BLB5 WL141 VDDA VSS sibra_bitcell\n", "")
+    assert short != ARRAY
     with pytest.raises(netlist.NetlistError, match="4095 cells"):
         reduced.reduce(BITCELL + short)
 
 
+def test_whole_cell_off_the_accessed_wordlines_is_refused():
+    moved = ARRAY.replace("xr63c7 BL7 BLB7 WL511 ", "xr63c7 BL7 BLB7 WL100 ")
+    assert moved != ARRAY
+    with pytest.raises(netlist.NetlistError, match="xr63c7 sits on WL100"):
+        reduced.reduce(BITCELL + moved)
+
+
+# the reduced wordline bank
+
+def test_bank_keeps_the_gates_of_the_accessed_rows_whole():
+    text = reduced.reduce_wordlines(LOCAL_WORDLINE + BANK)
+    print(text.splitlines()[0])
+    assert text.startswith("* sibra64_wordlines reduced by sibra/reduced.py: 40 whole local wordline gates, 472 lumped")
+    assert port_list(text, "sibra64_wordlines") == port_list(BANK, "sibra64_wordlines")
+    assert {int(number) for number in re.findall(r"(?m)^xl(\d+) ", text)} == ACCESSED_WORDLINES
+    assert "xl511 RS63 CW7 WL511 VDD VSS sibra64_lwl" in text
+    assert len(re.findall(r"(?m)^xcw\d+ ", text)) == 8 and len(re.findall(r"(?m)^ccw\d+ ", text)) == 8
+    assert len(re.findall(r"(?m)^crs\d+ ", text)) == 64
+    assert not re.search(r"(?m)^\.subckt sibra64_lwl\s", text)
+
+
+def test_bank_lumps_the_quiet_gates_by_cw_line_and_by_row_select():
+    text = reduced.reduce_wordlines(LOCAL_WORDLINE + BANK)
+    assert len(instances(text, "sibra64_lwl_cw_load59")) == 8
+    assert len(instances(text, "sibra64_lwl_rs_load8")) == 59
+    assert "xload_cw3 CW3 VDD VSS sibra64_lwl_cw_load59" in text
+    assert "xload_rs2 RS2 VDD VSS sibra64_lwl_rs_load8" in text and "xload_rs31 " not in text
+    assert not re.search(r"(?m)^[^.*\n].*\bWL16\b", text)
+
+
+def test_gate_loads_hold_the_input_devices_with_the_output_at_vdd():
+    gate = reduced.subcircuit(LOCAL_WORDLINE, "sibra64_lwl")
+    cw = "\n".join(reduced.gate_load(gate, "cw", 59))
+    rs = "\n".join(reduced.gate_load(gate, "rs", 8))
+    print(cw + "\n" + rs)
+    assert cw.startswith(".subckt sibra64_lwl_cw_load59 CW VDD VSS")
+    assert "XMNGa vdd cw vdd vss sg13_lv_nmos" in cw and "XMPGa vdd cw vdd vdd sg13_lv_pmos" in cw
+    assert cw.count("m=59") == 2
+    assert "XMNGb vss rs vss vss sg13_lv_nmos" in rs and "XMPGb vdd rs vdd vdd sg13_lv_pmos" in rs
+    assert rs.count("m=8") == 2
+    assert "XMND" not in cw + rs and "XMPD" not in cw + rs
+
+
+@pytest.mark.parametrize("cell, message", [
+    ("", "no complete subcircuit sibra64_lwl"),
+    (LOCAL_WORDLINE.replace("XMND WL wl_n VSS VSS", "XMND WL wl_n"), "XMND is neither a MOSFET"),
+    (LOCAL_WORDLINE.replace("XMPGb wl_n RS VDD VDD", "XMPGb"), "line 'XMPGb sg13_lv_pmos"),
+    (LOCAL_WORDLINE.replace(" wl_n VSS VSS", " WL VSS VSS").replace(" wl_n VDD VDD sg13_lv_pmos w=4", " WL VDD VDD sg13_lv_pmos w=4"),
+     "0 inner nodes that gate a device"),
+])
+def test_missing_or_garbled_local_wordline_cell_is_refused(cell, message):
+    with pytest.raises(netlist.NetlistError, match=message):
+        reduced.reduce_wordlines(cell + BANK)
+
+
+def test_bank_short_of_a_gate_is_refused():
+    short = BANK.replace("xl141 RS17 CW5 WL141 VDD VSS sibra64_lwl\n", "")
+    assert short != BANK
+    with pytest.raises(netlist.NetlistError, match="511 local wordline gates"):
+        reduced.reduce_wordlines(LOCAL_WORDLINE + short)
+
+
+def test_command_writes_the_reduced_bank(tmp_path, capsys):
+    cell = tmp_path / "sibra64_lwl.spice"
+    cell.write_text(LOCAL_WORDLINE)
+    out = tmp_path / "sibra64_wordlines_reduced.sp"
+    assert reduced.main(["--wordlines", "--out", str(out), str(cell), str(ROOT / "spice" / "sibra64_wordlines.sp")]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "40 whole local wordline gates" in printed and out.read_text().startswith("* sibra64_wordlines reduced")
+
+
 # bench runner
 
-def test_runner_swaps_the_array_and_puts_the_header_first(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    stdcells = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
+def fake_kit(root, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", str(root))
+    stdcells = root / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
     stdcells.parent.mkdir(parents=True)
     stdcells.write_text("* cells\n")
+    return stdcells
+
+
+def test_runner_swaps_the_array_and_the_bank_and_puts_the_header_first(tmp_path, monkeypatch):
+    stdcells = fake_kit(tmp_path, monkeypatch)
     deck = tmp_path / "benches" / "bench.sp"
     deck.parent.mkdir()
-    deck.write_text("title\n.include ../build/benches/sibra64_array_reduced.sp\n.include ../spice/x.sp\n.end\n")
-    lines = macro64.deck_for_run(deck, "/run/header.spice", tmp_path / "array.sp").splitlines()
+    deck.write_text("title\n.include ../build/benches/sibra64_array_reduced.sp\n.include ../spice/x.sp\n"
+                    ".include ../spice/sibra64_wordlines.sp\n.end\n")
+    lines = macro64.deck_for_run(deck, "/run/header.spice", tmp_path / "array.sp", tmp_path / "bank.sp").splitlines()
     assert lines[:3] == ["title", ".include /run/header.spice", f".include {stdcells}"]
     assert lines[3] == f".include {tmp_path / 'array.sp'}"
     assert lines[4] == f".include {tmp_path / 'spice' / 'x.sp'}"
+    assert lines[5] == f".include {tmp_path / 'bank.sp'}"
 
 
-def test_runner_refuses_a_deck_without_the_array(tmp_path, monkeypatch):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
-    stdcells = tmp_path / "ihp-sg13g2" / "libs.ref" / "sg13g2_stdcell" / "spice" / "sg13g2_stdcell.spice"
-    stdcells.parent.mkdir(parents=True)
-    stdcells.write_text("* cells\n")
+@pytest.mark.parametrize("includes, missing", [
+    (".include ../spice/sibra64_wordlines.sp\n", "sibra64_array_reduced.sp 0 times"),
+    (".include array/sibra64_array_reduced.sp\n", "sibra64_wordlines.sp 0 times"),
+    (".include array/sibra64_array_reduced.sp\n.include ../spice/sibra64_wordlines.sp\n.include sibra64_wordlines.sp\n",
+     "sibra64_wordlines.sp 2 times"),
+])
+def test_runner_refuses_a_deck_without_one_swap(tmp_path, monkeypatch, includes, missing):
+    fake_kit(tmp_path, monkeypatch)
     deck = tmp_path / "bench.sp"
-    deck.write_text("title\n.include array.sp\n.end\n")
-    with pytest.raises(macro64.BenchError, match="0 times"):
-        macro64.deck_for_run(deck, "/run/header.spice", tmp_path / "array.sp")
+    deck.write_text(f"title\n{includes}.end\n")
+    with pytest.raises(macro64.BenchError, match=missing):
+        macro64.deck_for_run(deck, "/run/header.spice", tmp_path / "array.sp", tmp_path / "bank.sp")
+
+
+def runner_inputs(tmp_path, monkeypatch):
+    fake_kit(tmp_path, monkeypatch)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    cells = tmp_path / "cells.spice"
+    cells.write_text(BITCELL + ARRAY)
+    cell = tmp_path / "sibra64_lwl.spice"
+    cell.write_text(LOCAL_WORDLINE)
+    deck = tmp_path / "benches" / "bench.sp"
+    deck.parent.mkdir()
+    deck.write_text("title\n.include ../build/benches/sibra64_array_reduced.sp\n.include ../spice/sibra64_wordlines.sp\n.end\n")
+    run = tmp_path / "run"
+    for name, value in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", cells), ("SIGNOFF_DIR", run)):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(macro64, "LOCAL_WORDLINE_NETLIST", cell)
+    return deck, run, cell
+
+
+def test_runner_builds_both_reduced_files_and_runs_the_deck_on_them(tmp_path, monkeypatch, capsys):
+    deck, run, _ = runner_inputs(tmp_path, monkeypatch)
+    decks = []
+
+    class Simulator:
+        def __init__(self, folder, timeout_s, cpu_limit_s):
+            pass
+
+        def run(self, path):
+            decks.append(path.read_text())
+            return "figures follow\nerrors = 0\n"
+
+    monkeypatch.setattr(macro64.ngspice, "Ngspice", Simulator)
+    assert macro64.main([str(deck)]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "96 whole cells" in printed and "40 whole local wordline gates" in printed
+    assert f".include {run / 'sibra64_array_reduced.sp'}" in decks[0].splitlines()
+    assert f".include {run / 'sibra64_wordlines_reduced.sp'}" in decks[0].splitlines()
+    assert (run / "sibra64_wordlines_reduced.sp").read_text().startswith("* sibra64_wordlines reduced")
+
+
+def test_runner_without_the_local_wordline_netlist_fails(tmp_path, monkeypatch, capsys):
+    deck, run, cell = runner_inputs(tmp_path, monkeypatch)
+    cell.unlink()
+    assert macro64.main([str(deck)]) == 1
+    error = capsys.readouterr().err
+    print(error)
+    assert f"{cell} is missing" in error
 
 
 def test_runner_takes_figures_only_after_the_marker():

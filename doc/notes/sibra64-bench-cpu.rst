@@ -2,73 +2,118 @@ SIBRA-64 bench CPU
 ==================
 
 Each SIBRA-64 macro bench is one ngspice run of the whole macro on the reduced
-array: 4,700 PSP devices (1,558 in the array, 1,236 in the routed controller,
-604 in the row decoder, 139 in each bit slice, 168 in the timing cells and 22 in
-the header) and 16,618 equations. Loading the devices costs about 32 ms an
-iteration, so a bench costs its iterations. The table gives one run at each
-corner, one ngspice thread a run, from ``signoff run signoff/sibra64.toml`` on
-commit bc0137d (schematic periphery, routed controller, reduced array from the
-extracted bit cell), which ran the five pattern corners and the power bench side
-by side on 8 cores and took 34 minutes.
+array: 4,404 PSP devices (1,236 in the routed controller, 768 in the reduced
+array, 596 in the row decoder, 422 in the local wordlines, 139 in each bit
+slice, 96 in the WLEN cell, 56 in the SAE timing, 12 in each precharge driver
+and 22 in the header). Loading the devices costs most of each iteration, so a
+bench costs its iterations. Every SIBRA-64 bench runs at ngspice's default
+tolerances with ``method=gear`` (signoff/sibra64.toml), and ngspice's own sparse
+solver.
 
-==========  ========  =====  ==========  ===========  =============================
-bench       corner    cpu_s  iterations  time points  content
-==========  ========  =====  ==========  ===========  =============================
-pattern     typ       1921   59,903      14,169       50 cycles, 48 accesses
-pattern     slow      2058   65,396      14,783
-pattern     fast      1781   55,225      13,368
-pattern     sf        1962   61,655      14,054
-pattern     fs        1979   62,260      14,441
-power       typ       718    21,960      5,212        18 cycles, 16 accesses
-ctrl_tb     none      0.4                             Icarus, RTL around the model
-ctrl_reset  none      0.2                             Icarus, RTL and gates
-flow        none      62                              OpenROAD, slow and fast timing
-==========  ========  =====  ==========  ===========  =============================
+The table gives one run at each corner, one ngspice thread a run, from
+``signoff sim signoff/sibra64.toml pattern --corner C`` and ``power --corner
+typ`` on the working tree that became the commit after 3e4e38c (schematic
+periphery, routed controller, reduced array from the extracted bit cell). The
+six runs shared 8 cores. Iterations a cycle divide the iterations by the simulated
+time in 20 ns clock cycles.
 
-The pattern costs about 1,200 iterations a cycle (59,903 over 50 cycles at
-typ), four times the 290 to 350 that the plan assumed. Which edges of the cycle
-set its time points has not been measured yet, and that is where a cheaper
-deck would start. For ctrl_tb and
-ctrl_reset the figure is the user and system time of the whole command under
-``/usr/bin/time``, and for flow the CPU of ``bash flow/run_flow.sh
-sibra64_ctrl`` from its run in build/flow-sibra64. The decks print their
-iterations and time points with ``rusage``, and sibra/macro64.py passes them on
-as ``iterations`` and ``timepoints``.
+==========  ========  =====  ==========  ===========  ==============  =========================
+bench       corner    cpu_s  iterations  time points  iterations a    content
+                                                      cycle
+==========  ========  =====  ==========  ===========  ==============  =========================
+pattern     typ       1925   65,309      15,941       1,249           1,046 ns, 49 accesses
+pattern     slow      2092   71,371      16,787       1,365
+pattern     fast      1740   59,281      14,832       1,134
+pattern     sf        1980   67,028      15,926       1,282
+pattern     fs        2036   69,019      16,342       1,320
+power       typ       678    23,002      5,643        1,240           371 ns, 16 accesses
+ctrl_tb     none      0.4                                             Icarus, RTL around the model
+ctrl_reset  none      0.2                                             Icarus, RTL and gates
+flow        none      62                                              OpenROAD, slow and fast timing
+==========  ========  =====  ==========  ===========  ==============  =========================
 
-Solver settings
----------------
+The first cut's pattern took 59,903 iterations over 50 cycles at typ, about
+1,200 a cycle, under ``trtol=3``. With a wordline per word the pattern takes
+1,134 to 1,365 iterations a cycle at trtol 3, no fewer than the first cut, and
+909 to 1,068 at the default tolerance at the four corners where it ran through
+(below). Which edges of the cycle set its time points was not measured. The
+figures for ctrl_tb, ctrl_reset and flow come from the runs on bc0137d, and the
+controller has not changed since. For ctrl_tb and ctrl_reset the figure is
+the user and system time of the whole command under ``/usr/bin/time``, and for
+flow the CPU of ``bash flow/run_flow.sh sibra64_ctrl``. The decks print their iterations and time points with
+``rusage``, and sibra/macro64.py passes them on as ``iterations`` and
+``timepoints``.
 
-SIBRA runs KLU, which cut its factorisation time. SIBRA-64 runs ngspice's own
-sparse solver. The runs below are of the pattern deck at typ as signoff wrote it
-from the working tree that became bc0137d (the same schematic netlists), cut
-short and run by hand in ngspice. On
-its first 50 ns KLU took 8,013
-Newton iterations and 230 s against 1,804 and 70 s with the sparse solver, for
-the same 16,618 equations (``rusage all``).
+The time-step failure of the first cut
+--------------------------------------
 
-With the default truncation tolerance (trtol 7) the pattern deck stopped 1.98 ns
-after the edge of its second write (72 ns with KLU, 92 ns with the sparse
-solver) with a time step too small. The failing step was on the falling WLEN,
-whose three delay chains start together. A largest step of 1 ns or 0.2 ns, a
-shunt of 1e12 ohm on every node and gmin of 1e-11 all stopped at the same point;
-reltol 1e-4 and trtol 3 both ran through it. trtol 3 took 382 s for the first
-200 ns, about the rate of the default run before it stopped, so
-signoff/sibra64.toml sets ``method=gear trtol=3`` for every SIBRA-64 bench.
+The first cut ran every SIBRA-64 bench with ``trtol=3``, because at the default
+truncation tolerance (trtol 7) its pattern deck stopped at 91.98 ns, on the
+falling WLEN of its second write, with a time step too small. A run of that
+commit (3e4e38c) by hand at the default tolerance found the cause. The step
+before the failure took WLEN from 0.88 to 0.44 V while the first stages of the
+three delay chains rose by 0.6 V. The next step was rejected on its truncation
+error, and the twelve attempts after it, each a step eight times shorter, ran
+ngspice's 100 Newton iterations without converging, down to the smallest step.
+With ``set ngdebug`` the solution of those attempts is NaN. The circuit state
+itself was sound. Every PSP device alone at its voltages of that time point gave
+finite values, a restart from the saved node voltages ran through, and a
+breakpoint that forced the next step to 5, 50 or 110 ps let the same run go on.
+ngspice evaluates the OSDI devices at the last iterate and does not go back to
+the accepted solution after a rejected attempt, so every shorter attempt starts
+from the diverged point (read in ngspice's src/osdi/osdiload.c and dctran.c, not
+tested further). The failure therefore comes from one large step across a fast
+edge, not from a node of the circuit. The node that ngspice named, inside an
+XOR2 of the controller, is only the first unknown after the supplies in a
+solution that is NaN everywhere. Which device diverged first was not
+established. trtol 3 and reltol 1e-4 both ran through, because they take
+steps of 21 to 75 ps on that edge.
+
+The rebuilt wordline path ran at the default tolerance (``method=gear``
+alone) through the pattern at typ, slow, fast and fs and through the power
+bench, in 47,546 to 55,830 iterations and 1,400 to 1,633 s a pattern run. At sf
+the pattern stopped at 773.0 ns, 3 ns after the edge at 770 ns, after 1,177 s
+and 81,156 iterations, with the same signature: a last step of 6.25e-21 s and
+the same controller node named (``signoff sim signoff/sibra64.toml pattern
+--corner sf``, the working tree of the table). The cause lies in a step across
+a fast edge, and the rebuilt path still has such edges in every cycle, so every
+SIBRA-64 bench runs with ``trtol=3`` again, as the first cut did, and the table
+above is at trtol 3.
+
+Accuracy of the tolerance
+-------------------------
+
+The tolerance moves the self-timed edges a little. The pattern deck's first
+130 ns at typ (one read and four writes, with the decoder's second set of sizes
+of doc/notes/sibra64-wordline-per-word.rst) was run by hand twice, at the
+default tolerance (180 s, 5,874 iterations) and with ``reltol=1e-4`` (377 s,
+12,596 iterations):
+
+=====================  ==========  ============  ======================
+figure                 default     reltol 1e-4   change at 1e-4
+=====================  ==========  ============  ======================
+wordline after SAE     127 ps      140 ps        +13 ps
+split at SAE           181.6 mV    171.3 mV      -10.3 mV
+write margin           600-613 ps  550-555 ps    -45 to -63 ps
+WLEN after address     108-461 ps  90-440 ps     -12 to -21 ps
+=====================  ==========  ============  ======================
+
+Each figure moves against the design at the tighter tolerance. The benches run
+at trtol 3, between the two, and the change in the table gives the size
+of the solver's share of each figure at typ. The worst wlen_after_address of the
+pattern runs, 68.3 ps at fast, lies 18.3 ps over its row, inside the 12 to
+21 ps that the figure moved between the default tolerance and reltol 1e-4. How
+much of that change remains between trtol 3 and reltol 1e-4 was not run, so
+that row has the thinnest margin of the macro's own rows.
 
 CI
 --
 
-CI runs the three configurations side by side. SIBRA alone took 41 to 55
-minutes on 8 cores. SIBRA-64 adds five pattern runs of 30 to 34 minutes each,
-the power run of 12 minutes and its logic benches, about 175 minutes of CPU;
-its own signoff run took 34 minutes on 8 cores. In the CI run of e565ea7 the
-three configurations ran side by side, ten pattern runs on 8 cores, and three of
-SIBRA-64's pattern runs had not finished after the 60 minutes of wall time that
-the bench then allowed, at 31 to 33 minutes of CPU each. The bench now allows
-110 minutes of wall time, and sibra/macro64.py stops a run by its CPU time
-(``--cpu-minutes``, 60 for the pattern), which does not grow when the cores are
-shared. The clean-clone CI run of 4f9dde1 then passed in 72 minutes (4321 s),
-with the same figures and iterations as above and 2020 to 2354 s of CPU for
-each pattern run, more than alone because the ten pattern runs shared the cores. With the access, read_mc, wake, leak and model benches still to come,
-the pattern deck must get cheaper before they are added. The item ci-time in
-signoff/pending keeps the CI time.
+CI runs the three configurations side by side on 8 cores. SIBRA alone took 41 to 55
+minutes. The clean-clone CI run of 4f9dde1, with the first cut of SIBRA-64, took
+72 minutes (4321 s), its SIBRA-64 pattern runs 2020 to 2354 s of CPU each beside
+sibra's. The pattern runs of the wordline per word take 1,740 to 2,092 s each
+at trtol 3, six runs sharing 8 cores (the table), against 1,781 to 2,058 s for
+the first cut's, so CI should take about as long. The item ci-time in signoff/pending keeps the CI
+time. With the access, read_mc, wake, leak and model benches still to come, the
+pattern deck must get cheaper before they are added.

@@ -5,10 +5,7 @@ The macro benches of SIBRA-64 (pattern and power, and later access and wake) run
 the reduced array, because a transient of all 4,096 cells is too slow for CI.
 sibra/reduced.py builds it from the netlists that signoff hands the bench, the
 drawn and extracted bit cell and the 64 x 64 array of its instances
-(spice/sibra64_array.sp), and never from a hand-written copy. You build the same
-file from the schematic netlists with::
-
-    make build/benches/sibra64_array_reduced.sp
+(spice/sibra64_array.sp), and never from a hand-written copy.
 
 Whole cells and loads
 ---------------------
@@ -35,31 +32,43 @@ load, as RP3 of the design review asks.
 Lumped loads
 ------------
 
-The wordlines of the 59 rows that no bench accesses never rise, so their loads
-are lumped. Each column gets one load 59 times as strong (``m=59`` on its three
-devices, 59 times each capacitor and the MIM width), with the access gates on
-VSS. Each of those rows gets one wordline load of its 128 access gates
-(``m=64``) and its capacitors to the wordline, the far nodes on VSS. The loads
-of rows 0, 1, 31 and 62 stay one per cell, because their access devices open
-onto the bitlines while their wordline is high.
+With a wordline per word, only the whole cells ever see their local wordline
+rise, since the benches access no other word. Every other cell of a column is
+therefore lumped into one load of that column, with its access gates on VSS:
+one load 59 times as strong in the columns 8k + 7 and 63 times in the others
+(``m`` on its three devices, and the capacitors and the MIM width scaled). The
+wire load of each local wordline's track stays for the 40 local wordlines of
+rows 63, 0, 1, 31 and 62, whose gates and drivers are kept, and is dropped for
+the other 472, which then touch nothing in the reduced array.
+
+The local wordline gates are reduced the same way, from the netlist of
+sibra64_lwl, by the same module (``reduce_wordlines``). The 40 gates of the
+accessed rows stay whole. The 472 gates of the other rows never switch their
+output, so they are kept as their loads: one load on each CW line, the devices
+of the local gate that CW drives with ``m = 59``, and one on each of their row
+selects with ``m = 8``. A lumped CW load has its gate output and inner node on
+VDD, where the real node of a quiet row sits; with the inner node on VSS it
+would short VDD to VSS while CW is high. The dropped drivers of those rows
+leak from VDD: in a 5 ns run of each bank alone at typ with every select low
+(not kept), the whole bank drew 127 nA and the reduced one 20 nA. The power
+bench does not resolve the difference, and a leakage row of the macro's VDD
+current must add it back.
 
 ===================  ===========  ===========
-array                PSP devices  instances
+part                 PSP devices  instances
 ===================  ===========  ===========
 whole cells          576          96
-loads, rows 0 to 62  672          224
 lumped, by column    192          64
-lumped, by row       118          59
+local gates, whole   240          40
+local gates, lumped  134          67
+word enables         48           8
 ===================  ===========  ===========
 
-With the lumped loads the pattern deck at typ holds 4,700 PSP devices in all
-(1,558 of them in the array and 1,236 in the routed controller) and 16,618
-equations (``rusage all`` on the first 92 ns of the pattern deck at typ, run by
-hand on the schematic periphery and this reduced array). The
-whole cells also hold 192 MIM capacitors, which are not PSP devices. An early
-scratch deck of eight accesses, with ideal sources in place of the controller,
-ran its 211 ns in 133 s of CPU with the loads lumped, and had reached only 52 ns
-after 12 minutes with every load on its own when it was stopped.
+The runner sibra/macro64.py builds both reduced files in the run folder and
+swaps the includes of the typed decks for them. You build the same files from
+the schematic netlists with::
+
+    make build/benches/sibra64_array_reduced.sp build/benches/sibra64_wordlines_reduced.sp
 
 Comparison with the whole array
 -------------------------------

@@ -120,54 +120,103 @@ SIBRA-64 is the larger macro built from the same drawn bit cell: 4,096 bits as 5
 A[8:0]. A[8:3] selects the row and A[2:0] the column of each group of eight, so bit k of
 every word sits in columns 8k to 8k + 7 and neighbouring cells of a row belong to different
 words. The controller is the same RTL with its address widths as parameters
-(rtl/sibra64_ctrl.sv), through the same flow. The wordline is self-timed: WLEN falls a few
-gates after SAE in a read, and after a chain that outlasts the cell's flip in a write, so the
-bitlines of the 56 unselected columns are not held open until CLK falls.
+(rtl/sibra64_ctrl.sv), through the same flow.
+
+Each row carries a wordline per word: local wordline 8r + w reaches the eight cells of word w
+in row r, so an access opens the eight cells that it reads or writes and no column is
+half-selected. A local gate for each word combines the row select with the word enable
+CW[w] = COL[w] AND WLEN, so WLEN reaches a wordline through three gates. WLEN is self-timed:
+one stop latch ends it a few gates after the SAE chain's request in a read, so the wordline
+falls within 200 ps of SAE, and after a chain that outlasts the cell's flip in a write. Only
+the accessed columns are released from precharge (doc/notes/sibra64-wordline-per-word.rst).
 
 ```
             A[8:3]                          CLK CS WE A[2:0] D[7:0] SLEEP RST_N
               |                                          |
    +----------v-----------+     +------------------------v----------------------+
    | 3 x 2-to-4 predecode |<----| sibra64_ctrl (same RTL, kit standard cells)   |
-   | NAND3 + WL driver    |A, EN| COL[7:0] one-hot, all low while ISO is high    |
+   | NAND3 + row select   |A, EN| COL[7:0] one-hot, all low while ISO is high    |
    +----------+-----------+     +--+--------+---------+---------+--------+-------+
-              | WL[63:0]           | CLK_WL | COL[7:0]| D WE    | ISO    | RET
+              | RS[63:0]           | CLK_WL | COL[7:0]| D WE    | ISO    | RET
    +----------v-----------+     +--v--------------+   |         |        |
-   | 64 x 64 bit cells    |     | self-timed WLEN,|   |         |        +-> header pair
-   | (drawn tile), VDDA   |     | SAE chain,      |   |         |            VDD / VRET -> VDDA
-   +----------+-----------+     | precharge timing|   |         |            (about 93 pF)
-              | BL[63:0] BLB[63:0]  +--------------+   |         |
-   +----------v-------------------------------------v-------------------------+
-   | precharge and equalize, 8:1 mux + write driver + data-line keeper,       |
-   | latch sense amplifier and output latch, 8 bit slices of 8 columns        |
-   +----------+---------------------------------------------------------------+
+   | 512 local gates and  |<----| self-timed WLEN,|   |         |        +-> header pair
+   | drivers, CW[7:0] =   |WLEN | stop latch, SAE |   |         |            VDD / VRET -> VDDA
+   | COL AND WLEN         |     | chain, PRE_N[7:0]   |         |            (about 93 pF)
+   +----------+-----------+     +-------+---------+   |         |
+              | WL[511:0], 8 a row      | SAE PRE_N    |         |
+   +----------v-----------+             |              |         |
+   | 64 x 64 bit cells    |             |              |         |
+   | (drawn tile), VDDA   |             |              |         |
+   +----------+-----------+             |              |         |
+              | BL[63:0] BLB[63:0]      |              |         |
+   +----------v-------------------------v--------------v---------v----------------+
+   | precharge of each column select, 8:1 mux + write driver + data-line keeper,  |
+   | latch sense amplifier and output latch, 8 bit slices of 8 columns            |
+   +----------+-------------------------------------------------------------------+
               v Q[7:0]                                                   READY
 ```
 
-SIBRA-64 is a first cut. The figures below come from `signoff sim` runs of one bench at one
-corner, with the circuits of commit bc0137d. Its rows are judged in signoff/sibra64.toml
-against the locked signoff/sibra64.limits.toml, and those without a bench yet stand in
-signoff/pending with what is missing. The macro benches run the schematic periphery, the controller as routed and
-a reduced array that sibra/reduced.py builds from the extracted bit cell and the schematic
-64 x 64 array: row 63 and column select 7 of rows 0, 1, 31 and 62 are whole cells, every
-other cell is its load, and the loads of the rows that no bench accesses are lumped by column
-and by row (doc/notes/sibra64-reduced-array.rst). The 64 x 64 array is not drawn yet.
+The figures below come from `signoff sim` runs of one bench at one corner on the working tree
+that became the commit after 3e4e38c, one ngspice thread a run, the runs side by side on
+8 cores. The macro benches run the schematic periphery, the controller as routed and a
+reduced array that sibra/reduced.py builds from the extracted bit cell and the schematic
+64 x 64 array: row 63 and word 7 of rows 0, 1, 31 and 62 are whole cells, every other cell
+is a load lumped by column, and the local wordline gates of the rows that no bench accesses
+are loads on their row select and CW lines (doc/notes/sibra64-reduced-array.rst). Every
+SIBRA-64 bench runs ngspice with `method=gear trtol=3`. Rows are
+judged in signoff/sibra64.toml against the locked signoff/sibra64.limits.toml, and rows
+without a bench yet stand in signoff/pending with what is missing. The 64 x 64 array is not
+drawn yet.
 
-| row | limit | figure | run | netlist |
+| row | limit | worst figure | corner | run | netlist |
+|---|---|---|---|---|---|
+| pattern_typical | 0 bits | 0 bits | typ | `signoff sim signoff/sibra64.toml pattern --corner typ`, 1925 s | macro, reduced array, schematic |
+| pattern | 0 bits | 0 bits | every corner | the same bench at slow, fast, sf and fs, 1740 to 2092 s | macro, reduced array, schematic |
+| write_margin | at least 100 ps | 406.3 ps | fast | the same runs, 24 writes of 8 cells | macro, reduced array, schematic |
+| wl_after_sae | at most 200 ps | 177.8 ps | sf | the same runs, 25 reads | macro, reduced array, schematic |
+| split_at_sae | at least 100 mV | 146.8 mV | sf | the same runs, 25 reads, no mismatch | macro, reduced array, schematic |
+| wlen_after_address | at least 50 ps | 68.3 ps | fast | the same runs, 48 accesses | macro, reduced array, schematic |
+| wlen_idle | at most 300 mV | 0.52 mV | fast | the same runs, 2 idle cycles | macro, reduced array, schematic |
+| cell_errors | 0 cells | 0 cells | every corner | the same runs, 96 whole cells after each of 49 accesses | macro, reduced array, schematic |
+| power | at most 250 uW | 244.8 uW | typ | `signoff sim signoff/sibra64.toml power --corner typ`, 678 s | macro, reduced array, schematic |
+| power_errors | 0 bits | 0 bits | typ | the same run, 8 reads | macro, reduced array, schematic |
+| logic_bench | 0 failures | 0 | none | `signoff sim signoff/sibra64.toml ctrl_tb` on bc0137d | RTL around the model |
+| logic_reset | 0 unknown outputs | 0 | none | `signoff sim signoff/sibra64.toml ctrl_reset` on bc0137d | RTL and gate netlist |
+| flow_violations | 0 | 0 | slow and fast Liberty | `bash flow/run_flow.sh sibra64_ctrl` on bc0137d | routed controller |
+| flow setup and hold slack, slow and fast | at least 0 ns | 0.0504, 0.0783, 0.5365, 0.1450 ns | slow and fast Liberty | the same flow run | routed controller |
+| model checkerboard, all 512 words | 0 errors | 0 | none | `make model-pattern` on bc0137d | model |
+
+The power by part, the energy of each access and the attempts that brought the power under
+its row are in doc/notes/sibra64-power.rst, the wordline per word and its decoder in
+doc/notes/sibra64-wordline-per-word.rst.
+
+The kit has its own 512 x 8 single-port macro, RM_IHPSG13_1P_512x8_c3. Its typical Liberty
+gives the figures in the first column at 1.2 V and 25 C; the second column is SIBRA-64's
+power bench above (tt, 1.2 V, 27 C, schematic periphery and reduced array).
+
+| figure | RM_IHPSG13_1P_512x8_c3 | SIBRA-64 |
+|---|---|---|
+| energy of a read | 12.1 pJ | 4.01 pJ |
+| energy of a write | 16.0 pJ | 5.73 pJ |
+| power at 50 MHz, reads and writes alternating | about 700 uW | 244.8 uW |
+| area | 26,138 um2 | array of drawn tiles alone 222,100 um2 (64 x 64 x 10.08 x 5.38 um), periphery not drawn |
+
+SIBRA-64 takes about a third of the kit macro's energy an access. Its tile carries two
+cap_cmim plates for the critical charge, so its array alone is 8.5 times the kit macro's
+whole area.
+
+CPU of each SIBRA-64 bench at typ, with its devices and iterations a cycle:
+
+| bench | cpu_s | devices | iterations a cycle | run |
 |---|---|---|---|---|
-| pattern_typical | 0 bits | 0 bits | typ, `signoff sim signoff/sibra64.toml pattern --corner typ`, 1875 s | macro, reduced array, schematic |
-| pattern | 0 bits | 0 bits at every corner | the same bench at slow, fast, sf and fs, 1799 to 2062 s | macro, reduced array, schematic |
-| write_margin | at least 100 ps | 551.2 ps | fast; the same runs, 24 writes of 8 cells | macro, reduced array, schematic |
-| power | at most 250 uW | 505.1 uW, not met | typ, `signoff sim signoff/sibra64.toml power --corner typ`, 708 s | macro, reduced array, schematic |
-| logic_bench | 0 failures | 0 | `signoff sim signoff/sibra64.toml ctrl_tb` | RTL around the model |
-| logic_reset | 0 unknown outputs | 0 | `signoff sim signoff/sibra64.toml ctrl_reset` | RTL and gate netlist |
-| flow_violations | 0 | 0 | `bash flow/run_flow.sh sibra64_ctrl` | routed controller |
-| flow setup and hold slack, slow and fast | at least 0 ns | 0.0504, 0.0783, 0.5365, 0.1450 ns | the same flow run | routed controller |
-| model checkerboard, all 512 words | 0 errors | 0 | `make model-pattern` | model |
+| pattern | 1925 | 4,404 PSP | 1,249 | typ, the run of the table above |
+| power | 678 | 4,404 PSP | 1,240 | typ, the run of the table above |
+| ctrl_tb | 0.4 | Icarus, RTL around the model |  | bc0137d |
+| ctrl_reset | 0.2 | Icarus, RTL and gate netlist |  | bc0137d |
+| flow | 62 | OpenROAD, controller |  | bc0137d |
 
-The power by part, and why the bitlines take most of it, are in doc/notes/sibra64-power.rst.
-The CPU of each bench, with its device count and the solver settings that it needs, is in
-doc/notes/sibra64-bench-cpu.rst.
+The CPU at every corner, the cause of the first cut's time-step failure and the solver's share
+of each figure are in doc/notes/sibra64-bench-cpu.rst.
 
 ## Set-up and run
 
@@ -257,7 +306,7 @@ so it starts together with the flip-flops that launch the address and EN
 | `make ctrl-reset` | the reset test of the controller RTL and gate netlist in Icarus |
 | `make ctrl-equiv` | the sequencer against the previous RTL in lockstep and by proof, outside CI (doc/notes/sequencer.rst) |
 | `make ctrl64` | the SIBRA-64 controller (rtl/sibra64_ctrl.sv): its gates, and its routed netlist as SPICE from `bash flow/run_flow.sh sibra64_ctrl`; `make ctrl` builds it too |
-| `make build/benches/sibra64_array_reduced.sp` | the reduced SIBRA-64 array from the schematic netlists, for running its decks by hand (doc/notes/sibra64-reduced-array.rst) |
+| `make build/benches/sibra64_array_reduced.sp build/benches/sibra64_wordlines_reduced.sp` | the reduced SIBRA-64 array and local wordlines from the schematic netlists, for running its decks by hand (doc/notes/sibra64-reduced-array.rst) |
 | `make model-pattern` | the checkerboard and its inverse over all 512 words of SIBRA-64 on the model (doc/notes/model-pattern.rst) |
 | `make model-check` | the model bench at typ: block runs, the model in Icarus, the transistor access deck (doc/notes/model.rst) |
 | `make strikes [MODEL_RUN=...]` | strike campaign on the model of one model run, outside CI (doc/notes/model-strikes.rst) |
@@ -270,7 +319,7 @@ so it starts together with the flip-flops that launch the address and EN
 |---|---|
 | cells/ | xschem leaf cells (some typed out by scripts/type_*.py) |
 | layout/ | Magic Tcl scripts of the bit cell tile, the 3 x 3 block of the cell benches and the 16 x 16 array |
-| spice/ | row decoders, bit slices, arrays and 3 x 3 block (typed out by scripts/gen_array.py and scripts/type_rowdec64.py), macros of SIBRA and SIBRA-64 |
+| spice/ | row decoders, local wordlines, bit slices, arrays and 3 x 3 block (typed out by scripts/gen_array.py and scripts/type_rowdec64.py), macros of SIBRA and SIBRA-64 |
 | rtl/ | controller SystemVerilog |
 | flow/ | OpenROAD flow settings, constraints and the script that runs and times it |
 | model/ | real-number SystemVerilog model of the macro core and its testbenches |
