@@ -12,7 +12,7 @@ solver.
 
 The table gives one run at each corner, one ngspice thread a run, from
 ``signoff sim signoff/sibra64.toml pattern --corner C`` and ``power --corner
-typ`` on the working tree that became the commit after 3e4e38c (schematic
+typ`` on the working tree that became commit 2618e77 (schematic
 periphery, routed controller, reduced array from the extracted bit cell). The
 six runs shared 8 cores. Iterations a cycle divide the iterations by the simulated
 time in 20 ns clock cycles.
@@ -114,6 +114,9 @@ minutes. The clean-clone CI run of 4f9dde1, with the first cut of SIBRA-64, took
 72 minutes (4321 s), its SIBRA-64 pattern runs 2020 to 2354 s of CPU each beside
 sibra's. The pattern runs of the wordline per word take 1,740 to 2,092 s each
 at trtol 3, six runs sharing 8 cores (the table), against 1,781 to 2,058 s for
-the first cut's, so CI should take about as long. The item ci-time in signoff/pending keeps the CI
-time. With the access, read_mc, wake, leak and model benches still to come, the
+the first cut's. The clean-clone CI run of 2618e77, the commit of the table,
+took 70 minutes (4186 s, rc 0, SIGNOFF PASS for sibra and sibra_array, sibra64
+open on its pending rows alone), with the same SIBRA-64 figures and iterations
+as the table and 1,910 to 2,260 s of CPU for each SIBRA-64 pattern run and
+748 s for the power run. The item ci-time in signoff/pending keeps the CI time. With the access, read_mc, wake, leak and model benches still to come, the
 pattern deck must get cheaper before they are added.

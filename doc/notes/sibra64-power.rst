@@ -12,7 +12,7 @@ The table comes from ``signoff sim signoff/sibra64.toml power --corner typ``
 (tt, 1.2 V, 27 C; schematic periphery, routed controller, reduced array from
 the extracted bit cell), first with the circuits of commit bc0137d (one
 wordline a row), then with a wordline per word (the working tree that became
-the commit after 3e4e38c, with its resized row decoder, at trtol 3; 678 s of CPU,
+commit 2618e77, with its resized row decoder, at trtol 3; 678 s of CPU,
 23,002 iterations). All eight reads returned their word in both runs.
 
 ======================  ==========================================  ==========  ==============

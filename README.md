@@ -157,7 +157,7 @@ the accessed columns are released from precharge (doc/notes/sibra64-wordline-per
 ```
 
 The figures below come from `signoff sim` runs of one bench at one corner on the working tree
-that became the commit after 3e4e38c, one ngspice thread a run, the runs side by side on
+that became commit 2618e77, one ngspice thread a run, the runs side by side on
 8 cores. The macro benches run the schematic periphery, the controller as routed and a
 reduced array that sibra/reduced.py builds from the extracted bit cell and the schematic
 64 x 64 array: row 63 and word 7 of rows 0, 1, 31 and 62 are whole cells, every other cell
@@ -216,7 +216,10 @@ CPU of each SIBRA-64 bench at typ, with its devices and iterations a cycle:
 | flow | 62 | OpenROAD, controller |  | bc0137d |
 
 The CPU at every corner, the cause of the first cut's time-step failure and the solver's share
-of each figure are in doc/notes/sibra64-bench-cpu.rst.
+of each figure are in doc/notes/sibra64-bench-cpu.rst. `bash .ci/run` on a clean clone of
+2618e77, the commit of these tables, took 70 minutes on 8 cores (4186 s, rc 0): SIGNOFF PASS
+for sibra and sibra_array, and sibra64 open on the rows of signoff/pending alone, with the
+same SIBRA-64 figures as above.
 
 ## Set-up and run
 
