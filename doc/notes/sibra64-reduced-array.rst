@@ -50,7 +50,8 @@ selects with ``m = 8``. A lumped CW load has its gate output and inner node on
 VDD, where the real node of a quiet row sits; with the inner node on VSS it
 would short VDD to VSS while CW is high. The dropped drivers of those rows
 leak from VDD: in a 5 ns run of each bank alone at typ with every select low
-(not kept), the whole bank drew 127 nA and the reduced one 20 nA. The power
+(schematic netlists, a hand run not kept), the whole bank drew 127 nA and the
+reduced one 20 nA. The power
 bench does not resolve the difference, and a leakage row of the macro's VDD
 current must add it back.
 
