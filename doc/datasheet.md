@@ -17,7 +17,7 @@ without the capacitors. The macro wakes to full speed within three clock cycles.
 | wake | 42.7 ns worst from the edge that samples SLEEP low to valid data |
 | retention current | 2.4 nA into the array, 28.4 nA from VDD and 0.5 nA from VRET at typ |
 | active power | 162 uW at typ, 50 MHz, alternating reads and writes |
-| critical charge | 15.8 fC worst in retention, 22.3 fC worst active, in the array's neighbourhood |
+| critical charge | 15.8 fC worst in retention, 22.3 fC worst active with the wordline low, in the array's neighbourhood |
 | area | tile 54.5 um2, array 13,893 um2 (drawn) |
 
 The figures come from the CI run of commit d740516 that the Characteristics section names,
@@ -135,10 +135,11 @@ and READY rises at the first edge after its release. Q is undefined until the fi
 | temperature | -40 C | 27 C | 85 C |
 | clock frequency | | 50 MHz | |
 
-Bring VDD up first with RST_N low, then VRET. Remove VRET before VDD. If VRET comes first,
-``make power-up CORNER=typ`` (schematic) shows a peak of 40.8 uA from VRET while the rails
-charge, VDD back-powered to 0.64 V, and every cell still resolved once both rails are up
-(doc/notes/power-up.rst).
+Bring VDD up first with RST_N low, then VRET. Remove VRET before VDD. If VRET comes first
+with the VDD rail left floating, ``make power-up CORNER=typ`` (schematic) shows a peak of
+40.8 uA from VRET while the rails charge, VDD back-powered to 0.64 V, and every cell still
+resolved once both rails are up (doc/notes/power-up.rst). A VDD rail held low draws current
+from VRET through both headers for as long as VRET is alone.
 
 The figures below hold at the five corners of the specification:
 
@@ -360,10 +361,10 @@ and 17.39 fC at 85 C and -40 C, in retention at typ):
 
 The node that holds one is the weaker in every phase, since its charge is restored through
 the PMOS. Over the corners the signoff rows, on the centre tile of the extracted 3 x 3 block,
-give at worst 22.33 fC active (slow, 85 C) and 15.78 fC in retention (slow, both
-temperatures), against the limits of 6 fC and 4 fC. The retention critical charge is at least
-2.667 times that of the same block with its cap_cmim removed (fast, -40 C); the tile extracted
-alone gave 2.53 with the earlier plates and the block's centre 2.339
+give at worst 22.33 fC active with the wordline low (slow, 85 C) and 15.78 fC in retention
+(slow, both temperatures), against the limits of 6 fC and 4 fC. The retention critical charge
+is at least 2.667 times that of the same block with its cap_cmim removed (fast, -40 C); the
+tile extracted alone gave 2.53 with the earlier plates and the block's centre 2.339
 (doc/notes/retention-gain-neighbourhood.rst). A strike campaign on the model of an earlier
 run, with the earlier plates (doc/notes/model-strikes.rst), found the first upsets at 15 fC,
 in retention; it was not run again with the present plates.
