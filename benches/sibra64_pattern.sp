@@ -98,7 +98,7 @@ rsleep sleep_src SLEEP 100
 .control
 set num_threads=1
 save VDD xdut.SAE Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 xdut.COL0 xdut.COL1 xdut.COL2 xdut.COL3 xdut.COL4 xdut.COL5 xdut.COL6 xdut.COL7 xdut.EN xdut.RS0 xdut.RS1 xdut.RS31 xdut.RS62 xdut.RS63 xdut.WLEN xdut.WL7 xdut.WL15 xdut.WL255 xdut.WL503 xdut.WL504 xdut.WL505 xdut.WL506 xdut.WL507 xdut.WL508 xdut.WL509 xdut.WL510 xdut.WL511 xdut.xslice0.dl xdut.xslice0.dlb xdut.xslice1.dl xdut.xslice1.dlb xdut.xslice2.dl xdut.xslice2.dlb xdut.xslice3.dl xdut.xslice3.dlb xdut.xslice4.dl xdut.xslice4.dlb xdut.xslice5.dl xdut.xslice5.dlb xdut.xslice6.dl xdut.xslice6.dlb xdut.xslice7.dl xdut.xslice7.dlb xdut.xarray.xr0c15.q xdut.xarray.xr0c15.qb xdut.xarray.xr0c23.q xdut.xarray.xr0c23.qb xdut.xarray.xr0c31.q xdut.xarray.xr0c31.qb xdut.xarray.xr0c39.q xdut.xarray.xr0c39.qb xdut.xarray.xr0c47.q xdut.xarray.xr0c47.qb xdut.xarray.xr0c55.q xdut.xarray.xr0c55.qb xdut.xarray.xr0c63.q xdut.xarray.xr0c63.qb xdut.xarray.xr0c7.q xdut.xarray.xr0c7.qb xdut.xarray.xr1c15.q xdut.xarray.xr1c15.qb xdut.xarray.xr1c23.q xdut.xarray.xr1c23.qb xdut.xarray.xr1c31.q xdut.xarray.xr1c31.qb xdut.xarray.xr1c39.q xdut.xarray.xr1c39.qb xdut.xarray.xr1c47.q xdut.xarray.xr1c47.qb xdut.xarray.xr1c55.q xdut.xarray.xr1c55.qb xdut.xarray.xr1c63.q xdut.xarray.xr1c63.qb xdut.xarray.xr1c7.q xdut.xarray.xr1c7.qb xdut.xarray.xr31c15.q xdut.xarray.xr31c15.qb xdut.xarray.xr31c23.q xdut.xarray.xr31c23.qb xdut.xarray.xr31c31.q xdut.xarray.xr31c31.qb xdut.xarray.xr31c39.q xdut.xarray.xr31c39.qb xdut.xarray.xr31c47.q xdut.xarray.xr31c47.qb xdut.xarray.xr31c55.q xdut.xarray.xr31c55.qb xdut.xarray.xr31c63.q xdut.xarray.xr31c63.qb xdut.xarray.xr31c7.q xdut.xarray.xr31c7.qb xdut.xarray.xr62c15.q xdut.xarray.xr62c15.qb xdut.xarray.xr62c23.q xdut.xarray.xr62c23.qb xdut.xarray.xr62c31.q xdut.xarray.xr62c31.qb xdut.xarray.xr62c39.q xdut.xarray.xr62c39.qb xdut.xarray.xr62c47.q xdut.xarray.xr62c47.qb xdut.xarray.xr62c55.q xdut.xarray.xr62c55.qb xdut.xarray.xr62c63.q xdut.xarray.xr62c63.qb xdut.xarray.xr62c7.q xdut.xarray.xr62c7.qb xdut.xarray.xr63c0.q xdut.xarray.xr63c0.qb xdut.xarray.xr63c1.q xdut.xarray.xr63c1.qb xdut.xarray.xr63c10.q xdut.xarray.xr63c10.qb xdut.xarray.xr63c11.q xdut.xarray.xr63c11.qb xdut.xarray.xr63c12.q xdut.xarray.xr63c12.qb xdut.xarray.xr63c13.q xdut.xarray.xr63c13.qb xdut.xarray.xr63c14.q xdut.xarray.xr63c14.qb xdut.xarray.xr63c15.q xdut.xarray.xr63c15.qb xdut.xarray.xr63c16.q xdut.xarray.xr63c16.qb xdut.xarray.xr63c17.q xdut.xarray.xr63c17.qb xdut.xarray.xr63c18.q xdut.xarray.xr63c18.qb xdut.xarray.xr63c19.q xdut.xarray.xr63c19.qb xdut.xarray.xr63c2.q xdut.xarray.xr63c2.qb xdut.xarray.xr63c20.q xdut.xarray.xr63c20.qb xdut.xarray.xr63c21.q xdut.xarray.xr63c21.qb xdut.xarray.xr63c22.q xdut.xarray.xr63c22.qb xdut.xarray.xr63c23.q xdut.xarray.xr63c23.qb xdut.xarray.xr63c24.q xdut.xarray.xr63c24.qb xdut.xarray.xr63c25.q xdut.xarray.xr63c25.qb xdut.xarray.xr63c26.q xdut.xarray.xr63c26.qb xdut.xarray.xr63c27.q xdut.xarray.xr63c27.qb xdut.xarray.xr63c28.q xdut.xarray.xr63c28.qb xdut.xarray.xr63c29.q xdut.xarray.xr63c29.qb xdut.xarray.xr63c3.q xdut.xarray.xr63c3.qb xdut.xarray.xr63c30.q xdut.xarray.xr63c30.qb xdut.xarray.xr63c31.q xdut.xarray.xr63c31.qb xdut.xarray.xr63c32.q xdut.xarray.xr63c32.qb xdut.xarray.xr63c33.q xdut.xarray.xr63c33.qb xdut.xarray.xr63c34.q xdut.xarray.xr63c34.qb xdut.xarray.xr63c35.q xdut.xarray.xr63c35.qb xdut.xarray.xr63c36.q xdut.xarray.xr63c36.qb xdut.xarray.xr63c37.q xdut.xarray.xr63c37.qb xdut.xarray.xr63c38.q xdut.xarray.xr63c38.qb xdut.xarray.xr63c39.q xdut.xarray.xr63c39.qb xdut.xarray.xr63c4.q xdut.xarray.xr63c4.qb xdut.xarray.xr63c40.q xdut.xarray.xr63c40.qb xdut.xarray.xr63c41.q xdut.xarray.xr63c41.qb xdut.xarray.xr63c42.q xdut.xarray.xr63c42.qb xdut.xarray.xr63c43.q xdut.xarray.xr63c43.qb xdut.xarray.xr63c44.q xdut.xarray.xr63c44.qb xdut.xarray.xr63c45.q xdut.xarray.xr63c45.qb xdut.xarray.xr63c46.q xdut.xarray.xr63c46.qb xdut.xarray.xr63c47.q xdut.xarray.xr63c47.qb xdut.xarray.xr63c48.q xdut.xarray.xr63c48.qb xdut.xarray.xr63c49.q xdut.xarray.xr63c49.qb xdut.xarray.xr63c5.q xdut.xarray.xr63c5.qb xdut.xarray.xr63c50.q xdut.xarray.xr63c50.qb xdut.xarray.xr63c51.q xdut.xarray.xr63c51.qb xdut.xarray.xr63c52.q xdut.xarray.xr63c52.qb xdut.xarray.xr63c53.q xdut.xarray.xr63c53.qb xdut.xarray.xr63c54.q xdut.xarray.xr63c54.qb xdut.xarray.xr63c55.q xdut.xarray.xr63c55.qb xdut.xarray.xr63c56.q xdut.xarray.xr63c56.qb xdut.xarray.xr63c57.q xdut.xarray.xr63c57.qb xdut.xarray.xr63c58.q xdut.xarray.xr63c58.qb xdut.xarray.xr63c59.q xdut.xarray.xr63c59.qb xdut.xarray.xr63c6.q xdut.xarray.xr63c6.qb xdut.xarray.xr63c60.q xdut.xarray.xr63c60.qb xdut.xarray.xr63c61.q xdut.xarray.xr63c61.qb xdut.xarray.xr63c62.q xdut.xarray.xr63c62.qb xdut.xarray.xr63c63.q xdut.xarray.xr63c63.qb xdut.xarray.xr63c7.q xdut.xarray.xr63c7.qb xdut.xarray.xr63c8.q xdut.xarray.xr63c8.qb xdut.xarray.xr63c9.q xdut.xarray.xr63c9.qb
-tran 1n 1046n 0 5n uic
+tran 1n 1046n 0 1n uic
 let vd = v(VDD)[0]
 let vh = vd / 2
 let errors = 0

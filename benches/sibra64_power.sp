@@ -50,41 +50,41 @@ vrst_n rst_n_src 0 pwl(0 0 5n 0 5.1n {vdd})
 rrst_n rst_n_src RST_N 100
 vcs cs_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
 rcs cs_src CS 100
-vwe we_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 70.2n 0 70.3n {vdd} 90.2n {vdd} 90.3n 0 110.2n 0 110.3n {vdd} 130.2n {vdd} 130.3n 0 150.2n 0 150.3n {vdd} 170.2n {vdd} 170.3n 0 190.2n 0 190.3n {vdd} 210.2n {vdd} 210.3n 0 230.2n 0 230.3n {vdd} 250.2n {vdd} 250.3n 0 270.2n 0 270.3n {vdd} 290.2n {vdd} 290.3n 0 310.2n 0 310.3n {vdd} 330.2n {vdd} 330.3n 0)
+vwe we_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 70.2n {vdd} 70.3n 0 90.2n 0 90.3n {vdd} 110.2n {vdd} 110.3n 0 130.2n 0 130.3n {vdd} 150.2n {vdd} 150.3n 0 170.2n 0 170.3n {vdd} 190.2n {vdd} 190.3n 0 210.2n 0 210.3n {vdd} 230.2n {vdd} 230.3n 0 250.2n 0 250.3n {vdd} 270.2n {vdd} 270.3n 0 290.2n 0 290.3n {vdd} 310.2n {vdd} 310.3n 0 330.2n 0 330.3n {vdd} 350.2n {vdd} 350.3n 0)
 rwe we_src WE 100
-va0 a0_src 0 pwl(0 0 10.2n 0 10.3n {vdd} 30.2n {vdd} 30.3n 0 70.2n 0 70.3n {vdd} 110.2n {vdd} 110.3n 0 150.2n 0 150.3n {vdd} 190.2n {vdd} 190.3n 0 230.2n 0 230.3n {vdd} 270.2n {vdd} 270.3n 0 310.2n 0 310.3n {vdd})
+va0 a0_src 0 pwl(0 0 10.2n 0 10.3n {vdd} 30.2n {vdd} 30.3n 0 50.2n 0 50.3n {vdd} 70.2n {vdd} 70.3n 0 90.2n 0 90.3n {vdd} 130.2n {vdd} 130.3n 0 150.2n 0 150.3n {vdd} 190.2n {vdd} 190.3n 0 210.2n 0 210.3n {vdd})
 ra0 a0_src A0 100
-va1 a1_src 0 pwl(0 0 110.2n 0 110.3n {vdd} 190.2n {vdd} 190.3n 0 270.2n 0 270.3n {vdd})
+va1 a1_src 0 pwl(0 0 10.2n 0 10.3n {vdd} 130.2n {vdd} 130.3n 0 150.2n 0 150.3n {vdd} 190.2n {vdd} 190.3n 0 210.2n 0 210.3n {vdd} 250.2n {vdd} 250.3n 0 270.2n 0 270.3n {vdd} 310.2n {vdd} 310.3n 0 330.2n 0 330.3n {vdd})
 ra1 a1_src A1 100
-va2 a2_src 0 pwl(0 0 190.2n 0 190.3n {vdd})
+va2 a2_src 0 pwl(0 0 10.2n 0 10.3n {vdd} 250.2n {vdd} 250.3n 0 270.2n 0 270.3n {vdd} 310.2n {vdd} 310.3n 0 330.2n 0 330.3n {vdd})
 ra2 a2_src A2 100
-va3 a3_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
+va3 a3_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 70.2n 0 70.3n {vdd} 90.2n {vdd} 90.3n 0 130.2n 0 130.3n {vdd} 150.2n {vdd} 150.3n 0 170.2n 0 170.3n {vdd} 290.2n {vdd} 290.3n 0 310.2n 0 310.3n {vdd} 330.2n {vdd} 330.3n 0)
 ra3 a3_src A3 100
-va4 a4_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
+va4 a4_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 70.2n 0 70.3n {vdd} 110.2n {vdd} 110.3n 0 130.2n 0 130.3n {vdd} 210.2n {vdd} 210.3n 0 230.2n 0 230.3n {vdd} 270.2n {vdd} 270.3n 0 290.2n 0 290.3n {vdd} 330.2n {vdd} 330.3n 0 350.2n 0 350.3n {vdd})
 ra4 a4_src A4 100
-va5 a5_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
+va5 a5_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 70.2n 0 70.3n {vdd} 110.2n {vdd} 110.3n 0 130.2n 0 130.3n {vdd} 210.2n {vdd} 210.3n 0 230.2n 0 230.3n {vdd} 270.2n {vdd} 270.3n 0 290.2n 0 290.3n {vdd} 330.2n {vdd} 330.3n 0 350.2n 0 350.3n {vdd})
 ra5 a5_src A5 100
-va6 a6_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
+va6 a6_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 70.2n 0 70.3n {vdd} 110.2n {vdd} 110.3n 0 130.2n 0 130.3n {vdd} 210.2n {vdd} 210.3n 0 230.2n 0 230.3n {vdd} 270.2n {vdd} 270.3n 0 290.2n 0 290.3n {vdd} 330.2n {vdd} 330.3n 0 350.2n 0 350.3n {vdd})
 ra6 a6_src A6 100
-va7 a7_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
+va7 a7_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 70.2n 0 70.3n {vdd} 110.2n {vdd} 110.3n 0 130.2n 0 130.3n {vdd} 210.2n {vdd} 210.3n 0 230.2n 0 230.3n {vdd} 270.2n {vdd} 270.3n 0 290.2n 0 290.3n {vdd} 330.2n {vdd} 330.3n 0 350.2n 0 350.3n {vdd})
 ra7 a7_src A7 100
-va8 a8_src 0 pwl(0 0 10.2n 0 10.3n {vdd})
+va8 a8_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 70.2n 0 70.3n {vdd} 110.2n {vdd} 110.3n 0 130.2n 0 130.3n {vdd} 170.2n {vdd} 170.3n 0 190.2n 0 190.3n {vdd} 210.2n {vdd} 210.3n 0 250.2n 0 250.3n {vdd} 270.2n {vdd} 270.3n 0 290.2n 0 290.3n {vdd} 330.2n {vdd} 330.3n 0 350.2n 0 350.3n {vdd})
 ra8 a8_src A8 100
-vd0 d0_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 110.2n 0 110.3n {vdd} 130.2n {vdd} 130.3n 0 190.2n 0 190.3n {vdd} 210.2n {vdd} 210.3n 0 270.2n 0 270.3n {vdd} 290.2n {vdd} 290.3n 0)
+vd0 d0_src 0 pwl(0 0 50.2n 0 50.3n {vdd} 70.2n {vdd} 70.3n 0 130.2n 0 130.3n {vdd} 150.2n {vdd} 150.3n 0 210.2n 0 210.3n {vdd} 230.2n {vdd} 230.3n 0 290.2n 0 290.3n {vdd} 310.2n {vdd} 310.3n 0)
 rd0 d0_src D0 100
-vd1 d1_src 0 pwl(0 0 70.2n 0 70.3n {vdd} 90.2n {vdd} 90.3n 0 150.2n 0 150.3n {vdd} 170.2n {vdd} 170.3n 0 230.2n 0 230.3n {vdd} 250.2n {vdd} 250.3n 0 310.2n 0 310.3n {vdd} 330.2n {vdd} 330.3n 0)
+vd1 d1_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 90.2n 0 90.3n {vdd} 110.2n {vdd} 110.3n 0 170.2n 0 170.3n {vdd} 190.2n {vdd} 190.3n 0 250.2n 0 250.3n {vdd} 270.2n {vdd} 270.3n 0 330.2n 0 330.3n {vdd} 350.2n {vdd} 350.3n 0)
 rd1 d1_src D1 100
-vd2 d2_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 110.2n 0 110.3n {vdd} 130.2n {vdd} 130.3n 0 190.2n 0 190.3n {vdd} 210.2n {vdd} 210.3n 0 270.2n 0 270.3n {vdd} 290.2n {vdd} 290.3n 0)
+vd2 d2_src 0 pwl(0 0 50.2n 0 50.3n {vdd} 70.2n {vdd} 70.3n 0 130.2n 0 130.3n {vdd} 150.2n {vdd} 150.3n 0 210.2n 0 210.3n {vdd} 230.2n {vdd} 230.3n 0 290.2n 0 290.3n {vdd} 310.2n {vdd} 310.3n 0)
 rd2 d2_src D2 100
-vd3 d3_src 0 pwl(0 0 70.2n 0 70.3n {vdd} 90.2n {vdd} 90.3n 0 150.2n 0 150.3n {vdd} 170.2n {vdd} 170.3n 0 230.2n 0 230.3n {vdd} 250.2n {vdd} 250.3n 0 310.2n 0 310.3n {vdd} 330.2n {vdd} 330.3n 0)
+vd3 d3_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 90.2n 0 90.3n {vdd} 110.2n {vdd} 110.3n 0 170.2n 0 170.3n {vdd} 190.2n {vdd} 190.3n 0 250.2n 0 250.3n {vdd} 270.2n {vdd} 270.3n 0 330.2n 0 330.3n {vdd} 350.2n {vdd} 350.3n 0)
 rd3 d3_src D3 100
-vd4 d4_src 0 pwl(0 0 70.2n 0 70.3n {vdd} 90.2n {vdd} 90.3n 0 150.2n 0 150.3n {vdd} 170.2n {vdd} 170.3n 0 230.2n 0 230.3n {vdd} 250.2n {vdd} 250.3n 0 310.2n 0 310.3n {vdd} 330.2n {vdd} 330.3n 0)
+vd4 d4_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 90.2n 0 90.3n {vdd} 110.2n {vdd} 110.3n 0 170.2n 0 170.3n {vdd} 190.2n {vdd} 190.3n 0 250.2n 0 250.3n {vdd} 270.2n {vdd} 270.3n 0 330.2n 0 330.3n {vdd} 350.2n {vdd} 350.3n 0)
 rd4 d4_src D4 100
-vd5 d5_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 110.2n 0 110.3n {vdd} 130.2n {vdd} 130.3n 0 190.2n 0 190.3n {vdd} 210.2n {vdd} 210.3n 0 270.2n 0 270.3n {vdd} 290.2n {vdd} 290.3n 0)
+vd5 d5_src 0 pwl(0 0 50.2n 0 50.3n {vdd} 70.2n {vdd} 70.3n 0 130.2n 0 130.3n {vdd} 150.2n {vdd} 150.3n 0 210.2n 0 210.3n {vdd} 230.2n {vdd} 230.3n 0 290.2n 0 290.3n {vdd} 310.2n {vdd} 310.3n 0)
 rd5 d5_src D5 100
-vd6 d6_src 0 pwl(0 0 70.2n 0 70.3n {vdd} 90.2n {vdd} 90.3n 0 150.2n 0 150.3n {vdd} 170.2n {vdd} 170.3n 0 230.2n 0 230.3n {vdd} 250.2n {vdd} 250.3n 0 310.2n 0 310.3n {vdd} 330.2n {vdd} 330.3n 0)
+vd6 d6_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 90.2n 0 90.3n {vdd} 110.2n {vdd} 110.3n 0 170.2n 0 170.3n {vdd} 190.2n {vdd} 190.3n 0 250.2n 0 250.3n {vdd} 270.2n {vdd} 270.3n 0 330.2n 0 330.3n {vdd} 350.2n {vdd} 350.3n 0)
 rd6 d6_src D6 100
-vd7 d7_src 0 pwl(0 0 30.2n 0 30.3n {vdd} 50.2n {vdd} 50.3n 0 110.2n 0 110.3n {vdd} 130.2n {vdd} 130.3n 0 190.2n 0 190.3n {vdd} 210.2n {vdd} 210.3n 0 270.2n 0 270.3n {vdd} 290.2n {vdd} 290.3n 0)
+vd7 d7_src 0 pwl(0 0 50.2n 0 50.3n {vdd} 70.2n {vdd} 70.3n 0 130.2n 0 130.3n {vdd} 150.2n {vdd} 150.3n 0 210.2n 0 210.3n {vdd} 230.2n {vdd} 230.3n 0 290.2n 0 290.3n {vdd} 310.2n {vdd} 310.3n 0)
 rd7 d7_src D7 100
 vsleep sleep_src 0 pwl(0 0)
 rsleep sleep_src SLEEP 100
@@ -98,83 +98,70 @@ rsleep sleep_src SLEEP 100
 .control
 set num_threads=1
 save VDD VRET Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 vdd#branch vret#branch v.xdut.vcontrol#branch v.xdut.vtiming#branch v.xdut.vrow#branch v.xdut.vbitline#branch v.xdut.vcolumn#branch v.xdut.varray#branch
-tran 1n 371n 0 5n uic
+tran 1n 391n 0 1n uic
 let vd = v(VDD)[0]
 let vh = vd / 2
 let errors = 0
 let fails = 0
 .include ../build/benches/sibra64_power_reads.inc
 echo reads checked: 9 of 8 bits
-echo power window: 16 cycles, 8 writes and 8 reads
+echo power window: 16 cycles, 8 writes and 8 reads, the row moving at 16 of them and the column select at 11
 let i_vdd = -1
-meas tran i_vdd avg i(vdd) from=50n to=370n
+meas tran i_vdd avg i(vdd) from=70n to=390n
 if i_vdd eq -1
   echo measure i_vdd found nothing
   let fails = fails + 1
 end
 let i_vret = -1
-meas tran i_vret avg i(vret) from=50n to=370n
+meas tran i_vret avg i(vret) from=70n to=390n
 if i_vret eq -1
   echo measure i_vret found nothing
   let fails = fails + 1
 end
 let p_uW = -1e6 * vd * i_vdd - 1e6 * v(VRET)[0] * i_vret
 let i_control = -1
-meas tran i_control avg i(v.xdut.vcontrol) from=50n to=370n
+meas tran i_control avg i(v.xdut.vcontrol) from=70n to=390n
 if i_control eq -1
   echo measure i_control found nothing
   let fails = fails + 1
 end
 let p_control_uW = 1e6 * vd * i_control
 let i_timing = -1
-meas tran i_timing avg i(v.xdut.vtiming) from=50n to=370n
+meas tran i_timing avg i(v.xdut.vtiming) from=70n to=390n
 if i_timing eq -1
   echo measure i_timing found nothing
   let fails = fails + 1
 end
 let p_timing_uW = 1e6 * vd * i_timing
 let i_row = -1
-meas tran i_row avg i(v.xdut.vrow) from=50n to=370n
+meas tran i_row avg i(v.xdut.vrow) from=70n to=390n
 if i_row eq -1
   echo measure i_row found nothing
   let fails = fails + 1
 end
 let p_row_uW = 1e6 * vd * i_row
 let i_bitline = -1
-meas tran i_bitline avg i(v.xdut.vbitline) from=50n to=370n
+meas tran i_bitline avg i(v.xdut.vbitline) from=70n to=390n
 if i_bitline eq -1
   echo measure i_bitline found nothing
   let fails = fails + 1
 end
 let p_bitline_uW = 1e6 * vd * i_bitline
 let i_column = -1
-meas tran i_column avg i(v.xdut.vcolumn) from=50n to=370n
+meas tran i_column avg i(v.xdut.vcolumn) from=70n to=390n
 if i_column eq -1
   echo measure i_column found nothing
   let fails = fails + 1
 end
 let p_column_uW = 1e6 * vd * i_column
 let i_array = -1
-meas tran i_array avg i(v.xdut.varray) from=50n to=370n
+meas tran i_array avg i(v.xdut.varray) from=70n to=390n
 if i_array eq -1
   echo measure i_array found nothing
   let fails = fails + 1
 end
 let p_array_uW = 1e6 * vd * i_array
 let p_parts_uW = p_control_uW + p_timing_uW + p_row_uW + p_bitline_uW + p_column_uW + p_array_uW
-let q_vdd2 = -1
-meas tran q_vdd2 integ i(vdd) from=50n to=70n
-if q_vdd2 eq -1
-  echo measure q_vdd2 found nothing
-  let fails = fails + 1
-end
-let q_vret2 = -1
-meas tran q_vret2 integ i(vret) from=50n to=70n
-if q_vret2 eq -1
-  echo measure q_vret2 found nothing
-  let fails = fails + 1
-end
-let e2 = -vd * q_vdd2 - v(VRET)[0] * q_vret2
 let q_vdd3 = -1
 meas tran q_vdd3 integ i(vdd) from=70n to=90n
 if q_vdd3 eq -1
@@ -370,8 +357,21 @@ if q_vret17 eq -1
   let fails = fails + 1
 end
 let e17 = -vd * q_vdd17 - v(VRET)[0] * q_vret17
-let e_write_pJ = 1e12 * (e2 + e4 + e6 + e8 + e10 + e12 + e14 + e16) / 8
-let e_read_pJ = 1e12 * (e3 + e5 + e7 + e9 + e11 + e13 + e15 + e17) / 8
+let q_vdd18 = -1
+meas tran q_vdd18 integ i(vdd) from=370n to=390n
+if q_vdd18 eq -1
+  echo measure q_vdd18 found nothing
+  let fails = fails + 1
+end
+let q_vret18 = -1
+meas tran q_vret18 integ i(vret) from=370n to=390n
+if q_vret18 eq -1
+  echo measure q_vret18 found nothing
+  let fails = fails + 1
+end
+let e18 = -vd * q_vdd18 - v(VRET)[0] * q_vret18
+let e_write_pJ = 1e12 * (e3 + e5 + e7 + e9 + e11 + e13 + e15 + e17) / 8
+let e_read_pJ = 1e12 * (e4 + e6 + e8 + e10 + e12 + e14 + e16 + e18) / 8
 
 * print the figures only if every measure found its value
 if fails eq 0

@@ -33,13 +33,15 @@ C {lab_pin.sym} 120 50 0 1 {name=l3a lab=VDD}
 C {lab_pin.sym} 80 80 0 0 {name=l3b lab=CW}
 C {lab_pin.sym} 120 110 0 1 {name=l3c lab=wl_n}
 C {lab_pin.sym} 120 80 0 1 {name=l3d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=MPGb l=0.13u w=0.80u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {closes the wordline when CW falls} 160 70 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=MPGb l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.272p ad=0.272p ps=2.28u pd=2.28u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 120 190 0 1 {name=l4a lab=VDD}
 C {lab_pin.sym} 80 220 0 0 {name=l4b lab=RS}
 C {lab_pin.sym} 120 250 0 1 {name=l4c lab=wl_n}
 C {lab_pin.sym} 120 220 0 1 {name=l4d lab=VDD}
+T {only holds wl_n in the rows left unselected, since RS never falls while CW is high} 160 210 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 360 0 0 {name=MND l=0.13u w=2.50u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.85p ad=0.475p ps=6.36u pd=3.26u}

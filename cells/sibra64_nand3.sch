@@ -12,45 +12,45 @@ C {iopin.sym} -300 -240 0 0 {name=p3 lab=C}
 C {iopin.sym} -300 -210 0 0 {name=p4 lab=Y}
 C {iopin.sym} -300 -180 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 -150 0 0 {name=p6 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MNa l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MNa l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 120 -230 0 1 {name=l1a lab=Y}
 C {lab_pin.sym} 80 -200 0 0 {name=l1b lab=A}
 C {lab_pin.sym} 120 -170 0 1 {name=l1c lab=s_0}
 C {lab_pin.sym} 120 -200 0 1 {name=l1d lab=VSS}
-T {three in the stack; A nearest the output takes the latest input} 160 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MNb l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {three in the stack, 16 on each predecode line; A nearest the output takes the latest input} 160 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -60 0 0 {name=MNb l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 120 -90 0 1 {name=l2a lab=s_0}
 C {lab_pin.sym} 80 -60 0 0 {name=l2b lab=B}
 C {lab_pin.sym} 120 -30 0 1 {name=l2c lab=s_1}
 C {lab_pin.sym} 120 -60 0 1 {name=l2d lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 80 0 0 {name=MNc l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 80 0 0 {name=MNc l=0.13u w=0.45u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.153p ad=0.153p ps=1.58u pd=1.58u}
 C {lab_pin.sym} 120 50 0 1 {name=l3a lab=s_1}
 C {lab_pin.sym} 80 80 0 0 {name=l3b lab=C}
 C {lab_pin.sym} 120 110 0 1 {name=l3c lab=VSS}
 C {lab_pin.sym} 120 80 0 1 {name=l3d lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=MPa l=0.13u w=1.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 220 0 0 {name=MPa l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 120 190 0 1 {name=l4a lab=VDD}
 C {lab_pin.sym} 80 220 0 0 {name=l4b lab=A}
 C {lab_pin.sym} 120 250 0 1 {name=l4c lab=Y}
 C {lab_pin.sym} 120 220 0 1 {name=l4d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 360 0 0 {name=MPb l=0.13u w=1.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 360 0 0 {name=MPb l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 120 330 0 1 {name=l5a lab=VDD}
 C {lab_pin.sym} 80 360 0 0 {name=l5b lab=B}
 C {lab_pin.sym} 120 390 0 1 {name=l5c lab=Y}
 C {lab_pin.sym} 120 360 0 1 {name=l5d lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 500 0 0 {name=MPc l=0.13u w=1.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 500 0 0 {name=MPc l=0.13u w=0.30u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.544p ad=0.544p ps=3.88u pd=3.88u}
+as=0.102p ad=0.102p ps=1.28u pd=1.28u}
 C {lab_pin.sym} 120 470 0 1 {name=l6a lab=VDD}
 C {lab_pin.sym} 80 500 0 0 {name=l6b lab=C}
 C {lab_pin.sym} 120 530 0 1 {name=l6c lab=Y}

@@ -10,17 +10,17 @@ C {iopin.sym} -300 -300 0 0 {name=p1 lab=A}
 C {iopin.sym} -300 -270 0 0 {name=p2 lab=Y}
 C {iopin.sym} -300 -240 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -300 -210 0 0 {name=p4 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MN1 l=0.13u w=2.00u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=MN1 l=0.13u w=0.60u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.68p ad=0.68p ps=4.68u pd=4.68u}
+as=0.204p ad=0.204p ps=1.88u pd=1.88u}
 C {lab_pin.sym} 120 -230 0 1 {name=l1a lab=Y}
 C {lab_pin.sym} 80 -200 0 0 {name=l1b lab=A}
 C {lab_pin.sym} 120 -170 0 1 {name=l1c lab=VSS}
 C {lab_pin.sym} 120 -200 0 1 {name=l1d lab=VSS}
-T {eight local gates beside it, about 15 fF, settled ahead of WLEN} 160 -210 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=MP1 l=0.13u w=3.60u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+T {eight local gates beside it, about 14 fF, settled ahead of WLEN} 160 -210 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -60 0 0 {name=MP1 l=0.13u w=1.10u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.224p ad=1.224p ps=7.88u pd=7.88u}
+as=0.374p ad=0.374p ps=2.88u pd=2.88u}
 C {lab_pin.sym} 120 -90 0 1 {name=l2a lab=VDD}
 C {lab_pin.sym} 80 -60 0 0 {name=l2b lab=A}
 C {lab_pin.sym} 120 -30 0 1 {name=l2c lab=Y}

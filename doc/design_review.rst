@@ -482,9 +482,10 @@ Review of the SIBRA-64 first cut
 
 The first cut of SIBRA-64 (one wordline a row, a self-timed WLEN) was read as netlists and
 run on short decks of the reduced array and once on the whole 64 x 64 array. Its findings
-are S1 to S6. The rows named below are those of signoff/sibra64.toml, run by
-``signoff sim signoff/sibra64.toml pattern`` or ``power`` at each corner on the schematic
-periphery and the reduced array; the figures are in the README's SIBRA-64 table.
+are S1 to S6, and S7 came later from the power bench. The rows named below are those of
+signoff/sibra64.toml, run by ``signoff sim signoff/sibra64.toml pattern`` or ``power`` at
+each corner on the schematic periphery and the reduced array; the figures are in the
+README's SIBRA-64 table.
 
 .. list-table::
    :header-rows: 1
@@ -514,8 +515,8 @@ periphery and the reduced array; the figures are in the README's SIBRA-64 table.
      - Eight local wordlines a row, each on the eight cells of one word; no
        column is half-selected.
      - The power row at typ by part (doc/notes/sibra64-power.rst): bitlines
-       299.4 to 47.2 uW, macro 505.1 to 244.8 uW, met; the 200 uW aim is not
-       reached.
+       299.4 to 47.2 uW, macro 505.1 to 244.8 uW on the row-63 bench of that
+       time (S7).
    * - S3
      - Parts other than the bitlines took 205 uW, PRE_N alone about 31 uW.
      - moderate
@@ -542,7 +543,7 @@ periphery and the reduced array; the figures are in the README's SIBRA-64 table.
      - In an idle cycle EN fell only 96 ps before the replica clock at fast,
        and SIBRA-64 had no row on it.
      - moderate
-     - The same rows as sibra; the replica is ten stages. The first runs of the
+     - The same rows as sibra; the replica is twelve stages. The first runs of the
        rebuilt path gave -33 to -69 ps on wlen_after_address, because the
        select of the row left behind fell after WLEN rose; the decoder is now
        sized for both edges with every address bit moving
@@ -560,3 +561,10 @@ periphery and the reduced array; the figures are in the README's SIBRA-64 table.
      - Row cell_errors (every whole cell, the unaccessed words of row 63 among
        them, holds its data after every access). The reduced-against-whole
        comparison is not built yet (signoff/pending, sibra64-reduced-check).
+   * - S7
+     - The power bench held every access in row 63, so the decoder never
+       switched; moving rows drew 303.3 uW.
+     - serious
+     - Smallest decoder holding the rows, replica twelve stages: 281.5 uW, row
+       still listed in signoff/pending.
+     - Power row, rows moving every cycle.

@@ -19,9 +19,10 @@ SCRIPT = "scripts/type_benches64.py"
 INCLUDE_DIR = "build/benches"
 ARRAY_INCLUDE = f"../{INCLUDE_DIR}/sibra64_array_reduced.sp"
 
-# Between the edges only leakage moves, so the step may grow to 5 ns there, as in sibra's
-# pattern bench.
-MAX_STEP_NS = 5.0
+# Keep the step at 1 ns or less between the edges. With 5 ns, a step from the idle half of a
+# cycle into an address edge was rejected and every retry diverged (the pattern at typ stopped
+# at 330.2 ns on a time step too small), while 1 ns costs a few percent more time points.
+MAX_STEP_NS = 1.0
 
 # The pattern stops 16 ns after its last edge, the read strobe is 15 ns after an edge and the
 # cell check 15.5 ns, so every measure of the last cycle falls inside the transient.
@@ -282,26 +283,39 @@ def pattern(includes):
     return lines
 
 
+# Whole words of the power bench's writes, in order. Each read takes the word written two
+# cycles before it, so the row moves at every cycle and every third word is one of row 63 with
+# a column select of its own: all three predecode groups switch at 10 of the 16 moves and the
+# column select at 11. A word written twice takes the other data the second time.
+POWER_WRITES = [510, 7, 503, 508, 255, 15, 505, 503, 7]
+
+
 def power(includes):
-    """Alternating reads and writes of whole words at 50 MHz, the power of each part over the access cycles."""
+    """Alternating writes and reads of whole words at 50 MHz, the row moving at every cycle, the power of each part over the access cycles."""
     stimulus = Stimulus()
     stimulus.cycle()
-    words = [reduced.CRITICAL_ROW * MUX + select for select in range(MUX)]
 
-    # Q set from the preloaded checkerboard, then write and read of distinct bits in turn
-    stimulus.read(words[1], checkerboard(words[1]))
+    # Q set from the preloaded checkerboard, then the first word written ahead of the window
+    first = POWER_WRITES[1]
+    stimulus.read(first, checkerboard(first))
     data = [0xA5, 0x5A]
+    stimulus.write(POWER_WRITES[0], data[1])
+
+    # write a word, then read the one written before it
     start = stimulus.edges
-    for index, word in enumerate(words):
-        value = data[index % 2]
-        stimulus.write(word, value)
-        stimulus.read(word, value)
+    for index, word in enumerate(POWER_WRITES[1:]):
+        stimulus.write(word, data[index % 2])
+        stimulus.read(POWER_WRITES[index], data[(index + 1) % 2])
     stop_edge = stimulus.edges
+    places = [location(word) for word in stimulus.words[start - 1:stop_edge]]
+    moves = [sum(1 for before, after in zip(places, places[1:]) if before[part] != after[part]) for part in (0, 1)]
     window = f"from={edge_ns(start):.12g}n to={edge_ns(stop_edge):.12g}n"
+    accesses = (stop_edge - start) // 2
 
     body = [include("sibra64_power_reads.inc", read_checks(stimulus, 15.0), includes),
             f"echo reads checked: {len(stimulus.reads)} of {BITS} bits",
-            f"echo power window: {stop_edge - start} cycles, {len(words)} writes and {len(words)} reads"]
+            f"echo power window: {stop_edge - start} cycles, {accesses} writes and {accesses} reads, "
+            f"the row moving at {moves[0]} of them and the column select at {moves[1]}"]
     body += measure("i_vdd", f"avg i(vdd) {window}")
     body += measure("i_vret", f"avg i(vret) {window}")
     body += ["let p_uW = -1e6 * vd * i_vdd - 1e6 * v(VRET)[0] * i_vret"]

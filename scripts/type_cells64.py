@@ -29,32 +29,37 @@ def chain(tag, start, stages, note):
     return devices, nodes[-1]
 
 
-# The select of the row left behind must fall, and the new one rise, before WLEN rises, even
-# when every address bit moves, so the decode path is sized for both edges
-ADDRESS_COMPLEMENT = inverter("1", "A", "Y", "1.20u", "2.40u", "two predecode NAND2 inputs, about 9 fF")
-PREDECODE_NAND = nand("", ["A", "B"], "Y", "2.40u", "1.60u", "the 16 um predecode driver, about 18 fF")
-PREDECODE = driver("1", "A", "Y", "6.00u", "10.00u", 4, 6,
-                   "16 NAND3 inputs and 344 um of predecode line, about 130 fF")
-NAND3 = nand("", ["A", "B", "C"], "Y", "2.00u", "1.60u",
-             "three in the stack; A nearest the output takes the latest input")
-ROW_SELECT = inverter("1", "A", "Y", "2.00u", "3.60u", "eight local gates beside it, about 15 fF, settled ahead of WLEN")
+# Every row change charges the predecode lines of the groups that move, 16 NAND3 inputs on each,
+# so the decode path is the smallest that still lets the old select fall and the new one rise
+# ahead of WLEN with every address bit moving; two more replica stages in sibra64_wlen cover it.
+ADDRESS_COMPLEMENT = inverter("1", "A", "Y", "0.40u", "0.80u", "two predecode NAND2 inputs, about 4 fF")
+PREDECODE_NAND = nand("", ["A", "B"], "Y", "1.00u", "0.60u", "the 6.5 um predecode driver, about 7 fF")
+PREDECODE = driver("1", "A", "Y", "2.50u", "4.00u", 2, 2,
+                   "16 NAND3 inputs and 344 um of predecode line, about 85 fF, 70 fF of it wire")
+NAND3 = nand("", ["A", "B", "C"], "Y", "0.45u", "0.30u",
+             "three in the stack, 16 on each predecode line; A nearest the output takes the latest input")
+ROW_SELECT = inverter("1", "A", "Y", "0.60u", "1.10u", "eight local gates beside it, about 14 fF, settled ahead of WLEN")
 
 # CW is the AND of the column select and WLEN, the first of the three gates from WLEN to a
 # local wordline; WLEN takes the NAND input nearest the output, as it arrives last.
 WORD_ENABLE = (nand("N", ["WLEN", "COL"], "cw_n", "1.50u", "1.50u", "drives the line driver alone")
                + driver("D", "cw_n", "CW", "3.00u", "10.00u", 2, 5,
                         "64 local gates and 344 um of CW line, about 220 fF"))
-LOCAL_WORDLINE = (nand("G", ["CW", "RS"], "wl_n", "0.80u", "0.80u",
-                       "CW arrives last, so it takes the device nearest the output; 64 on each CW line")
-                  + driver("D", "wl_n", "WL", "2.50u", "6.00u", 2, 3,
-                           "16 access gates, 8 tiles and the 645 um track, about 130 fF"))
+LOCAL_WORDLINE = [
+    Mosfet("MNGa", "n", "0.80u", "wl_n", "CW", "sG_0",
+           "CW arrives last, so it takes the device nearest the output; 64 on each CW line"),
+    Mosfet("MNGb", "n", "0.80u", "sG_0", "RS", "VSS"),
+    Mosfet("MPGa", "p", "0.80u", "wl_n", "CW", "VDD", "closes the wordline when CW falls"),
+    Mosfet("MPGb", "p", "0.30u", "wl_n", "RS", "VDD",
+           "only holds wl_n in the rows left unselected, since RS never falls while CW is high"),
+] + driver("D", "wl_n", "WL", "2.50u", "6.00u", 2, 3, "16 access gates, 8 tiles and the 645 um track, about 130 fF")
 PRECHARGE = [
     Mosfet("MP1", "p", "0.50u", "BL", "PRE_N", "VDD",
            "restores a written bitline within the low half of the clock; only accessed columns move"),
     Mosfet("MP2", "p", "0.50u", "BLB", "PRE_N", "VDD"),
     Mosfet("MP3", "p", "0.30u", "BL", "PRE_N", "BLB", "equalizes the pair"),
 ]
-REPLICA_STAGES = 10
+REPLICA_STAGES = 12
 
 
 def wlen_devices():

@@ -2,9 +2,9 @@ SIBRA-64 bench CPU
 ==================
 
 Each SIBRA-64 macro bench is one ngspice run of the whole macro on the reduced
-array: 4,404 PSP devices (1,236 in the routed controller, 768 in the reduced
+array: 4,408 PSP devices (1,236 in the routed controller, 768 in the reduced
 array, 596 in the row decoder, 422 in the local wordlines, 139 in each bit
-slice, 96 in the WLEN cell, 56 in the SAE timing, 12 in each precharge driver
+slice, 100 in the WLEN cell, 56 in the SAE timing, 12 in each precharge driver
 and 22 in the header). Loading the devices costs most of each iteration, so a
 bench costs its iterations. Every SIBRA-64 bench runs at ngspice's default
 tolerances with ``method=gear`` (signoff/sibra64.toml), and ngspice's own sparse
@@ -79,6 +79,22 @@ the same controller node named (``signoff sim signoff/sibra64.toml pattern
 a fast edge, and the rebuilt path still has such edges in every cycle, so every
 SIBRA-64 bench runs with ``trtol=3`` again, as the first cut did, and the table
 above is at trtol 3.
+
+A time step too small after a long idle step
+--------------------------------------------
+
+With the row decoder sized for the least charge (doc/notes/sibra64-power.rst),
+the pattern at typ stopped at 330.2 ns, on the address edge of an access to
+row 62 after row 1 with every row address bit moving, with a last step of
+6.25e-21 s (``signoff sim signoff/sibra64.toml pattern --corner typ`` on a copy
+of the working tree, 1,051 s of CPU). By then it had taken 40,572 iterations
+for 4,901 time points, twice the iterations a point of a run that goes through.
+The decks then let the step grow to 5 ns between the edges. A hand run of the
+same deck to 345 ns failed at the same time, and the same deck with a largest
+step of 1 ns ran through in 21,104 iterations and 5,209 time points. The decks
+of SIBRA-64 now keep the step at 1 ns or less, which adds a few percent of time
+points and takes away the long steps into an edge, the cause found for the first
+cut's failure above.
 
 Accuracy of the tolerance
 -------------------------

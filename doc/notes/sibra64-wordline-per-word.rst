@@ -107,12 +107,16 @@ sf and 90.3 at fs. The worst access now moved from row 63 to row 0, so every
 address bit fell and all three predecode lines of the new row rose through the
 address complements, and the new row's select was the late one.
 
-The decoder now has an address complement of 1.2 and 2.4 um, a predecode NAND2
-of 2.4 and 1.6 um, predecode drivers of 6 and 10 um, the NAND3 of 2.0 and
-1.6 um and a row select driver of 2.0 and 3.6 um. A hand deck that moves from
-row 63 to row 0 at its fifth edge gave 159 ps at typ and 98 ps at fast with
-these sizes, against 79 and 39 ps with the second set and 216 and 138 ps with
-two more replica stages besides, which were not kept, because they add to the
-access time. The pattern runs at every corner judge the row over all the
-accesses that switch a select line (README). The power bench stays on row 63,
-so its decoder does not switch.
+A third set (an address complement of 1.2 and 2.4 um, a predecode NAND2 of 2.4
+and 1.6 um, predecode drivers of 6 and 10 um, the NAND3 of 2.0 and 1.6 um and a
+row select driver of 2.0 and 3.6 um) held the row at every corner, 68.3 ps at
+fast the least. A hand deck that moves from row 63 to row 0 at its fifth edge
+gave 159 ps at typ and 98 ps at fast with these sizes, against 79 and 39 ps with
+the second set and 216 and 138 ps with two more replica stages besides. That
+set drew 42 uW more than a fixed row once the power bench moved the row at
+every access (doc/notes/sibra64-power.rst). The decoder now has the smallest
+sizes that hold the row with those two replica stages, twelve in all: an
+address complement of 0.4 and 0.8 um, a predecode NAND2 of 1.0 and 0.6 um,
+predecode drivers of 2.5 and 4 um, a NAND3 of 0.45 and 0.3 um and a row select
+driver of 0.6 and 1.1 um. The pattern runs at every corner judge the row over
+all the accesses that switch a select line (README).

@@ -156,14 +156,15 @@ the accessed columns are released from precharge (doc/notes/sibra64-wordline-per
               v Q[7:0]                                                   READY
 ```
 
-The figures below come from `signoff sim` runs of one bench at one corner on the working tree
-that became commit 2618e77, one ngspice thread a run, the runs side by side on
-8 cores. The macro benches run the schematic periphery, the controller as routed and a
+The figures below come from `signoff sim` runs of one bench at one corner, one ngspice thread
+a run, the runs side by side on 8 cores: the pattern rows on the working tree that became
+commit 2618e77, before the row decoder was resized, and the power rows on copies of the
+working tree of the resized decoder. The macro benches run the schematic periphery, the controller as routed and a
 reduced array that sibra/reduced.py builds from the extracted bit cell and the schematic
 64 x 64 array: row 63 and word 7 of rows 0, 1, 31 and 62 are whole cells, every other cell
 is a load lumped by column, and the local wordline gates of the rows that no bench accesses
 are loads on their row select and CW lines (doc/notes/sibra64-reduced-array.rst). Every
-SIBRA-64 bench runs ngspice with `method=gear trtol=3`. Rows are
+SIBRA-64 bench runs ngspice with `method=gear trtol=3` and a largest step of 1 ns. Rows are
 judged in signoff/sibra64.toml against the locked signoff/sibra64.limits.toml, and rows
 without a bench yet stand in signoff/pending with what is missing. The 64 x 64 array is not
 drawn yet.
@@ -178,16 +179,18 @@ drawn yet.
 | wlen_after_address | at least 50 ps | 68.3 ps | fast | the same runs, 48 accesses | macro, reduced array, schematic |
 | wlen_idle | at most 300 mV | 0.52 mV | fast | the same runs, 2 idle cycles | macro, reduced array, schematic |
 | cell_errors | 0 cells | 0 cells | every corner | the same runs, 96 whole cells after each of 49 accesses | macro, reduced array, schematic |
-| power | at most 250 uW | 244.8 uW | typ | `signoff sim signoff/sibra64.toml power --corner typ`, 678 s | macro, reduced array, schematic |
-| power_errors | 0 bits | 0 bits | typ | the same run, 8 reads | macro, reduced array, schematic |
+| power | at most 250 uW | 281.5 uW, missed, in signoff/pending | typ | `signoff sim signoff/sibra64.toml power --corner typ`, 1399 s, the row moving at every access | macro, reduced array, schematic |
+| power_errors | 0 bits | 0 bits | typ | the same run, 9 reads | macro, reduced array, schematic |
 | logic_bench | 0 failures | 0 | none | `signoff sim signoff/sibra64.toml ctrl_tb` on bc0137d | RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | none | `signoff sim signoff/sibra64.toml ctrl_reset` on bc0137d | RTL and gate netlist |
 | flow_violations | 0 | 0 | slow and fast Liberty | `bash flow/run_flow.sh sibra64_ctrl` on bc0137d | routed controller |
 | flow setup and hold slack, slow and fast | at least 0 ns | 0.0504, 0.0783, 0.5365, 0.1450 ns | slow and fast Liberty | the same flow run | routed controller |
 | model checkerboard, all 512 words | 0 errors | 0 | none | `make model-pattern` on bc0137d | model |
 
-The power by part, the energy of each access and the attempts that brought the power under
-its row are in doc/notes/sibra64-power.rst, the wordline per word and its decoder in
+The power row is missed. Three sets of row decoder sizes took the macro from 303.3 uW to
+281.5 uW, and the parts that a decoder does not touch already take about 272 uW, so the row
+stays in signoff/pending with its best figure. The power by part, the energy of each access and
+those attempts are in doc/notes/sibra64-power.rst, the wordline per word and its decoder in
 doc/notes/sibra64-wordline-per-word.rst.
 
 The kit has its own 512 x 8 single-port macro, RM_IHPSG13_1P_512x8_c3. Its typical Liberty
@@ -196,12 +199,12 @@ power bench above (tt, 1.2 V, 27 C, schematic periphery and reduced array).
 
 | figure | RM_IHPSG13_1P_512x8_c3 | SIBRA-64 |
 |---|---|---|
-| energy of a read | 12.1 pJ | 4.01 pJ |
-| energy of a write | 16.0 pJ | 5.73 pJ |
-| power at 50 MHz, reads and writes alternating | about 700 uW | 244.8 uW |
+| energy of a read | 12.1 pJ | 4.88 pJ |
+| energy of a write | 16.0 pJ | 6.38 pJ |
+| power at 50 MHz, reads and writes alternating | about 700 uW | 281.5 uW |
 | area | 26,138 um2 | array of drawn tiles alone 222,100 um2 (64 x 64 x 10.08 x 5.38 um), periphery not drawn |
 
-SIBRA-64 takes about a third of the kit macro's energy an access. Its tile carries two
+SIBRA-64 takes about two fifths of the kit macro's energy an access. Its tile carries two
 cap_cmim plates for the critical charge, so its array alone is 8.5 times the kit macro's
 whole area.
 
@@ -210,7 +213,7 @@ CPU of each SIBRA-64 bench at typ, with its devices and iterations a cycle:
 | bench | cpu_s | devices | iterations a cycle | run |
 |---|---|---|---|---|
 | pattern | 1925 | 4,404 PSP | 1,249 | typ, the run of the table above |
-| power | 678 | 4,404 PSP | 1,240 | typ, the run of the table above |
+| power | 1399 | 4,408 PSP | 1,289 | typ, the run of the table above |
 | ctrl_tb | 0.4 | Icarus, RTL around the model |  | bc0137d |
 | ctrl_reset | 0.2 | Icarus, RTL and gate netlist |  | bc0137d |
 | flow | 62 | OpenROAD, controller |  | bc0137d |
