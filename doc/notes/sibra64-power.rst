@@ -15,22 +15,23 @@ The table comes from ``signoff sim signoff/sibra64.toml power --corner typ``
 (tt, 1.2 V, 27 C; schematic periphery, routed controller, reduced array from
 the extracted bit cell), first with the row decoder of commit 2618e77, then
 with the present one. Both ran the present bench on copies of the working tree
-that became the commit of this table, the first with the cells of 2618e77
-(1,484 and 1,399 s of CPU, 25,305 and 25,198 iterations). All nine reads
-returned their word in both runs.
+that became commit c36adf8, the first with the cells of 2618e77 (1,484 and
+1,399 s of CPU, 25,305 and 25,198 iterations). All nine reads returned their
+word in both runs, and the CI run of c36adf8 gave the same figures for the
+present decoder.
 
-======================  ==========================================  ==========  ==========
-part                    source in the macro                         decoder of  present
-                                                                    2618e77     decoder
-======================  ==========================================  ==========  ==========
-bitlines                precharge and equalize of the 64 columns     46.9 uW     46.9 uW
-controller and clock    routed controller with its clock tree       103.8 uW    102.0 uW
-timing chains           WLEN, SAE and precharge timing cells         52.5 uW     52.9 uW
-wordline and decoder    row decoder, local wordlines                 71.7 uW     51.3 uW
-sense and write         column mux, write drivers, sense amplifiers  25.6 uW     25.6 uW
-array and header        header pair and the cells on VDDA             2.9 uW      2.9 uW
-whole macro             VDD and VRET                                303.3 uW    281.5 uW
-======================  ==========================================  ==========  ==========
+======================  ============================================  ==========  ==========
+part                    source in the macro                           decoder of   present
+                                                                       2618e77     decoder
+======================  ============================================  ==========  ==========
+bitlines                precharge and equalize of the 64 columns       46.9 uW     46.9 uW
+controller and clock    routed controller with its clock tree         103.8 uW    102.0 uW
+timing chains           WLEN, SAE and precharge timing cells           52.5 uW     52.9 uW
+wordline and decoder    row decoder, local wordlines                   71.7 uW     51.3 uW
+sense and write         column mux, write drivers, sense amplifiers    25.6 uW     25.6 uW
+array and header        header pair and the cells on VDDA               2.9 uW      2.9 uW
+whole macro             VDD and VRET                                  303.3 uW    281.5 uW
+======================  ============================================  ==========  ==========
 
 A write takes 6.38 pJ and a read 4.88 pJ, each the energy from VDD and VRET over
 its own 20 ns cycle, averaged over the eight writes and the eight reads of the
@@ -59,15 +60,15 @@ longer delay. Three sets of sizes were run on the power bench at typ, each on a
 copy of the working tree, while the decks still let the step grow to 5 ns
 between the edges (doc/notes/sibra64-bench-cpu.rst):
 
-==  ==================================================================  ========  ==========  ========
-#   decode path (address complement, predecode NAND2, predecode         whole     wordline    result
-    driver, NAND3, row select driver, N and P in um)                    macro     and decoder
-==  ==================================================================  ========  ==========  ========
-1   0.6/1.2, 1.6/1.0, 4/6.5, 1.0/0.7, 1.2/2.2; local gate's row select   288.6 uW  58.8 uW     not kept
+==  ====================================================================  ========  ===========  ========
+#   decode path (address complement, predecode NAND2, predecode           whole     wordline     result
+    driver, NAND3, row select driver, N and P in um)                      macro     and decoder
+==  ====================================================================  ========  ===========  ========
+1   0.6/1.2, 1.6/1.0, 4/6.5, 1.0/0.7, 1.2/2.2; local gate's row select    288.6 uW  58.8 uW      not kept
     pull-up 0.3 um; replica 10 stages
-2   0.5/1.0, 1.2/0.8, 3/5, 0.6/0.4, 0.8/1.4; as 1; replica 12 stages     283.4 uW  53.6 uW     not kept
-3   0.4/0.8, 1.0/0.6, 2.5/4, 0.45/0.3, 0.6/1.1; as 2                     280.8 uW  51.3 uW     kept
-==  ==================================================================  ========  ==========  ========
+2   0.5/1.0, 1.2/0.8, 3/5, 0.6/0.4, 0.8/1.4; as 1; replica 12 stages      283.4 uW  53.6 uW      not kept
+3   0.4/0.8, 1.0/0.6, 2.5/4, 0.45/0.3, 0.6/1.1; as 2                      280.8 uW  51.3 uW      kept
+==  ====================================================================  ========  ===========  ========
 
 The local gate's row select pull-up only holds ``wl_n`` high in the rows that an
 access leaves unselected, since a row select never falls while CW is high, so
@@ -113,18 +114,18 @@ Why the first cut's bitlines took most
 The first cut ran on the row-63 bench of that time. There it took 505.1 uW,
 and the wordline per word of 2618e77 244.8 uW:
 
-======================  ==========  ==============
-part                    first cut   wordline
-                                    per word
-======================  ==========  ==============
-bitlines                299.4 uW    47.2 uW
-controller and clock     89.3 uW    89.2 uW
-timing chains            68.1 uW    52.7 uW
-wordline and decoder     23.5 uW    29.7 uW
-sense and write          23.3 uW    24.3 uW
-array and header          1.5 uW     1.7 uW
-whole macro             505.1 uW   244.8 uW
-======================  ==========  ==============
+======================  ==========  ==========
+part                    first cut    wordline
+                                     per word
+======================  ==========  ==========
+bitlines                 299.4 uW     47.2 uW
+controller and clock      89.3 uW     89.2 uW
+timing chains             68.1 uW     52.7 uW
+wordline and decoder      23.5 uW     29.7 uW
+sense and write           23.3 uW     24.3 uW
+array and header           1.5 uW      1.7 uW
+whole macro              505.1 uW    244.8 uW
+======================  ==========  ==========
 
 Every access of the first cut opened the wordline on all 64 columns, and the
 bitlines of the 56 unselected columns discharged as in a read until the

@@ -156,10 +156,8 @@ the accessed columns are released from precharge (doc/notes/sibra64-wordline-per
               v Q[7:0]                                                   READY
 ```
 
-The figures below come from `signoff sim` runs of one bench at one corner, one ngspice thread
-a run, the runs side by side on 8 cores: the pattern rows on the working tree that became
-commit 2618e77, before the row decoder was resized, and the power rows on copies of the
-working tree of the resized decoder. The macro benches run the schematic periphery, the controller as routed and a
+The figures below come from `bash .ci/run` on a clean clone of commit c36adf8, one ngspice
+thread a run, the runs of both macros side by side on 8 cores. The macro benches run the schematic periphery, the controller as routed and a
 reduced array that sibra/reduced.py builds from the extracted bit cell and the schematic
 64 x 64 array: row 63 and word 7 of rows 0, 1, 31 and 62 are whole cells, every other cell
 is a load lumped by column, and the local wordline gates of the rows that no bench accesses
@@ -171,15 +169,15 @@ drawn yet.
 
 | row | limit | worst figure | corner | run | netlist |
 |---|---|---|---|---|---|
-| pattern_typical | 0 bits | 0 bits | typ | `signoff sim signoff/sibra64.toml pattern --corner typ`, 1925 s | macro, reduced array, schematic |
-| pattern | 0 bits | 0 bits | every corner | the same bench at slow, fast, sf and fs, 1740 to 2092 s | macro, reduced array, schematic |
-| write_margin | at least 100 ps | 406.3 ps | fast | the same runs, 24 writes of 8 cells | macro, reduced array, schematic |
-| wl_after_sae | at most 200 ps | 177.8 ps | sf | the same runs, 25 reads | macro, reduced array, schematic |
-| split_at_sae | at least 100 mV | 146.8 mV | sf | the same runs, 25 reads, no mismatch | macro, reduced array, schematic |
-| wlen_after_address | at least 50 ps | 68.3 ps | fast | the same runs, 48 accesses | macro, reduced array, schematic |
+| pattern_typical | 0 bits | 0 bits | typ | pattern bench at typ, 3303 s | macro, reduced array, schematic |
+| pattern | 0 bits | 0 bits | every corner | the same bench at slow, fast, sf and fs, 3091 to 3686 s | macro, reduced array, schematic |
+| write_margin | at least 100 ps | 403.9 ps | fast | the same runs, 24 writes of 8 cells | macro, reduced array, schematic |
+| wl_after_sae | at most 200 ps | 178.1 ps | sf | the same runs, 25 reads | macro, reduced array, schematic |
+| split_at_sae | at least 100 mV | 146.4 mV | sf | the same runs, 25 reads, no mismatch | macro, reduced array, schematic |
+| wlen_after_address | at least 50 ps | 63.9 ps | fast | the same runs, 48 accesses | macro, reduced array, schematic |
 | wlen_idle | at most 300 mV | 0.52 mV | fast | the same runs, 2 idle cycles | macro, reduced array, schematic |
 | cell_errors | 0 cells | 0 cells | every corner | the same runs, 96 whole cells after each of 49 accesses | macro, reduced array, schematic |
-| power | at most 250 uW | 281.5 uW, missed, in signoff/pending | typ | `signoff sim signoff/sibra64.toml power --corner typ`, 1399 s, the row moving at every access | macro, reduced array, schematic |
+| power | at most 250 uW | 281.5 uW, missed, in signoff/pending | typ | power bench at typ, the row moving at every access, 1316 s | macro, reduced array, schematic |
 | power_errors | 0 bits | 0 bits | typ | the same run, 9 reads | macro, reduced array, schematic |
 | logic_bench | 0 failures | 0 | none | `signoff sim signoff/sibra64.toml ctrl_tb` on bc0137d | RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | none | `signoff sim signoff/sibra64.toml ctrl_reset` on bc0137d | RTL and gate netlist |
@@ -212,17 +210,20 @@ CPU of each SIBRA-64 bench at typ, with its devices and iterations a cycle:
 
 | bench | cpu_s | devices | iterations a cycle | run |
 |---|---|---|---|---|
-| pattern | 1925 | 4,404 PSP | 1,249 | typ, the run of the table above |
-| power | 1399 | 4,408 PSP | 1,289 | typ, the run of the table above |
+| pattern | 3303 | 4,408 PSP | 1,259 | typ, the run of the table above |
+| power | 1316 | 4,408 PSP | 1,289 | typ, the run of the table above |
 | ctrl_tb | 0.4 | Icarus, RTL around the model |  | bc0137d |
 | ctrl_reset | 0.2 | Icarus, RTL and gate netlist |  | bc0137d |
 | flow | 62 | OpenROAD, controller |  | bc0137d |
 
 The CPU at every corner, the cause of the first cut's time-step failure and the solver's share
 of each figure are in doc/notes/sibra64-bench-cpu.rst. `bash .ci/run` on a clean clone of
-2618e77, the commit of these tables, took 70 minutes on 8 cores (4186 s, rc 0): SIGNOFF PASS
-for sibra and sibra_array, and sibra64 open on the rows of signoff/pending alone, with the
-same SIBRA-64 figures as above.
+c36adf8, the commit of these tables, took 105 minutes on 8 cores (6305 s, rc 0): SIGNOFF PASS
+for sibra and sibra_array, and sibra64 open on the rows of signoff/pending alone. On that
+machine an iteration took 1.7 times the CPU of the runs of 2618e77, and in that run the pattern
+runs of both macros were given a higher scheduling priority by hand once sibra's neared their
+90-minute limit, which moved the wall time and no figure. That is over the 90 minutes that
+CI must stay under, so the item ci-time stays in signoff/pending.
 
 ## Set-up and run
 
