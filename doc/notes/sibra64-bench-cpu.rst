@@ -90,7 +90,7 @@ With the row decoder sized for the least charge (doc/notes/sibra64-power.rst),
 the pattern at typ stopped at 330.2 ns, on the address edge of an access to
 row 62 after row 1 with every row address bit moving, with a last step of
 6.25e-21 s (``signoff sim signoff/sibra64.toml pattern --corner typ`` on a copy
-of the working tree, 1,051 s of CPU). By then it had taken 40,572 iterations
+of the working tree, schematic periphery and reduced array, 1,051 s of CPU). By then it had taken 40,572 iterations
 for 4,901 time points, twice the iterations a point of a run that goes through.
 The decks then let the step grow to 5 ns between the edges. A hand run of the
 same deck to 345 ns failed at the same time, and the same deck with a largest

@@ -56,8 +56,9 @@ against 29.7 uW with the row fixed.
 The bench now moves the row at every cycle, and the decode path is the smallest
 that still settles both row selects ahead of WLEN with every address bit
 moving, with two more replica stages in sibra64_wlen, twelve, to cover its
-longer delay. Three sets of sizes were run on the power bench at typ, each on a
-copy of the working tree, while the decks still let the step grow to 5 ns
+longer delay. Three sets of sizes were run on the power bench at typ (schematic
+periphery, reduced array), each on a copy of the working tree, while the decks
+still let the step grow to 5 ns
 between the edges (doc/notes/sibra64-bench-cpu.rst):
 
 ==  ====================================================================  ========  ===========  ========
@@ -73,8 +74,8 @@ between the edges (doc/notes/sibra64-bench-cpu.rst):
 The local gate's row select pull-up only holds ``wl_n`` high in the rows that an
 access leaves unselected, since a row select never falls while CW is high, so
 it went from 0.8 to 0.3 um in every attempt. A hand deck of sibra64_rowdec and
-sibra64_wordlines alone on one supply, rows 0 and 63 in turn at typ, which the
-project does not keep, gave 54.2 uW for the decoder of 2618e77 and 38.2, 31.2
+sibra64_wordlines alone on one supply (schematic), rows 0 and 63 in turn at
+typ, which the project does not keep, gave 54.2 uW for the decoder of 2618e77 and 38.2, 31.2
 and 28.2 uW for the three attempts, of which 15.3 uW is the predecode wire
 alone (the same deck with those capacitors removed). The sizes of attempt 3
 slowed the decode from the address to the row select by 42 ps at fast and
