@@ -14,6 +14,9 @@ ARRAY_FILE = "sibra64_array_reduced.sp"
 WORDLINES_SOURCE = ROOT / "spice" / "sibra64_wordlines.sp"
 WORDLINES_FILE = "sibra64_wordlines_reduced.sp"
 LOCAL_WORDLINE_NETLIST = ROOT / "build" / "cells" / "sibra64_lwl.spice"
+DECODER_SOURCE = ROOT / "spice" / "sibra64_rowdec.sp"
+DECODER_FILE = "sibra64_rowdec_reduced.sp"
+ROW_GATE_NETLIST = ROOT / "build" / "cells" / "sibra64_nand3.spice"
 FIGURES_MARKER = "figures follow"
 
 
@@ -21,12 +24,14 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck_for_run(deck, header, array_path, wordlines_path):
-    """The deck with the header and the kit's standard cells ahead of its body, its includes made absolute, and its array and wordline bank swapped for the reduced ones."""
+def deck_for_run(deck, header, array_path, wordlines_path, decoder_path=None):
+    """The deck with the header and the kit's standard cells ahead of its body, its includes made absolute, and its array, wordline bank and, where given, row decoder swapped for the reduced ones."""
     lines = deck.read_text().splitlines()
     if not lines:
         raise BenchError(f"{deck} is empty")
     swaps = {ARRAY_FILE: array_path, WORDLINES_SOURCE.name: wordlines_path}
+    if decoder_path is not None:
+        swaps[DECODER_SOURCE.name] = decoder_path
     swapped = dict.fromkeys(swaps, 0)
     out = [lines[0], f".include {header}", f".include {kit_stdcells()}"]
     for line in lines[1:]:
@@ -59,6 +64,8 @@ def main(argv=None):
                                      description="Run a SIBRA-64 macro deck on the reduced array built from the signed-off netlists.")
     parser.add_argument("deck", help="deck typed out by scripts/type_benches64.py")
     parser.add_argument("--cpu-minutes", type=float, default=60, help="CPU time that the ngspice run may take")
+    parser.add_argument("--quiet-rows-as-loads", action="store_true",
+                        help="reduce the row decoder too: the rows that the deck never accesses become loads on the predecode lines")
     arguments = parser.parse_args(argv)
 
     header, cells = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
@@ -70,8 +77,9 @@ def main(argv=None):
         for path in (header, cells, deck):
             if not Path(path).is_file():
                 raise BenchError(f"{path} is missing")
-        if not LOCAL_WORDLINE_NETLIST.is_file():
-            raise BenchError(f"{LOCAL_WORDLINE_NETLIST} is missing: make all builds it")
+        for path in (LOCAL_WORDLINE_NETLIST,) + ((ROW_GATE_NETLIST,) if arguments.quiet_rows_as_loads else ()):
+            if not path.is_file():
+                raise BenchError(f"{path} is missing: make all builds it")
         print(f"macro64: {deck.name}, corner {os.environ.get('SIGNOFF_CORNER', 'unnamed')}, in {folder}", flush=True)
 
         # Build the reduced array from the signed-off bit cell and array
@@ -82,14 +90,24 @@ def main(argv=None):
         print(f"macro64: {array_text.splitlines()[0].lstrip('* ')}", flush=True)
 
         # Build the reduced wordline bank from the local wordline cell
+        quiet_rows = arguments.quiet_rows_as_loads
         text = netlist.read_netlist([LOCAL_WORDLINE_NETLIST, WORDLINES_SOURCE], reduced.WORDLINES)
-        wordlines_text = reduced.reduce_wordlines(text)
+        wordlines_text = reduced.reduce_wordlines(text, select_loads=not quiet_rows)
         (folder / WORDLINES_FILE).write_text(wordlines_text)
         print(f"macro64: {wordlines_text.splitlines()[0].lstrip('* ')}", flush=True)
 
+        # Build the reduced row decoder from the row gate
+        decoder_path = None
+        if quiet_rows:
+            text = netlist.read_netlist([ROW_GATE_NETLIST, DECODER_SOURCE], reduced.ROW_DECODER)
+            decoder_text = reduced.reduce_decoder(text)
+            decoder_path = folder / DECODER_FILE
+            decoder_path.write_text(decoder_text)
+            print(f"macro64: {decoder_text.splitlines()[0].lstrip('* ')}", flush=True)
+
         # Run the deck
         run_deck = folder / deck.name
-        run_deck.write_text(deck_for_run(deck, header, folder / ARRAY_FILE, folder / WORDLINES_FILE))
+        run_deck.write_text(deck_for_run(deck, header, folder / ARRAY_FILE, folder / WORDLINES_FILE, decoder_path))
         # Guard the run by its CPU time, which does not grow when other runs share the cores
         # as the wall time does; signoff's own time-out of the bench bounds the wall time.
         cpu_s = int(arguments.cpu_minutes * 60)

@@ -11,6 +11,9 @@ ARRAY = "sibra64_array"
 LOAD = "sibra64_load"
 WORDLINES = "sibra64_wordlines"
 LOCAL_WORDLINE = "sibra64_lwl"
+ROW_DECODER = "sibra64_rowdec"
+ROW_GATE = "sibra64_nand3"
+ROW_DRIVER = "sibra64_rsdrv"
 ROWS = 64
 COLUMNS = 64
 MUX = 8
@@ -29,6 +32,8 @@ COLUMN_LOAD = "sibra64_column_load"
 
 INSTANCE = re.compile(r"^x[rR](\d+)[cC](\d+)\s", re.IGNORECASE)
 GATE = re.compile(r"^xl(\d+)\s", re.IGNORECASE)
+ROW_STAGE = re.compile(r"^x(nw|rs)(\d+)\s", re.IGNORECASE)
+ROW_SELECT = "rs"
 WORDLINE_NET = re.compile(r"wl(\d+)")
 
 
@@ -256,13 +261,22 @@ def gate_load(gate_lines, port, factor):
     at VSS, except under a device that joins it to the output.
     """
     inputs, output = gate_roles(gate_lines)
-    names = ports(gate_lines)
-    name = f"{LOCAL_WORDLINE}_{port}_load{factor}"
-    original = {word.lower(): word for word in gate_lines[0].split()[2:]}
+    return input_load(gate_lines, LOCAL_WORDLINE, port, inputs, output, factor,
+                      f"inputs of {factor} local wordline gates whose row select stays low")
+
+
+def input_load(cell_lines, cell, port, inputs, output, factor, what):
+    """The devices of cell gated by port, and its capacitors on port, as one load factor times as strong.
+
+    The output sits at VDD, as in a gate that never switches it low, and every other inner node
+    at VSS, except under a device that joins it to the output.
+    """
+    names = ports(cell_lines)
+    name = f"{cell}_{port}_load{factor}"
+    original = {word.lower(): word for word in cell_lines[0].split()[2:]}
     lines = [f".subckt {name} {original[port]} {original['vdd']} {original['vss']}",
-             f"* inputs of {factor} local wordline gates whose row select stays low, made by sibra/reduced.py "
-             f"from the {LOCAL_WORDLINE} netlist"]
-    for line in gate_lines[1:-1]:
+             f"* {what}, made by sibra/reduced.py from the {cell} netlist"]
+    for line in cell_lines[1:-1]:
         device = netlist.device(line)
         if not device:
             continue
@@ -271,32 +285,34 @@ def gate_load(gate_lines, port, factor):
         if (nodes[1] != port) if is_mos else (port not in nodes):
             continue
 
-        # Map the nodes to their levels in a quiet row
+        # Map the nodes to their levels in a quiet gate
         mapped = []
         for node in nodes:
             if node in inputs and node != port:
-                raise netlist.NetlistError(f"{LOCAL_WORDLINE} element {element} on {port} also touches {node}, "
+                raise netlist.NetlistError(f"{cell} element {element} on {port} also touches {node}, "
                                            "so its load cannot stand alone")
             mapped.append("vdd" if node == output else node if node in (port, "vdd", "vss") else "vss")
 
         # Put both channel ends of a device from the output to an inner node on VDD. In a quiet
-        # row the RS device below is off and the inner node charges towards the output; on VSS
+        # gate the device below is off and the inner node charges towards the output; on VSS
         # the lumped device would short VDD to VSS each time its line rises.
         far_end = {nodes[0], nodes[2]} - {output}
         if is_mos and output in (nodes[0], nodes[2]) and far_end and not far_end & set(names):
             mapped[0] = mapped[2] = "vdd"
         lines.append(scaled(line, nodes, mapped, factor, model if is_mos else ""))
     if len(lines) == 2:
-        raise netlist.NetlistError(f"{LOCAL_WORDLINE} has no device on {port}")
+        raise netlist.NetlistError(f"{cell} has no device on {port}")
     lines.append(f".ends {name}")
     return lines
 
 
-def reduce_wordlines(text):
+def reduce_wordlines(text, select_loads=True):
     """Netlist text with the gate loads and the reduced sibra64_wordlines, from a netlist holding it and sibra64_lwl.
 
     The local gates of the accessed rows stay whole. Those of every other row never switch
     their output, so their drivers go and each line into them gets one load of their inputs.
+    Without select_loads the row select lines of those rows get none, for a decoder that holds
+    them low without a driver (reduce_decoder).
     """
     gate = joined(subcircuit(text, LOCAL_WORDLINE))
     bank = subcircuit(text, WORDLINES)
@@ -321,6 +337,8 @@ def reduce_wordlines(text):
         quiet += 1
         nets = dict(zip(names, words[1:-1]))
         for port in inputs:
+            if port == ROW_SELECT and not select_loads:
+                continue
             key = (port, nets[port], nets["vdd"], nets["vss"])
             loads[key] = loads.get(key, 0) + 1
     if len(seen) != ROWS * MUX:
@@ -335,9 +353,73 @@ def reduce_wordlines(text):
     body.append(ends)
 
     # Write the summary and the loads ahead of the bank
-    counts = " and ".join(f"{sum(1 for key in loads if key[0] == port)} {port.upper()} loads" for port in inputs)
+    counts = " and ".join(f"{sum(1 for key in loads if key[0] == port)} {port.upper()} loads" for port in inputs
+                          if any(key[0] == port for key in loads))
     lines = [f"* {WORDLINES} reduced by sibra/reduced.py: {len(seen) - quiet} whole local wordline gates, "
              f"{quiet} lumped into {counts}", ""]
+    for load in models.values():
+        lines += load + [""]
+    return "\n".join(lines + body) + "\n"
+
+
+def reduce_decoder(text):
+    """Netlist text with the input loads and the reduced sibra64_rowdec, from a netlist holding it and sibra64_nand3.
+
+    The row gates and select drivers of the accessed rows stay whole. Those of every other row
+    keep their output high and their select low, so they go: each predecode line gets one load
+    of the row gate inputs that it drives, and each of their select lines is held low by a
+    resistor, as its driver's NMOS holds it.
+    """
+    gate = joined(subcircuit(text, ROW_GATE))
+    decoder = subcircuit(text, ROW_DECODER)
+    names = ports(gate)
+    inputs = [port for port in names if port not in ("y", "vdd", "vss")]
+    if "y" not in names or len(inputs) != 3:
+        raise netlist.NetlistError(f"{ROW_GATE} has not the ports A, B, C, Y, VDD and VSS")
+
+    # Keep the stages of the accessed rows, and count the quiet gates on each predecode line
+    body, gates, drivers, loads = [], set(), set(), {}
+    for line in joined(decoder):
+        match = ROW_STAGE.match(line)
+        if not match:
+            body.append(line)
+            continue
+        kind, row = match[1].lower(), int(match[2])
+        (gates if kind == "nw" else drivers).add(row)
+        words = line.split()
+        if row in ACCESSED_ROWS:
+            body.append(line)
+            continue
+        if kind == "rs":
+            if words[-1].lower() != ROW_DRIVER or len(words) != 6:
+                raise netlist.NetlistError(f"decoder instance {words[0]} is not a {ROW_DRIVER} on A, Y, VDD and VSS")
+            body.append(f"rhold{row} {words[2]} {words[4]} 1k")
+            continue
+        if words[-1].lower() != ROW_GATE or len(words) != len(names) + 2:
+            raise netlist.NetlistError(f"decoder instance {words[0]} is not a {ROW_GATE} on {len(names)} nets")
+        nets = dict(zip(names, words[1:-1]))
+        for port in inputs:
+            key = (port, nets[port], nets["vdd"], nets["vss"])
+            loads[key] = loads.get(key, 0) + 1
+    if gates != set(range(ROWS)) or drivers != set(range(ROWS)):
+        raise netlist.NetlistError(f"{ROW_DECODER} holds {len(gates)} row gates and {len(drivers)} select drivers, "
+                                   f"not {ROWS} of each")
+
+    # Put one load a predecode line ahead of the .ends
+    ends = body.pop()
+    models = {}
+    for (port, net, vdd, vss), count in sorted(loads.items(), key=lambda item: (inputs.index(item[0][0]), item[0][1])):
+        model = models.setdefault((port, count), input_load(
+            gate, ROW_GATE, port, inputs, "y", count,
+            f"inputs of {count} row gates whose output stays high"))[0].split()[1]
+        body.append(f"xload_{net.lower()} {net} {vdd} {vss} {model}")
+    body.append(ends)
+
+    # Write the summary and the loads ahead of the decoder
+    quiet = ROWS - len(ACCESSED_ROWS)
+    lines = [f"* {ROW_DECODER} reduced by sibra/reduced.py: the row gates and select drivers of rows "
+             f"{', '.join(map(str, sorted(ACCESSED_ROWS)))} whole, {quiet} quiet rows as {len(loads)} "
+             f"predecode line loads and {quiet} select lines held low", ""]
     for load in models.values():
         lines += load + [""]
     return "\n".join(lines + body) + "\n"

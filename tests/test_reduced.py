@@ -29,6 +29,26 @@ XMPD WL wl_n VDD VDD sg13_lv_pmos w=4.00u l=0.13u ng=2 m=1 as=1.36p ad=0.76p ps=
 .end
 """
 ACCESSED_WORDLINES = {8 * row + word for row in (63, 0, 1, 31, 62) for word in range(8)}
+DECODER = (ROOT / "spice" / "sibra64_rowdec.sp").read_text()
+
+# row gate as xschem netlists it
+ROW_GATE = """** sch_path: cells/sibra64_nand3.sch
+.subckt sibra64_nand3 A B C Y VDD VSS
+*.iopin A
+*.iopin B
+*.iopin C
+*.iopin Y
+*.iopin VDD
+*.iopin VSS
+XMNa Y A s_0 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMNb s_0 B s_1 VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMNc s_1 C VSS VSS sg13_lv_nmos w=0.45u l=0.13u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMPa Y A VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPb Y B VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPc Y C VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+.ends
+.end
+"""
 
 
 def cell_lines():
@@ -196,6 +216,59 @@ def test_command_writes_the_reduced_bank(tmp_path, capsys):
     assert "40 whole local wordline gates" in printed and out.read_text().startswith("* sibra64_wordlines reduced")
 
 
+def test_bank_without_select_loads_keeps_only_the_cw_loads():
+    text = reduced.reduce_wordlines(LOCAL_WORDLINE + BANK, select_loads=False)
+    print(text.splitlines()[0])
+    assert text.startswith("* sibra64_wordlines reduced by sibra/reduced.py: 40 whole local wordline gates, "
+                           "472 lumped into 8 CW loads\n")
+    assert len(instances(text, "sibra64_lwl_cw_load59")) == 8
+    assert "_rs_load" not in text
+    assert len(re.findall(r"(?m)^crs\d+ ", text)) == 64
+
+
+# row decoder
+
+def test_decoder_keeps_the_gates_and_drivers_of_the_accessed_rows_whole():
+    text = reduced.reduce_decoder(ROW_GATE + DECODER)
+    print(text.splitlines()[0])
+    assert text.startswith("* sibra64_rowdec reduced by sibra/reduced.py: the row gates and select drivers of rows "
+                           "0, 1, 31, 62, 63 whole, 59 quiet rows as 12 predecode line loads")
+    assert port_list(text, "sibra64_rowdec") == port_list(DECODER, "sibra64_rowdec")
+    assert {int(row) for row in re.findall(r"(?m)^xnw(\d+) ", text)} == {0, 1, 31, 62, 63}
+    assert {int(row) for row in re.findall(r"(?m)^xrs(\d+) ", text)} == {0, 1, 31, 62, 63}
+    assert "xnw62 pc3 pb3 pa2 rs62_n VDD VSS sibra64_nand3" in text
+    assert len(re.findall(r"(?m)^rhold\d+ RS\d+ VSS 1k$", text)) == 59 and "rhold63 " not in text
+    assert len(re.findall(r"(?m)^xnpa\d+ ", text)) == 4 and len(re.findall(r"(?m)^cpc\d+ ", text)) == 4
+
+
+def test_decoder_lumps_the_quiet_gates_by_predecode_line():
+    text = reduced.reduce_decoder(ROW_GATE + DECODER)
+    loads = dict(re.findall(r"(?m)^xload_(p[abc]\d) \S+ VDD VSS (\S+)$", text))
+    print(loads)
+    assert len(loads) == 12
+    # rows 31 and 63 use pa3, rows 0, 1 and 31 use pc0 and pc1 once
+    assert loads["pa3"] == "sibra64_nand3_c_load14" and loads["pa0"] == "sibra64_nand3_c_load15"
+    assert loads["pc0"] == "sibra64_nand3_a_load14" and loads["pc2"] == "sibra64_nand3_a_load16"
+    assert loads["pb3"] == "sibra64_nand3_b_load13"
+
+
+def test_row_gate_loads_hold_the_top_device_at_the_output_and_the_stack_below_at_vss():
+    text = reduced.reduce_decoder(ROW_GATE + DECODER)
+    top = "\n".join(reduced.subcircuit(text, "sibra64_nand3_a_load16"))
+    bottom = "\n".join(reduced.subcircuit(text, "sibra64_nand3_c_load14"))
+    print(top + "\n" + bottom)
+    assert "XMNa vdd a vdd vss sg13_lv_nmos" in top and "XMPa vdd a vdd vdd sg13_lv_pmos" in top
+    assert top.count("m=16") == 2
+    assert "XMNc vss c vss vss sg13_lv_nmos" in bottom and bottom.count("m=14") == 2
+
+
+def test_decoder_short_of_a_row_is_refused():
+    short = DECODER.replace("xrs17 rs17_n RS17 VDD VSS sibra64_rsdrv\n", "")
+    assert short != DECODER
+    with pytest.raises(netlist.NetlistError, match="64 row gates and 63 select drivers"):
+        reduced.reduce_decoder(ROW_GATE + short)
+
+
 # bench runner
 
 def fake_kit(root, monkeypatch):
@@ -271,6 +344,31 @@ def test_runner_builds_both_reduced_files_and_runs_the_deck_on_them(tmp_path, mo
     assert f".include {run / 'sibra64_array_reduced.sp'}" in decks[0].splitlines()
     assert f".include {run / 'sibra64_wordlines_reduced.sp'}" in decks[0].splitlines()
     assert (run / "sibra64_wordlines_reduced.sp").read_text().startswith("* sibra64_wordlines reduced")
+
+
+def test_runner_with_quiet_rows_as_loads_swaps_the_decoder_too(tmp_path, monkeypatch, capsys):
+    deck, run, _ = runner_inputs(tmp_path, monkeypatch)
+    deck.write_text(deck.read_text().replace(".end\n", ".include ../spice/sibra64_rowdec.sp\n.end\n"))
+    gate = tmp_path / "sibra64_nand3.spice"
+    gate.write_text(ROW_GATE)
+    monkeypatch.setattr(macro64, "ROW_GATE_NETLIST", gate)
+    decks = []
+
+    class Simulator:
+        def __init__(self, folder, timeout_s, cpu_limit_s):
+            pass
+
+        def run(self, path):
+            decks.append(path.read_text())
+            return "figures follow\nerrors = 0\n"
+
+    monkeypatch.setattr(macro64.ngspice, "Ngspice", Simulator)
+    assert macro64.main([str(deck), "--quiet-rows-as-loads"]) == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert "59 quiet rows as 12 predecode line loads" in printed and "lumped into 8 CW loads" in printed
+    assert f".include {run / 'sibra64_rowdec_reduced.sp'}" in decks[0].splitlines()
+    assert (run / "sibra64_rowdec_reduced.sp").read_text().startswith("* sibra64_rowdec reduced")
 
 
 def test_runner_without_the_local_wordline_netlist_fails(tmp_path, monkeypatch, capsys):
