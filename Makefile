@@ -156,6 +156,15 @@ build/benches/sibra64_wordlines_reduced.sp: sibra/reduced.py spice/sibra64_wordl
 	@mkdir -p $(@D)
 	$(PYTHON) -m sibra.reduced --wordlines --out $@ build/cells/sibra64_lwl.spice spice/sibra64_wordlines.sp
 
+# SIBRA-64 row decoder and wordline bank as the pattern bench reduces them, likewise
+build/benches/sibra64_rowdec_reduced.sp: sibra/reduced.py spice/sibra64_rowdec.sp build/cells/sibra64_nand3.spice
+	@mkdir -p $(@D)
+	$(PYTHON) -m sibra.reduced --decoder --out $@ build/cells/sibra64_nand3.spice spice/sibra64_rowdec.sp
+
+build/benches/sibra64_wordlines_quiet_reduced.sp: sibra/reduced.py spice/sibra64_wordlines.sp build/cells/sibra64_lwl.spice
+	@mkdir -p $(@D)
+	$(PYTHON) -m sibra.reduced --wordlines --no-select-loads --out $@ build/cells/sibra64_lwl.spice spice/sibra64_wordlines.sp
+
 leak pattern wake access power: all
 	signoff sim signoff/sibra.toml $@ --corner $(CORNER)
 

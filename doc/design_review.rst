@@ -533,10 +533,10 @@ README's SIBRA-64 table.
      - serious
      - The rebuilt wordline path, and local gates of the rows that no bench
        accesses kept as their loads on the CW and row select lines, built by
-       sibra/reduced.py. The cause of the failure was found: a Newton attempt
-       after a rejected step across the fast edge diverged, and every shorter
-       attempt started from it. At the default tolerance the rebuilt path ran
-       at four corners and stopped the same way at sf, so trtol 3 stays.
+       sibra/reduced.py; in the pattern the decoder's quiet rows too. The
+       failure came from one long step into a fast edge, after which every
+       shorter Newton attempt started from a diverged point. With a largest
+       step of 1 ns every SIBRA-64 bench runs at the default tolerance.
      - The CPU table of doc/notes/sibra64-bench-cpu.rst, by bench and corner,
        with the failing run and the hand runs of the cause.
    * - S5
@@ -565,6 +565,6 @@ README's SIBRA-64 table.
      - The power bench held every access in row 63, so the decoder never
        switched; moving rows drew 303.3 uW.
      - serious
-     - Smallest decoder holding the rows, replica twelve stages: 281.5 uW, row
+     - Smallest decoder holding the rows, replica twelve stages: 281.1 uW, row
        still listed in signoff/pending.
      - Power row, rows moving every cycle.

@@ -437,18 +437,29 @@ def joined(lines):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m sibra.reduced",
-                                     description="Write the reduced SIBRA-64 array, or its reduced wordline bank, from the netlists of the whole one and its cell.")
+                                     description="Write the reduced SIBRA-64 array, wordline bank or row decoder from the netlists of the whole one and its cell.")
     parser.add_argument("netlists", nargs="+", help="netlist files, read in order")
     parser.add_argument("--out", required=True, help="reduced netlist to write")
     parser.add_argument("--whole-loads", action="store_true", help="keep every load cell on its own, none lumped")
     parser.add_argument("--wordlines", action="store_true",
                         help=f"reduce the wordline bank {WORDLINES} with the cell {LOCAL_WORDLINE} instead of the array")
+    parser.add_argument("--no-select-loads", action="store_true",
+                        help="with --wordlines, give the row selects of the quiet rows no load, as for a reduced decoder")
+    parser.add_argument("--decoder", action="store_true",
+                        help=f"reduce the row decoder {ROW_DECODER} with the cell {ROW_GATE} instead of the array")
     arguments = parser.parse_args(argv)
-    if arguments.wordlines and arguments.whole_loads:
+    if arguments.wordlines and arguments.decoder:
+        parser.error("--wordlines and --decoder reduce different netlists, so give one")
+    if arguments.whole_loads and (arguments.wordlines or arguments.decoder):
         parser.error("--whole-loads applies to the array alone")
+    if arguments.no_select_loads and not arguments.wordlines:
+        parser.error("--no-select-loads applies to the wordline bank alone")
     try:
         if arguments.wordlines:
-            result = reduce_wordlines(netlist.read_netlist(arguments.netlists, WORDLINES))
+            result = reduce_wordlines(netlist.read_netlist(arguments.netlists, WORDLINES),
+                                      select_loads=not arguments.no_select_loads)
+        elif arguments.decoder:
+            result = reduce_decoder(netlist.read_netlist(arguments.netlists, ROW_DECODER))
         else:
             result = reduce(netlist.read_netlist(arguments.netlists, ARRAY), lumped=not arguments.whole_loads)
     except netlist.NetlistError as error:

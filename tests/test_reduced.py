@@ -206,14 +206,18 @@ def test_bank_short_of_a_gate_is_refused():
         reduced.reduce_wordlines(LOCAL_WORDLINE + short)
 
 
-def test_command_writes_the_reduced_bank(tmp_path, capsys):
-    cell = tmp_path / "sibra64_lwl.spice"
-    cell.write_text(LOCAL_WORDLINE)
-    out = tmp_path / "sibra64_wordlines_reduced.sp"
-    assert reduced.main(["--wordlines", "--out", str(out), str(cell), str(ROOT / "spice" / "sibra64_wordlines.sp")]) == 0
+@pytest.mark.parametrize("flag, cell_text, source, summary", [
+    ("--wordlines", LOCAL_WORDLINE, "sibra64_wordlines", "40 whole local wordline gates"),
+    ("--decoder", ROW_GATE, "sibra64_rowdec", "59 quiet rows as 12 predecode line loads"),
+])
+def test_command_writes_the_reduced_netlist(tmp_path, capsys, flag, cell_text, source, summary):
+    cell = tmp_path / "cell.spice"
+    cell.write_text(cell_text)
+    out = tmp_path / "reduced.sp"
+    assert reduced.main([flag, "--out", str(out), str(cell), str(ROOT / "spice" / f"{source}.sp")]) == 0
     printed = capsys.readouterr().out
     print(printed)
-    assert "40 whole local wordline gates" in printed and out.read_text().startswith("* sibra64_wordlines reduced")
+    assert summary in printed and out.read_text().startswith(f"* {source} reduced")
 
 
 def test_bank_without_select_loads_keeps_only_the_cw_loads():
@@ -267,6 +271,11 @@ def test_decoder_short_of_a_row_is_refused():
     assert short != DECODER
     with pytest.raises(netlist.NetlistError, match="64 row gates and 63 select drivers"):
         reduced.reduce_decoder(ROW_GATE + short)
+
+
+def test_command_refuses_select_loads_off_outside_the_bank(tmp_path):
+    with pytest.raises(SystemExit):
+        reduced.main(["--decoder", "--no-select-loads", "--out", str(tmp_path / "x.sp"), "a.sp"])
 
 
 # bench runner
@@ -324,8 +333,8 @@ def runner_inputs(tmp_path, monkeypatch):
     return deck, run, cell
 
 
-def test_runner_builds_both_reduced_files_and_runs_the_deck_on_them(tmp_path, monkeypatch, capsys):
-    deck, run, _ = runner_inputs(tmp_path, monkeypatch)
+def fake_ngspice(monkeypatch):
+    """Stand in for ngspice, keeping the text of each deck that it is given."""
     decks = []
 
     class Simulator:
@@ -337,6 +346,12 @@ def test_runner_builds_both_reduced_files_and_runs_the_deck_on_them(tmp_path, mo
             return "figures follow\nerrors = 0\n"
 
     monkeypatch.setattr(macro64.ngspice, "Ngspice", Simulator)
+    return decks
+
+
+def test_runner_builds_both_reduced_files_and_runs_the_deck_on_them(tmp_path, monkeypatch, capsys):
+    deck, run, _ = runner_inputs(tmp_path, monkeypatch)
+    decks = fake_ngspice(monkeypatch)
     assert macro64.main([str(deck)]) == 0
     printed = capsys.readouterr().out
     print(printed)
@@ -352,17 +367,7 @@ def test_runner_with_quiet_rows_as_loads_swaps_the_decoder_too(tmp_path, monkeyp
     gate = tmp_path / "sibra64_nand3.spice"
     gate.write_text(ROW_GATE)
     monkeypatch.setattr(macro64, "ROW_GATE_NETLIST", gate)
-    decks = []
-
-    class Simulator:
-        def __init__(self, folder, timeout_s, cpu_limit_s):
-            pass
-
-        def run(self, path):
-            decks.append(path.read_text())
-            return "figures follow\nerrors = 0\n"
-
-    monkeypatch.setattr(macro64.ngspice, "Ngspice", Simulator)
+    decks = fake_ngspice(monkeypatch)
     assert macro64.main([str(deck), "--quiet-rows-as-loads"]) == 0
     printed = capsys.readouterr().out
     print(printed)

@@ -22,8 +22,9 @@ Loading the 2,500 PSP devices costs about 24 ms an iteration (59.9 s over
 edges. Two changes were made. The tight tolerance
 (``reltol=1e-4``) is kept only in the access and read_mc decks, whose timing
 and split figures move by 4% and 16 mV without it, which made the other macro
-benches 1.7 times faster. The pattern bench is allowed 90 minutes a run so that
-the five corners can run side by side in CI.
+benches 1.7 times faster. The pattern bench is allowed 110 minutes a run so that
+its five corners can run side by side in CI with every other bench of both
+macros.
 
 The pattern bench cannot lose cycles: 128 accesses are the checkerboard and its
 inverse written and read on 32 words. Shortening it further would need a

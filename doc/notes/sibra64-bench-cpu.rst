@@ -2,16 +2,19 @@ SIBRA-64 bench CPU
 ==================
 
 Each SIBRA-64 macro bench is one ngspice run of the whole macro on the reduced
-array: 4,408 PSP devices (1,236 in the routed controller, 768 in the reduced
-array, 596 in the row decoder, 422 in the local wordlines, 139 in each bit
-slice, 100 in the WLEN cell, 56 in the SAE timing, 12 in each precharge driver
-and 22 in the header). Loading the devices costs most of each iteration, so a
-bench costs its iterations. Every SIBRA-64 bench runs at ngspice's default
-tolerances with ``method=gear`` (signoff/sibra64.toml), and ngspice's own sparse
-solver.
+array. The power bench holds 4,408 PSP devices (1,236 in the routed
+controller, 768 in the reduced array, 596 in the row decoder, 422 in the local
+wordlines, 139 in each bit slice, 100 in the WLEN cell, 56 in the SAE timing,
+12 in each precharge driver and 22 in the header). The pattern bench also runs
+the row decoder's 59 quiet rows as loads on the predecode lines and drops the
+select loads of their local gates (doc/notes/sibra64-reduced-array.rst), which
+leaves 3,842. Loading the devices costs most of each iteration, so a bench
+costs its iterations times its devices. Every SIBRA-64 bench runs at ngspice's
+default tolerances with ``method=gear`` (signoff/sibra64.toml), a largest step
+of 1 ns and ngspice's own sparse solver.
 
 The table gives one run at each corner, one ngspice thread a run, from
-``bash .ci/run`` on a clean clone of commit c36adf8 (schematic periphery,
+``bash .ci/run`` on a clean clone of commit 5243946 (schematic periphery,
 routed controller, reduced array from the extracted bit cell), in which the
 runs of both macros shared 8 cores. Iterations a cycle divide the iterations by
 the simulated time in 20 ns clock cycles.
@@ -20,32 +23,32 @@ the simulated time in 20 ns clock cycles.
 bench       corner    cpu_s  iterations  time points  iterations a    content
                                                       cycle
 ==========  ========  =====  ==========  ===========  ==============  =========================
-pattern     typ       3303   65,840      16,124       1,259           1,046 ns, 49 accesses
-pattern     slow      3686   73,079      17,110       1,397
-pattern     fast      3091   60,515      15,182       1,157
-pattern     sf        3529   69,160      16,401       1,322
-pattern     fs        3486   69,701      16,567       1,333
-power       typ       1316   25,198      6,147        1,289           391 ns, 18 accesses
+pattern     typ       2686   52,600      11,355       1,006           1,046 ns, 49 accesses
+pattern     slow      2809   57,001      11,439       1,090
+pattern     fast      2410   48,563      10,940       929
+pattern     sf        2595   54,305      11,194       1,038
+pattern     fs        2693   54,985      11,483       1,051
+power       typ       1146   20,157      4,374        1,031           391 ns, 18 accesses
 ctrl_tb     none      0.4                                             Icarus, RTL around the model
-ctrl_reset  none      0.2                                             Icarus, RTL and gates
+ctrl_reset  none      0.2                                             Icarus, RTL and gate netlist
 flow        none      62                                              OpenROAD, slow and fast timing
 ==========  ========  =====  ==========  ===========  ==============  =========================
 
-The first cut's pattern took 59,903 iterations over 50 cycles at typ, about
-1,200 a cycle, under ``trtol=3``. With a wordline per word the pattern takes
-1,157 to 1,397 iterations a cycle at trtol 3 and a largest step of 1 ns, no
-fewer than the first cut, and took 909 to 1,068 at the default tolerance at the
-four corners where it ran through (below). The same pattern runs of 2618e77, at
-a largest step of 5 ns, took 59,281 to 71,371 iterations and 1,740 to 2,092 s
-each, six runs sharing 8 cores; the iterations now differ by 1 to 3%, while the
-CPU of an iteration was 1.7 times as long on the machine of the table. Which
-edges of the cycle set its time points was not measured. The figures for
-ctrl_tb, ctrl_reset and flow come from the runs on bc0137d, and the controller
-has not changed since. For ctrl_tb and ctrl_reset the figure is the user and
-system time of the whole command under ``/usr/bin/time``, and for flow the CPU
-of ``bash flow/run_flow.sh sibra64_ctrl``. The decks print their iterations and
-time points with ``rusage``, and sibra/macro64.py passes them on as
-``iterations`` and ``timepoints``.
+In the CI run of c36adf8, with the whole decoder and ``trtol=3``, the same
+pattern runs took 60,515 to 73,079 iterations and 3,091 to 3,686 s, and the
+power run 25,198 iterations and 1,316 s. The default truncation tolerance takes
+20 to 22% fewer iterations. The quiet rows as loads leave the iterations as
+they are and shorten each one: on the first 60 ns of the pattern at typ, two
+hand runs side by side on the same load took the same 2,635 iterations in
+123 s with the reduced decoder and 157 s with the whole one. The CPU of an
+iteration also grows with the load on the machine, which differs from run to
+run. The figures for ctrl_tb, ctrl_reset and flow come from the runs on
+bc0137d, and the controller has not changed since. For ctrl_tb and ctrl_reset
+the figure is the user and system time of the whole command under
+``/usr/bin/time``, and for flow the CPU of ``bash flow/run_flow.sh
+sibra64_ctrl``. The decks print their iterations and time points with
+``rusage``, and sibra/macro64.py passes them on as ``iterations`` and
+``timepoints``.
 
 The time-step failure of the first cut
 --------------------------------------
@@ -80,8 +83,11 @@ and 81,156 iterations, with the same signature: a last step of 6.25e-21 s and
 the same controller node named (``signoff sim signoff/sibra64.toml pattern
 --corner sf``, the working tree of the table). The cause lies in a step across
 a fast edge, and the rebuilt path still has such edges in every cycle, so every
-SIBRA-64 bench runs with ``trtol=3`` again, as the first cut did, and the table
-above is at trtol 3.
+SIBRA-64 bench then ran with ``trtol=3`` again, as the first cut did. With the
+largest step of 1 ns of the next section, the default tolerance ran through at
+all five corners in the CI run of 5243946 (the table above), and so did
+``signoff sim signoff/sibra64.toml pattern --corner sf`` with the whole
+decoder, on a copy of the working tree (54,185 iterations).
 
 A time step too small after a long idle step
 --------------------------------------------
@@ -118,30 +124,55 @@ WLEN after address     108-461 ps  90-440 ps     -12 to -21 ps
 =====================  ==========  ============  ======================
 
 Each figure moves against the design at the tighter tolerance. The benches run
-at trtol 3, between the two, and the change in the table gives the size
-of the solver's share of each figure at typ. The worst wlen_after_address of the
-pattern runs, 68.3 ps at fast, lies 18.3 ps over its row, inside the 12 to
-21 ps that the figure moved between the default tolerance and reltol 1e-4. How
-much of that change remains between trtol 3 and reltol 1e-4 was not run, so
-that row has the thinnest margin of the macro's own rows.
+at the default tolerance, so the change in the table gives the size of the
+solver's share of each figure at typ. The worst wlen_after_address of the
+pattern runs, 65.2 ps at fast, lies 15.2 ps over its row, inside the 12 to
+21 ps that the figure moved between the default tolerance and reltol 1e-4, so
+that row has the thinnest margin of the macro's own rows. At ``trtol=3`` the
+same row gave 63.9 ps at fast (CI run of c36adf8).
 
 CI
 --
 
-CI runs the three configurations side by side on 8 cores. SIBRA alone took 41 to 55
-minutes. The clean-clone CI run of 4f9dde1, with the first cut of SIBRA-64, took
-72 minutes (4321 s), its SIBRA-64 pattern runs 2020 to 2354 s of CPU each beside
-sibra's. The pattern runs of the wordline per word take 1,740 to 2,092 s each
-at trtol 3, six runs sharing 8 cores (the table), against 1,781 to 2,058 s for
-the first cut's. The clean-clone CI run of 2618e77, the commit of the table,
-took 70 minutes (4186 s, rc 0, SIGNOFF PASS for sibra and sibra_array, sibra64
-open on its pending rows alone), with the same SIBRA-64 figures and iterations
-as that run's table and 1,910 to 2,260 s of CPU for each SIBRA-64 pattern run
-and 748 s for the power run. The clean-clone CI run of c36adf8, the commit of
-the table above, took 105 minutes (6305 s, rc 0, the same verdicts), with
-sibra's pattern runs at 2,692 to 3,201 s of CPU against 1,764 to 2,342 s before,
-so the machine was slower. Once sibra's pattern runs neared their 90-minute
-limit, the pattern runs of both macros were given a higher scheduling priority
-by hand (renice), which moved their wall time and no figure. The item ci-time
-in signoff/pending keeps the CI time. With the access, read_mc, wake, leak and model benches still to come, the
-pattern deck must get cheaper before they are added.
+CI runs the three configurations side by side on 8 cores, each with signoff's
+own parallel runs, so the ten pattern runs share the cores with every other
+bench of both macros. The wall time of CI therefore follows the CPU of all its
+runs over 8 cores, and a pattern run takes up to twice its CPU in wall time.
+The clean-clone CI runs so far:
+
+=======  ============  ========  ======================  ======================
+commit   wall time     exit      SIBRA-64 pattern, CPU   sibra pattern, CPU
+                                 of one run              of one run
+=======  ============  ========  ======================  ======================
+4f9dde1  72 min        0         2,020 to 2,354 s        not recorded
+2618e77  70 min        0         1,910 to 2,260 s        not recorded
+c36adf8  105 min       0         3,091 to 3,686 s        2,692 to 3,201 s
+e983a62  113 min       2         not read                not read
+5243946  112 min       0         2,410 to 2,809 s        2,967 to 3,605 s
+=======  ============  ========  ======================  ======================
+
+The run of c36adf8 was on a machine where an iteration took 1.7 times the CPU
+of the runs of 2618e77. In that run sibra's pattern runs neared their limit of
+90 minutes of wall time, and the pattern runs of both macros were given a
+higher scheduling priority by hand (renice), which moved their wall time and no
+figure. The run of e983a62 (the same benches as c36adf8) is the CI run of
+record; its printed output ends with ``make signoff`` failing after 6806 s, and
+the part of it that was read does not name the check that failed. Without the
+priority raised by hand, sibra's pattern runs would have passed their 90-minute
+limit in the run of c36adf8, which is the likely cause.
+
+In the run of 5243946 the SIBRA-64 pattern took 20 to 22% fewer iterations than
+in that of c36adf8 (the table at the top), and its runs ended 72 to 82 minutes
+into the sign-off. sibra's pattern runs ended 85 to 96 minutes into it, so their
+limit is now 110 minutes, as SIBRA-64's is. Two pattern runs of the working
+tree at the default tolerance (sf, and fast until it was stopped) shared the
+cores with that run for most of its first hour. The runs of both configurations
+took about 43,000 s of CPU in all, as their logs print it: sibra's pattern
+16,629 s, SIBRA-64's pattern 13,190 s and power 1,146 s, sibra's read_mc
+3,794 s and access 3,769 s, and every other bench under 1,000 s. Two access runs at their corner's supply
+started only when sibra's pattern runs were ending and ran 10 minutes alone,
+and the planted faults 5 minutes after them. 112 minutes is over the 90 minutes
+that CI must stay under, so the item ci-time in signoff/pending keeps it. With
+the access, read_mc, wake, leak and model benches of SIBRA-64 still to come,
+sibra's pattern, read_mc and access benches must get cheaper before they are
+added.

@@ -11,31 +11,33 @@ against 2.25 for random rows), and the column select moves at 11. Each part of
 the macro takes VDD through its own 0 V source in spice/sibra64_macro.sp, so
 the bench reads the power of each part from the current of its source.
 
-The table comes from ``signoff sim signoff/sibra64.toml power --corner typ``
-(tt, 1.2 V, 27 C; schematic periphery, routed controller, reduced array from
-the extracted bit cell), first with the row decoder of commit 2618e77, then
-with the present one. Both ran the present bench on copies of the working tree
-that became commit c36adf8, the first with the cells of 2618e77 (1,484 and
-1,399 s of CPU, 25,305 and 25,198 iterations). All nine reads returned their
-word in both runs, and the CI run of c36adf8 gave the same figures for the
-present decoder.
+The table comes from the power bench at typ (tt, 1.2 V, 27 C; schematic
+periphery, routed controller, reduced array from the extracted bit cell, the
+whole row decoder). The first column is ``signoff sim signoff/sibra64.toml
+power --corner typ`` with the row decoder of commit 2618e77, on a copy of the
+working tree that became commit c36adf8 with the cells of 2618e77, at
+``trtol=3`` (1,484 s of CPU, 25,305 iterations). The second is the present
+decoder in ``bash .ci/run`` on a clean clone of commit 5243946, at ngspice's
+default tolerances (1,146 s, 20,157 iterations). At ``trtol=3`` the present
+decoder gave 281.5 uW in the CI run of c36adf8, 0.4 uW more. All nine reads
+returned their word in every run.
 
 ======================  ============================================  ==========  ==========
 part                    source in the macro                           decoder of   present
                                                                        2618e77     decoder
 ======================  ============================================  ==========  ==========
-bitlines                precharge and equalize of the 64 columns       46.9 uW     46.9 uW
-controller and clock    routed controller with its clock tree         103.8 uW    102.0 uW
-timing chains           WLEN, SAE and precharge timing cells           52.5 uW     52.9 uW
-wordline and decoder    row decoder, local wordlines                   71.7 uW     51.3 uW
+bitlines                precharge and equalize of the 64 columns       46.9 uW     46.5 uW
+controller and clock    routed controller with its clock tree         103.8 uW    101.9 uW
+timing chains           WLEN, SAE and precharge timing cells           52.5 uW     53.1 uW
+wordline and decoder    row decoder, local wordlines                   71.7 uW     51.2 uW
 sense and write         column mux, write drivers, sense amplifiers    25.6 uW     25.6 uW
 array and header        header pair and the cells on VDDA               2.9 uW      2.9 uW
-whole macro             VDD and VRET                                  303.3 uW    281.5 uW
+whole macro             VDD and VRET                                  303.3 uW    281.1 uW
 ======================  ============================================  ==========  ==========
 
-A write takes 6.38 pJ and a read 4.88 pJ, each the energy from VDD and VRET over
+A write takes 6.37 pJ and a read 4.87 pJ, each the energy from VDD and VRET over
 its own 20 ns cycle, averaged over the eight writes and the eight reads of the
-bench. The row's limit is 250 uW, so the row is missed by 31.5 uW and stands in
+bench. The row's limit is 250 uW, so the row is missed by 31.1 uW and stands in
 signoff/pending. The kit's own 512 x 8 macro, RM_IHPSG13_1P_512x8_c3, takes
 12.1 pJ a read and 16.0 pJ a write at 1.2 V and 25 C in its typical Liberty,
 about 700 uW at 50 MHz alternating read and write.
@@ -80,11 +82,11 @@ and 28.2 uW for the three attempts, of which 15.3 uW is the predecode wire
 alone (the same deck with those capacitors removed). The sizes of attempt 3
 slowed the decode from the address to the row select by 42 ps at fast and
 66 ps at typ on that deck, and the two replica stages add about 40 and 57 ps.
-With the present largest step of 1 ns the sizes of attempt 3 give the 281.5 uW
+With the present largest step of 1 ns the sizes of attempt 3 give the 281.1 uW
 of the table above.
 
 No row decoder reaches the row. In the run of the table the parts other than the
-wordlines and decoder take 230.2 uW. The word enables and the local
+wordlines and decoder take 229.9 uW. The word enables and the local
 wordline fire in every access whatever the decoder, and took 29.7 uW with the
 row fixed (the run of 2618e77 on the row-63 bench), and the 37 predecode line
 rises of the 16 cycles need 11.7 uW for their wire alone. That is about 272 uW
@@ -107,7 +109,7 @@ sg13g2_dfrbpq_1) off the tree and add its own pin, a net 3.3 fF, or about
 most of it WLEN (about 200 fF), the selected precharge line (about 145 fF) and
 SAE (about 180 fF) once an access, and the bitlines 47 uW, of which the full
 swing of eight bitlines in each write is about 32 uW. The 250 uW row needs
-about 32 uW from these parts, and the 200 uW aim about 82 uW.
+about 31 uW from these parts, and the 200 uW aim about 81 uW.
 
 Why the first cut's bitlines took most
 --------------------------------------

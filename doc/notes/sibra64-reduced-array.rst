@@ -14,13 +14,13 @@ The cells below are kept whole. They hold the twelve words that the benches
 access: the eight words of row 63 and column select 7 of rows 0, 1, 31 and 62
 (words 7, 15, 255 and 503).
 
-=======================  =====================================  =====
-cells                    why                                    count
-=======================  =====================================  =====
-row 63, every column     farthest row from the sense amplifiers    64
-rows 0, 1, 31 and 62,    critical column select, farthest from     32
+=======================  ======================================  =====
+cells                    why                                     count
+=======================  ======================================  =====
+row 63, every column     farthest row from the sense amplifiers     64
+rows 0, 1, 31 and 62,    critical column select, farthest from      32
 columns 8k + 7           the decoder
-=======================  =====================================  =====
+=======================  ======================================  =====
 
 Every other cell is replaced by its load: both access devices with the inner
 node of the BL side tied to VSS, so that its bitline leaks as against a read of
@@ -65,11 +65,40 @@ local gates, lumped  134          67
 word enables         48           8
 ===================  ===========  ===========
 
-The runner sibra/macro64.py builds both reduced files in the run folder and
+Row decoder of the pattern bench
+--------------------------------
+
+The pattern bench also reduces the row decoder (``reduce_decoder``, from the
+netlist of sibra64_nand3). The row gates and select drivers of rows 0, 1, 31,
+62 and 63 stay whole. The other 59 rows never raise their select, so their
+NAND3 and driver go: each of the twelve predecode lines gets one load of the
+row gate inputs that it drives (13 to 16 gates, ``m`` on the input's NMOS and
+PMOS, the top NMOS with both ends on the output at VDD and the lower ones on
+VSS), and each quiet select line is held at VSS by 1 kohm, as its driver's NMOS
+holds it. Those select lines then drive nothing, so the local wordline bank of
+this bench has no loads on them and keeps only the eight CW loads.
+
+The power bench keeps the whole decoder and the select loads. A row change
+charges and discharges the stack nodes of the quiet NAND3s, and that charge
+belongs in the power row.
+
+==========================  =============  =============
+part                        pattern bench  power bench
+==========================  =============  =============
+row decoder, PSP devices    148            596
+local wordline bank         304            422
+macro, PSP devices          3,842          4,408
+==========================  =============  =============
+
+The runner sibra/macro64.py builds the reduced files in the run folder and
 swaps the includes of the typed decks for them. You build the same files from
 the schematic netlists with::
 
     make build/benches/sibra64_array_reduced.sp build/benches/sibra64_wordlines_reduced.sp
+
+and those of the pattern bench's decoder and bank with::
+
+    make build/benches/sibra64_rowdec_reduced.sp build/benches/sibra64_wordlines_quiet_reduced.sp
 
 Comparison with the whole array
 -------------------------------

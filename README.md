@@ -156,28 +156,30 @@ the accessed columns are released from precharge (doc/notes/sibra64-wordline-per
               v Q[7:0]                                                   READY
 ```
 
-The figures below come from `bash .ci/run` on a clean clone of commit c36adf8, one ngspice
+The figures below come from `bash .ci/run` on a clean clone of commit 5243946, one ngspice
 thread a run, the runs of both macros side by side on 8 cores. The macro benches run the schematic periphery, the controller as routed and a
 reduced array that sibra/reduced.py builds from the extracted bit cell and the schematic
 64 x 64 array: row 63 and word 7 of rows 0, 1, 31 and 62 are whole cells, every other cell
 is a load lumped by column, and the local wordline gates of the rows that no bench accesses
-are loads on their row select and CW lines (doc/notes/sibra64-reduced-array.rst). Every
-SIBRA-64 bench runs ngspice with `method=gear trtol=3` and a largest step of 1 ns. Rows are
+are loads on their row select and CW lines (doc/notes/sibra64-reduced-array.rst). The
+pattern bench also runs the row decoder's rows that it never accesses as loads on the
+predecode lines; the power bench keeps the whole decoder. Every SIBRA-64 bench runs ngspice
+with `method=gear` at its default tolerances and a largest step of 1 ns. Rows are
 judged in signoff/sibra64.toml against the locked signoff/sibra64.limits.toml, and rows
 without a bench yet stand in signoff/pending with what is missing. The 64 x 64 array is not
 drawn yet.
 
 | row | limit | worst figure | corner | run | netlist |
 |---|---|---|---|---|---|
-| pattern_typical | 0 bits | 0 bits | typ | pattern bench at typ, 3303 s | macro, reduced array, schematic |
-| pattern | 0 bits | 0 bits | every corner | the same bench at slow, fast, sf and fs, 3091 to 3686 s | macro, reduced array, schematic |
-| write_margin | at least 100 ps | 403.9 ps | fast | the same runs, 24 writes of 8 cells | macro, reduced array, schematic |
-| wl_after_sae | at most 200 ps | 178.1 ps | sf | the same runs, 25 reads | macro, reduced array, schematic |
-| split_at_sae | at least 100 mV | 146.4 mV | sf | the same runs, 25 reads, no mismatch | macro, reduced array, schematic |
-| wlen_after_address | at least 50 ps | 63.9 ps | fast | the same runs, 48 accesses | macro, reduced array, schematic |
-| wlen_idle | at most 300 mV | 0.52 mV | fast | the same runs, 2 idle cycles | macro, reduced array, schematic |
+| pattern_typical | 0 bits | 0 bits | typ | pattern bench at typ, 2686 s | macro, reduced array, schematic |
+| pattern | 0 bits | 0 bits | every corner | the same bench at slow, fast, sf and fs, 2410 to 2809 s | macro, reduced array, schematic |
+| write_margin | at least 100 ps | 418.2 ps | fast | the same runs, 24 writes of 8 cells | macro, reduced array, schematic |
+| wl_after_sae | at most 200 ps | 164.0 ps | sf | the same runs, 25 reads | macro, reduced array, schematic |
+| split_at_sae | at least 100 mV | 151.3 mV | sf | the same runs, 25 reads, no mismatch | macro, reduced array, schematic |
+| wlen_after_address | at least 50 ps | 65.2 ps | fast | the same runs, 48 accesses | macro, reduced array, schematic |
+| wlen_idle | at most 300 mV | 0.49 mV | fast | the same runs, 2 idle cycles | macro, reduced array, schematic |
 | cell_errors | 0 cells | 0 cells | every corner | the same runs, 96 whole cells after each of 49 accesses | macro, reduced array, schematic |
-| power | at most 250 uW | 281.5 uW, missed, in signoff/pending | typ | power bench at typ, the row moving at every access, 1316 s | macro, reduced array, schematic |
+| power | at most 250 uW | 281.1 uW, missed, in signoff/pending | typ | power bench at typ, the row moving at every access, 1146 s | macro, reduced array, schematic |
 | power_errors | 0 bits | 0 bits | typ | the same run, 9 reads | macro, reduced array, schematic |
 | logic_bench | 0 failures | 0 | none | `signoff sim signoff/sibra64.toml ctrl_tb` on bc0137d | RTL around the model |
 | logic_reset | 0 unknown outputs | 0 | none | `signoff sim signoff/sibra64.toml ctrl_reset` on bc0137d | RTL and gate netlist |
@@ -186,7 +188,7 @@ drawn yet.
 | model checkerboard, all 512 words | 0 errors | 0 | none | `make model-pattern` on bc0137d | model |
 
 The power row is missed. Three sets of row decoder sizes took the macro from 303.3 uW to
-281.5 uW, and the parts that a decoder does not touch already take about 272 uW, so the row
+281.1 uW, and the parts that a decoder does not touch already take about 272 uW, so the row
 stays in signoff/pending with its best figure. The power by part, the energy of each access and
 those attempts are in doc/notes/sibra64-power.rst, the wordline per word and its decoder in
 doc/notes/sibra64-wordline-per-word.rst.
@@ -197,9 +199,9 @@ power bench above (tt, 1.2 V, 27 C, schematic periphery and reduced array).
 
 | figure | RM_IHPSG13_1P_512x8_c3 | SIBRA-64 |
 |---|---|---|
-| energy of a read | 12.1 pJ | 4.88 pJ |
-| energy of a write | 16.0 pJ | 6.38 pJ |
-| power at 50 MHz, reads and writes alternating | about 700 uW | 281.5 uW |
+| energy of a read | 12.1 pJ | 4.87 pJ |
+| energy of a write | 16.0 pJ | 6.37 pJ |
+| power at 50 MHz, reads and writes alternating | about 700 uW | 281.1 uW |
 | area | 26,138 um2 | array of drawn tiles alone 222,100 um2 (64 x 64 x 10.08 x 5.38 um), periphery not drawn |
 
 SIBRA-64 takes about two fifths of the kit macro's energy an access. Its tile carries two
@@ -210,20 +212,19 @@ CPU of each SIBRA-64 bench at typ, with its devices and iterations a cycle:
 
 | bench | cpu_s | devices | iterations a cycle | run |
 |---|---|---|---|---|
-| pattern | 3303 | 4,408 PSP | 1,259 | typ, the run of the table above |
-| power | 1316 | 4,408 PSP | 1,289 | typ, the run of the table above |
+| pattern | 2686 | 3,842 PSP | 1,006 | typ, the run of the table above |
+| power | 1146 | 4,408 PSP | 1,031 | typ, the run of the table above |
 | ctrl_tb | 0.4 | Icarus, RTL around the model |  | bc0137d |
 | ctrl_reset | 0.2 | Icarus, RTL and gate netlist |  | bc0137d |
 | flow | 62 | OpenROAD, controller |  | bc0137d |
 
-The CPU at every corner, the cause of the first cut's time-step failure and the solver's share
-of each figure are in doc/notes/sibra64-bench-cpu.rst. `bash .ci/run` on a clean clone of
-c36adf8, the commit of these tables, took 105 minutes on 8 cores (6305 s, rc 0): SIGNOFF PASS
-for sibra and sibra_array, and sibra64 open on the rows of signoff/pending alone. On that
-machine an iteration took 1.7 times the CPU of the runs of 2618e77, and in that run the pattern
-runs of both macros were given a higher scheduling priority by hand once sibra's neared their
-90-minute limit, which moved the wall time and no figure. That is over the 90 minutes that
-CI must stay under, so the item ci-time stays in signoff/pending.
+The CPU at every corner, the cause of the first cut's time-step failure, the solver's share
+of each figure and every clean-clone CI run are in doc/notes/sibra64-bench-cpu.rst.
+`bash .ci/run` on a clean clone of 5243946, the commit of these tables, took 112 minutes on
+8 cores (6724 s, rc 0): SIGNOFF PASS for sibra and sibra_array, and sibra64 open on the rows
+of signoff/pending alone. Two more pattern runs of the working tree shared the cores with it
+for most of its first hour. That is over the 90 minutes that CI must stay under, so the item
+ci-time stays in signoff/pending.
 
 ## Set-up and run
 
@@ -314,6 +315,7 @@ so it starts together with the flip-flops that launch the address and EN
 | `make ctrl-equiv` | the sequencer against the previous RTL in lockstep and by proof, outside CI (doc/notes/sequencer.rst) |
 | `make ctrl64` | the SIBRA-64 controller (rtl/sibra64_ctrl.sv): its gates, and its routed netlist as SPICE from `bash flow/run_flow.sh sibra64_ctrl`; `make ctrl` builds it too |
 | `make build/benches/sibra64_array_reduced.sp build/benches/sibra64_wordlines_reduced.sp` | the reduced SIBRA-64 array and local wordlines from the schematic netlists, for running its decks by hand (doc/notes/sibra64-reduced-array.rst) |
+| `make build/benches/sibra64_rowdec_reduced.sp build/benches/sibra64_wordlines_quiet_reduced.sp` | the row decoder and local wordlines as the SIBRA-64 pattern bench reduces them |
 | `make model-pattern` | the checkerboard and its inverse over all 512 words of SIBRA-64 on the model (doc/notes/model-pattern.rst) |
 | `make model-check` | the model bench at typ: block runs, the model in Icarus, the transistor access deck (doc/notes/model.rst) |
 | `make strikes [MODEL_RUN=...]` | strike campaign on the model of one model run, outside CI (doc/notes/model-strikes.rst) |
