@@ -39,8 +39,10 @@ pattern runs took 60,515 to 73,079 iterations and 3,091 to 3,686 s, and the
 power run 25,198 iterations and 1,316 s. The default truncation tolerance takes
 20 to 22% fewer iterations. The quiet rows as loads leave the iterations as
 they are and shorten each one: on the first 60 ns of the pattern at typ, two
-hand runs side by side on the same load took the same 2,635 iterations in
-123 s with the reduced decoder and 157 s with the whole one. The CPU of an
+hand runs side by side on the same load, at the default tolerance on the
+netlists of the CI run of c36adf8, took the same 2,635 iterations, and
+ngspice's ``rusage`` gave 123 s of transient analysis with the reduced decoder
+against 157 s with the whole one. The CPU of an
 iteration also grows with the load on the machine, which differs from run to
 run. The figures for ctrl_tb, ctrl_reset and flow come from the runs on
 bc0137d, and the controller has not changed since. For ctrl_tb and ctrl_reset
@@ -149,6 +151,7 @@ commit   wall time     exit      SIBRA-64 pattern, CPU   sibra pattern, CPU
 c36adf8  105 min       0         3,091 to 3,686 s        2,692 to 3,201 s
 e983a62  113 min       2         not read                not read
 5243946  112 min       0         2,410 to 2,809 s        2,967 to 3,605 s
+04eeecc  114 min       0         2,811 to 3,247 s        3,205 to 3,916 s
 =======  ============  ========  ======================  ======================
 
 The run of c36adf8 was on a machine where an iteration took 1.7 times the CPU
@@ -171,8 +174,13 @@ took about 43,000 s of CPU in all, as their logs print it: sibra's pattern
 16,629 s, SIBRA-64's pattern 13,190 s and power 1,146 s, sibra's read_mc
 3,794 s and access 3,769 s, and every other bench under 1,000 s. Two access runs at their corner's supply
 started only when sibra's pattern runs were ending and ran 10 minutes alone,
-and the planted faults 5 minutes after them. 112 minutes is over the 90 minutes
-that CI must stay under, so the item ci-time in signoff/pending keeps it. With
+and the planted faults 5 minutes after them. The run of 04eeecc, which adds
+documents, make targets and their flags of sibra/reduced.py alone, ran with
+nothing beside it and took
+114 minutes, with the same iterations and figures and 8 to 17% more CPU a
+SIBRA-64 pattern run, so the machine was slower again. sibra's pattern runs
+ended 88 to 100 minutes into its sign-off, the last 10 minutes before their limit. Both runs are over the 90 minutes that CI
+must stay under, so the item ci-time in signoff/pending keeps them. With
 the access, read_mc, wake, leak and model benches of SIBRA-64 still to come,
 sibra's pattern, read_mc and access benches must get cheaper before they are
 added.

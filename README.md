@@ -223,8 +223,10 @@ of each figure and every clean-clone CI run are in doc/notes/sibra64-bench-cpu.r
 `bash .ci/run` on a clean clone of 5243946, the commit of these tables, took 112 minutes on
 8 cores (6724 s, rc 0): SIGNOFF PASS for sibra and sibra_array, and sibra64 open on the rows
 of signoff/pending alone. Two more pattern runs of the working tree shared the cores with it
-for most of its first hour. That is over the 90 minutes that CI must stay under, so the item
-ci-time stays in signoff/pending.
+for most of its first hour. On a clean clone of 04eeecc, which adds documents, make targets and their flags
+of sibra/reduced.py alone, with nothing else running, it took 114 minutes (6844 s, rc 0) with the same figures.
+That is over the 90 minutes that CI must stay under, so the item ci-time stays in
+signoff/pending.
 
 ## Set-up and run
 
